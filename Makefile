@@ -1,0 +1,38 @@
+BENCHES = ac loop noise ambient supply servo pulse startup
+CONFIG = signoff/agor.toml
+PYTHON ?= python3
+SIGNOFF ?= signoff
+
+.PHONY: all deps tt test pytest signoff pending plots clean
+
+all: deps tt
+
+deps:
+	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
+	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is missing"; exit 1; }
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+
+tt:
+	@for bench in $(BENCHES); do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; \
+	done
+	$(PYTHON) -m agor.table $(addprefix build/signoff/agor.sim.,$(BENCHES))
+
+test: deps pytest
+	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+plots:
+	$(PYTHON) -m agor.plots
+
+clean:
+	rm -rf build

@@ -1,0 +1,339 @@
+import argparse
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from agor import measure
+
+MIDBAND_HZ = 1e6
+NOISE_BAND_HZ = (1e6, 150e6)
+ZT_HI_NOMINAL_DBOHM = 66.0
+ZT_LO_NOMINAL_DBOHM = 54.0
+PULSE_STEP_A = 5e-6
+PULSE_STEP_TOLERANCE = 0.2
+OVERLOAD_RATIO = 4.0
+RECOVERY_FRACTION = 0.1
+STARTUP_BAND_V = 0.02
+NOISE_PARTS_SHOWN = 3
+
+
+class PostError(ValueError):
+    pass
+
+
+# wrdata reader
+
+@dataclass
+class Wrdata:
+    path: Path
+    scale_name: str
+    scale: np.ndarray
+    vectors: dict = field(default_factory=dict)
+
+    def _find(self, name):
+        key = name.lower()
+        candidates = [key]
+        probe = re.fullmatch(r"i\((.+)\)", key)
+        if probe:
+            candidates.append(probe.group(1) + "#branch")
+        branch = re.fullmatch(r"(.+)#branch", key)
+        if branch:
+            candidates.append(f"i({branch.group(1)})")
+        node = re.fullmatch(r"v\(([^,()]+)\)", key)
+        if node:
+            candidates.append(node.group(1))
+        for candidate in candidates:
+            if candidate in self.vectors:
+                return self.vectors[candidate]
+        held = ", ".join(self.vectors) or "no vectors"
+        raise PostError(f"{self.path.name}: no vector {name} (it holds {held})")
+
+    def real(self, name):
+        vector = self._find(name)
+        if np.iscomplexobj(vector):
+            raise PostError(f"{self.path.name}: vector {name} is complex, a real one is expected")
+        return vector
+
+    def complex(self, name):
+        vector = self._find(name)
+        if not np.iscomplexobj(vector):
+            raise PostError(f"{self.path.name}: vector {name} is real, a complex one is expected")
+        return vector
+
+
+def _number(text):
+    try:
+        return float(text)
+    except ValueError:
+        return None
+
+
+def _columns(path, names):
+    # a name in two adjacent columns is the real and imaginary part of one complex vector
+    groups = []
+    column = 1
+    while column < len(names):
+        name = names[column].lower()
+        width = 1
+        while column + width < len(names) and names[column + width].lower() == name:
+            width += 1
+        if name == names[0].lower():
+            raise PostError(f"{path.name}: scale {names[0]} repeats in the header (the deck must set wr_singlescale)")
+        if width > 2:
+            raise PostError(f"{path.name}: vector {names[column]} fills {width} adjacent columns")
+        if any(name == other for other, _, _ in groups):
+            raise PostError(f"{path.name}: vector {names[column]} appears twice")
+        groups.append((name, column, width))
+        column += width
+    return groups
+
+
+def _read_text(path):
+    try:
+        return path.read_text()
+    except FileNotFoundError:
+        raise PostError(f"{path}: file not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise PostError(f"{path}: {error}") from None
+
+
+def read_wrdata(path):
+    path = Path(path)
+    text = _read_text(path)
+
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
+    if not lines:
+        raise PostError(f"{path.name}: file is empty")
+    _, names = lines[0]
+    if _number(names[0]) is not None:
+        raise PostError(f"{path.name}: no header line of vector names (the deck must set wr_vecnames)")
+    if len(names) < 2:
+        raise PostError(f"{path.name}: header names no vector")
+    groups = _columns(path, names)
+    if len(lines) < 2:
+        raise PostError(f"{path.name}: no data rows")
+
+    body = lines[1:]
+    for number, fields in body:
+        if len(fields) != len(names):
+            raise PostError(f"{path.name} line {number}: {len(fields)} columns, the header has {len(names)}")
+    try:
+        table = np.array([fields for _, fields in body], dtype=float)
+    except ValueError:
+        for number, fields in body:
+            for item in fields:
+                if _number(item) is None:
+                    raise PostError(f"{path.name} line {number}: {item!r} is not a number") from None
+        raise
+    bad = np.nonzero(~np.all(np.isfinite(table), axis=1))[0]
+    if bad.size:
+        number, fields = body[int(bad[0])]
+        item = next(item for item in fields if not math.isfinite(float(item)))
+        raise PostError(f"{path.name} line {number}: {item} in the data")
+
+    scale = table[:, 0]
+    steps = np.nonzero(np.diff(scale) <= 0)[0]
+    if steps.size:
+        number = lines[int(steps[0]) + 2][0]
+        raise PostError(f"{path.name} line {number}: {names[0]} is not strictly increasing")
+
+    vectors = {}
+    for name, column, width in groups:
+        if width == 2:
+            vectors[name] = table[:, column] + 1j * table[:, column + 1]
+        else:
+            vectors[name] = table[:, column]
+    return Wrdata(path, names[0].lower(), scale, vectors)
+
+
+def read_noise_parts(path):
+    # two forms are read: "device power" lines, or the deck's "print all" of the
+    # integrated plot, whose onoise_total_DEVICE figures are rms and get squared
+    path = Path(path)
+    text = _read_text(path)
+
+    parts, printed = {}, set()
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) == 3 and fields[1] == "=":
+            name, value = fields[0].lower(), _number(fields[2])
+            if name == "onoise_total" or name.startswith("inoise_total"):
+                continue
+            if not name.startswith("onoise_total_"):
+                raise PostError(f"{path.name} line {number}: {fields[0]} is not a device's output noise")
+            device = fields[0][len("onoise_total_"):]
+            printed.add(device)
+        elif len(fields) == 2:
+            device, value = fields[0], _number(fields[1])
+        else:
+            raise PostError(f"{path.name} line {number}: expected 'device value', got {line.strip()!r}")
+        if value is None or not math.isfinite(value) or value < 0:
+            raise PostError(f"{path.name} line {number}: noise {fields[-1]} is not a number of zero or more")
+        if device in parts:
+            raise PostError(f"{path.name} line {number}: device {device} appears twice")
+        parts[device] = value * value if device in printed else value
+
+    if printed and len(printed) != len(parts):
+        raise PostError(f"{path.name}: mixes 'device value' lines with printed noise totals")
+
+    # printed totals also list each device's sources (m1_id, m1_1overf) under its own name
+    for device in list(printed):
+        if device.rpartition("_")[0] in printed:
+            del parts[device]
+
+    if not parts:
+        raise PostError(f"{path.name}: lists no device")
+    return parts
+
+
+# benches
+
+def _ac(folder):
+    figures = []
+    for name in ("hi", "lo"):
+        data = read_wrdata(folder / f"ac_{name}.txt")
+        z = data.complex("v(out)")
+        ref, ref_db = measure.midband(data.scale, z, MIDBAND_HZ)
+        bandwidth = measure.bandwidth_3db(data.scale, z, ref, MIDBAND_HZ)
+        peak = measure.peaking_db(data.scale, z, ref, MIDBAND_HZ)
+        figures += [(f"zt_{name}_dbohm", ref_db), (f"bw_{name}_mhz", bandwidth / 1e6),
+                    (f"peak_{name}_db", peak)]
+    return figures
+
+
+def _margins(folder, stem, prefix, unit, scale):
+    margins, crossovers = [], []
+    for name in ("hi", "lo"):
+        data = read_wrdata(folder / f"{stem}_{name}.txt")
+        margin, crossover = measure.phase_margin(data.scale, data.complex("t"))
+        margins.append((f"pm_{name}_deg", margin))
+        crossovers.append((f"{prefix}_{name}_{unit}", crossover / scale))
+    return margins + crossovers
+
+
+def _loop(folder):
+    return _margins(folder, "loop", "fc", "mhz", 1e6)
+
+
+def _servo(folder):
+    return _margins(folder, "servo", "fu", "khz", 1e3)
+
+
+def _noise(folder):
+    data = read_wrdata(folder / "noise.txt")
+    current = measure.noise_integral(data.scale, data.real("inoise_spectrum"), *NOISE_BAND_HZ)
+    figures = [("in_hi_narms", current * 1e9)]
+
+    parts = read_noise_parts(folder / "noise_parts.txt")
+    if len(parts) < NOISE_PARTS_SHOWN:
+        raise PostError(f"noise_parts.txt lists {len(parts)} devices, fewer than the {NOISE_PARTS_SHOWN} it must show")
+    ranked = sorted(parts.items(), key=lambda item: item[1], reverse=True)
+    for rank, (device, power) in enumerate(ranked[:NOISE_PARTS_SHOWN], 1):
+        figures.append((f"noise_top{rank}", power))
+        figures.append(f"noise_top{rank}_name: {device}")
+    return figures
+
+
+def _pulse(folder):
+    data = read_wrdata(folder / "pulse.txt")
+    time = data.scale
+    out = data.real("v(out)")
+    stimulus = data.real("i(vpd)")
+    level = data.real("v(range)")
+
+    pulses = measure.pulse_heights(time, out, stimulus)
+    ordinary = {"hi": [], "lo": []}
+    overload = []
+    for index, pulse in enumerate(pulses):
+        step = abs(pulse.current_step)
+        kind = measure.range_of(time, level, pulse.first, pulse.last)
+        if abs(step / PULSE_STEP_A - 1) <= PULSE_STEP_TOLERANCE:
+            ordinary[kind].append(pulse)
+        elif step > OVERLOAD_RATIO * PULSE_STEP_A:
+            stop = pulses[index + 1].first if index + 1 < len(pulses) else None
+            overload.append((kind, pulse, stop))
+        else:
+            raise PostError(f"pulse at {pulse.start * 1e9:.3f} ns steps {step * 1e6:.3g} uA, "
+                            f"neither {PULSE_STEP_A * 1e6:g} uA nor an overload")
+    for kind in ("hi", "lo"):
+        if not ordinary[kind]:
+            raise PostError(f"no {PULSE_STEP_A * 1e6:g} uA pulse in the {kind} range")
+
+    zt_hi = measure.worst_error([pulse.zt_dbohm for pulse in ordinary["hi"]], ZT_HI_NOMINAL_DBOHM)
+    zt_lo = measure.worst_error([pulse.zt_dbohm for pulse in ordinary["lo"]], ZT_LO_NOMINAL_DBOHM)
+    figures = [("zt_hi_tr_dbohm", zt_hi), ("zt_lo_tr_dbohm", zt_lo),
+               ("gain_err_db", measure.gain_error_db(zt_hi, zt_lo, ZT_HI_NOMINAL_DBOHM, ZT_LO_NOMINAL_DBOHM))]
+
+    # recovery counts once the output is back within a tenth of an ordinary pulse of the same range
+    if overload:
+        overshoots, recoveries = [], []
+        for kind, pulse, stop in overload:
+            ordinary_step = np.mean([abs(other.output_step) for other in ordinary[kind]])
+            band = RECOVERY_FRACTION * ordinary_step
+            overshoots.append(measure.overshoot_pct(time, out, pulse))
+            recoveries.append(measure.recovery_time(time, out, pulse, band, stop))
+        figures += [("overload_overshoot_pct", max(overshoots)), ("overload_recovery_ns", max(recoveries) * 1e9)]
+    return figures
+
+
+def _startup(folder):
+    times = {}
+    for name in ("hi", "lo"):
+        data = read_wrdata(folder / f"startup_{name}.txt")
+        times[name] = measure.settling_time(data.scale, data.real("v(out)"), STARTUP_BAND_V, start=0.0)
+    return [("settle_us", max(times.values()) * 1e6),
+            ("settle_hi_us", times["hi"] * 1e6), ("settle_lo_us", times["lo"] * 1e6)]
+
+
+BENCHES = {
+    "ac": _ac,
+    "loop": _loop,
+    "servo": _servo,
+    "noise": _noise,
+    "pulse": _pulse,
+    "startup": _startup,
+}
+
+
+def run(bench, folder):
+    lines = []
+    for item in BENCHES[bench](Path(folder)):
+        if isinstance(item, str):
+            lines.append(item)
+            continue
+        name, value = item
+        if not math.isfinite(value):
+            raise PostError(f"{name} is not a finite number")
+        lines.append(f"{name} = {value:.6g}")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m agor.post",
+                                     description="Print the figures of one AGOR bench from the files its deck wrote.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", help="folder of the deck's files (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        parser.error("no folder: give --dir or set SIGNOFF_DIR")
+
+    try:
+        lines = run(args.bench, folder)
+    except ValueError as error:
+        print(f"post {args.bench}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,33 @@
+AGOR output shift with ambient photocurrent
+.include "$ROOT/cells/agor_channel.spice"
+
+.param rng=0
+vdd vdd 0 {vdd}
+vbench vb 0 {vdd}
+iref vb iref dc 10u
+rref vb iref 10meg
+vrng rs 0 pwl(0 {rng} 1 {rng})
+rrng rs range 1k
+ipd 0 in dc 0
+iamb 0 in dc 0
+cpd in 0 200f
+rpd in 0 100meg
+xdut in out range iref vdd 0 agor_channel
+cload out 0 100f
+
+.control
+set num_threads=1
+dc iamb 0 20u 10u
+meas dc hi0 find v(out) at=0
+meas dc hi20 find v(out) at=20u
+let shift_hi = 1000*(hi20 - hi0)
+echo "shift_hi_mv = $&shift_hi"
+alterparam rng={vdd}
+reset
+dc iamb 0 20u 10u
+meas dc lo0 find v(out) at=0
+meas dc lo20 find v(out) at=20u
+let shift_lo = 1000*(lo20 - lo0)
+echo "shift_lo_mv = $&shift_lo"
+.endc
+.end

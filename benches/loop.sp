@@ -1,0 +1,51 @@
+AGOR input-stage loop gain at fb, Tian's method
+.include "$ROOT/cells/agor_channel.spice"
+
+.param rng=0
+vdd vdd 0 {vdd}
+vbench vb 0 {vdd}
+iref vb iref dc 10u
+rref vb iref 10meg
+vrng rs 0 pwl(0 {rng} 1 {rng})
+rrng rs range 1k
+cpd in 0 200f
+rpd in 0 100meg
+xdut in fb out range iref sink sink vdd 0 agor_core
+cload out 0 100f
+
+* break between M11's drain and the input
+vi fb in dc 0 ac 0
+ii 0 fb dc 0 ac 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let ranges = 2
+let k = 0
+while k < ranges
+  if k = 1
+    alterparam rng={vdd}
+    reset
+  end
+  alter ii acmag=0
+  alter vi acmag=1
+  ac dec 40 1e5 1e10
+  set first = $curplot
+  let vx1 = v(fb)
+  let iv1 = i(vi)
+  alter vi acmag=0
+  alter ii acmag=1
+  ac dec 40 1e5 1e10
+  let vx2 = v(fb)
+  let iv2 = i(vi)
+  let t = -1/(1-1/(2*({$first}.iv1*vx2 - {$first}.vx1*iv2) + {$first}.vx1 + iv2))
+  if k = 0
+    wrdata loop_hi.txt t
+  else
+    wrdata loop_lo.txt t
+  end
+  let k = k + 1
+end
+.endc
+.end

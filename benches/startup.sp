@@ -1,0 +1,28 @@
+AGOR start-up from a supply ramp, both ranges
+.include "$ROOT/cells/agor_channel.spice"
+
+.param rng=0
+vdd vdd 0 pwl(0 0 10u {vdd})
+vbench vb 0 pwl(0 0 10u {vdd})
+iref vb iref dc 10u
+rref vb iref 10meg
+vrng rs 0 pwl(0 0 10u {rng})
+rrng rs range 1k
+ipd 0 in dc 0
+cpd in 0 200f
+rpd in 0 100meg
+xdut in out range iref vdd 0 agor_channel
+cload out 0 100f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 20n 400u 0 50n uic
+wrdata startup_hi.txt v(out)
+alterparam rng={vdd}
+reset
+tran 20n 400u 0 50n uic
+wrdata startup_lo.txt v(out)
+.endc
+.end

@@ -1,0 +1,424 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+import make_cases as cases
+from agor import measure, post
+from agor.post import PostError, read_noise_parts, read_wrdata
+from test_measure import second_order_bandwidth, two_pole_crossover
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+BAD = CASES / "bad"
+
+EXAMPLE = """\
+ frequency       v(out)          v(out)
+ 1.00000000e+06  9.99960523e+02 -6.28293727e+00
+ 3.16227766e+06  9.99605372e+02 -1.98613356e+01
+"""
+
+
+def figures(lines):
+    values, notes = {}, {}
+    for line in lines:
+        if " = " in line:
+            name, value = line.split(" = ")
+            values[name] = float(value)
+        elif ": " in line:
+            name, value = line.split(": ")
+            notes[name] = value
+        else:
+            pytest.fail(f"unparsed line {line!r}")
+    return values, notes
+
+
+def bench(name, folder):
+    return figures(post.run(name, folder))
+
+
+def copy_case(name, tmp_path):
+    folder = tmp_path / name
+    shutil.copytree(CASES / name, folder)
+    return folder
+
+
+def cli(*args, folder=None):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, "-m", "agor.post", *args], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+
+
+# reader
+
+def test_reader_on_complex_example(tmp_path):
+    path = tmp_path / "ac_hi.txt"
+    path.write_text(EXAMPLE)
+    data = read_wrdata(path)
+    assert data.scale_name == "frequency"
+    np.testing.assert_array_equal(data.scale, [1e6, 3.16227766e6])
+    np.testing.assert_array_equal(data.complex("v(out)"), [999.960523 - 6.28293727j, 999.605372 - 19.8613356j])
+    with pytest.raises(PostError, match="complex"):
+        data.real("v(out)")
+
+
+def test_reader_on_several_vectors(tmp_path):
+    path = tmp_path / "mixed.txt"
+    path.write_text(cases.wrdata_text("time", [0.0, 1e-9, 2e-9], [
+        ("v(out)", np.array([1.0, 1.1, 1.2])),
+        ("i(vpd)", np.array([2e-5, 2.5e-5, 2e-5])),
+        ("v(a)", np.array([1 + 2j, 3 + 4j, 5 + 6j])),
+        ("v(range)", np.array([0.0, 0.9, 1.8])),
+    ]))
+    data = read_wrdata(path)
+    assert set(data.vectors) == {"v(out)", "i(vpd)", "v(a)", "v(range)"}
+    np.testing.assert_array_equal(data.real("v(range)"), [0.0, 0.9, 1.8])
+    np.testing.assert_array_equal(data.complex("v(a)"), [1 + 2j, 3 + 4j, 5 + 6j])
+    np.testing.assert_array_equal(data.real("vpd#branch"), [2e-5, 2.5e-5, 2e-5])
+    with pytest.raises(PostError, match="real"):
+        data.complex("v(out)")
+
+
+def test_reader_on_ngspice_output(tmp_path):
+    deck = tmp_path / "rc.cir"
+    deck.write_text("""rc network for the reader
+vpd in1 in 0
+i1 0 in1 dc 0 ac 1 pulse(0 5u 20n 0.1n 0.1n 20n 100n)
+r1 in 0 2k
+c1 in 0 0.5p
+vrange range 0 pwl(0 0 50n 0 50.2n 1.8)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 50 1e5 1e11
+wrdata ac.txt v(in)
+tran 0.01n 60n
+wrdata pulse.txt v(in) i(vpd) v(range)
+noise v(in) i1 dec 20 1e5 1e9
+setplot noise1
+wrdata noise.txt inoise_spectrum
+.endc
+.end
+""")
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stdout + run.stderr
+
+    ac = read_wrdata(tmp_path / "ac.txt")
+    z = ac.complex("v(in)")
+    ref, ref_db = measure.midband(ac.scale, z)
+    assert ref_db == pytest.approx(20 * math.log10(2e3), abs=1e-3)
+    assert measure.bandwidth_3db(ac.scale, z, ref) == pytest.approx(1 / (2 * math.pi * 2e3 * 0.5e-12), rel=1e-3)
+    assert measure.peaking_db(ac.scale, z, ref) == pytest.approx(0.0, abs=1e-6)
+
+    tran = read_wrdata(tmp_path / "pulse.txt")
+    pulses = measure.pulse_heights(tran.scale, tran.real("v(in)"), tran.real("i(vpd)"))
+    assert len(pulses) == 1
+    assert pulses[0].start == pytest.approx(20.05e-9, abs=5e-12)
+    assert abs(pulses[0].current_step) == pytest.approx(5e-6, rel=1e-4)
+    assert pulses[0].zt_ohm == pytest.approx(2e3, rel=1e-3)
+    assert measure.range_of(tran.scale, tran.real("v(range)"), pulses[0].first, pulses[0].last) == "hi"
+
+    noise = read_wrdata(tmp_path / "noise.txt")
+    thermal = math.sqrt(4 * 1.380649e-23 * 300.15 / 2e3)
+    assert measure.noise_integral(noise.scale, noise.real("inoise_spectrum"), 1e6, 150e6) == pytest.approx(
+        thermal * math.sqrt(149e6), rel=2e-3)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("empty.txt", "empty"),
+    ("header_only.txt", "no data rows"),
+    ("no_header.txt", "no header"),
+    ("garbled.txt", "line 3: 'abc' is not a number"),
+    ("short_row.txt", "line 3: 2 columns"),
+    ("long_row.txt", "line 3: 4 columns"),
+    ("nan.txt", "line 3: nan"),
+    ("decreasing.txt", "line 3: frequency is not strictly increasing"),
+])
+def test_reader_rejects_bad_files(name, message):
+    with pytest.raises(PostError, match=message):
+        read_wrdata(BAD / name)
+
+
+def test_reader_rejects_missing_file(tmp_path):
+    with pytest.raises(PostError, match="not found"):
+        read_wrdata(tmp_path / "ac_hi.txt")
+
+
+def test_reader_rejects_missing_vector():
+    data = read_wrdata(BAD / "other_vector.txt")
+    with pytest.raises(PostError, match=r"no vector v\(out\)"):
+        data.complex("v(out)")
+
+
+@pytest.mark.parametrize("header, message", [
+    (" frequency v(out) v(out) v(out)", "3 adjacent columns"),
+    (" frequency v(out) v(in) v(out)", "appears twice"),
+    (" frequency v(out) frequency v(in)", "wr_singlescale"),
+])
+def test_reader_rejects_ambiguous_headers(tmp_path, header, message):
+    path = tmp_path / "bad.txt"
+    path.write_text(header + "\n 1e6 1 2 3\n 2e6 1 2 3\n")
+    with pytest.raises(PostError, match=message):
+        read_wrdata(path)
+
+
+def test_noise_parts_reader(tmp_path):
+    assert read_noise_parts(CASES / "noise" / "noise_parts.txt")["m.xchan.xin.m11"] == 5.6e-9
+    for text, message in [("", "no device"), ("m1 1e-9 extra\n", "device value"), ("m1 abc\n", "not a number"),
+                          ("m1 nan\n", "not a number"), ("m1 -1e-9\n", "not a number"),
+                          ("m1 1e-9\nm1 2e-9\n", "twice"), ("vdd = 1.8\n", "not a device"),
+                          ("onoise_total_m1 = 1e-5\nm2 1e-9\n", "mixes")]:
+        path = tmp_path / "noise_parts.txt"
+        path.write_text(text)
+        with pytest.raises(PostError, match=message):
+            read_noise_parts(path)
+
+
+def test_noise_parts_from_printed_totals(tmp_path):
+    path = tmp_path / "noise_parts.txt"
+    path.write_text("""inoise_total = 2.359101e-04
+inoise_total_m.x1.m2 = 1.929657e-04
+onoise_total = 7.077303e-04
+onoise_total_m.x1.m2 = 5.788970e-04
+onoise_total_m.x1.m2_1overf = 6.000637e-05
+onoise_total_m.x1.m2_id = 5.757786e-04
+onoise_total_m.x1.xm3.msky130_fd_pr__nfet_01v8 = 2.0e-04
+onoise_total_m.x1.xm3.msky130_fd_pr__nfet_01v8_id = 1.9e-04
+onoise_total_r.x1.r1 = 4.071369e-04
+onoise_total_r.x1.r1_thermal = 4.071369e-04
+""")
+    parts = read_noise_parts(path)
+    assert parts == pytest.approx({"m.x1.m2": 5.788970e-04 ** 2, "r.x1.r1": 4.071369e-04 ** 2,
+                                   "m.x1.xm3.msky130_fd_pr__nfet_01v8": 2.0e-04 ** 2})
+
+
+# benches on own cases
+
+def test_ac_bench():
+    values, notes = bench("ac", CASES / "ac")
+    assert not notes
+    assert list(values) == ["zt_hi_dbohm", "bw_hi_mhz", "peak_hi_db", "zt_lo_dbohm", "bw_lo_mhz", "peak_lo_db"]
+    for name, (gain, f0, q) in cases.AC.items():
+        ref = abs(cases.second_order(np.array([1e6]), gain, f0, q)[0])
+        assert values[f"zt_{name}_dbohm"] == pytest.approx(20 * math.log10(ref), abs=2e-4)
+        assert values[f"bw_{name}_mhz"] == pytest.approx(second_order_bandwidth(gain, f0, q, ref) / 1e6, rel=2e-3)
+    peak = cases.AC["hi"][0] * 0.9 / math.sqrt(1 - 1 / (4 * 0.81))
+    ref = abs(cases.second_order(np.array([1e6]), *cases.AC["hi"])[0])
+    assert values["peak_hi_db"] == pytest.approx(20 * math.log10(peak / ref), abs=0.02)
+    assert values["peak_lo_db"] == 0.0
+
+
+@pytest.mark.parametrize("name, prefix, scale", [("loop", "fc", 1e6), ("servo", "fu", 1e3)])
+def test_loop_benches(name, prefix, scale):
+    values, _ = bench(name, CASES / name)
+    unit = "mhz" if name == "loop" else "khz"
+    assert list(values) == ["pm_hi_deg", "pm_lo_deg", f"{prefix}_hi_{unit}", f"{prefix}_lo_{unit}"]
+    table = cases.LOOP if name == "loop" else cases.SERVO
+    for rng, (gain, p1, p2) in table.items():
+        crossover = two_pole_crossover(gain, p1, p2)
+        margin = 180 - math.degrees(math.atan(crossover / p1) + math.atan(crossover / p2))
+        assert values[f"pm_{rng}_deg"] == pytest.approx(margin, abs=0.2)
+        assert values[f"{prefix}_{rng}_{unit}"] == pytest.approx(crossover / scale, rel=3e-3)
+
+
+def test_noise_bench():
+    values, notes = bench("noise", CASES / "noise")
+    white, corner = cases.NOISE
+    exact = white * math.sqrt(corner * (math.atan(150e6 / corner) - math.atan(1e6 / corner)))
+    assert values["in_hi_narms"] == pytest.approx(exact * 1e9, rel=1e-3)
+    assert [values[f"noise_top{rank}"] for rank in (1, 2, 3)] == [5.6e-9, 4.4e-9, 2.1e-9]
+    assert [notes[f"noise_top{rank}_name"] for rank in (1, 2, 3)] == [
+        "m.xchan.xin.m11", "m.xchan.xin.m1", "m.xchan.xin.m2"]
+
+
+def test_noise_bench_without_parts_fails(tmp_path):
+    folder = copy_case("noise", tmp_path)
+    (folder / "noise_parts.txt").unlink()
+    with pytest.raises(PostError, match="noise_parts.txt: file not found"):
+        post.run("noise", folder)
+
+
+def test_noise_bench_with_two_parts_fails(tmp_path):
+    folder = copy_case("noise", tmp_path)
+    (folder / "noise_parts.txt").write_text("m1 1e-9\nm2 2e-9\n")
+    with pytest.raises(PostError, match="2 devices"):
+        post.run("noise", folder)
+
+
+def test_noise_bench_short_sweep_fails(tmp_path):
+    folder = copy_case("noise", tmp_path)
+    freq = cases.decade_grid(1e6, 1e8, 10) * 1.389
+    cases.write_wrdata(folder / "noise.txt", "frequency", freq, [("inoise_spectrum", np.full(freq.size, 1e-12))])
+    with pytest.raises(ValueError, match="outside the data"):
+        post.run("noise", folder)
+
+
+def overload_recovery(start, zt_dbohm, band):
+    fall = start + cases.PULSE_WIDTH
+
+    def excursion(t):
+        _, response = cases.rc_pulse(np.array([t]), start, cases.PULSE_WIDTH, cases.PULSE_EDGE, cases.PULSE_TAU)
+        return 10 ** (zt_dbohm / 20) * 100e-6 * response[0] - band
+
+    return brentq(excursion, fall + 1e-9, fall + 30e-9) - (fall + cases.PULSE_EDGE / 2)
+
+
+def high_range_band(pulses):
+    steps = [10 ** (zt / 20) * step for _, step, kind, zt in pulses if kind == "hi" and step < 20e-6]
+    return 0.1 * np.mean(steps)
+
+
+def test_pulse_bench():
+    values, notes = bench("pulse", CASES / "pulse")
+    assert not notes
+    assert values["zt_hi_tr_dbohm"] == pytest.approx(66.7, abs=1e-3)
+    assert values["zt_lo_tr_dbohm"] == pytest.approx(53.2, abs=1e-3)
+    assert values["gain_err_db"] == pytest.approx(0.8, abs=1e-3)
+    assert values["overload_overshoot_pct"] < 1e-3
+    exact = overload_recovery(140e-9, 66.0, high_range_band(cases.PULSES))
+    assert values["overload_recovery_ns"] == pytest.approx(exact * 1e9, abs=0.01)
+
+
+@pytest.mark.parametrize("slow", [2, 5])
+def test_pulse_bench_takes_the_slower_overload(tmp_path, slow):
+    pulses = list(cases.PULSES)
+    pulses[5] = (350e-9, 100e-6, "hi", 66.0)
+    pulses[slow] = pulses[slow][:3] + (68.0,)
+    folder = tmp_path / "pulse"
+    cases.write_pulse(folder, pulses)
+    values, _ = bench("pulse", folder)
+    band = high_range_band(pulses)
+    fast = 5 if slow == 2 else 2
+    exact = overload_recovery(pulses[slow][0], 68.0, band)
+    assert exact > overload_recovery(pulses[fast][0], 66.0, band) + 0.05e-9
+    assert values["overload_recovery_ns"] == pytest.approx(exact * 1e9, abs=0.01)
+    assert values["zt_hi_tr_dbohm"] == pytest.approx(66.7, abs=1e-3)
+
+
+def pulse_case(tmp_path, zt, range_edges=cases.RANGE_EDGES):
+    pulses = [(start, step, kind, zt.get(index, value)) for index, (start, step, kind, value) in enumerate(cases.PULSES)]
+    folder = tmp_path / "pulse"
+    cases.write_pulse(folder, pulses, range_edges)
+    return folder
+
+
+@pytest.mark.parametrize("zt, hi, lo, error", [
+    ({0: 66.9, 1: 65.8}, 66.9, 53.2, 0.9),
+    ({0: 65.8, 1: 66.9}, 66.9, 53.2, 0.9),
+    ({0: 66.2, 1: 66.3, 5: 64.9}, 64.9, 53.2, 1.1),
+    ({3: 53.5, 4: 54.75}, 66.7, 54.75, 0.75),
+    ({3: 54.75, 4: 53.5}, 66.7, 54.75, 0.75),
+    ({3: 54.7, 4: 54.9}, 66.7, 54.9, 0.9),
+])
+def test_pulse_bench_picks_the_farthest(tmp_path, zt, hi, lo, error):
+    values, _ = bench("pulse", pulse_case(tmp_path, zt))
+    assert values["zt_hi_tr_dbohm"] == pytest.approx(hi, abs=1e-3)
+    assert values["zt_lo_tr_dbohm"] == pytest.approx(lo, abs=1e-3)
+    assert values["gain_err_db"] == pytest.approx(error, abs=1e-3)
+
+
+def test_pulse_bench_without_overload(tmp_path):
+    pulses = [pulse for pulse in cases.PULSES if pulse[1] < 20e-6]
+    folder = tmp_path / "pulse"
+    cases.write_pulse(folder, pulses)
+    values, _ = bench("pulse", folder)
+    assert "overload_overshoot_pct" not in values and "overload_recovery_ns" not in values
+    assert values["gain_err_db"] == pytest.approx(0.8, abs=1e-3)
+
+
+def test_pulse_bench_without_low_range_fails(tmp_path):
+    folder = pulse_case(tmp_path, {}, range_edges=[])
+    with pytest.raises(PostError, match="no 5 uA pulse in the lo range"):
+        post.run("pulse", folder)
+
+
+def test_pulse_bench_with_odd_step_fails(tmp_path):
+    pulses = list(cases.PULSES)
+    pulses[1] = (80e-9, 12e-6, "hi", 66.0)
+    folder = tmp_path / "pulse"
+    cases.write_pulse(folder, pulses)
+    with pytest.raises(PostError, match="neither"):
+        post.run("pulse", folder)
+
+
+def test_pulse_bench_with_range_edge_in_pulse_fails(tmp_path):
+    folder = pulse_case(tmp_path, {}, range_edges=[(230e-9, "lo"), (325e-9, "hi")])
+    with pytest.raises(ValueError, match="range pin is not steady"):
+        post.run("pulse", folder)
+
+
+def test_startup_bench():
+    values, _ = bench("startup", CASES / "startup")
+    expected = {name: tau * math.log(final / 0.02) * 1e6 for name, (final, tau) in cases.STARTUP.items()}
+    assert values["settle_hi_us"] == pytest.approx(expected["hi"], abs=0.05)
+    assert values["settle_lo_us"] == pytest.approx(expected["lo"], abs=0.05)
+    assert values["settle_us"] == pytest.approx(max(expected.values()), abs=0.05)
+    assert expected["lo"] > expected["hi"]
+
+
+def test_startup_bench_with_slower_high_range(tmp_path):
+    folder = copy_case("startup", tmp_path)
+    (folder / "startup_hi.txt").write_text((CASES / "startup" / "startup_lo.txt").read_text())
+    (folder / "startup_lo.txt").write_text((CASES / "startup" / "startup_hi.txt").read_text())
+    values, _ = bench("startup", folder)
+    assert values["settle_us"] == values["settle_hi_us"]
+    assert values["settle_hi_us"] > values["settle_lo_us"] + 30
+
+
+# command line
+
+def test_cli_reads_signoff_dir():
+    run = cli("ac", folder=CASES / "ac")
+    assert run.returncode == 0, run.stderr
+    values, _ = figures(run.stdout.splitlines())
+    assert values["zt_hi_dbohm"] == pytest.approx(66.0, abs=1e-3)
+
+
+def test_cli_dir_option_wins(tmp_path):
+    run = cli("loop", "--dir", str(CASES / "loop"), folder=tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert "pm_hi_deg = " in run.stdout
+
+
+def test_cli_without_folder_fails():
+    run = cli("ac")
+    assert run.returncode != 0
+    assert "SIGNOFF_DIR" in run.stderr
+    assert run.stdout == ""
+
+
+def test_cli_unknown_bench_fails():
+    run = cli("nobench", "--dir", str(CASES / "ac"))
+    assert run.returncode != 0
+
+
+@pytest.mark.parametrize("bad", ["missing", "empty.txt", "garbled.txt", "other_vector.txt", "nan.txt"])
+def test_cli_fails_on_bad_input(tmp_path, bad):
+    folder = copy_case("ac", tmp_path)
+    target = folder / "ac_lo.txt"
+    if bad == "missing":
+        target.unlink()
+    else:
+        target.write_text((BAD / bad).read_text())
+    run = cli("ac", "--dir", str(folder))
+    assert run.returncode == 1
+    assert run.stdout == ""
+    assert run.stderr.startswith("post ac: ")
+    assert "ac_lo.txt" in run.stderr
+
+
+def test_cli_fails_without_noise_parts(tmp_path):
+    folder = copy_case("noise", tmp_path)
+    (folder / "noise_parts.txt").unlink()
+    run = cli("noise", "--dir", str(folder))
+    assert run.returncode == 1
+    assert "noise_parts.txt" in run.stderr
