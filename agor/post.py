@@ -166,7 +166,8 @@ def read_noise_parts(path):
             name, value = fields[0].lower(), _number(fields[2])
             if name == "onoise_total" or name.startswith("inoise_total"):
                 continue
-            if not name.startswith("onoise_total_"):
+            # ngspice joins a resistor's name with "_" and a MOSFET's path with "."
+            if not name.startswith(("onoise_total_", "onoise_total.")):
                 raise PostError(f"{path.name} line {number}: {fields[0]} is not a device's output noise")
             device = fields[0][len("onoise_total_"):]
             printed.add(device)
@@ -185,7 +186,7 @@ def read_noise_parts(path):
 
     # printed totals also list each device's sources (m1_id, m1_1overf) under its own name
     for device in list(printed):
-        if device.rpartition("_")[0] in printed:
+        if device.rpartition("_")[0] in printed or device.rpartition(".")[0] in printed:
             del parts[device]
 
     if not parts:

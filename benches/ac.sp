@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 vbench vb 0 {vdd}
 iref vb iref dc 10u
 rref vb iref 10meg
-vrng rs 0 pwl(0 {rng} 1 {rng})
+vrng rs 0 pwl(0 {rng*vdd} 1 {rng*vdd})
 rrng rs range 1k
 ipd 0 in dc 0 ac 1
 cpd in 0 200f
@@ -21,7 +21,7 @@ set wr_vecnames
 op
 ac dec 40 1e5 1e10
 wrdata ac_hi.txt v(out)
-alterparam rng={vdd}
+alterparam rng=1
 reset
 op
 ac dec 40 1e5 1e10

@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 vbench vb 0 {vdd}
 iref vb iref dc 10u
 rref vb iref 10meg
-vrng rs 0 pwl(0 {rng} 1 {rng})
+vrng rs 0 pwl(0 {rng*vdd} 1 {rng*vdd})
 rrng rs range 1k
 ipd 0 in dc 0
 iamb 0 in dc 0
@@ -22,7 +22,7 @@ meas dc hi0 find v(out) at=0
 meas dc hi20 find v(out) at=20u
 let shift_hi = 1000*(hi20 - hi0)
 echo "shift_hi_mv = $&shift_hi"
-alterparam rng={vdd}
+alterparam rng=1
 reset
 dc iamb 0 20u 10u
 meas dc lo0 find v(out) at=0

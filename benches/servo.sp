@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 vbench vb 0 {vdd}
 iref vb iref dc 10u
 rref vb iref 10meg
-vrng rs 0 pwl(0 {rng} 1 {rng})
+vrng rs 0 pwl(0 {rng*vdd} 1 {rng*vdd})
 rrng rs range 1k
 cpd in 0 200f
 rpd in 0 100meg
@@ -26,7 +26,7 @@ let ranges = 2
 let k = 0
 while k < ranges
   if k = 1
-    alterparam rng={vdd}
+    alterparam rng=1
     reset
   end
   alter ii acmag=0

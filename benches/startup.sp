@@ -6,7 +6,7 @@ vdd vdd 0 pwl(0 0 10u {vdd})
 vbench vb 0 pwl(0 0 10u {vdd})
 iref vb iref dc 10u
 rref vb iref 10meg
-vrng rs 0 pwl(0 0 10u {rng})
+vrng rs 0 pwl(0 0 10u {rng*vdd})
 rrng rs range 1k
 ipd 0 in dc 0
 cpd in 0 200f
@@ -20,7 +20,7 @@ set wr_singlescale
 set wr_vecnames
 tran 20n 400u 0 50n uic
 wrdata startup_hi.txt v(out)
-alterparam rng={vdd}
+alterparam rng=1
 reset
 tran 20n 400u 0 50n uic
 wrdata startup_lo.txt v(out)

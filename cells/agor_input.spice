@@ -5,16 +5,16 @@ xm2 o1 in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.4 nf=2 ad=0.58 as=1.16 pd=4.58
 xm9 o1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=0.5 nf=14 ad=16.2 as=18.6 pd=116 ps=133 $ 14 pb units, 0.14 mA for M2 and M11
 xm11 fb g o1 o1 sky130_fd_pr__pfet_01v8 w=16 l=0.2 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 $ R_f 2.05k at 40 uA, l 0.2 for gds
 xm10 g g vb11 vb11 sky130_fd_pr__pfet_01v8 w=8 l=0.2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ half of M11 at its density, R_G = 2 R_f
-xm12 g nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ two nb units, 20 uA
+xm12 g nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=1.5 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2 $ 23 uA on nb, long for low flicker at g
 xm1 in sink vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low gm1 for noise, 40 to 60 uA
 
 * range share, 2.5 units of M11
 xm11b fb gb o1 o1 sky130_fd_pr__pfet_01v8 w=40 l=0.2 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.5
 xm10b gb gb vb11 vb11 sky130_fd_pr__pfet_01v8 w=20 l=0.2 nf=5 ad=3.48 as=3.48 pd=25.7 ps=25.7
-xm12b gb nbs vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=5 ad=3.48 as=3.48 pd=25.7 ps=25.7
-xm9b o1 pbs vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=10 ad=11.6 as=13.9 pd=82.9 ps=99.5 $ supplies M11b's 0.1 mA
-xm1b in nbs vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.5 $ returns M11b's 0.1 mA
-xm13b vb11 pbs vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=5 ad=6.96 as=6.96 pd=49.7 ps=49.7 $ feeds M10b so vb11 holds
+xm12b gb nbs vss vss sky130_fd_pr__nfet_01v8 w=30 l=1.5 nf=5 ad=5.22 as=5.22 pd=37.7 ps=37.7
+xm9b o1 pbs vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.3 ps=82.9 $ supplies M11b's 80 uA
+xm1b in nbs vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 $ returns M11b's 80 uA
+xm13b vb11 pbs vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=6 ad=6.96 as=9.28 pd=49.7 ps=66.3 $ feeds M10b so vb11 holds
 
 * switches
 xsg gb rng o1 o1 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks M11b's gate at its source

@@ -1,0 +1,64 @@
+AGOR operating point, both ranges
+.include "$ROOT/cells/agor_channel.spice"
+
+.param rng=0
+vdd vdd 0 {vdd}
+vbench vb 0 {vdd}
+iref vb iref dc 10u
+rref vb iref 10meg
+vrng rs 0 pwl(0 {rng*vdd} 1 {rng*vdd})
+rrng rs range 1k
+ipd 0 in dc 0
+cpd in 0 200f
+rpd in 0 100meg
+xdut in out range iref vdd 0 agor_channel
+cload out 0 100f
+
+.control
+set num_threads=1
+let k = 0
+while k < 2
+  if k = 1
+    alterparam rng=1
+    reset
+  end
+  op
+  if k = 0
+    set tag = hi
+  else
+    set tag = lo
+  end
+  let node_in = v(in)
+  let node_o1 = v(xdut.xcore.o1)
+  let node_g = v(xdut.xcore.xinput.g)
+  let node_a = v(xdut.xcore.xpostamp.a)
+  let node_out = v(out)
+  let node_sink = v(xdut.sink)
+  let node_vb11 = v(xdut.xcore.vb11)
+  let node_vref = v(xdut.xcore.vref)
+  let node_vshare = v(xdut.xcore.vshare)
+  let node_pb = v(xdut.xcore.pb)
+  let node_nb = v(xdut.xcore.nb)
+  let node_o1r = v(xdut.xcore.xbias.o1r)
+  let node_inr = v(xdut.xcore.xbias.inr)
+  let node_ar = v(xdut.xcore.xbias.ar)
+  let idd = -1000*i(vdd)
+  echo "in_{$tag}_v = $&node_in"
+  echo "o1_{$tag}_v = $&node_o1"
+  echo "g_{$tag}_v = $&node_g"
+  echo "a_{$tag}_v = $&node_a"
+  echo "out_{$tag}_v = $&node_out"
+  echo "sink_{$tag}_v = $&node_sink"
+  echo "vb11_{$tag}_v = $&node_vb11"
+  echo "vref_{$tag}_v = $&node_vref"
+  echo "vshare_{$tag}_v = $&node_vshare"
+  echo "pb_{$tag}_v = $&node_pb"
+  echo "nb_{$tag}_v = $&node_nb"
+  echo "o1r_{$tag}_v = $&node_o1r"
+  echo "inr_{$tag}_v = $&node_inr"
+  echo "ar_{$tag}_v = $&node_ar"
+  echo "idd_{$tag}_ma = $&idd"
+  let k = k + 1
+end
+.endc
+.end
