@@ -272,7 +272,16 @@ def _stimulus_edges(time, stimulus, detect):
     return edges
 
 
-def pulse_heights(time, v, stimulus, before=4e-9, top=4e-9, detect=0.01):
+def _drift_line(time, v, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise ValueError(f"fewer than three samples between {start:g} and {stop:g} s")
+    return np.polyfit(time[inside], v[inside], 1)
+
+
+def pulse_heights(time, v, stimulus, before=4e-9, top=4e-9, drift=20e-9, detect=0.01):
+    # the baseline is the straight line through the quiet record before the pulse, taken
+    # at the top window, so a servo still settling after a range change adds no error
     time = _scale(time, "time")
     v = _trace(time, v, "output", real=True)
     stimulus = _trace(time, stimulus, "stimulus", real=True)
@@ -281,15 +290,16 @@ def pulse_heights(time, v, stimulus, before=4e-9, top=4e-9, detect=0.01):
     previous = time[0]
     for leave, rise, reach, drop, fall, back in _stimulus_edges(time, stimulus, detect):
         first = leave - before
-        if first < previous:
-            raise ValueError(f"no quiet {before:g} s before the pulse at {rise:g} s")
+        if leave - max(before, drift) < previous:
+            raise ValueError(f"no quiet {max(before, drift):g} s before the pulse at {rise:g} s")
         if drop - top < reach:
             raise ValueError(f"pulse at {rise:g} s is shorter than the {top:g} s top window")
 
         current_step = _window_mean(time, stimulus, drop - top, drop) - _window_mean(time, stimulus, first, leave)
         baseline = _window_mean(time, v, first, leave)
+        line = _drift_line(time, v, leave - drift, leave)
         settled = _window_mean(time, v, drop - top, drop)
-        output_step = settled - baseline
+        output_step = settled - float(np.polyval(line, drop - top / 2))
         zt = abs(output_step / current_step)
         if zt == 0:
             raise ValueError(f"output does not move for the pulse at {rise:g} s")

@@ -209,9 +209,9 @@ def _ac(folder):
     return figures
 
 
-def _margins(folder, stem, prefix, unit, scale):
+def _margins(folder, stem, prefix, unit, scale, names=("hi", "lo")):
     margins, crossovers = [], []
-    for name in ("hi", "lo"):
+    for name in names:
         data = read_wrdata(folder / f"{stem}_{name}.txt")
         margin, crossover = measure.phase_margin(data.scale, data.complex("t"))
         margins.append((f"pm_{name}_deg", margin))
@@ -220,7 +220,8 @@ def _margins(folder, stem, prefix, unit, scale):
 
 
 def _loop(folder):
-    return _margins(folder, "loop", "fc", "mhz", 1e6)
+    # rep is the replica input stage inside the bias block, high range only
+    return _margins(folder, "loop", "fc", "mhz", 1e6, ("hi", "lo", "rep"))
 
 
 def _servo(folder):
@@ -242,6 +243,16 @@ def _noise(folder):
     return figures
 
 
+RANGE_EDGE_V = 0.3
+
+
+def _range_edge(time, level, after):
+    # the servo settles again after a range change, so recovery is judged before it
+    ref = np.interp(after, time, level)
+    moved = (time > after) & (np.abs(level - ref) > RANGE_EDGE_V)
+    return float(time[moved][0]) if moved.any() else None
+
+
 def _pulse(folder):
     data = read_wrdata(folder / "pulse.txt")
     time = data.scale
@@ -258,8 +269,11 @@ def _pulse(folder):
         if abs(step / PULSE_STEP_A - 1) <= PULSE_STEP_TOLERANCE:
             ordinary[kind].append(pulse)
         elif step > OVERLOAD_RATIO * PULSE_STEP_A:
-            stop = pulses[index + 1].first if index + 1 < len(pulses) else None
-            overload.append((kind, pulse, stop))
+            stops = [_range_edge(time, level, pulse.end)]
+            if index + 1 < len(pulses):
+                stops.append(pulses[index + 1].first)
+            stops = [stop for stop in stops if stop is not None]
+            overload.append((kind, pulse, min(stops) if stops else None))
         else:
             raise PostError(f"pulse at {pulse.start * 1e9:.3f} ns steps {step * 1e6:.3g} uA, "
                             f"neither {PULSE_STEP_A * 1e6:g} uA nor an overload")
@@ -284,11 +298,18 @@ def _pulse(folder):
     return figures
 
 
+STARTUP_FIRST_SAMPLE_S = 1e-7
+
+
 def _startup(folder):
     times = {}
     for name in ("hi", "lo"):
         data = read_wrdata(folder / f"startup_{name}.txt")
-        times[name] = measure.settling_time(data.scale, data.real("v(out)"), STARTUP_BAND_V, start=0.0)
+        # a transient with uic writes no sample at t = 0, so the record opens one step after the ramp starts
+        first = float(data.scale[0])
+        if first > STARTUP_FIRST_SAMPLE_S:
+            raise PostError(f"startup_{name}.txt opens at {first:g} s, later than the ramp's start")
+        times[name] = first + measure.settling_time(data.scale, data.real("v(out)"), STARTUP_BAND_V, start=first)
     return [("settle_us", max(times.values()) * 1e6),
             ("settle_hi_us", times["hi"] * 1e6), ("settle_lo_us", times["lo"] * 1e6)]
 

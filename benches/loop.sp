@@ -1,4 +1,4 @@
-AGOR input-stage loop gain at fb, Tian's method
+AGOR input-stage loop gain at fb, and the replica's, Tian's method
 .include "$ROOT/cells/agor_channel.spice"
 
 .param rng=0
@@ -10,20 +10,38 @@ vrng rs 0 pwl(0 {rng*vdd} 1 {rng*vdd})
 rrng rs range 1k
 cpd in 0 200f
 rpd in 0 100meg
-xdut in fb out range iref sink sink vdd 0 agor_core
+xdut in fb inr fbr out range iref sink sink vdd 0 agor_core
 cload out 0 100f
 
-* break between M11's drain and the input
+* breaks between M11's drain and the input, and between M11r's drain and the replica's input
 vi fb in dc 0 ac 0
 ii 0 fb dc 0 ac 0
+vir fbr inr dc 0 ac 0
+iir 0 fbr dc 0 ac 0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-let ranges = 2
 let k = 0
-while k < ranges
+
+* replica, high range
+alter vir acmag=1
+ac dec 40 1e5 1e10
+set first = $curplot
+let vx1 = v(fbr)
+let iv1 = i(vir)
+alter vir acmag=0
+alter iir acmag=1
+ac dec 40 1e5 1e10
+let vx2 = v(fbr)
+let iv2 = i(vir)
+let t = -1/(1-1/(2*({$first}.iv1*vx2 - {$first}.vx1*iv2) + {$first}.vx1 + iv2))
+wrdata loop_rep.txt t
+alter iir acmag=0
+
+
+while k < 2
   if k = 1
     alterparam rng=1
     reset

@@ -40,7 +40,7 @@ while k < 2
   let node_pb = v(xdut.xcore.pb)
   let node_nb = v(xdut.xcore.nb)
   let node_o1r = v(xdut.xcore.xbias.o1r)
-  let node_inr = v(xdut.xcore.xbias.inr)
+  let node_inr = v(xdut.inr)
   let node_ar = v(xdut.xcore.xbias.ar)
   let idd = -1000*i(vdd)
   echo "in_{$tag}_v = $&node_in"

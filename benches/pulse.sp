@@ -5,15 +5,15 @@ vdd vdd 0 {vdd}
 vbench vb 0 {vdd}
 iref vb iref dc 10u
 rref vb iref 10meg
-* high range, low range from 1.5 us, high range again from 3 us
-vrng rs 0 pwl(0 0 1.5u 0 1.5002u {vdd} 3u {vdd} 3.0002u 0)
+* high range, low range from 2.5 us, high range again from 4 us
+vrng rs 0 pwl(0 0 2.5u 0 2.5002u {vdd} 4u {vdd} 4.0002u 0)
 rrng rs range 1k
 iamb 0 in dc 20u
-* 5 uA pulses of 20 ns at 1, 2.5 and 4 us, then a 100 uA overload at 5 us
+* 5 uA pulses of 20 ns at 1, 3.5 and 5 us, and a 100 uA overload at 1.5 us
 ipd 0 pd pwl(0 0 1u 0 1.001u 5u 1.02u 5u 1.021u 0
-+ 2.5u 0 2.501u 5u 2.52u 5u 2.521u 0
-+ 4u 0 4.001u 5u 4.02u 5u 4.021u 0
-+ 5u 0 5.001u 100u 5.02u 100u 5.021u 0)
++ 1.5u 0 1.501u 100u 1.52u 100u 1.521u 0
++ 3.5u 0 3.501u 5u 3.52u 5u 3.521u 0
++ 5u 0 5.001u 5u 5.02u 5u 5.021u 0)
 vpd pd in 0
 cpd in 0 200f
 rpd in 0 100meg
@@ -24,7 +24,7 @@ cload out 0 100f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.05n 6.5u 0 0.1n
+tran 0.05n 5.5u 0 0.1n
 wrdata pulse.txt v(out) i(vpd) v(range)
 .endc
 .end

@@ -11,7 +11,7 @@ rrng rs range 1k
 cpd in 0 200f
 rpd in 0 100meg
 ipd 0 in dc 0
-xdut in in out range iref sinks sinkm vdd 0 agor_core
+xdut in in inr inr out range iref sinks sinkm vdd 0 agor_core
 cload out 0 100f
 
 * break between the servo output and M1's gate

@@ -1,19 +1,19 @@
-.subckt agor_bias iref vb11 vref vshare pb nb ibs vdd vss
+.subckt agor_bias iref vb11 vref vshare pb nb pbu ibs inr fbr vdd vss
 
 * reference, wide-swing cascode
 xmn0c iref ncas n0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode of the nb unit
 xmn0 n0 iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nb unit, 10 uA
 xmcas ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the nb unit near 0.3 V, the mid drain level of its copies
-xmpcas ncas pbr vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmpcas ncas pbu vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xmleak ncas vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ start-up, keeps the cascodes from resting off
-xmn1c pbr ncas n1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn1c pbu ncas n1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn1 n1 iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp0 pbr pbr vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ pb unit, 10 uA
+xmp0 pbu pbu vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ pb unit, 10 uA
 
 * line filters, corner near 40 kHz
 xrnb iref nb vss sky130_fd_pr__res_high_po w=0.35 l=380 $ 400k
 xcnb nb vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF
-xrpb pbr pb vss sky130_fd_pr__res_high_po w=0.35 l=380
+xrpb pbu pb vss sky130_fd_pr__res_high_po w=0.35 l=380
 xcpb pb vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * servo tail reference, 2 uA
@@ -29,7 +29,7 @@ xcvb vb11 vss sky130_fd_pr__cap_mim_m3_1 w=87 l=87 $ 15 pF, keeps vb11 quiet abo
 * half-scale replica of agor_input, high range, no photocurrent
 xm2r o1r inr vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm9r o1r pb vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9
-xm11r inr gr o1r o1r sky130_fd_pr__pfet_01v8 w=20 l=0.2 nf=5 ad=3.48 as=3.48 pd=25.7 ps=25.7 $ 1.25 M11 at 40 uA, so I11 = 32 uA
+xm11r fbr gr o1r o1r sky130_fd_pr__pfet_01v8 w=20 l=0.2 nf=5 ad=3.48 as=3.48 pd=25.7 ps=25.7 $ 1.25 M11 at 40 uA, so I11 = 32 uA
 xm10r gr gr vb11 vb11 sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm12r gr nb vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
 xm1r inr nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 $ four nb units set I11r

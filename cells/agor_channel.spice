@@ -1,8 +1,8 @@
-.subckt agor_core in fb out range iref sinks sinkm vdd vss
-xinput in fb o1 range sinkm vb11 pb nb vdd vss agor_input
+.subckt agor_core in fb inr fbr out range iref sinks sinkm vdd vss
+xinput in fb o1 range sinkm vb11 pb nb pbu iref vdd vss agor_input
 xpostamp o1 out vshare pb vdd vss agor_postamp
 xservo out vref sinks ibs vdd vss agor_servo
-xbias iref vb11 vref vshare pb nb ibs vdd vss agor_bias
+xbias iref vb11 vref vshare pb nb pbu ibs inr fbr vdd vss agor_bias
 
 * estimated wire loads, dropped once the core is drawn
 cw_in in vss 10f
@@ -13,5 +13,5 @@ cw_vb11 vb11 vss 5f
 .ends agor_core
 
 .subckt agor_channel in out range iref vdd vss
-xcore in in out range iref sink sink vdd vss agor_core
+xcore in in inr inr out range iref sink sink vdd vss agor_core
 .ends agor_channel

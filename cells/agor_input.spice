@@ -1,4 +1,4 @@
-.subckt agor_input in fb o1 range sink vb11 pb nb vdd vss
+.subckt agor_input in fb o1 range sink vb11 pb nb pbu nbu vdd vss
 
 * core
 xm2 o1 in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ gm2 0.6 mS at 0.1 mA, 1.2x gm11 so the loop keeps 55 deg
@@ -17,10 +17,12 @@ xm1b in nbs vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34
 xm13b vb11 pbs vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=6 ad=6.96 as=9.28 pd=49.7 ps=66.3 $ feeds M10b so vb11 holds
 
 * switches
+* the shares take the unfiltered lines: a filtered line kicked by their gate charge
+* needs microseconds to recover, and the shares are off in the high range
 xsg gb rng o1 o1 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks M11b's gate at its source
-xsp1 pbs rng pb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp1 pbs rng pbu vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsp2 pbs rng vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsn1 nbs rng nb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsn1 nbs rng nbu vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsn2 nbs rngb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * range buffer

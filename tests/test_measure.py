@@ -464,3 +464,18 @@ def test_worst_error_of_nothing_raises():
 ])
 def test_gain_error_in_both_orders(zt_hi, zt_lo, error):
     assert measure.gain_error_db(zt_hi, zt_lo) == pytest.approx(error, abs=1e-12)
+
+
+@pytest.mark.parametrize("slope", [1e5, -1e5])
+def test_pulse_height_on_drifting_baseline(slope):
+    # a first-order RC pulse riding on a ramp: the ramp is taken out, in both directions
+    resistance, tau, step = 2e3, 0.5e-9, 5e-6
+    time = np.arange(0, 200e-9, 0.05e-9)
+    stimulus = np.interp(time, [0, 100e-9, 101e-9, 120e-9, 121e-9, 200e-9], [0, 0, step, step, 0, 0])
+    response = np.zeros_like(time)
+    for k in range(1, time.size):
+        dt = time[k] - time[k - 1]
+        response[k] = response[k - 1] + (resistance * stimulus[k] - response[k - 1]) * dt / tau
+    v = 1.5 + slope * time + response
+    (pulse,) = measure.pulse_heights(time, v, stimulus)
+    assert pulse.zt_ohm == pytest.approx(resistance, rel=2e-3)

@@ -201,6 +201,25 @@ onoise_total_r.x1.r1_thermal = 4.071369e-04
                                    "m.x1.xm3.msky130_fd_pr__nfet_01v8": 2.0e-04 ** 2})
 
 
+def test_noise_parts_as_ngspice_45_prints_them(tmp_path):
+    # ngspice 45 joins a MOSFET's path with "." and its sources with "."
+    path = tmp_path / "noise_parts.txt"
+    path.write_text("""inoise_total.m.xdut.xm12.msky130_fd_pr__nfet_01v8 = 4.8e-08
+onoise_total = 3.4e-04
+onoise_total.m.xdut.xm12.msky130_fd_pr__nfet_01v8 = 2.2e-04
+onoise_total.m.xdut.xm12.msky130_fd_pr__nfet_01v8.1overf = 1.4e-04
+onoise_total.m.xdut.xm12.msky130_fd_pr__nfet_01v8.id = 1.7e-04
+onoise_total.m.xdut.xm5a.msky130_fd_pr__nfet_01v8 = 9.7e-05
+onoise_total.m.xdut.xm5a.msky130_fd_pr__nfet_01v8.rd = 3.6e-07
+onoise_total_rrng = 2.8e-08
+onoise_total_rrng_thermal = 2.8e-08
+""")
+    parts = read_noise_parts(path)
+    assert parts == pytest.approx({"m.xdut.xm12.msky130_fd_pr__nfet_01v8": 2.2e-04 ** 2,
+                                   "m.xdut.xm5a.msky130_fd_pr__nfet_01v8": 9.7e-05 ** 2,
+                                   "rrng": 2.8e-08 ** 2})
+
+
 # benches on own cases
 
 def test_ac_bench():
@@ -221,8 +240,8 @@ def test_ac_bench():
 def test_loop_benches(name, prefix, scale):
     values, _ = bench(name, CASES / name)
     unit = "mhz" if name == "loop" else "khz"
-    assert list(values) == ["pm_hi_deg", "pm_lo_deg", f"{prefix}_hi_{unit}", f"{prefix}_lo_{unit}"]
     table = cases.LOOP if name == "loop" else cases.SERVO
+    assert list(values) == [f"pm_{rng}_deg" for rng in table] + [f"{prefix}_{rng}_{unit}" for rng in table]
     for rng, (gain, p1, p2) in table.items():
         crossover = two_pole_crossover(gain, p1, p2)
         margin = 180 - math.degrees(math.atan(crossover / p1) + math.atan(crossover / p2))

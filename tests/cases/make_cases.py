@@ -124,7 +124,7 @@ def write_pulse(folder, pulses=PULSES, range_edges=RANGE_EDGES):
 # bench cases
 
 AC = {"hi": (ZT_HI, 250e6, 0.9), "lo": (ZT_LO, 500e6, 0.6)}
-LOOP = {"hi": (30.0, 20e6, 600e6), "lo": (10.0, 50e6, 1.5e9)}
+LOOP = {"hi": (30.0, 20e6, 600e6), "lo": (10.0, 50e6, 1.5e9), "rep": (20.0, 5e6, 200e6)}
 SERVO = {"hi": (1e4, 4.0, 400e3), "lo": (2.5e3, 4.0, 400e3)}
 NOISE = (8e-12, 80e6)
 NOISE_PARTS = [("m.xchan.xin.m2", 2.1e-9), ("r.xchan.xin.rg", 3.4e-10), ("m.xchan.xin.m11", 5.6e-9),
