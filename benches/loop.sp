@@ -10,7 +10,11 @@ vrng rs 0 pwl(0 {rng*vdd} 1 {rng*vdd})
 rrng rs range 1k
 cpd in 0 200f
 rpd in 0 100meg
-xdut in fb inr fbr out range iref sink sink vdd 0 agor_core
+xdut in fb inr fbr out range iref sinks sinkm vdd 0 agor_core
+
+* the servo closes at dc and is held still above it, so these breaks see the input stage alone
+lservo sinks sinkm 1e6
+cservo sinkm 0 1
 cload out 0 100f
 
 * breaks between M11's drain and the input, and between M11r's drain and the replica's input

@@ -43,6 +43,7 @@ while k < 2
   let node_inr = v(xdut.inr)
   let node_ar = v(xdut.xcore.xbias.ar)
   let idd = -1000*i(vdd)
+  let offset = 1000*(node_o1 - node_o1r)
   echo "in_{$tag}_v = $&node_in"
   echo "o1_{$tag}_v = $&node_o1"
   echo "g_{$tag}_v = $&node_g"
@@ -58,6 +59,7 @@ while k < 2
   echo "inr_{$tag}_v = $&node_inr"
   echo "ar_{$tag}_v = $&node_ar"
   echo "idd_{$tag}_ma = $&idd"
+  echo "o1_offset_{$tag}_mv = $&offset"
   let k = k + 1
 end
 .endc

@@ -1,0 +1,64 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was built, with its cause and the fix now in the cells.
+Figures are from the schematic at tt unless another corner is named.
+
+Low range short of 54 dBohm with M11 at L = 0.15 um
+   The first input stage gave 267 Ohm in the low range against 523 Ohm for 1/(4 g_m11).
+   At L = 0.15 um and 0.3 V across it, g_ds11 is a quarter of g_m11, and the low range
+   puts four of them on the input node.  M11, M11b, M10 and M10b moved to L = 0.2 um, and
+   vb11 was raised so that o1 - in sits at 0.4 V.
+
+Low range still 15 % short with a share of three units
+   With three units of M11 in M11b the low range gave 432 Ohm against 510 Ohm, because
+   g_ds11 and the finite loop gain cost the low range more than the high one.  The share is
+   now 2.5 units (M11 four fingers, M11b ten), and M9b, M1b, M10b and M12b follow it.
+
+Ringing loop with g_m2 at 2.5 g_m11
+   M2 at 8/0.15 um gave g_m2 = 1.2 mS, 48 degrees of loop phase margin and 3.3 dB of
+   peaking.  M2 is now 4/0.4 um at 0.1 mA (0.6 mS), which leaves 56 degrees and 0.45 dB.
+
+Noise at 191 nA rms in the first whole channel
+   M12 made 41 % of the output noise power, half of it flicker, and the replica's own gate
+   network, the vb11 chain source and M5 added most of the rest through vb11 and node a.
+   M12 and M12r are now long devices (L = 1.5 um) on the nb line, vb11 carries 15 pF,
+   and the post-amplifier runs at 0.5 mA with wider and longer M5 units.  The channel reads
+   115 nA rms.
+
+Every nb copy 12 % to 25 % high
+   The wide-swing cascode of the reference held the nb unit at 0.11 V of V_ds, so copies
+   at higher drain voltages carried more than 10 uA per unit and I11 came out at 49 uA
+   instead of 40 uA.  ncas now comes from a 0.42/1 um diode, which holds the unit at
+   0.28 V, in the middle of its copies' drain levels.
+
+Reference that could rest with no current
+   With ncas at 0 V every cascode of the bias block is off and pb and ncas cannot start
+   each other.  A 0.42/20 um PMOS from vdd to ncas keeps a small current in the ncas diode.
+
+Post-amplifier sized for o1 = 1.15 V
+   The input stage holds o1 near 1.3 V, where the first post-amplifier (M5 at 0.46/0.15 um)
+   took far more than 0.2 mA and gave a gain near 0.85.  M5 is now two 3.2/0.6 um units and
+   the share ratio k is 2.5 (M6 four units, M6s six), which gives 0.98 from o1 to a.
+
+Scratch decks that disagreed with the sign-off runs
+   Decks run without the kit's start-up file (ngbehavior=hsa) put g at 0.19 V where the
+   sign-off runs put it at 0.23 V.  Every figure in this project now comes from
+   `signoff sim`, and scratch decks use its start-up file.
+
+Pulse gain off by 1.1 dB after a range change
+   Connecting the share gates (about 1 pF) to the filtered pb and nb lines kicked the lines,
+   which then took several microseconds to recover through their 400 kOhm filters, so the
+   low-range pulse 1 us after the change read 55.4 dBohm.  The switched share lines now come
+   from the unfiltered diode nodes (pbu and the iref node).  The shares are off in the high
+   range, where the noise row applies.
+
+Servo drift read as pulse height
+   The servo still moves the output by a few mV/us for about 1 us after a range change,
+   which took 0.5 dB from the low-range pulse.  The pulse measurement now takes its baseline
+   as the straight line through the 20 ns before each pulse.
+
+Loop bench and operating-point bench lost their vectors
+   A vector made after the first analysis lives in that analysis's plot, so the loop
+   counter of the loop bench vanished at the next one and the bench stopped.  The counter
+   is now made before any analysis.
