@@ -44,6 +44,7 @@ while k < 2
   let node_ar = v(xdut.xcore.xbias.ar)
   let idd = -1000*i(vdd)
   let offset = 1000*(node_o1 - node_o1r)
+  let across11 = node_o1 - node_in
   echo "in_{$tag}_v = $&node_in"
   echo "o1_{$tag}_v = $&node_o1"
   echo "g_{$tag}_v = $&node_g"
@@ -60,6 +61,7 @@ while k < 2
   echo "ar_{$tag}_v = $&node_ar"
   echo "idd_{$tag}_ma = $&idd"
   echo "o1_offset_{$tag}_mv = $&offset"
+  echo "o1_in_{$tag}_v = $&across11"
   let k = k + 1
 end
 .endc
