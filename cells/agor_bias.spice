@@ -22,7 +22,7 @@ xms ns nb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 
 
 * vb11 = vgs2 + 0.4 V, so o1 - in stays near 0.4 V
 xmch vb11 pb vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=0.5 nf=14 ad=16.2 as=18.6 pd=116 ps=133 $ a copy of M9: 0.1 mA chain plus 35 uA for M10 and M10r
-xrch vb11 ch vss sky130_fd_pr__res_high_po w=2.85 l=36 $ 3.8k, 0.4 V, low and wide so errors move vb11 little
+xrch vb11 ch vss sky130_fd_pr__res_high_po w=2.85 l=30 $ 3.2k, 0.36 V, low and wide so errors move vb11 little
 xmdch ch ch vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ a copy of M2 at its current, so ch tracks in
 xcvb vb11 vss sky130_fd_pr__cap_mim_m3_1 w=87 l=87 $ 15 pF, keeps vb11 quiet above 0.5 MHz
 
@@ -37,11 +37,11 @@ xcinr inr vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, dominant pole of the 
 
 * half-scale replica of agor_postamp, share device diode-connected
 xm5ra ar o1r vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.6 ad=0.928 as=0.928 pd=6.98 ps=6.98
-xm6ra ar ar vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ two M6 units and three M6s units
-xm6rb ar ar vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xm6rc ar ar vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xm6rd ar ar vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xm6re ar ar vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xm6ra ar ar vdd vdd sky130_fd_pr__pfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48 $ two M6 units and three M6s units
+xm6rb ar ar vdd vdd sky130_fd_pr__pfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
+xm6rc ar ar vdd vdd sky130_fd_pr__pfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
+xm6rd ar ar vdd vdd sky130_fd_pr__pfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
+xm6re ar ar vdd vdd sky130_fd_pr__pfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
 xm7r outr pb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=3 ad=4.64 as=4.64 pd=33.2 ps=33.2
 xm8r vss ar outr outr sky130_fd_pr__pfet_01v8 w=40 l=0.175 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9
 
