@@ -35,7 +35,7 @@ while k < 2
   let node_out = v(out)
   let node_sink = v(xdut.sink)
   let node_vb11 = v(xdut.xcore.vb11)
-  let node_vref = v(xdut.xcore.vref)
+  let node_o1ref = v(xdut.xcore.o1ref)
   let node_vshare = v(xdut.xcore.vshare)
   let node_pb = v(xdut.xcore.pb)
   let node_nb = v(xdut.xcore.nb)
@@ -52,7 +52,7 @@ while k < 2
   echo "out_{$tag}_v = $&node_out"
   echo "sink_{$tag}_v = $&node_sink"
   echo "vb11_{$tag}_v = $&node_vb11"
-  echo "vref_{$tag}_v = $&node_vref"
+  echo "o1ref_{$tag}_v = $&node_o1ref"
   echo "vshare_{$tag}_v = $&node_vshare"
   echo "pb_{$tag}_v = $&node_pb"
   echo "nb_{$tag}_v = $&node_nb"

@@ -1,4 +1,4 @@
-.subckt agor_bias iref vb11 vref vshare pb nb pbu ibs inr fbr vdd vss
+.subckt agor_bias iref vb11 o1ref vshare pb nb pbu ibs inr fbr vdd vss
 
 * reference, wide-swing cascode
 xmn0c iref ncas n0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode of the nb unit
@@ -35,19 +35,17 @@ xm12r gr nb vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.6 ps
 xm1r inr nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 $ four nb units set I11r
 xcinr inr vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, dominant pole of the replica loop
 
-* half-scale replica of agor_postamp, share device diode-connected
+* half-scale replica of agor_postamp's gain stage, share device diode-connected
 xm5ra ar o1r vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.6 ad=0.928 as=0.928 pd=6.98 ps=6.98
 xm6ra ar ar vdd vdd sky130_fd_pr__pfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48 $ two M6 units and three M6s units
 xm6rb ar ar vdd vdd sky130_fd_pr__pfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
 xm6rc ar ar vdd vdd sky130_fd_pr__pfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
 xm6rd ar ar vdd vdd sky130_fd_pr__pfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
 xm6re ar ar vdd vdd sky130_fd_pr__pfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
-xm7r outr pb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=3 ad=4.64 as=4.64 pd=33.2 ps=33.2
-xm8r vss ar outr outr sky130_fd_pr__pfet_01v8 w=40 l=0.175 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9
 
 * reference filters
 xrsh ar vshare vss sky130_fd_pr__res_high_po w=0.35 l=380
 xcsh vshare vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xrvr outr vref vss sky130_fd_pr__res_high_po w=0.35 l=95 $ 100k
-xcvr vref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xrvr o1r o1ref vss sky130_fd_pr__res_high_po w=0.35 l=95 $ 100k
+xcvr o1ref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .ends agor_bias

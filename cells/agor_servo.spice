@@ -1,5 +1,4 @@
-* agor_servo
-.subckt agor_servo out vref sink ibs vdd vss
+.subckt agor_servo inp inn sink ibs vdd vss
 
 * reference diode
 xmref1 ibs ibs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units share the 2 uA of ibs
@@ -25,10 +24,15 @@ xmtail2 tail nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 p
 xmtail3 tail nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four units give 0.4 uA of tail
 xmtail4 tail nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four units give 0.4 uA of tail
 
+* input isolation
+* inn sits on o1, so the pair's gate charge is kept off the input stage's loop
+xrinp inp inpf vss sky130_fd_pr__res_high_po w=0.35 l=190 $ 200k, corner near 20 MHz with the pair's gate
+xrinn inn innf vss sky130_fd_pr__res_high_po w=0.35 l=190 $ 200k
+
 * input pair
-* out drives the device on the mirror's diode side, so a rise of out raises sink.
-xmpair1 fold1 out tail vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ weak inversion at 0.2 uA, gm near 5 uS
-xmpair2 fold2 vref tail vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ weak inversion at 0.2 uA, gm near 5 uS
+* inp drives the device on the mirror's diode side, so a rise of inp raises sink.
+xmpair1 fold1 inpf tail vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ weak inversion at 0.2 uA, gm near 5 uS
+xmpair2 fold2 innf tail vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ weak inversion at 0.2 uA, gm near 5 uS
 
 * cascode line
 * xmcasref runs near 4 uA per square while the cascodes stay in weak inversion.
