@@ -20,7 +20,7 @@ xcpb pb vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xmsc ibs ncas ns vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xms ns nb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
-* vb11 = vgs2 + 0.4 V, so o1 - in stays near 0.4 V
+* vb11 = vgs2 + 0.36 V, so o1 - in stays near 0.36 V
 xmch vb11 pb vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=0.5 nf=14 ad=16.2 as=18.6 pd=116 ps=133 $ a copy of M9: 0.1 mA chain plus 35 uA for M10 and M10r
 xrch vb11 ch vss sky130_fd_pr__res_high_po w=2.85 l=30 $ 3.2k, 0.36 V, low and wide so errors move vb11 little
 xmdch ch ch vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ a copy of M2 at its current, so ch tracks in

@@ -1,12 +1,12 @@
 .subckt agor_input in fb o1 range sink vb11 pb nb pbu nbu vdd vss
 
 * core
-xm2 o1 in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ gm2 0.6 mS at 0.1 mA, 1.2x gm11 so the loop keeps 55 deg
+xm2 o1 in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ gm2 0.64 mS at 0.1 mA, 1.5 gm11, so the loop keeps 56 deg
 xm9 o1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=0.5 nf=14 ad=16.2 as=18.6 pd=116 ps=133 $ 14 pb units, 0.14 mA for M2 and M11
-xm11 fb g o1 o1 sky130_fd_pr__pfet_01v8 w=16 l=0.2 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 $ R_f 2.05k at 40 uA, l 0.2 for gds
-xm10 g g vb11 vb11 sky130_fd_pr__pfet_01v8 w=8 l=0.2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ half of M11 at its density, R_G = 2 R_f
+xm11 fb g o1 o1 sky130_fd_pr__pfet_01v8 w=16 l=0.2 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 $ R_f 2.3k at 34 uA, l 0.2 against g_ds
+xm10 g g vb11 vb11 sky130_fd_pr__pfet_01v8 w=8 l=0.2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ R_G = 1/gm10 = 3.8k, 1.6 R_f
 xm12 g nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=1.5 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2 $ 23 uA on nb, long for low flicker at g
-xm1 in sink vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low gm1 for noise, 40 to 60 uA
+xm1 in sink vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm1 0.11 mS for noise, 35 to 55 uA
 
 * range share, 2.5 units of M11
 xm11b fb gb o1 o1 sky130_fd_pr__pfet_01v8 w=40 l=0.2 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.5
