@@ -1,0 +1,49 @@
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+# prints the README's results table from a whole signoff run; the rows of the locked limits only
+
+
+def limit_text(spec):
+    parts = []
+    if "min" in spec:
+        parts.append(f">= {spec['min']:g}")
+    if "max" in spec:
+        parts.append(f"<= {spec['max']:g}")
+    return " and ".join(parts) + f" {spec.get('unit', '')}".rstrip()
+
+
+def main(argv=None):
+    args = sys.argv[1:] if argv is None else argv
+    values_path = Path(args[0] if args else "build/signoff/agor/spec/values.csv")
+    limits_path = Path(args[1] if len(args) > 1 else "signoff/agor.limits.toml")
+    if not values_path.is_file():
+        raise SystemExit(f"results: {values_path} is missing; run signoff run first")
+    specs = tomllib.loads(limits_path.read_text())["spec"]
+
+    found = {}
+    with values_path.open(newline="") as handle:
+        for row in csv.DictReader(handle):
+            found.setdefault(row["row"], []).append((row["where"], float(row["value"]), row["netlist"]))
+
+    for spec in specs:
+        runs = found.get(spec["name"])
+        if not runs:
+            print(f"| {spec['name']} | {limit_text(spec)} | not measured | |")
+            continue
+        typical = [value for where, value, _ in runs if where == "tt"]
+        low, high = spec.get("min"), spec.get("max")
+
+        def excess(item):
+            value = item[1]
+            return max((low - value) if low is not None else -1e30, (value - high) if high is not None else -1e30)
+
+        where, value, netlist = max(runs, key=excess)
+        shown = f"{typical[0]:.4g}" if typical else "(samples only)"
+        print(f"| {spec['name']} | {limit_text(spec)} | {shown} | {value:.4g} at {where} ({netlist}) |")
+
+
+if __name__ == "__main__":
+    main()

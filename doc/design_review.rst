@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first cut.  The first review found
+findings 1 to 11, the second added cases S1 and S2.  The table gives each failing case as
+it was found, its severity, the fix as built, and the run that covers it with its result.
+Results come from the schematic with estimated wire loads, from ``signoff run
+signoff/agor.toml`` (all five corners) unless a run names one corner, and from the
+operating-point bench (``signoff sim signoff/agor.toml op --corner C``) where a node level
+is quoted.  Nothing in this table comes from a drawn layout or from the model, which are
+not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by, result
+   * - 1
+     - Input stage rings with g_m2 near 4 mS: Q = 5 at tt.
+     - high
+     - g_m2 = 0.64 mS against g_m11 = 0.43 mS (M2 4/0.4 um at 0.1 mA), no capacitor at g,
+       loop broken at fb.  A first cut with g_m2 = 1.2 mS gave 48 degrees and 3.3 dB.
+     - loop bench: tia_pm_hi 55.6 to 57.0 degrees, tia_pm_lo 78.1 to 78.9 degrees;
+       ac bench: peak_hi at most 0.57 dB, all corners.  Met.
+   * - 2
+     - Post-amplifier gain moves by up to 7 dB at ff_hot because the share source is a
+       fixed mirror.
+     - high
+     - Share source M6s on vshare, the gate of the replica's diode-connected share device,
+       so k = 2.5 is a count of equal units at every corner.
+     - ac bench gain_hi 64.4 to 67.0 dBohm; pulse bench main at most 1.71 dB (ff_hot),
+       0.95 dB at ss_cold.  Met.
+   * - 3
+     - Low-range start-up misses 200 us at ss_hot.
+     - high
+     - OTA g_m near 5 uS from a weak-inversion pair at 0.4 uA of tail, C_I = 9.9 pF.
+       The servo's crossover is lower than planned (16 kHz high, 4 kHz low at tt)
+       because g_m1 is 0.11 mS, but the output starts close to its final level.
+     - startup bench: 29 to 84 us over the corners (ff_hot slowest).  Met.
+   * - 4
+     - Follower M8 in deep subthreshold, node a and out levels do not fit at ss_cold.
+     - high
+     - M8 80/0.175 um in its own well at 0.7 uA/um, k = 2.5.  At ss_cold a = 0.52 V and
+       M5 keeps 0.11 V above its vdsat.
+     - op bench at ss_cold: a 0.52 V, out 1.43 V, M7 0.16 V above its vdsat; ac bench
+       gain_hi 64.4 dBohm and bw_lo 488 MHz at ss_cold.  Met.
+   * - 5
+     - M11 near triode at ff_hot (V_sd11 about 0.17 V).
+     - medium
+     - vb11 from a copy of M2 and M9 with a 3.2 kOhm drop, so o1 - in tracks V_gs2 plus
+       0.36 V.
+     - op bench at ff_hot: V_sd11 0.40 V against a vdsat of 0.14 V.  Met.
+   * - 6
+     - Noise table left out the mirror lines and understated the post-amplifier
+       (100 to 148 nA).
+     - medium
+     - pb and nb filtered by 400 kOhm and 10 pF (40 kHz), M12 long (L = 1.5 um), vb11
+       decoupled with 15 pF, post-amplifier at 0.5 mA.
+     - noise bench: in_hi_narms 114 to 121 nA rms; the three largest contributors are
+       printed (M12, then M10 and M5 at tt).  Met.
+   * - 7
+     - Gate-network current of 5 uA cannot give R_G = 3 R_f.
+     - medium
+     - I10 = 23 uA, R_G = 1/g_m10 = 3.8 kOhm = 1.6 R_f.
+     - loop and noise benches as above.  Met.
+   * - 8
+     - Servo OTA input range does not fit at 1.71 V.
+     - medium
+     - NMOS pair folded into PMOS cascodes; the inputs sit at o1 (1.28 V to 1.34 V)
+       behind 200 kOhm each.
+     - servo bench: servo_pm_hi 90.2 to 90.6 degrees, servo_pm_lo 92.0 to 92.9 degrees;
+       ambient bench within 7 mV over 30 mismatch samples at every corner.  Met.
+   * - 9
+     - Filter and decoupling capacitance had no area budget.
+     - low
+     - agor_bias carries 47 pF of MIM (nb 10, pb 10, vshare 10, vb11 15, replica input
+       1, o1ref 1), agor_servo 9.9 pF.
+     - Counted from the netlists.
+   * - 10
+     - A PMOS in triode or saturation cannot be M11's gate resistor at g's level.
+     - low
+     - M10 diode-connected, R_G = 1/g_m10.
+     - loop bench.  Met.
+   * - 11
+     - Run time holds only with parallel benches.
+     - low
+     - None needed.
+     - ``signoff run`` took under 3 minutes on 8 cores; the CI log prints its time.
+   * - S1
+     - Mismatch between the channel and its replica moves I11, gain and bandwidth, and
+       no row samples it.
+     - high
+     - The servo now holds o1 at the replica's o1 (it first held out at the replica's
+       out), which takes the post-amplifier's offset out of I11: the o1 offset fell from
+       8.9 mV to 4.1 mV sigma at tt.  Own rows o1_offset, gain_hi_mismatch,
+       bw_hi_mismatch and bw_lo_mismatch run 30 samples at every corner.
+     - o1_offset within 8.5 mV (limit 15 mV), met.  The gain and bandwidth rows still
+       miss: the mismatch of M10, M11 and M12 against their replicas moves the gain by
+       about 1.8 dB sigma.  Listed in signoff/pending.
+   * - S2
+     - The replica input stage is a loop without the photodiode, near oscillation.
+     - high
+     - 1 pF of MIM on the replica's input makes its pole dominant; the replica loop is
+       broken at its own fb port in the loop bench.
+     - loop bench: replica_pm 88.9 to 89.4 degrees at every corner.  Met.
