@@ -59,6 +59,14 @@ mismatch sample where a row samples mismatch.
 | model_bw | >= -15 and <= 15 % | not measured | |
 | model_snr | >= 20 dB | not measured | |
 
+![AC transimpedance at tt](doc/ac_tt.png)
+
+![Pulse bench at tt](doc/pulse_tt.png)
+
+Both plots were drawn by `make plots` (`python3 -m agor.plots`) from the tt runs of `make`,
+on the schematic.  A range change moves the output by up to 170 mV for about 0.3 us while the
+share's gate network settles; the servo then takes the output back within a few mV in 1 us.
+
 The model rows (model_bw, and the stretch row model_snr) have no bench yet.  Own rows that
 sample mismatch over 30 fixed seeds at every corner: o1_offset (within 15 mV) is met,
 gain_hi_mismatch and bw_lo_mismatch are not (see `signoff/pending`).
