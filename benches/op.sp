@@ -30,7 +30,7 @@ while k < 2
   end
   let node_in = v(in)
   let node_o1 = v(xdut.xcore.o1)
-  let node_g = v(xdut.xcore.xinput.g)
+  let node_g = v(xdut.xcore.g)
   let node_a = v(xdut.xcore.xpostamp.a)
   let node_out = v(out)
   let node_sink = v(xdut.sink)

@@ -1,4 +1,4 @@
-.subckt agor_bias iref vb11 o1ref vshare pb nb pbu ibs inr fbr vdd vss
+.subckt agor_bias iref vb11 g o1ref vshare pb nb pbu ibs inr fbr vdd vss
 
 * reference, wide-swing cascode
 xmn0c iref ncas n0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode of the nb unit
@@ -6,9 +6,9 @@ xmn0 n0 iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 p
 xmcas ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the nb unit near 0.3 V, the mid drain level of its copies
 xmpcas ncas pbu vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xmleak ncas vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ start-up, keeps the cascodes from resting off
-xmn1c pbu ncas n1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn1 n1 iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp0 pbu pbu vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ pb unit, 10 uA
+xmn1c pbu ncas n1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
+xmn1 n1 iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 $ four nb units, 40 uA for the pb diode
+xmp0 pbu pbu vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7 $ four pb units, so one unit's mismatch moves every pb copy a half as much
 
 * line filters, corner near 40 kHz
 xrnb iref nb vss sky130_fd_pr__res_high_po w=0.35 l=380 $ 400k
@@ -21,7 +21,7 @@ xmsc ibs ncas ns vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.
 xms ns nb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * vb11 = vgs2 + 0.36 V, so o1 - in stays near 0.36 V
-xmch vb11 pb vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=0.5 nf=14 ad=16.2 as=18.6 pd=116 ps=133 $ a copy of M9: 0.1 mA chain plus 35 uA for M10 and M10r
+xmch vb11 pb vdd vdd sky130_fd_pr__pfet_01v8 w=104 l=0.5 nf=13 ad=16.2 as=16.2 pd=116 ps=116 $ 0.1 mA chain plus 23 uA for M10
 xrch vb11 ch vss sky130_fd_pr__res_high_po w=2.85 l=30 $ 3.2k, 0.36 V, low and wide so errors move vb11 little
 xmdch ch ch vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ a copy of M2 at its current, so ch tracks in
 xcvb vb11 vss sky130_fd_pr__cap_mim_m3_1 w=87 l=87 $ 15 pF, keeps vb11 quiet above 0.5 MHz
@@ -30,8 +30,7 @@ xcvb vb11 vss sky130_fd_pr__cap_mim_m3_1 w=87 l=87 $ 15 pF, keeps vb11 quiet abo
 xm2r o1r inr vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm9r o1r pb vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9
 xm11r fbr gr o1r o1r sky130_fd_pr__pfet_01v8 w=20 l=0.2 nf=5 ad=3.48 as=3.48 pd=25.7 ps=25.7 $ 1.25 M11 at 40 uA, so I11 = 32 uA
-xm10r gr gr vb11 vb11 sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm12r gr nb vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xrgr g gr vss sky130_fd_pr__res_high_po w=0.35 l=190 $ 200k, the main gate network biases M11r, so no replica of it can mismatch
 xm1r inr nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 $ four nb units set I11r
 xcinr inr vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, dominant pole of the replica loop
 

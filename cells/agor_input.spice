@@ -1,4 +1,4 @@
-.subckt agor_input in fb o1 range sink vb11 pb nb pbu nbu vdd vss
+.subckt agor_input in fb o1 range sink vb11 g pb nb pbu nbu vdd vss
 
 * core
 xm2 o1 in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ gm2 0.64 mS at 0.1 mA, 1.5 gm11, so the loop keeps 56 deg
