@@ -18,10 +18,18 @@ def rows(folders):
 
 def main(argv=None):
     folders = sys.argv[1:] if argv is None else argv
-    table = rows(folders)
-    print(f"{'row':<14} {'corner':<8} {'value':>12}  unit")
-    for row in table:
-        print(f"{row['row']:<14} {row['where']:<8} {float(row['value']):>12.4g}  {row['unit']}  ({row['netlist']})")
+    groups = {}
+    for row in rows(folders):
+        corner = row["where"].split(" sample ")[0]
+        groups.setdefault((row["row"], corner, row["unit"], row["netlist"]), []).append(float(row["value"]))
+
+    print(f"{'row':<18} {'corner':<8} {'value':>22}  unit")
+    for (name, corner, unit, netlist), values in groups.items():
+        if len(values) == 1:
+            shown = f"{values[0]:.4g}"
+        else:
+            shown = f"{min(values):.4g} to {max(values):.4g} ({len(values)})"
+        print(f"{name:<18} {corner:<8} {shown:>22}  {unit} ({netlist})")
 
 
 if __name__ == "__main__":

@@ -24,44 +24,45 @@ not built yet.
      - high
      - g_m2 = 0.64 mS against g_m11 = 0.43 mS (M2 4/0.4 um at 0.1 mA), no capacitor at g,
        loop broken at fb.  A first cut with g_m2 = 1.2 mS gave 48 degrees and 3.3 dB.
-     - loop bench: tia_pm_hi 55.6 to 57.0 degrees, tia_pm_lo 78.1 to 78.9 degrees;
-       ac bench: peak_hi at most 0.57 dB, all corners.  Met.
+     - loop bench: tia_pm_hi at least 55.9 degrees, tia_pm_lo at least 77.8 degrees;
+       ac bench: peak_hi at most 0.64 dB, all corners.  Met.
    * - 2
      - Post-amplifier gain moves by up to 7 dB at ff_hot because the share source is a
        fixed mirror.
      - high
      - Share source M6s on vshare, the gate of the replica's diode-connected share device,
        so k = 2.5 is a count of equal units at every corner.
-     - ac bench gain_hi 64.4 to 67.0 dBohm; pulse bench main at most 1.71 dB (ff_hot),
-       0.95 dB at ss_cold.  Met.
+     - ac bench gain_hi 64.0 to 67.1 dBohm; pulse bench main at most 1.75 dB (ff_hot),
+       1.36 dB at ss_cold.  Met.
    * - 3
      - Low-range start-up misses 200 us at ss_hot.
      - high
      - OTA g_m near 5 uS from a weak-inversion pair at 0.4 uA of tail, C_I = 9.9 pF.
        The servo's crossover is lower than planned (16 kHz high, 4 kHz low at tt)
        because g_m1 is 0.11 mS, but the output starts close to its final level.
-     - startup bench: 29 to 84 us over the corners (ff_hot slowest).  Met.
+     - startup bench: at most 61 us (ff_hot slowest).  Met.
    * - 4
      - Follower M8 in deep subthreshold, node a and out levels do not fit at ss_cold.
      - high
-     - M8 80/0.175 um in its own well at 0.7 uA/um, k = 2.5.  At ss_cold a = 0.52 V and
-       M5 keeps 0.11 V above its vdsat.
-     - op bench at ss_cold: a 0.52 V, out 1.43 V, M7 0.16 V above its vdsat; ac bench
-       gain_hi 64.4 dBohm and bw_lo 488 MHz at ss_cold.  Met.
+     - M8 80/0.175 um in its own well at 0.7 uA/um, k = 2.5.
+     - op bench at ss_cold: a 0.51 V, out 1.42 V, M5 0.09 V and M7 0.17 V above their
+       vdsat; ac bench gain_hi 64.0 dBohm and bw_lo 530 MHz at ss_cold.  Rows met; M5's
+       margin at ss_cold is just under the 0.1 V of the headroom table and stays open
+       for the corner work.
    * - 5
      - M11 near triode at ff_hot (V_sd11 about 0.17 V).
      - medium
      - vb11 from a copy of M2 and M9 with a 3.2 kOhm drop, so o1 - in tracks V_gs2 plus
        0.36 V.
-     - op bench at ff_hot: V_sd11 0.40 V against a vdsat of 0.14 V.  Met.
+     - op bench at ff_hot: V_sd11 0.34 V against a vdsat of 0.14 V.  Met.
    * - 6
      - Noise table left out the mirror lines and understated the post-amplifier
        (100 to 148 nA).
      - medium
      - pb and nb filtered by 400 kOhm and 10 pF (40 kHz), M12 long (L = 1.5 um), vb11
        decoupled with 15 pF, post-amplifier at 0.5 mA.
-     - noise bench: in_hi_narms 114 to 121 nA rms; the three largest contributors are
-       printed (M12, then M10 and M5 at tt).  Met.
+     - noise bench: in_hi_narms at most 120 nA rms (ff_hot), 115 nA at tt; the three
+       largest contributors are printed (M12, M10 and M5 at tt).  Met.
    * - 7
      - Gate-network current of 5 uA cannot give R_G = 3 R_f.
      - medium
@@ -72,8 +73,8 @@ not built yet.
      - medium
      - NMOS pair folded into PMOS cascodes; the inputs sit at o1 (1.28 V to 1.34 V)
        behind 200 kOhm each.
-     - servo bench: servo_pm_hi 90.2 to 90.6 degrees, servo_pm_lo 92.0 to 92.9 degrees;
-       ambient bench within 7 mV over 30 mismatch samples at every corner.  Met.
+     - servo bench: servo_pm_hi at least 90.2 degrees, servo_pm_lo at least 92.1 degrees;
+       ambient bench within 1.3 mV over 30 mismatch samples at every corner.  Met.
    * - 9
      - Filter and decoupling capacitance had no area budget.
      - low
@@ -94,16 +95,17 @@ not built yet.
      - Mismatch between the channel and its replica moves I11, gain and bandwidth, and
        no row samples it.
      - high
-     - The servo now holds o1 at the replica's o1 (it first held out at the replica's
-       out), which takes the post-amplifier's offset out of I11: the o1 offset fell from
-       8.9 mV to 4.1 mV sigma at tt.  Own rows o1_offset, gain_hi_mismatch,
-       bw_hi_mismatch and bw_lo_mismatch run 30 samples at every corner.
-     - o1_offset within 8.5 mV (limit 15 mV), met.  The gain and bandwidth rows still
-       miss: the mismatch of M10, M11 and M12 against their replicas moves the gain by
-       about 1.8 dB sigma.  Listed in signoff/pending.
+     - The servo holds o1 at the replica's o1 (it first held out at the replica's out),
+       M11r takes its gate from the main gate network through 200 kOhm, and the pb diode
+       is four units.  Own rows o1_offset, gain_hi_mismatch, bw_hi_mismatch and
+       bw_lo_mismatch run 30 samples at every corner.
+     - o1_offset within 8.6 mV (limit 15 mV), bw_hi_mismatch at least 384 MHz and
+       bw_lo_mismatch at least 355 MHz: met.  gain_hi_mismatch spans 61.7 to 68.4 dBohm,
+       11 of 150 samples outside 63.5 to 68.5, after three recorded attempts
+       (design notes, "Gain spread over mismatch"): listed in signoff/pending.
    * - S2
      - The replica input stage is a loop without the photodiode, near oscillation.
      - high
      - 1 pF of MIM on the replica's input makes its pole dominant; the replica loop is
        broken at its own fb port in the loop bench.
-     - loop bench: replica_pm 88.9 to 89.4 degrees at every corner.  Met.
+     - loop bench: replica_pm at least 85.8 degrees at every corner.  Met.

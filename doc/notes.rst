@@ -62,3 +62,33 @@ Loop bench and operating-point bench lost their vectors
    A vector made after the first analysis lives in that analysis's plot, so the loop
    counter of the loop bench vanished at the next one and the bench stopped.  The counter
    is now made before any analysis.
+
+Loop bench disturbed by the servo at ff_cold
+   With the input stage's loop broken at fb, the servo loop sees M2's open-loop gain and
+   moves its own crossover into the MHz range, where it put a resonance into the measured
+   return ratio (|T| of 1300 at 3 MHz, with the wrong sign at 100 kHz).  The loop bench now
+   closes the servo at DC through 1 MH and holds sink with 1 F above it, so the breaks see
+   the input stage alone.
+
+Servo input on o1 loaded the input stage's loop
+   When the servo was moved to compare o1 with the replica's o1, the gate of its input pair
+   (6/1.5 um) on o1 cost 3 degrees of loop phase margin and doubled the high-range peaking
+   to 0.96 dB.  Each OTA input now sits behind 200 kOhm of poly.
+
+Gain spread over mismatch (second review, case S1)
+   Over 30 mismatch samples at ss_cold the high-range transimpedance first spread from
+   60.3 to 67.1 dBohm.  Three attempts were recorded.
+
+   1. The servo compares o1 with the replica's o1 instead of out with the replica's out,
+      which takes the post-amplifier's offset out of I11: the o1 offset fell from 8.9 mV to
+      4.1 mV sigma at tt.
+   2. M11r takes its gate from the main gate network through 200 kOhm instead of from a
+      replica network, so M10 and M12 have no replica to mismatch: 0.74 dB sigma at tt,
+      1.29 dB at ss_cold.
+   3. The pb diode is four units fed by four nb units, which halves the spread of every pb
+      copy and of vb11: 1.04 dB sigma at ss_cold, worst sample 61.7 dBohm.
+
+   The worst samples now have o1 at 1.39 V to 1.40 V and node a at 0.48 V, where M5 leaves
+   saturation.  The remaining spread of o1 comes from vb11 (36 mV sigma at ss_cold), whose
+   IR drop follows every pb current error.  The rows gain_hi_mismatch and bw_lo_mismatch
+   stay in signoff/pending with their worst figures.
