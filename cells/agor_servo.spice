@@ -2,27 +2,27 @@
 
 * reference diode
 xmref1 ibs ibs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units share the 2 uA of ibs
-xmref2 ibs ibs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units share the 2 uA of ibs
-xmref3 ibs ibs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units share the 2 uA of ibs
-xmref4 ibs ibs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units share the 2 uA of ibs
+xmref2 ibs ibs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmref3 ibs ibs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmref4 ibs ibs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * fold sources
 xmfold1 fold1 ibs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 0.5 uA per fold
-xmfold2 fold2 ibs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 0.5 uA per fold
+xmfold2 fold2 ibs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * nfet reference
 xmfeed nref ibs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 0.5 uA into the nfet diode
 xmnref1 nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ five units at 0.1 uA each
-xmnref2 nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ five units at 0.1 uA each
-xmnref3 nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ five units at 0.1 uA each
-xmnref4 nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ five units at 0.1 uA each
-xmnref5 nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ five units at 0.1 uA each
+xmnref2 nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnref3 nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnref4 nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnref5 nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail
 xmtail1 tail nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four units give 0.4 uA of tail
-xmtail2 tail nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four units give 0.4 uA of tail
-xmtail3 tail nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four units give 0.4 uA of tail
-xmtail4 tail nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four units give 0.4 uA of tail
+xmtail2 tail nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtail3 tail nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtail4 tail nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input isolation
 * inn sits on o1, so the pair's gate charge is kept off the input stage's loop
@@ -32,27 +32,27 @@ xrinn inn innf vss sky130_fd_pr__res_high_po w=0.35 l=190 $ 200k
 * input pair
 * inp drives the device on the mirror's diode side, so a rise of inp raises sink.
 xmpair1 fold1 inpf tail vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ weak inversion at 0.2 uA, gm near 5 uS
-xmpair2 fold2 innf tail vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ weak inversion at 0.2 uA, gm near 5 uS
+xmpair2 fold2 innf tail vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * cascode line
 * xmcasref runs near 4 uA per square while the cascodes stay in weak inversion.
 * The difference in vsg leaves 0.2 V to 0.3 V across the fold sources at every corner.
 xmcassink1 cascode nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units give 0.2 uA to the cascode line
-xmcassink2 cascode nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units give 0.2 uA to the cascode line
+xmcassink2 cascode nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcasref cascode cascode vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=9 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow and long for a large vsg
 
 * folded cascode
 xmcas1 mirror cascode fold1 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide for a small vdsat at the top of the sink range
-xmcas2 sink cascode fold2 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide for a small vdsat at the top of the sink range
+xmcas2 sink cascode fold2 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * output mirror
 xmload1 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for output resistance, sets the dc gain
-xmload2 sink mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for output resistance, sets the dc gain
+xmload2 sink mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * integrating capacitor
 xc1 sink vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF each, 10 pF in all
-xc2 sink vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF each, 10 pF in all
-xc3 sink vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF each, 10 pF in all
-xc4 sink vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF each, 10 pF in all
+xc2 sink vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xc3 sink vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xc4 sink vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
 .ends agor_servo
