@@ -18,8 +18,13 @@ tt:
 	done
 	$(PYTHON) -m agor.table $(addprefix build/signoff/agor.sim.,$(BENCHES))
 
+# every configuration in signoff/ is run whole; a FAIL or ERROR in any fails the target
 test: deps pytest
-	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	@status=0; configs=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); \
+	[ -n "$$configs" ] || { echo "no configuration in signoff/"; exit 1; }; \
+	for config in $$configs; do \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 pytest:

@@ -22,14 +22,6 @@ nfet_01v8, pfet_01v8, cap_mim_m3_1 and the kit's poly resistors, and has no logi
                        (holds o1 at the replica's o1)
 ```
 
-| cell | contents | ports |
-|---|---|---|
-| agor_input | M2, M9, M11 with M10 and M12, M1, the range share (M11b, M10b, M12b, M9b, M1b, M13b), switches and a local inverter | in fb o1 range sink vb11 pb nb pbu nbu vdd vss |
-| agor_postamp | M5, diode M6 with share source M6s (k = 2.5), follower M8 in its own well, source M7 | o1 out vshare pb vdd vss |
-| agor_servo | folded NMOS-input OTA in weak inversion, C_I = 9.9 pF of MIM | inp inn sink ibs vdd vss |
-| agor_bias | cascoded reference mirrors from iref, filtered lines, the vb11 chain, half-scale replica of the input stage and of the post-amplifier's gain stage | iref vb11 o1ref vshare pb nb pbu ibs inr fbr vdd vss |
-| agor_channel | wiring only (agor_core keeps fb, the replica's fb and the servo's output apart for the loop benches) | in out range iref vdd vss |
-
 ## Results
 
 Every figure below is from the schematic with estimated wire loads (no layout is drawn yet),
@@ -72,6 +64,16 @@ sample mismatch over 30 fixed seeds at every corner: o1_offset (within 15 mV),
 bw_hi_mismatch and bw_lo_mismatch are met, gain_hi_mismatch is not (61.7 dBohm in the worst
 sample at ss_cold; see `signoff/pending`).  Every locked transistor row is met at every corner;
 the replica loop's phase margin (own row replica_pm) is at least 85.8 degrees.
+
+## Blocks
+
+| cell | contents | ports |
+|---|---|---|
+| agor_input | M2, M9, M11 with M10 and M12, M1, the range share (M11b, M10b, M12b, M9b, M1b, M13b), switches and a local inverter | in fb o1 range sink vb11 pb nb pbu nbu vdd vss |
+| agor_postamp | M5, diode M6 with share source M6s (k = 3.5), follower M8 in its own well, source M7 | o1 out vshare pb vdd vss |
+| agor_servo | folded NMOS-input OTA in weak inversion, C_I = 9.9 pF of MIM | inp inn sink ibs vdd vss |
+| agor_bias | cascoded reference mirrors from iref, filtered lines, the vb11 chain, half-scale replica of the input stage and of the post-amplifier's gain stage | iref vb11 o1ref vshare pb nb pbu ibs inr fbr vdd vss |
+| agor_channel | wiring only (agor_core keeps fb, the replica's fb and the servo's output apart for the loop benches) | in out range iref vdd vss |
 
 ## Set-up and use
 
