@@ -1,18 +1,18 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first cut.  The first review found
-findings 1 to 11, the second added cases S1 and S2.  The table gives each failing case as
-it was found, its severity, the fix as built, and the run that covers it with its result.
-Results come from the schematic with estimated wire loads, from ``signoff run
-signoff/agor.toml`` (all five corners) unless a run names one corner, and from the
-operating-point bench (``signoff sim signoff/agor.toml op --corner C``) where a node level
-is quoted.  Nothing in this table comes from a drawn layout or from the model, which are
-not built yet.
+The plan was reviewed twice.  The first review found findings 1 to 11, the second added
+cases S1 and S2.  The table gives each failing case as it was found, its severity, the fix
+as built, and the run that covers it with its result.  Every result is from the schematic
+with estimated wire loads; nothing here comes from a drawn layout or from the model, which
+are not built yet.  "signoff run" is ``signoff run signoff/agor.toml`` over the five
+corners, as CI runs it.  "Recorded at C" is a run of ``signoff sim signoff/agor.toml BENCH
+--corner C`` outside CI, made once for this table: the ac, pulse and op benches at ss_cold
+and ff_hot.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 28 8 30 30
+   :widths: 4 26 8 30 32
 
    * - #
      - Failing case
@@ -22,59 +22,62 @@ not built yet.
    * - 1
      - Input stage rings with g_m2 near 4 mS: Q = 5 at tt.
      - high
-     - g_m2 = 0.64 mS against g_m11 = 0.43 mS (M2 4/0.4 um at 0.1 mA), no capacitor at g,
-       loop broken at fb.  A first cut with g_m2 = 1.2 mS gave 48 degrees and 3.3 dB.
-     - loop bench: tia_pm_hi at least 55.9 degrees, tia_pm_lo at least 77.8 degrees;
-       ac bench: peak_hi at most 0.64 dB, all corners.  Met.
+     - g_m2 = 0.64 mS against g_m11 = 0.43 mS at tt (M2 4/0.4 um at 0.1 mA), no capacitor
+       at g, loop broken at fb.  A first cut with g_m2 = 1.2 mS gave 48 degrees and 3.3 dB.
+     - signoff run, loop bench: tia_pm_hi at least 55.9 degrees, tia_pm_lo at least
+       77.7 degrees; ac bench: peak_hi at most 0.66 dB.  Met.
    * - 2
      - Post-amplifier gain moves by up to 7 dB at ff_hot because the share source is a
        fixed mirror.
      - high
-     - Share source M6s on vshare, the gate of the replica's diode-connected share device,
-       so k = 2.5 is a count of equal units at every corner.
-     - ac bench gain_hi 64.0 to 67.1 dBohm; pulse bench main at most 1.75 dB (ff_hot),
-       1.36 dB at ss_cold.  Met.
+     - Share source M6s on vshare, the gate of the replica's diode-connected share devices,
+       so k = 3.5 is a count of equal units at every corner.
+     - Recorded at ss_cold and ff_hot: ac zt_hi 64.76 and 66.52 dBohm, pulse gain_err
+       0.57 and 1.27 dB.  signoff run: gain_hi 64.6 to 66.5 dBohm, main at most 1.57 dB
+       (ss_hot).  Met.
    * - 3
      - Low-range start-up misses 200 us at ss_hot.
      - high
      - OTA g_m near 5 uS from a weak-inversion pair at 0.4 uA of tail, C_I = 9.9 pF.
-       The servo's crossover is lower than planned (16 kHz high, 4 kHz low at tt)
-       because g_m1 is 0.11 mS, but the output starts close to its final level.
-     - startup bench: at most 61 us (ff_hot slowest).  Met.
+       The servo's crossover is lower than planned (16 kHz high, 4 kHz low at tt) because
+       g_m1 is 0.11 mS, but the output starts close to its final level.
+     - signoff run, startup bench: at most 96 us (ss_hot).  Met.
    * - 4
-     - Follower M8 in deep subthreshold, node a and out levels do not fit at ss_cold.
+     - Follower M8 in deep subthreshold; node a and out levels do not fit at ss_cold.
      - high
-     - M8 80/0.175 um in its own well at 0.7 uA/um, k = 2.5.
-     - op bench at ss_cold: a 0.51 V, out 1.42 V, M5 0.09 V and M7 0.17 V above their
-       vdsat; ac bench gain_hi 64.0 dBohm and bw_lo 530 MHz at ss_cold.  Rows met; M5's
-       margin at ss_cold is just under the 0.1 V of the headroom table and stays open
-       for the corner work.
+     - M8 80/0.15 um in its own well at 0.7 uA/um, k = 3.5.
+     - Recorded op at ss_cold: a 0.58 V with M5 0.16 V above its vdsat, out 1.41 V with
+       0.30 V across M7.  Recorded ac at ss_cold: zt_hi 64.76 dBohm, bw_lo 539 MHz.  Met.
    * - 5
      - M11 near triode at ff_hot (V_sd11 about 0.17 V).
      - medium
      - vb11 from a copy of M2 and M9 with a 3.2 kOhm drop, so o1 - in tracks V_gs2 plus
-       0.36 V.
-     - op bench at ff_hot: V_sd11 0.34 V against a vdsat of 0.14 V.  Met.
+       about 0.36 V.
+     - Recorded op at ff_hot: V_sd11 0.34 V against a vdsat of 0.14 V (0.39 V against
+       0.12 V at ss_cold).  Met.
    * - 6
      - Noise table left out the mirror lines and understated the post-amplifier
        (100 to 148 nA).
      - medium
      - pb and nb filtered by 400 kOhm and 10 pF (40 kHz), M12 long (L = 1.5 um), vb11
        decoupled with 15 pF, post-amplifier at 0.5 mA.
-     - noise bench: in_hi_narms at most 120 nA rms (ff_hot), 115 nA at tt; the three
-       largest contributors are printed (M12, M10 and M5 at tt).  Met.
+     - signoff run, noise bench: in_hi_narms 115 nA rms at tt, at most 121 nA (ff_hot);
+       the three largest contributors are printed (M12, M10 and M5 at tt).  Met.
    * - 7
      - Gate-network current of 5 uA cannot give R_G = 3 R_f.
      - medium
-     - I10 = 23 uA, R_G = 1/g_m10 = 3.8 kOhm = 1.6 R_f.
-     - loop and noise benches as above.  Met.
+     - I10 = 21 uA to 24 uA per network; R_G = 1/g_m10 is 1.6 R_f (3.2 kOhm at ss_cold,
+       4.4 kOhm at ff_hot).
+     - Recorded op at ss_cold and ff_hot; loop and noise benches as above.  Met, with R_G
+       below the 3 R_f of the plan, which the loop's phase margin prefers.
    * - 8
      - Servo OTA input range does not fit at 1.71 V.
      - medium
-     - NMOS pair folded into PMOS cascodes; the inputs sit at o1 (1.28 V to 1.34 V)
+     - NMOS pair folded into PMOS cascodes; the inputs sit at o1 (1.23 V to 1.34 V)
        behind 200 kOhm each.
-     - servo bench: servo_pm_hi at least 90.2 degrees, servo_pm_lo at least 92.1 degrees;
-       ambient bench within 1.3 mV over 30 mismatch samples at every corner.  Met.
+     - signoff run, servo bench: servo_pm_hi at least 90.3 degrees, servo_pm_lo at least
+       92.3 degrees; ambient bench within 1.9 mV over 30 mismatch samples at every corner.
+       Met.
    * - 9
      - Filter and decoupling capacitance had no area budget.
      - low
@@ -90,22 +93,23 @@ not built yet.
      - Run time holds only with parallel benches.
      - low
      - None needed.
-     - ``signoff run`` took under 3 minutes on 8 cores; the CI log prints its time.
+     - signoff run takes about 3 minutes on 8 cores; the CI log prints its time.
    * - S1
      - Mismatch between the channel and its replica moves I11, gain and bandwidth, and
        no row samples it.
      - high
-     - The servo holds o1 at the replica's o1 (it first held out at the replica's out),
-       M11r takes its gate from the main gate network through 200 kOhm, and the pb diode
-       is four units.  Own rows o1_offset, gain_hi_mismatch, bw_hi_mismatch and
+     - The servo holds o1 at the replica's o1 (it first held out at the replica's out);
+       M11r takes its gate from the main gate network through 200 kOhm; the pb diode is
+       four units; k = 3.5 keeps M5 saturated; the servo's PMOS units run in strong
+       inversion.  Own rows o1_offset, gain_hi_mismatch, bw_hi_mismatch and
        bw_lo_mismatch run 30 samples at every corner.
-     - o1_offset within 8.6 mV (limit 15 mV), bw_hi_mismatch at least 384 MHz and
-       bw_lo_mismatch at least 355 MHz: met.  gain_hi_mismatch spans 61.7 to 68.4 dBohm,
-       11 of 150 samples outside 63.5 to 68.5, after three recorded attempts
+     - signoff run: o1_offset within 6.8 mV (limit 15 mV), bw_hi_mismatch at least
+       395 MHz, bw_lo_mismatch at least 395 MHz: met.  gain_hi_mismatch spans 63.0 to
+       67.8 dBohm, 4 of 150 samples under 63.5 at ss_cold, after five recorded attempts
        (design notes, "Gain spread over mismatch"): listed in signoff/pending.
    * - S2
      - The replica input stage is a loop without the photodiode, near oscillation.
      - high
      - 1 pF of MIM on the replica's input makes its pole dominant; the replica loop is
        broken at its own fb port in the loop bench.
-     - loop bench: replica_pm at least 85.8 degrees at every corner.  Met.
+     - signoff run, loop bench: replica_pm at least 85.8 degrees.  Met.

@@ -38,8 +38,8 @@ Reference that could rest with no current
 
 Post-amplifier sized for o1 = 1.15 V
    The input stage holds o1 near 1.3 V, where the first post-amplifier (M5 at 0.46/0.15 um)
-   took far more than 0.2 mA and gave a gain near 0.85.  M5 is now two 3.2/0.6 um units and
-   the share ratio k is 2.5 (M6 four units, M6s six), which gives 0.98 from o1 to a.
+   took far more than 0.2 mA and gave a gain near 0.85.  M5 is now two 3.2/0.6 um units.
+   The share ratio went to k = 2.5 first and to 3.5 later (see the gain spread below).
 
 Scratch decks that disagreed with the sign-off runs
    Decks run without the kit's start-up file (ngbehavior=hsa) put g at 0.19 V where the
@@ -77,7 +77,7 @@ Servo input on o1 loaded the input stage's loop
 
 Gain spread over mismatch (second review, case S1)
    Over 30 mismatch samples at ss_cold the high-range transimpedance first spread from
-   60.3 to 67.1 dBohm.  Three attempts were recorded.
+   60.3 to 67.1 dBohm.  Five attempts were recorded.
 
    1. The servo compares o1 with the replica's o1 instead of out with the replica's out,
       which takes the post-amplifier's offset out of I11: the o1 offset fell from 8.9 mV to
@@ -87,8 +87,24 @@ Gain spread over mismatch (second review, case S1)
       1.29 dB at ss_cold.
    3. The pb diode is four units fed by four nb units, which halves the spread of every pb
       copy and of vb11: 1.04 dB sigma at ss_cold, worst sample 61.7 dBohm.
+   4. The worst samples had o1 at 1.39 V to 1.40 V and node a at 0.48 V, where M5 leaves
+      saturation.  For the same gain, a larger k needs a smaller overdrive in M6, so k went
+      from 2.5 to 3.5 (M6 four units, M6s ten, all 2.1/0.15 um): node a rose by 0.1 V at
+      ss_cold and the corner spread of the gain fell from 3.1 dB to 1.8 dB.  out rose with a
+      and left M7 only 0.21 V at ss_cold, so M8 went from L = 0.175 um to 0.15 um, which
+      takes 0.1 V off its V_sg.
+   5. The servo's fold sources ran in weak inversion, so their mismatch, divided by the
+      pair's 5 uS, made most of the OTA's offset.  Every PMOS unit of the servo is now
+      2/8 um in strong inversion: the o1 offset fell from 4.1 mV to 2.3 mV sigma.
 
-   The worst samples now have o1 at 1.39 V to 1.40 V and node a at 0.48 V, where M5 leaves
-   saturation.  The remaining spread of o1 comes from vb11 (36 mV sigma at ss_cold), whose
-   IR drop follows every pb current error.  The rows gain_hi_mismatch and bw_lo_mismatch
-   stay in signoff/pending with their worst figures.
+   The worst sample at ss_cold still reads about 63.0 dBohm, 1.8 dB under its corner's
+   nominal, because the post-amplifier's gain falls as o1 rises with the spread of vb11.
+   Raising the gain by the 0.5 dB that would clear it takes the typical pulse error past
+   the 1 dB of main_tt, since a 5 uA pulse in the high range reads 0.7 dB above the AC
+   midband (I11 moves by 15 % during the pulse).  The row gain_hi_mismatch stays in
+   signoff/pending with its worst figure.
+
+Replica at half scale, not one eighth
+   A replica at one eighth of the currents would hold M5r, M2r and M11r at single small
+   fingers, and their mismatch would move I11 further.  The replica is half-scale, which
+   costs about 0.3 mA of the 2.5 mA allowed.

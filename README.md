@@ -32,22 +32,22 @@ mismatch sample where a row samples mismatch.
 
 | row | limit | tt | worst, corner |
 |---|---|---|---|
-| gain_hi | >= 63.5 and <= 68.5 dBohm | 65.94 | 63.96 at ss_cold (schematic) |
-| bw_hi | >= 150 MHz | 480 | 404.5 at ss_hot (schematic) |
-| bw_lo | >= 300 MHz | 490.8 | 427.5 at ss_hot (schematic) |
-| peak_hi | <= 1.5 dB | 0.5606 | 0.6377 at ss_hot (schematic) |
-| peak_lo | <= 1.5 dB | 0.0306 | 0.09739 at ss_cold (schematic) |
-| noise_hi | <= 150 nA rms | 114.8 | 119.9 at ff_hot (schematic) |
-| shift_hi | >= -20 and <= 20 mV | (samples only) | 0.555 at ss_hot sample 2 (schematic) |
-| shift_lo | >= -20 and <= 20 mV | (samples only) | 1.285 at ss_hot sample 2 (schematic) |
-| idd_lo | <= 2.5 mA | 1.338 | 1.338 at tt (schematic) |
-| tia_pm_hi | >= 45 deg | 56.47 | 55.94 at ss_hot (schematic) |
-| tia_pm_lo | >= 45 deg | 78.23 | 77.75 at ss_hot (schematic) |
-| servo_pm_hi | >= 60 deg | 90.32 | 90.25 at ff_cold (schematic) |
-| servo_pm_lo | >= 60 deg | 92.17 | 92.12 at ff_cold (schematic) |
-| main_tt | <= 1 dB | 0.6099 | 0.6099 at tt (schematic) |
-| main | <= 2.5 dB | 0.6099 | 1.751 at ff_hot (schematic) |
-| startup | <= 200 us | 35.29 | 61.21 at ff_hot (schematic) |
+| gain_hi | >= 63.5 and <= 68.5 dBohm | 65.89 | 64.57 at ff_cold (schematic) |
+| bw_hi | >= 150 MHz | 484.4 | 406.4 at ss_hot (schematic) |
+| bw_lo | >= 300 MHz | 503.9 | 433.2 at ss_hot (schematic) |
+| peak_hi | <= 1.5 dB | 0.6007 | 0.6579 at ss_hot (schematic) |
+| peak_lo | <= 1.5 dB | 0.03322 | 0.0967 at ss_cold (schematic) |
+| noise_hi | <= 150 nA rms | 115.4 | 121 at ff_hot (schematic) |
+| shift_hi | >= -20 and <= 20 mV | (samples only) | 1.168 at ss_hot sample 11 (schematic) |
+| shift_lo | >= -20 and <= 20 mV | (samples only) | 1.912 at ss_hot sample 1 (schematic) |
+| idd_lo | <= 2.5 mA | 1.344 | 1.344 at tt (schematic) |
+| tia_pm_hi | >= 45 deg | 56.48 | 55.95 at ss_hot (schematic) |
+| tia_pm_lo | >= 45 deg | 78.21 | 77.75 at ss_hot (schematic) |
+| servo_pm_hi | >= 60 deg | 90.37 | 90.31 at ff_cold (schematic) |
+| servo_pm_lo | >= 60 deg | 92.37 | 92.33 at ff_hot (schematic) |
+| main_tt | <= 1 dB | 0.592 | 0.592 at tt (schematic) |
+| main | <= 2.5 dB | 0.592 | 1.57 at ss_hot (schematic) |
+| startup | <= 200 us | 37.44 | 95.71 at ss_hot (schematic) |
 | model_bw | >= -15 and <= 15 % | not measured | |
 | model_snr | >= 20 dB | not measured | |
 
@@ -56,12 +56,12 @@ mismatch sample where a row samples mismatch.
 ![Pulse bench at tt](doc/pulse_tt.png)
 
 Both plots were drawn by `make plots` (`python3 -m agor.plots`) from the tt runs of `make`,
-on the schematic.  A range change moves the output by up to 140 mV for about 0.1 us while the
+on the schematic.  A range change moves the output by up to 150 mV for about 0.1 us while the
 share's gate network settles; the output is back within 2 mV of its level 0.3 us after the change.
 
 The model rows (model_bw, and the stretch row model_snr) have no bench yet.  Own rows that
 sample mismatch over 30 fixed seeds at every corner: o1_offset (within 15 mV),
-bw_hi_mismatch and bw_lo_mismatch are met, gain_hi_mismatch is not (61.7 dBohm in the worst
+bw_hi_mismatch and bw_lo_mismatch are met, gain_hi_mismatch is not (63.0 dBohm in the worst
 sample at ss_cold; see `signoff/pending`).  Every locked transistor row is met at every corner;
 the replica loop's phase margin (own row replica_pm) is at least 85.8 degrees.
 
