@@ -103,23 +103,28 @@ def midband(freq, z, at=1e6):
     return magnitude, float(db(magnitude))
 
 
-def bandwidth_3db(freq, z, ref, at=1e6):
+def _from_midband(freq, z, ref, at):
+    # the response from the midband point upwards, that point interpolated
     freq = _frequency(freq)
     magnitude = np.abs(_trace(freq, z, "response"))
     _inside(at, freq, "midband frequency")
     if not ref > 0:
         raise ValueError(f"reference magnitude must be positive, got {ref!r}")
-    level = ref * HALF_POWER
-
     above = freq > at
     f = np.concatenate(([at], freq[above]))
     m = np.concatenate(([_loglog(freq, magnitude, at)], magnitude[above]))
+    return f, m
+
+
+def bandwidth_3db(freq, z, ref, at=1e6):
+    f, m = _from_midband(freq, z, ref, at)
+    level = ref * HALF_POWER
     if m[0] <= level:
         raise ValueError(f"response is already 3 dB below the reference at {at:g} Hz")
 
     below = np.nonzero(m <= level)[0]
     if below.size == 0:
-        raise ValueError(f"response never falls 3 dB below the reference up to {freq[-1]:g} Hz")
+        raise ValueError(f"response never falls 3 dB below the reference up to {f[-1]:g} Hz")
     i = int(below[0])
     if m[i] == level:
         return float(f[i])
@@ -127,15 +132,7 @@ def bandwidth_3db(freq, z, ref, at=1e6):
 
 
 def peaking_db(freq, z, ref, at=1e6):
-    freq = _frequency(freq)
-    magnitude = np.abs(_trace(freq, z, "response"))
-    _inside(at, freq, "midband frequency")
-    if not ref > 0:
-        raise ValueError(f"reference magnitude must be positive, got {ref!r}")
-
-    above = freq > at
-    f = np.concatenate(([at], freq[above]))
-    m = np.concatenate(([_loglog(freq, magnitude, at)], magnitude[above]))
+    f, m = _from_midband(freq, z, ref, at)
     if np.any(m <= 0):
         raise ValueError("response reaches zero above the midband point")
     peak = float(np.max(db(m / ref)))
