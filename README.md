@@ -69,10 +69,10 @@ the replica loop's phase margin (own row replica_pm) is at least 85.8 degrees.
 
 | cell | contents | ports |
 |---|---|---|
-| agor_input | M2, M9, M11 with M10 and M12, M1, the range share (M11b, M10b, M12b, M9b, M1b, M13b), switches and a local inverter | in fb o1 range sink vb11 pb nb pbu nbu vdd vss |
+| agor_input | M2, M9, M11 with M10 and M12, M1, the range share (M11b, M10b, M12b, M9b, M1b, M13b), switches and a local inverter | in fb o1 range sink vb11 g pb nb pbu nbu vdd vss |
 | agor_postamp | M5, diode M6 with share source M6s (k = 3.5), follower M8 in its own well, source M7 | o1 out vshare pb vdd vss |
 | agor_servo | folded NMOS-input OTA in weak inversion, C_I = 9.9 pF of MIM | inp inn sink ibs vdd vss |
-| agor_bias | cascoded reference mirrors from iref, filtered lines, the vb11 chain, half-scale replica of the input stage and of the post-amplifier's gain stage | iref vb11 o1ref vshare pb nb pbu ibs inr fbr vdd vss |
+| agor_bias | cascoded reference mirrors from iref, filtered lines, the vb11 chain, half-scale replica of the input stage and of the post-amplifier's gain stage | iref vb11 g o1ref vshare pb nb pbu ibs inr fbr vdd vss |
 | agor_channel | wiring only (agor_core keeps fb, the replica's fb and the servo's output apart for the loop benches) | in out range iref vdd vss |
 
 ## Set-up and use
