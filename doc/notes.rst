@@ -108,3 +108,9 @@ Replica at half scale, not one eighth
    A replica at one eighth of the currents would hold M5r, M2r and M11r at single small
    fingers, and their mismatch would move I11 further.  The replica is half-scale, which
    costs about 0.3 mA of the 2.5 mA allowed.
+
+High range 1.7 dB short with I11 at 40 uA
+   With the post-amplifier's gain near 0.9 and I11 at 40 uA, the channel gave 64.3 dBohm
+   and 52.7 dBohm.  I11 is now 34 uA (M11r is 1.25 M11 at the 40 uA of four nb units), which
+   puts R_f at 2.3 kOhm.  I10 stayed near 23 uA, so R_G = 1/g_m10 is 1.6 R_f rather than the
+   3 R_f of the plan; the loop keeps 56 degrees with it.
