@@ -1,7 +1,8 @@
-import csv
 import sys
 import tomllib
 from pathlib import Path
+
+from agor.table import rows
 
 # prints the README's results table from a whole signoff run; the rows of the locked limits only
 
@@ -17,16 +18,13 @@ def limit_text(spec):
 
 def main(argv=None):
     args = sys.argv[1:] if argv is None else argv
-    values_path = Path(args[0] if args else "build/signoff/agor/spec/values.csv")
+    run = Path(args[0] if args else "build/signoff/agor")
     limits_path = Path(args[1] if len(args) > 1 else "signoff/agor.limits.toml")
-    if not values_path.is_file():
-        raise SystemExit(f"results: {values_path} is missing; run signoff run first")
     specs = tomllib.loads(limits_path.read_text())["spec"]
 
     found = {}
-    with values_path.open(newline="") as handle:
-        for row in csv.DictReader(handle):
-            found.setdefault(row["row"], []).append((row["where"], float(row["value"]), row["netlist"]))
+    for row in rows([run]):
+        found.setdefault(row["row"], []).append((row["where"], float(row["value"]), row["netlist"]))
 
     for spec in specs:
         runs = found.get(spec["name"])

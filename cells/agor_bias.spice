@@ -24,7 +24,7 @@ xms ns nb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 
 xmch vb11 pb vdd vdd sky130_fd_pr__pfet_01v8 w=104 l=0.5 nf=13 ad=16.2 as=16.2 pd=116 ps=116 $ 0.1 mA chain plus 23 uA for M10
 xrch vb11 ch vss sky130_fd_pr__res_high_po w=2.85 l=30 $ 3.2k, 0.36 V, low and wide so errors move vb11 little
 xmdch ch ch vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ a copy of M2 at its current, so ch tracks in
-xcvb vb11 vss sky130_fd_pr__cap_mim_m3_1 w=87 l=87 $ 15 pF, keeps vb11 quiet above 0.5 MHz
+xcvb vb11 vss sky130_fd_pr__cap_mim_m3_1 w=87 l=87 $ 15 pF, corner near 2 MHz with the chain's 5k
 
 * half-scale replica of agor_input, high range, no photocurrent
 xm2r o1r inr vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 ad=0.58 as=0.58 pd=4.58 ps=4.58

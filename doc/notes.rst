@@ -114,3 +114,24 @@ High range 1.7 dB short with I11 at 40 uA
    and 52.7 dBohm.  I11 is now 34 uA (M11r is 1.25 M11 at the 40 uA of four nb units), which
    puts R_f at 2.3 kOhm.  I10 stayed near 23 uA, so R_G = 1/g_m10 is 1.6 R_f rather than the
    3 R_f of the plan; the loop keeps 56 degrees with it.
+
+Range parameter unknown in the control section
+   The first ac, loop and servo benches set the low range with ``alterparam rng={vdd}``,
+   which stops ngspice with "Undefined parameter [vdd]" because netlist parameters are not
+   seen there.  rng is now a fraction (0 or 1) and the PWL source takes ``{rng*vdd}``.
+
+Noise contributors not read
+   ngspice 45 names a MOSFET's integrated noise ``onoise_total.m.<path>`` with dots, where
+   the post script expected underscores, so the noise bench failed.  The reader takes both,
+   and a test holds the dotted form.
+
+Start-up record opening after t = 0
+   A transient with uic writes no sample at t = 0, so the start-up post script found its
+   start outside the data.  It now measures from the first sample, which must lie within
+   0.1 us of the ramp's start, and adds that time back.
+
+Gain at ss_cold under 63.5 dBohm after the vb11 chain change
+   Making the vb11 chain a copy of M2 and M9 with a 0.4 V drop raised o1 at ss_cold to
+   1.38 V, node a fell to 0.48 V, M5 left saturation and gain_hi read 63.2 dBohm there.
+   The drop went to 0.36 V, and later k = 3.5 raised node a by 0.1 V; ss_cold now reads
+   64.8 dBohm.
