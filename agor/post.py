@@ -209,6 +209,22 @@ def _ac(folder):
     return figures
 
 
+def _input(folder):
+    data = read_wrdata(folder / "input_hi.txt")
+    z = data.complex("v(xdut.xcore.o1)")
+    ref, ref_db = measure.midband(data.scale, z, MIDBAND_HZ)
+    return [("zt_o1_hi_dbohm", ref_db), ("bw_hi_mhz", measure.bandwidth_3db(data.scale, z, ref, MIDBAND_HZ) / 1e6),
+            ("peak_hi_db", measure.peaking_db(data.scale, z, ref, MIDBAND_HZ))]
+
+
+def _postamp(folder):
+    data = read_wrdata(folder / "postamp.txt")
+    h = data.complex("h")
+    ref, ref_db = measure.midband(data.scale, h, MIDBAND_HZ)
+    return [("gain_db", ref_db), ("bw_mhz", measure.bandwidth_3db(data.scale, h, ref, MIDBAND_HZ) / 1e6),
+            ("peak_db", measure.peaking_db(data.scale, h, ref, MIDBAND_HZ))]
+
+
 def _margins(folder, stem, prefix, unit, scale, names=("hi", "lo")):
     margins, crossovers = [], []
     for name in names:
@@ -316,6 +332,8 @@ def _startup(folder):
 
 BENCHES = {
     "ac": _ac,
+    "input": _input,
+    "postamp": _postamp,
     "loop": _loop,
     "servo": _servo,
     "noise": _noise,

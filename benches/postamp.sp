@@ -1,0 +1,28 @@
+AGOR post-amplifier, o1 to out into 100 fF, driven from the input stage
+.include "$ROOT/cells/agor_channel.spice"
+.include "$ROOT/cells/agor_input.spice"
+.include "$ROOT/cells/agor_servo.spice"
+.include "$ROOT/cells/agor_bias.spice"
+
+vdd vdd 0 {vdd}
+vbench vb 0 {vdd}
+iref vb iref dc 10u
+rref vb iref 10meg
+vrng rs 0 pwl(0 0 1 0)
+rrng rs range 1k
+ipd 0 in dc 0 ac 1
+cpd in 0 200f
+rpd in 0 100meg
+xdut in out range iref vdd 0 agor_channel
+cload out 0 100f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+ac dec 40 1e5 1e10
+let h = v(out)/v(xdut.xcore.o1)
+wrdata postamp.txt h
+.endc
+.end
