@@ -29,6 +29,8 @@ def _trace(x, y, name, points=2, real=False):
         raise ValueError(f"{name} has {y.size} points against {x.size} on the scale")
     if x.size < points:
         raise ValueError(f"{name} needs at least {points} points, got {x.size}")
+    if y.dtype.kind not in "biufc":
+        raise ValueError(f"{name} is not numeric")
     if not np.all(np.isfinite(y)):
         raise ValueError(f"{name} holds NaN or infinity")
     if real:
@@ -108,8 +110,12 @@ def _from_midband(freq, z, ref, at):
     freq = _frequency(freq)
     magnitude = np.abs(_trace(freq, z, "response"))
     _inside(at, freq, "midband frequency")
-    if not ref > 0:
-        raise ValueError(f"reference magnitude must be positive, got {ref!r}")
+    try:
+        valid = math.isfinite(ref) and ref > 0
+    except TypeError:
+        valid = False
+    if not valid:
+        raise ValueError(f"reference magnitude must be positive and finite, got {ref!r}")
     above = freq > at
     f = np.concatenate(([at], freq[above]))
     m = np.concatenate(([_loglog(freq, magnitude, at)], magnitude[above]))
@@ -132,23 +138,40 @@ def bandwidth_3db(freq, z, ref, at=1e6):
 
 
 def peaking_db(freq, z, ref, at=1e6):
-    f, m = _from_midband(freq, z, ref, at)
-    if np.any(m <= 0):
-        raise ValueError("response reaches zero above the midband point")
-    peak = float(np.max(db(m / ref)))
-
-    return max(peak, 0.0)
+    # a notch down to zero above midband is legal, since only the maximum counts
+    _, m = _from_midband(freq, z, ref, at)
+    peak = float(np.max(m))
+    if peak <= ref:
+        return 0.0
+    return float(db(peak / ref))
 
 
 # loop gain
+
+def _starting_phase(freq, t):
+    # a sweep that starts past the dominant pole leaves even a stable loop with a negative real
+    # part, so the first angle is compared with the phase that the magnitude slope implies
+    # (Bode's gain-phase relation, -90 degrees for 20 dB/decade). Half a turn off is the wrong sign.
+    magnitude = np.abs(t[:2])
+    if magnitude[1] <= 0:
+        raise ValueError(f"return ratio is zero at {freq[1]:g} Hz, so its starting slope is unknown")
+    slope = math.log(magnitude[1] / magnitude[0]) / math.log(freq[1] / freq[0])
+    estimate = 90.0 * slope
+    offset = (math.degrees(np.angle(t[0])) - estimate + 180.0) % 360.0 - 180.0
+    if abs(offset) > 90.0:
+        raise ValueError(f"return ratio at {freq[0]:g} Hz lies {offset:.0f} degrees from the phase "
+                         f"its slope implies ({estimate:.0f} degrees); check its sign")
+    return estimate + offset
+
 
 def phase_margin(freq, t):
     freq = _frequency(freq)
     t = _trace(freq, t, "return ratio")
     magnitude = np.abs(t)
 
-    if t[0].real <= 0:
-        raise ValueError("return ratio is not positive real at the first frequency; check its sign")
+    if magnitude[0] <= 0:
+        raise ValueError(f"return ratio is zero at the first frequency ({freq[0]:g} Hz)")
+    start = _starting_phase(freq, t)
     if magnitude[0] < 1:
         raise ValueError(f"|t| is below 1 at the first frequency ({freq[0]:g} Hz)")
     below = np.nonzero(magnitude < 1)[0]
@@ -158,6 +181,7 @@ def phase_margin(freq, t):
 
     # np.unwrap needs steps under 180 degrees, so the sweep must be dense around the poles
     phase = np.degrees(np.unwrap(np.angle(t)))
+    phase += start - phase[0]
     crossover = _crossing_loglog(freq[i - 1], freq[i], magnitude[i - 1], magnitude[i], 1.0)
     fraction = math.log(crossover / freq[i - 1]) / math.log(freq[i] / freq[i - 1])
     phase_at = phase[i - 1] + fraction * (phase[i] - phase[i - 1])

@@ -30,6 +30,21 @@ def two_pole_crossover(gain, p1, p2):
     return math.sqrt(x)
 
 
+def three_pole(freq, gain, poles):
+    t = np.full(freq.size, gain, dtype=complex)
+    for pole in poles:
+        t = t / (1 + 1j * freq / pole)
+    return t
+
+
+def three_pole_margin(gain, poles):
+    def magnitude(f):
+        return gain / math.prod(math.hypot(1, f / pole) for pole in poles)
+
+    crossover = brentq(lambda f: magnitude(f) - 1, poles[0], 1e13, xtol=1e-6, rtol=1e-14)
+    return 180 - sum(math.degrees(math.atan(crossover / pole)) for pole in poles), crossover
+
+
 def ramp_area(x, tau):
     x = np.maximum(x, 0.0)
     return x * x / 2 - tau * x + tau * tau * (1 - np.exp(-x / tau))
@@ -152,6 +167,46 @@ def test_peaking_below_midband_is_ignored():
     assert measure.peaking_db(freq, z, ref) == 0.0
 
 
+def test_peaking_with_an_exact_zero_above_midband():
+    freq = cases.decade_grid(1e4, 1e11, 100)
+    z = cases.second_order(freq, 2e3, 300e6, 1.2)
+    ref, _ = measure.midband(freq, z, 1e6)
+    notch = int(np.searchsorted(freq, 5e9))
+    z[notch] = 0
+    peak = 2e3 * 1.2 / math.sqrt(1 - 1 / (4 * 1.2 * 1.2))
+    assert measure.peaking_db(freq, z, ref) == pytest.approx(20 * math.log10(peak / ref), abs=0.005)
+
+
+def test_peaking_of_a_response_zero_just_above_midband():
+    freq = cases.decade_grid(1e4, 1e9, 10)
+    z = np.where(freq > 1e6, 0.0, 1e3).astype(complex)
+    assert measure.peaking_db(freq, z, 1e3) == 0.0
+
+
+@pytest.mark.parametrize("value", [np.nan, np.inf, -np.inf, complex(np.nan, 1.0)])
+def test_peaking_rejects_a_sample_that_is_not_finite(value):
+    freq = cases.decade_grid(1e4, 1e11, 20)
+    z = cases.second_order(freq, 2e3, 300e6, 1.2)
+    z[int(np.searchsorted(freq, 1e8))] = value
+    with pytest.raises(ValueError, match="NaN or infinity"):
+        measure.peaking_db(freq, z, 2e3)
+
+
+@pytest.mark.parametrize("freq, z, ref", [
+    ([], [], 2e3),
+    ([1e5, 1e6, 1e7], None, 2e3),
+    ([1e5, 1e6, 1e7], ["2e3", "2e3", "x"], 2e3),
+    ([1e5, 1e6, 1e7], [2e3, 2e3], 2e3),
+    ([1e5, 1e6, 1e7], [2e3, 2e3, 2e3], np.nan),
+    ([1e5, 1e6, 1e7], [2e3, 2e3, 2e3], np.inf),
+    ([1e5, 1e6, 1e7], [2e3, 2e3, 2e3], "2e3"),
+    ([1e5, 1e6, 1e7], [2e3, 2e3, 2e3], 0.0),
+])
+def test_peaking_rejects_missing_or_garbled_input(freq, z, ref):
+    with pytest.raises(ValueError):
+        measure.peaking_db(np.array(freq, dtype=float), z, ref)
+
+
 # phase margin
 
 @pytest.mark.parametrize("gain, p1, p2", [(30.0, 20e6, 600e6), (10.0, 50e6, 1.5e9), (1e3, 1e5, 1e8)])
@@ -197,6 +252,39 @@ def test_phase_margin_below_unity_at_start_raises():
     freq = cases.decade_grid(1e3, 1e11, 20)
     with pytest.raises(ValueError, match="below 1"):
         measure.phase_margin(freq, cases.two_pole(freq, 0.5, 20e6, 600e6))
+
+
+@pytest.mark.parametrize("gain, poles", [(1e4, (100.0, 1.2e6, 300e6)), (2e4, (100.0, 5e6, 200e6))])
+def test_phase_margin_with_the_dominant_pole_below_the_sweep(gain, poles):
+    freq = cases.decade_grid(1e5, 1e11, 40)
+    t = three_pole(freq, gain, poles)
+    exact, crossover = three_pole_margin(gain, poles)
+    assert t[0].real < 0
+    margin, found = measure.phase_margin(freq, t)
+    assert margin == pytest.approx(exact, abs=0.05)
+    assert found == pytest.approx(crossover, rel=1e-3)
+
+
+def test_phase_margin_rejects_negated_loop_with_the_dominant_pole_below_the_sweep():
+    freq = cases.decade_grid(1e5, 1e11, 40)
+    t = -three_pole(freq, 1e4, (100.0, 1.2e6, 300e6))
+    assert abs(math.degrees(np.angle(t[0]))) < 90
+    with pytest.raises(ValueError, match="sign"):
+        measure.phase_margin(freq, t)
+
+
+def test_phase_margin_below_unity_past_the_dominant_pole_raises():
+    freq = cases.decade_grid(1e5, 1e11, 40)
+    with pytest.raises(ValueError, match="below 1"):
+        measure.phase_margin(freq, three_pole(freq, 500.0, (100.0, 1.2e6, 300e6)))
+
+
+def test_phase_margin_rejects_garbled_input():
+    freq = cases.decade_grid(1e3, 1e11, 20)
+    with pytest.raises(ValueError):
+        measure.phase_margin(freq, ["x"] * freq.size)
+    with pytest.raises(ValueError):
+        measure.phase_margin(freq, cases.two_pole(freq, 30.0, 20e6, 600e6)[:-1])
 
 
 def test_phase_margin_never_crossing_raises():
