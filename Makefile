@@ -2,6 +2,7 @@ BENCHES = ac loop noise ambient supply servo pulse startup
 CONFIG = signoff/agor.toml
 PYTHON ?= python3
 SIGNOFF ?= signoff
+PYTHON_EXE ?= python3
 
 .PHONY: all deps tt test pytest signoff pending plots clean
 
@@ -38,6 +39,11 @@ pending:
 
 plots:
 	$(PYTHON) -m agor.plots
+
+# GDS of the drawn blocks in build/gds; PYTHON_EXE needs the klayout module
+.PHONY: layout
+layout:
+	$(PYTHON_EXE) layout/core.py
 
 clean:
 	rm -rf build
