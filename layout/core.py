@@ -130,61 +130,80 @@ def read_cell(name):
 # ---------------------------------------------------------------- devices
 
 class Row:
-    """A row of fingers on one diffusion, gates vertical, with dummy poly at both ends.
+    """A row of fingers, gates vertical, with dummy poly at both ends.
 
-    units: device names in order, a device of nf fingers standing for nf fingers in a row.
+    units: device names in order, each standing for all its fingers, or (name, count) for some.
     bars: gate net -> "top" or "bot"; the gates of that net join a poly bar there.
-    The row's left end is x0 and its diffusion's bottom y0.
+    start: the net of the first strip (default the first finger's source).  Where a finger
+    shares no net with the strip before it, the diffusion breaks.
+    Planned on creation (width, below, above: reach past the diffusion); place() draws it.
     """
 
-    def __init__(self, d, devices, units, x0, y0, bars, dummies=True):
+    def __init__(self, devices, units, bars, start=None, dummies=True):
         fingers = []
         for u in units:
-            fingers += [devices[u]] * devices[u]["nf"]
+            name, count = (u, devices[u]["nf"]) if isinstance(u, str) else u
+            fingers += [devices[name]] * count
         kinds = {(f["kind"], f["w"], f["l"]) for f in fingers}
         assert len(kinds) == 1, units
         self.kind, self.w, self.l = kinds.pop()
-        w, l = self.w, self.l
-        # source/drain nets along the row, each finger turned to share its left strip
-        first = fingers[0]
-        nets = [first["s"]]
+        self.bars, self.dummies = bars, dummies
+        l = self.l
+        # strips: [x from the first strip, net]; fingers: (left strip, right strip, gate net)
+        self.sx, self.nets, self.fingers, self.breaks = [0], [start or fingers[0]["s"]], [], []
         for f in fingers:
-            if nets[-1] == f["s"]:
-                nets.append(f["d"])
-            elif nets[-1] == f["d"]:
-                nets.append(f["s"])
-            else:
-                raise ValueError("finger of %s does not share %s" % (units, nets[-1]))
-        self.nets, self.gates = nets, [f["g"] for f in fingers]
-        pitch = l + SD
-        dx = x0 + (l + DUMMY_GAP if dummies else 0)
-        self.diff = (dx, y0, dx + len(fingers) * pitch + SD, y0 + w)
-        self.strips = [dx + k * pitch for k in range(len(nets))]   # left edges
+            if self.nets[-1] not in (f["s"], f["d"]):
+                self.breaks.append(len(self.nets))
+                self.sx.append(self.sx[-1] + SD + 270)
+                self.nets.append(f["s"])
+            other = f["d"] if self.nets[-1] == f["s"] else f["s"]
+            self.fingers.append((len(self.nets) - 1, len(self.nets), f["g"]))
+            self.sx.append(self.sx[-1] + SD + l)
+            self.nets.append(other)
+        self.gates = [g for _, _, g in self.fingers]
+        pad = l + DUMMY_GAP if dummies else 0
+        self.width = self.sx[-1] + SD + 2 * pad
+        self.below = BAR_GAP + BAR + 10 if "bot" in bars.values() else ENDCAP
+        self.above = BAR_GAP + BAR + 10 if "top" in bars.values() else ENDCAP
+        self.height = self.below + self.w + self.above
+
+    def place(self, d, x0, y0):
+        """Draw with the row's left end at x0 and its diffusion's bottom at y0."""
+        w, l, bars = self.w, self.l, self.bars
+        self.d = d
+        dx = x0 + (l + DUMMY_GAP if self.dummies else 0)
+        self.strips = [dx + x for x in self.sx]                      # left edges
         self.xc = [x + SD // 2 for x in self.strips]
-        x1 = self.diff[2] + (DUMMY_GAP + l if dummies else 0)
-        ys = {"top": (y0 + w + BAR_GAP, y0 + w + BAR_GAP + BAR),
-              "bot": (y0 - BAR_GAP - BAR, y0 - BAR_GAP)}
-        d.box("diff", *self.diff)
+        x1 = x0 + self.width
+        starts = [0] + self.breaks
+        ends = [b - 1 for b in self.breaks] + [len(self.strips) - 1]
+        self.islands = [(self.strips[a], y0, self.strips[b] + SD, y0 + w) for a, b in zip(starts, ends)]
+        for box in self.islands:
+            d.box("diff", *box)
+        self.diff = (dx, y0, self.strips[-1] + SD, y0 + w)
         imp = "nsdm" if self.kind == "n" else "psdm"
         d.box(imp, dx - IMP, y0 - IMP, self.diff[2] + IMP, y0 + w + IMP)
+        ys = {"top": (y0 + w + BAR_GAP, y0 + w + BAR_GAP + BAR),
+              "bot": (y0 - BAR_GAP - BAR, y0 - BAR_GAP)}
         # gates
-        self.straps = {}
-        for k, g in enumerate(self.gates):
-            gx = self.strips[k] + SD
+        self.gx = []
+        for a, _, g in self.fingers:
+            gx = self.strips[a] + SD
             side = bars.get(g)
             top = ys["top"][1] if side == "top" else y0 + w + ENDCAP
             bot = ys["bot"][0] if side == "bot" else y0 - ENDCAP
             d.box("poly", gx, bot, gx + l, top)
-        if dummies:
+            self.gx.append(gx)
+        if self.dummies:
             for gx in (x0, x1 - l):
                 d.box("poly", gx, y0 - ENDCAP, gx + l, y0 + w + ENDCAP)
+        self.straps = {}
         for g, side in bars.items():
             ks = [k for k, n in enumerate(self.gates) if n == g]
             if not ks:
                 continue
-            bx0 = self.strips[ks[0]] + SD
-            bx1 = self.strips[ks[-1]] + SD + l
-            ext = max(0, snap((BAR - (bx1 - bx0)) / 2 + 2.4))
+            bx0, bx1 = self.gx[ks[0]], self.gx[ks[-1]] + l
+            ext = max(0, snap((BAR + 50 - (bx1 - bx0)) / 2 + 2.4))
             bx0, bx1 = bx0 - ext, bx1 + ext
             by0, by1 = ys[side]
             d.box("poly", bx0, by0, bx1, by1)
@@ -192,8 +211,11 @@ class Row:
             d.box("npc", c[0] - 100, c[1] - 100, c[2] + 100, c[3] + 100)
             d.box("li", c[0] - 80, c[1], c[2] + 80, c[3])
             m = d.cuts("mcon", c[0] - 80, c[1], c[2] + 80, c[3], CUT, 190)
-            d.box("m1", m[0] - 60, m[1] - 60, m[2] + 60, m[3] + 60)
-            self.straps[g] = (m[0] - 60, m[1] - 60, m[2] + 60, m[3] + 60)
+            sx0, sx1 = m[0] - 60, m[2] + 60
+            if sx1 - sx0 < 320:
+                sx0, sx1 = (sx0 + sx1) // 2 - 160, (sx0 + sx1) // 2 + 160
+            self.straps[g] = (sx0, m[1] - 60, sx1, m[3] + 60)
+            d.box("m1", *self.straps[g])
         # source/drain contacts, local interconnect and metal1 strips
         self.m1 = []
         for x in self.strips:
@@ -204,25 +226,32 @@ class Row:
             box = [x + SD // 2 - M1W // 2, cy - h // 2, x + SD // 2 + M1W // 2, cy + h // 2]
             d.box("m1", *box)
             self.m1.append(box)
-        tops = [ys["top"][1] + 10 if "top" in bars.values() else y0 + w + ENDCAP]
-        bots = [ys["bot"][0] - 10 if "bot" in bars.values() else y0 - ENDCAP]
-        self.bbox = (x0, bots[0], x1, tops[0])
-        self.d = d
+        self.bbox = (x0, y0 - self.below, x1, y0 + w + self.above)
+        return self
 
     def bus(self, net, y0, y1, left=None, right=None):
         """Metal2 across the row over [y0, y1], with vias on every strip of the net."""
         d = self.d
-        xl = self.m1[0][0] - 30 if left is None else left
-        xr = self.m1[-1][2] + 30 if right is None else right
+        ks = [k for k, n in enumerate(self.nets) if n == net]
+        xl = self.m1[ks[0]][0] - 30 if left is None else left
+        xr = self.m1[ks[-1]][2] + 30 if right is None else right
         d.box("m2", xl, y0, xr, y1)
-        for k, n in enumerate(self.nets):
-            if n != net:
-                continue
+        for k in ks:
             b = self.m1[k]
             if b[1] > y0 - 30 or b[3] < y1 + 30:     # grow the strip over the bus
                 b[1], b[3] = min(b[1], y0 - 30), max(b[3], y1 + 30)
                 d.box("m1", *b)
             d.via1(b[0] + 55, y0 + 85, b[2] - 55, y1 - 85)
+        return (xl, y0, xr, y1)
+
+    def lift(self, net, left=None, right=None, down=None, up=None):
+        """Metal2 over a gate strap, with vias; the metal2 may reach further."""
+        s = self.straps[net]
+        box = (s[0] if left is None else min(left, s[0]), s[1] if down is None else min(down, s[1]),
+               s[2] if right is None else max(right, s[2]), s[3] if up is None else max(up, s[3]))
+        self.d.box("m2", *box)
+        self.d.via1(s[0] + 85, s[1] + 70, s[2] - 85, s[3] - 70)
+        return box
 
 
 def ring(d, x0, y0, x1, y1, kind, splits=()):
@@ -251,16 +280,6 @@ def ring(d, x0, y0, x1, y1, kind, splits=()):
     return (x0 - t, y0 - t, x1 + t, y1 + t)
 
 
-def extent(devices, units, bars, dummies=True):
-    """Width of a row, and how far it reaches below and above its diffusion."""
-    f = devices[units[0]]
-    n = sum(devices[u]["nf"] for u in units)
-    width = n * (f["l"] + SD) + SD + (2 * (f["l"] + DUMMY_GAP) if dummies else 0)
-    below = BAR_GAP + BAR + 10 if "bot" in bars.values() else ENDCAP
-    above = BAR_GAP + BAR + 10 if "top" in bars.values() else ENDCAP
-    return width, below, above, f["w"]
-
-
 def interleave(minor, major):
     """Unit names in a row: the minor units spread evenly among the major ones, mirror-symmetric."""
     total = len(minor) + len(major)
@@ -286,47 +305,43 @@ def postamp():
     m6 = sorted(k for k in dev if re.match(r"xm6[a-z]$", k))
     m6s = sorted(k for k in dev if k.startswith("xm6s"))
     m5 = sorted(k for k in dev if k.startswith("xm5"))
-    rows = {   # units in order, gate bars
-        "m6": (interleave(m6, m6s), {"a": "top", "vshare": "bot"}),
-        "m7": (["xm7"], {"pb": "top"}),
-        "m5": (m5, {"o1": "bot"}),
-        "m8": (["xm8"], {"a": "top"}),
+    R = {   # units in order, gate bars
+        "m6": Row(dev, interleave(m6, m6s), {"a": "top", "vshare": "bot"}),
+        "m7": Row(dev, ["xm7"], {"pb": "top"}),
+        "m5": Row(dev, m5, {"o1": "bot"}),
+        "m8": Row(dev, ["xm8"], {"a": "top"}),
     }
-    ext = {k: extent(dev, *v) for k, v in rows.items()}
     t = TAPW
 
     # bottom band: M5 in a substrate ring, M8 in its own well (ring on out) inside a substrate ring
-    w8, b8, a8, h8 = ext["m8"]
-    w5, b5, a5, h5 = ext["m5"]
+    m5r, m8r = R["m5"], R["m8"]
     inner8 = G + t + WELL + 300            # M8's row to the inner edge of the substrate ring round its well
-    hb = max(b8 + h8 + a8 + 2 * inner8, b5 + h5 + a5 + 2 * G)   # inner height of the substrate rings
+    hb = max(m8r.height + 2 * inner8, m5r.height + 2 * G)   # inner height of the substrate rings
     x5 = t + G                             # M5's row
-    xr = x5 + w5 + G                       # inner right edge of M5's ring = left side of the shared tap
+    xr = x5 + m5r.width + G                # inner right edge of M5's ring = left side of the shared tap
     x8 = xr + t + inner8                   # M8's row
     y0 = t                                 # inner bottom of the substrate rings
-    y5 = y0 + hb - G - a5 - h5             # M5 at the top of its ring, near M6
-    y8 = y0 + inner8 + b8
-    rb = ring(d, t, y0, x8 + w8 + inner8, y0 + hb, "p", splits=[xr])
+    y5 = y0 + hb - G - m5r.above - m5r.w   # M5 at the top of its ring, near M6
+    y8 = y0 + inner8 + m8r.below
+    rb = ring(d, t, y0, x8 + m8r.width + inner8, y0 + hb, "p", splits=[xr])
     r5 = r8 = rb
-    n8 = ring(d, x8 - G, y8 - b8 - G, x8 + w8 + G, y8 + h8 + a8 + G, "n")
+    n8 = ring(d, x8 - G, y8 - m8r.below - G, x8 + m8r.width + G, y8 + m8r.w + m8r.above + G, "n")
 
     # top band: one well on vdd for M6 and M6s, and M7
-    w6, b6, a6, h6 = ext["m6"]
-    w7, b7, a7, h7 = ext["m7"]
+    m6r, m7r = R["m6"], R["m7"]
     yt = r8[3] + 900 + WELL + t            # inner bottom of the vdd ring
-    ht = max(b6 + h6 + a6, b7 + h7 + a7) + 2 * G
+    ht = max(m6r.height, m7r.height) + 2 * G
     x6 = t + G
-    x7 = x6 + w6 + 400
-    wt = max(x7 + w7 + G, r8[2] - t)
+    x7 = x6 + m6r.width + 400
+    wt = max(x7 + m7r.width + G, r8[2] - t)
     rt = ring(d, t, yt, wt, yt + ht, "n")
-    y6 = yt + G + b6
-    y7 = yt + G + b7
+    y6 = yt + G + m6r.below
+    y7 = yt + G + m7r.below
 
-    R = {}
-    R["m5"] = Row(d, dev, rows["m5"][0], x5, y5, rows["m5"][1])
-    R["m8"] = Row(d, dev, rows["m8"][0], x8, y8, rows["m8"][1])
-    R["m6"] = Row(d, dev, rows["m6"][0], x6, y6, rows["m6"][1])
-    R["m7"] = Row(d, dev, rows["m7"][0], x7, y7, rows["m7"][1])
+    m5r.place(d, x5, y5)
+    m8r.place(d, x8, y8)
+    m6r.place(d, x6, y6)
+    m7r.place(d, x7, y7)
 
     def bands(row, lower, upper):
         """Two buses over a row's diffusion: lower net, upper net; returns their boxes."""
