@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 PYTHON_EXE ?= python3
 
-.PHONY: all deps tt test pytest signoff pending plots clean
+.PHONY: all deps tt test pytest signoff pending plots crossings clean
 
 all: deps tt
 
@@ -44,6 +44,28 @@ plots:
 .PHONY: layout
 layout:
 	$(PYTHON_EXE) layout/core.py
+
+# corners outside the specification, run by hand and never in CI, each run in its own folder.
+# A run that crashes fails the target, but only after doc/crossings.rst is written.
+CROSSINGS_CONFIG = crossings/agor.toml
+CROSSINGS_CORNERS = ss_cold_hv ff_hot_lv ss_hot_hv_rlow ff_cold_lv_rhigh sf_cold_lv fs_cold_lv
+CROSSINGS_BENCHES = op ac loop servo startup
+CROSSINGS_RUNS = build/crossings
+
+crossings: deps
+	rm -rf $(CROSSINGS_RUNS)
+	@for corner in $(CROSSINGS_CORNERS); do \
+	  mkdir -p $(CROSSINGS_RUNS)/$$corner; \
+	  for bench in $(CROSSINGS_BENCHES); do \
+	    echo "crossings: $$bench at $$corner"; \
+	    $(SIGNOFF) sim $(CROSSINGS_CONFIG) $$bench --corner $$corner --out $(CROSSINGS_RUNS)/$$corner/$$bench \
+	      > $(CROSSINGS_RUNS)/$$corner/$$bench.log 2>&1; \
+	    echo $$? > $(CROSSINGS_RUNS)/$$corner/$$bench.status; \
+	    grep '^row ' $(CROSSINGS_RUNS)/$$corner/$$bench.log || true; \
+	  done; \
+	done
+	$(PYTHON) -m agor.crossings --config $(CROSSINGS_CONFIG) --runs $(CROSSINGS_RUNS) \
+	  --corners "$(CROSSINGS_CORNERS)" --benches "$(CROSSINGS_BENCHES)" --output doc/crossings.rst
 
 clean:
 	rm -rf build
