@@ -144,11 +144,11 @@ class Row:
         for u in units:
             name, count = (u, devices[u]["nf"]) if isinstance(u, str) else u
             fingers += [devices[name]] * count
-        kinds = {(f["kind"], f["w"], f["l"]) for f in fingers}
+        kinds = {(f["kind"], f["w"]) for f in fingers}
         assert len(kinds) == 1, units
-        self.kind, self.w, self.l = kinds.pop()
+        self.kind, self.w = kinds.pop()
+        self.ls = [f["l"] for f in fingers]
         self.bars, self.dummies = bars, dummies
-        l = self.l
         # strips: [x from the first strip, net]; fingers: (left strip, right strip, gate net)
         self.sx, self.nets, self.fingers, self.breaks = [0], [start or fingers[0]["s"]], [], []
         for f in fingers:
@@ -158,20 +158,20 @@ class Row:
                 self.nets.append(f["s"])
             other = f["d"] if self.nets[-1] == f["s"] else f["s"]
             self.fingers.append((len(self.nets) - 1, len(self.nets), f["g"]))
-            self.sx.append(self.sx[-1] + SD + l)
+            self.sx.append(self.sx[-1] + SD + f["l"])
             self.nets.append(other)
         self.gates = [g for _, _, g in self.fingers]
-        pad = l + DUMMY_GAP if dummies else 0
-        self.width = self.sx[-1] + SD + 2 * pad
+        self.pads = [l + DUMMY_GAP if dummies else 0 for l in (self.ls[0], self.ls[-1])]
+        self.width = self.sx[-1] + SD + sum(self.pads)
         self.below = BAR_GAP + BAR + 10 if "bot" in bars.values() else ENDCAP
         self.above = BAR_GAP + BAR + 10 if "top" in bars.values() else ENDCAP
         self.height = self.below + self.w + self.above
 
     def place(self, d, x0, y0):
         """Draw with the row's left end at x0 and its diffusion's bottom at y0."""
-        w, l, bars = self.w, self.l, self.bars
+        w, bars = self.w, self.bars
         self.d = d
-        dx = x0 + (l + DUMMY_GAP if self.dummies else 0)
+        dx = x0 + self.pads[0]
         self.strips = [dx + x for x in self.sx]                      # left edges
         self.xc = [x + SD // 2 for x in self.strips]
         x1 = x0 + self.width
@@ -187,7 +187,7 @@ class Row:
               "bot": (y0 - BAR_GAP - BAR, y0 - BAR_GAP)}
         # gates
         self.gx = []
-        for a, _, g in self.fingers:
+        for (a, _, g), l in zip(self.fingers, self.ls):
             gx = self.strips[a] + SD
             side = bars.get(g)
             top = ys["top"][1] if side == "top" else y0 + w + ENDCAP
@@ -195,14 +195,14 @@ class Row:
             d.box("poly", gx, bot, gx + l, top)
             self.gx.append(gx)
         if self.dummies:
-            for gx in (x0, x1 - l):
+            for gx, l in ((x0, self.ls[0]), (x1 - self.ls[-1], self.ls[-1])):
                 d.box("poly", gx, y0 - ENDCAP, gx + l, y0 + w + ENDCAP)
         self.straps = {}
         for g, side in bars.items():
             ks = [k for k, n in enumerate(self.gates) if n == g]
             if not ks:
                 continue
-            bx0, bx1 = self.gx[ks[0]], self.gx[ks[-1]] + l
+            bx0, bx1 = self.gx[ks[0]], self.gx[ks[-1]] + self.ls[ks[-1]]
             ext = max(0, snap((BAR + 50 - (bx1 - bx0)) / 2 + 2.4))
             bx0, bx1 = bx0 - ext, bx1 + ext
             by0, by1 = ys[side]
@@ -244,6 +244,29 @@ class Row:
             d.via1(b[0] + 55, y0 + 85, b[2] - 55, y1 - 85)
         return (xl, y0, xr, y1)
 
+    def pin(self, k, y, hi="m3"):
+        """Via stack from strip k, at height y, up to metal hi; the strip grows to reach it."""
+        b = self.m1[k]
+        if b[1] > y - 160 or b[3] < y + 160:
+            b[1], b[3] = min(b[1], y - 160), max(b[3], y + 160)
+            self.d.box("m1", *b)
+        self.d.stack(self.xc[k], y, "m1", hi)
+        return self.xc[k], y
+
+    def reach(self, k, y):
+        """Grow strip k's metal1 to height y (onto a ring, or under a via)."""
+        b = self.m1[k]
+        b[1], b[3] = min(b[1], y), max(b[3], y)
+        self.d.box("m1", *b)
+
+    def gpin(self, net, x=None, hi="m3"):
+        """Via stack on a gate strap, at x (default its centre)."""
+        s = self.straps[net]
+        x = (s[0] + s[2]) // 2 if x is None else x
+        y = (s[1] + s[3]) // 2
+        self.d.stack(x, y, "m1", hi)
+        return x, y
+
     def lift(self, net, left=None, right=None, down=None, up=None):
         """Metal2 over a gate strap, with vias; the metal2 may reach further."""
         s = self.straps[net]
@@ -254,19 +277,24 @@ class Row:
         return box
 
 
-def ring(d, x0, y0, x1, y1, kind, splits=()):
+def ring(d, x0, y0, x1, y1, kind, splits=(), hsplits=()):
     """Tap ring whose inner edge is the box; kind "p" (substrate) or "n" (in an n-well).
 
-    splits: x of the left edges of more vertical tap columns, dividing the ring.
+    hsplits: bottom edges of more horizontal tap rows across the ring; splits: (x, y) for a
+    vertical tap column with its left edge at x, in the part of the ring that holds y.
     """
     t = TAPW
-    sides = [(x0 - t, y0 - t, x1 + t, y0), (x0 - t, y1, x1 + t, y1 + t)]
-    sides += [(x, y0, x + t, y1) for x in [x0 - t] + list(splits) + [x1]]
+    hs = [y0 - t] + sorted(hsplits) + [y1]
+    sides = [(x0 - t, y, x1 + t, y + t) for y in hs]
+    nh = len(sides)
+    for ya, yb in zip(hs, hs[1:]):
+        for x in [x0 - t, x1] + [sx for sx, sy in splits if ya < sy < yb]:
+            sides.append((x, ya + t, x + t, yb))
     imp = "psdm" if kind == "p" else "nsdm"
     for k, s in enumerate(sides):
         d.box("tap", *s)
         d.box(imp, s[0] - IMP, s[1] - IMP, s[2] + IMP, s[3] + IMP)
-        if k < 2:
+        if k < nh:
             d.cuts("licon", s[0] + 120, s[1] + 60, s[2] - 120, s[3] - 60, CUT, CUT)
             d.cuts("mcon", s[0] + 120, s[1] + 60, s[2] - 120, s[3] - 60, CUT, 190)
             d.box("li", s[0] + 60, s[1] + 60, s[2] - 60, s[3] - 60)
@@ -278,6 +306,26 @@ def ring(d, x0, y0, x1, y1, kind, splits=()):
     if kind == "n":
         d.box("nwell", x0 - t - WELL, y0 - t - WELL, x1 + t + WELL, y1 + t + WELL)
     return (x0 - t, y0 - t, x1 + t, y1 + t)
+
+
+def mirrored(devices, names):
+    """Fingers of devices that share a source, in drain-sharing pairs, mirror-symmetric about
+    the row's centre (common centroid).  A device with an odd count of pairs a side puts a
+    single finger at the row's ends, or a pair at the centre.  Returns units and start net."""
+    assert all(devices[n]["nf"] % 2 == 0 for n in names)
+    half = {n: devices[n]["nf"] // 2 for n in names}
+    odd = [n for n in names if half[n] % 2]
+    assert len(odd) <= 2, odd
+    outer = odd[0] if odd else None
+    centre = odd[1] if len(odd) > 1 else None
+    spots = []
+    for n in names:
+        k = (half[n] - (n in odd)) // 2
+        spots += [((j + 0.5) / k, names.index(n), n) for j in range(k)]
+    left = [(n, 2) for _, _, n in sorted(spots)]
+    left = ([(outer, 1)] if outer else []) + left + ([(centre, 1)] if centre else [])
+    start = devices[outer]["d"] if outer else devices[names[0]]["s"]
+    return left + left[::-1], start
 
 
 def interleave(minor, major):
@@ -323,7 +371,7 @@ def postamp():
     y0 = t                                 # inner bottom of the substrate rings
     y5 = y0 + hb - G - m5r.above - m5r.w   # M5 at the top of its ring, near M6
     y8 = y0 + inner8 + m8r.below
-    rb = ring(d, t, y0, x8 + m8r.width + inner8, y0 + hb, "p", splits=[xr])
+    rb = ring(d, t, y0, x8 + m8r.width + inner8, y0 + hb, "p", splits=[(xr, y0 + 1)])
     r5 = r8 = rb
     n8 = ring(d, x8 - G, y8 - m8r.below - G, x8 + m8r.width + G, y8 + m8r.w + m8r.above + G, "n")
 
@@ -418,12 +466,202 @@ def postamp():
 
     d.label("m1", "vdd", rt[0] + t // 2, (rt[1] + rt[3]) // 2)
     d.label("m1", "vss", r5[0] + t // 2, (r5[1] + r5[3]) // 2)
-    return d
+    return d, None, None
 
 
-CELLS = {"agor_postamp": postamp}
+# ---------------------------------------------------------------- agor_input
+
+def halves(devices, name):
+    """A device's fingers split over two rows, the larger half first."""
+    n = devices[name]["nf"]
+    return [(name, n - n // 2)], [(name, n // 2)]
+
+
+def input_stage():
+    dev = read_cell("agor_input")
+    d = Drawing("agor_input")
+    t = TAPW
+    seq9, start9 = mirrored(dev, ["xm9", "xm13b"])
+    top9b, bot9b = halves(dev, "xm9b")
+    m11 = [("xm11", 1)] * dev["xm11"]["nf"]
+    m11b = [("xm11b", 1)] * dev["xm11b"]["nf"]
+    R = {   # units in order, gate bars, first strip
+        # vdd well: M9 and M13b mirrored in one row between the two halves of M9b (common
+        # centroid), the drain switches, the range buffer's PMOS
+        "m9": Row(dev, seq9, {"pb": "top"}, start=start9),
+        "m9t": Row(dev, top9b, {"pb": "top"}),
+        "m9u": Row(dev, bot9b, {"pb": "bot"}),
+        "sw": Row(dev, ["xs9b"], {"rngb": "bot"}, start="d9b", dummies=False),
+        "i1p": Row(dev, ["xi1p"], {"range": "bot"}, dummies=False),
+        "i2p": Row(dev, ["xi2p"], {"rngb": "bot"}, dummies=False),
+        "i3p": Row(dev, ["xi3p"], {"rngb": "bot"}, dummies=False),
+        # o1 well: M11 among M11b, and the switch that parks M11b's gate; vb11 well: M10, M10b
+        "m11": Row(dev, interleave(m11, m11b), {"g": "top", "gb": "bot"}, start="o1"),
+        "sg": Row(dev, ["xsg"], {"rng": "top"}, dummies=False),
+        "m10": Row(dev, ["xm10", "xm10b"], {"g": "top", "gb": "bot"}, start="vb11"),
+        "m10d": Row(dev, ["xm10d"], {"dump": "bot"}, start="vb11"),
+        "i1n": Row(dev, ["xi1n"], {"range": "top"}, dummies=False),
+        "i2n": Row(dev, ["xi2n"], {"rngb": "top"}, dummies=False),
+        "i3n": Row(dev, ["xi3n"], {"rngb": "top"}, dummies=False),
+        # input devices in one substrate ring (M1 with M1b), bias sinks and their switch beside
+        "m2": Row(dev, ["xm2"], {"in": "top"}),
+        "s1b": Row(dev, ["xs1b"], {"rngd": "bot"}, start="in", dummies=False),
+        "m1": Row(dev, ["xm1", "xm1b"], {"sink": "top", "nb": "bot"}, start="in"),
+        "m12": Row(dev, ["xm12", "xm12b"], {"nb": "bot"}, dummies=False),
+        "s12": Row(dev, ["xs12b", "xs12d"], {"rng": "bot", "rngb": "top"}, start="gb", dummies=False),
+    }
+    GAP, LGAP = 400, 1000     # between rows; between the buffer's rows, for their vertical wires
+    WG = 500                  # n-well to the substrate tap beside it: wells 1.27 apart across a tap
+
+    def side(names, x, gap=GAP):
+        xs = {}
+        for n in names:
+            xs[n] = x
+            x += R[n].width + gap
+        return xs, x - gap
+
+    # x: band B (input devices | bias sinks), band M (o1 well | vb11 well | buffer NMOS),
+    # band T (vdd well: M9 sandwich | switches | buffer PMOS)
+    xb, e = side(["m2", "s1b", "m1"], t + G)
+    xsplit_b = e + G
+    xb2, xend_b = side(["m12", "s12"], xsplit_b + t + G)
+    xo = t + WG + WELL + t                      # inner left of the o1 well's ring
+    xm, e = side(["m11", "sg"], xo + G)
+    xo_end = e + G
+    xsplit_m1 = xo_end + t + WELL + WG
+    xv = xsplit_m1 + t + WG + WELL + t
+    xm2, e = side(["m10", "m10d"], xv + G)
+    xv_end = e + G
+    xsplit_m2 = xv_end + t + WELL + WG
+    w9 = R["m9"].width
+    x9 = t + G
+    xt = {"m9": x9, "m9t": x9 + snap((w9 - R["m9t"].width) / 2), "m9u": x9 + snap((w9 - R["m9u"].width) / 2)}
+    xt["sw"] = x9 + w9 + GAP
+    xl = max(xt["sw"] + R["sw"].width + LGAP, xsplit_m2 + t + G)
+    xs_, e = side(["i1p", "i2p", "i3p"], xl, LGAP)
+    xt.update(xs_)
+    xend_t = e
+    xn = {"i1n": xt["i1p"], "i2n": xt["i2p"],
+          "i3n": xt["i3p"] + R["i3p"].width - R["i3n"].width}
+    right = max(xend_b, xend_t, xn["i3n"] + R["i3n"].width) + G
+
+    # y
+    yb = t + G + max(R[n].below for n in list(xb) + list(xb2))
+    top_b = yb + max(R[n].w + R[n].above for n in list(xb) + list(xb2)) + G
+    ym = top_b + t + WG + WELL + t + G + max(R[n].below for n in ("m11", "sg", "m10", "m10d"))
+    hm = max(R[n].w + R[n].above for n in ("m11", "sg", "m10", "m10d"))
+    o1_ring = (xo, ym - R["m11"].below - G, xo_end, ym + hm + G)
+    vb_ring = (xv, ym - R["m10"].below - G, xv_end, ym + hm + G)
+    top_m = max(o1_ring[3], vb_ring[3]) + t + WELL + WG
+    yT0 = top_m + t + WG + WELL + t           # inner bottom of the vdd ring
+    yu = yT0 + G + R["m9u"].below
+    y9 = yu + R["m9u"].w + R["m9u"].above + GAP + R["m9"].below
+    y9t = y9 + R["m9"].w + R["m9"].above + GAP + R["m9t"].below
+    yT1 = y9t + R["m9t"].w + R["m9t"].above + G
+    yl = yu + 600                              # switches and buffer PMOS
+
+    sub = ring(d, t, t, right, top_m, "p", hsplits=[top_b],
+               splits=[(xsplit_b, yb), (xsplit_m1, ym), (xsplit_m2, ym)])
+    o1r = ring(d, *o1_ring, "n")
+    vbr = ring(d, *vb_ring, "n")
+    vddr = ring(d, t, yT0, right, yT1, "n")
+
+    for n, x in list(xb.items()) + list(xb2.items()):
+        R[n].place(d, x, yb)
+    for n, x in list(xm.items()) + list(xm2.items()) + list(xn.items()):
+        R[n].place(d, x, ym)
+    for n, y in (("m9u", yu), ("m9", y9), ("m9t", y9t), ("sw", yl), ("i1p", yl), ("i2p", yl), ("i3p", yl)):
+        R[n].place(d, xt[n], y)
+
+    def bands(row, nets, gap=300):
+        """Equal buses over a row's diffusion, bottom to top."""
+        y0, y1 = row.diff[1] + 100, row.diff[3] - 100
+        h = (y1 - y0 - gap * (len(nets) - 1)) // len(nets)
+        return {n: (y0 + snap(k * (h + gap)), y0 + snap(k * (h + gap) + h)) for k, n in enumerate(nets)}
+
+    def mid(b):
+        return (b[0] + b[1]) // 2
+
+    def v2(x, y):
+        d.stack(x, y, "m2", "m3")
+
+    def m3(x, ya, yb_):
+        d.wire("m3", 400, (x, ya), (x, yb_))
+
+    # ---- band T: M9, M13b, M9b; switches
+    r9, r9t, r9u, sw = R["m9"], R["m9t"], R["m9u"], R["sw"]
+    b9 = bands(r9, ["o1", "vb11", "vdd"])
+    b9t = bands(r9t, ["d9b", "vdd"])
+    b9u = bands(r9u, ["vdd", "d9b"])
+    r9.bus("o1", *b9["o1"], right=sw.m1[1][2] + 30)
+    sw.reach(1, b9["o1"][1])
+    d.via1(sw.m1[1][0] + 55, b9["o1"][0] + 85, sw.m1[1][2] - 55, b9["o1"][1] - 85)
+    r9.bus("vb11", *b9["vb11"])
+    r9u.bus("d9b", *b9u["d9b"], right=sw.m1[2][2] + 30)
+    for k in (0, 2):
+        sw.reach(k, b9u["d9b"][1])
+        d.via1(sw.m1[k][0] + 55, b9u["d9b"][0] + 85, sw.m1[k][2] - 55, b9u["d9b"][1] - 85)
+    for row, b in ((r9, b9), (r9t, b9t), (r9u, b9u)):
+        row.bus("vdd", *b["vdd"], left=vddr[0])
+        d.via1(vddr[0] + 55, b["vdd"][0] + 85, vddr[0] + t - 55, b["vdd"][1] - 85)
+    r9t.bus("d9b", *b9t["d9b"])
+    # d9b of the two halves, and pb of the three rows, on metal3 at the right of the sandwich
+    xd9 = r9t.m1[-1][2] + 600
+    r9t.bus("d9b", *b9t["d9b"], right=xd9 + 200)
+    d.box("m2", r9u.m1[0][0], b9u["d9b"][0], xd9 + 200, b9u["d9b"][1])
+    m3(xd9, mid(b9u["d9b"]), mid(b9t["d9b"]))
+    v2(xd9, mid(b9u["d9b"]))
+    v2(xd9, mid(b9t["d9b"]))
+    xpb = r9.straps["pb"][2] - 300
+    for row in (r9, r9t, r9u):
+        row.lift("pb", right=xpb + 200)
+    m3(xpb, mid(r9u.straps["pb"][1::2]), mid(r9t.straps["pb"][1::2]))
+    for row in (r9, r9t, r9u):
+        v2(xpb, mid(row.straps["pb"][1::2]))
+    d.label("m2", "pb", (r9t.straps["pb"][0] + r9t.straps["pb"][2]) // 2, mid(r9t.straps["pb"][1::2]))
+
+    # ---- band M: M11, M11b, Sg in the o1 well; M10, M10b in the vb11 well
+    r11, sg, r10 = R["m11"], R["sg"], R["m10"]
+    b11 = bands(r11, ["o1", "fb"])
+    r11.bus("o1", *b11["o1"], left=o1r[0], right=max(o1r[2], sg.m1[0][2] + 30))
+    for x in (o1r[0], o1r[2] - t):
+        d.via1(x + 55, b11["o1"][0] + 85, x + t - 55, b11["o1"][1] - 85)
+    sg.reach(0, b11["o1"][1])
+    d.via1(sg.m1[0][0] + 55, b11["o1"][0] + 85, sg.m1[0][2] - 55, min(b11["o1"][1], sg.m1[0][3]) - 85)
+    r11.bus("fb", *b11["fb"])
+    d.label("m2", "fb", r11.xc[1], mid(b11["fb"]))
+    b10 = bands(r10, ["gb", "vb11", "g"])
+    r10.bus("gb", *b10["gb"])
+    r10.bus("vb11", *b10["vb11"], left=vbr[0], right=vbr[2])
+    for x in (vbr[0], vbr[2] - t):
+        d.via1(x + 55, b10["vb11"][0] + 85, x + t - 55, b10["vb11"][1] - 85)
+    d.label("m2", "vb11", vbr[0] + t // 2, mid(b10["vb11"]))
+    r10.bus("g", *b10["g"])
+    # g along the top bars, gb along the bottom bars, each tied to M10's diode bus
+    sg_ = r10.straps["g"]
+    gline = (r11.straps["g"][0], sg_[1], right - 1000, sg_[3])
+    r11.lift("g", right=sg_[2])
+    r10.lift("g", down=b10["g"][0])
+    sb = r10.straps["gb"]
+    r11.lift("gb", right=sb[2])
+    r10.lift("gb", up=b10["gb"][1])
+    d.label("m2", "g", r11.straps["g"][0] + 200, mid(sg_[1::2]))
+
+    # o1 trunk: M9's bus, M11's bus and the o1 ring, M2's drain
+    r2 = R["m2"]
+    b2 = bands(r2, ["vss", "o1"])
+    xo1 = r2.xc[1]
+    r2.bus("o1", *b2["o1"])
+    m3(xo1, mid(b2["o1"]), mid(b9["o1"]))
+    for y in (mid(b2["o1"]), mid(b11["o1"]), mid(b9["o1"])):
+        v2(xo1, y)
+    d.label("m3", "o1", xo1, mid(b9["o1"]))
+    return d, R, locals()
+
+
+CELLS = {"agor_postamp": postamp, "agor_input": input_stage}
 
 if __name__ == "__main__":
     for name in sys.argv[1:] or list(CELLS):
-        CELLS[name]().write(os.path.join(ROOT, "build", "gds", name + ".gds"))
+        CELLS[name]()[0].write(os.path.join(ROOT, "build", "gds", name + ".gds"))
         print("wrote build/gds/%s.gds" % name)
