@@ -51,6 +51,7 @@ CROSSINGS_CONFIG = crossings/agor.toml
 CROSSINGS_CORNERS = ss_cold_hv ff_hot_lv ss_hot_hv_rlow ff_cold_lv_rhigh sf_cold_lv fs_cold_lv
 CROSSINGS_BENCHES = op ac loop servo startup
 CROSSINGS_RUNS = build/crossings
+CROSSINGS_DOC = doc/crossings.rst
 
 crossings: deps
 	rm -rf $(CROSSINGS_RUNS)
@@ -65,7 +66,7 @@ crossings: deps
 	  done; \
 	done
 	$(PYTHON) -m agor.crossings --config $(CROSSINGS_CONFIG) --runs $(CROSSINGS_RUNS) \
-	  --corners "$(CROSSINGS_CORNERS)" --benches "$(CROSSINGS_BENCHES)" --output doc/crossings.rst
+	  --corners "$(CROSSINGS_CORNERS)" --benches "$(CROSSINGS_BENCHES)" --output $(CROSSINGS_DOC)
 
 clean:
 	rm -rf build

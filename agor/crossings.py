@@ -14,6 +14,7 @@ ROW_JUDGED = re.compile(
 ROW_UNMEASURED = re.compile(r"row (?P<row>\S+), not measured: (?P<reason>.*)$")
 SPREAD = re.compile(r"(?P<count>\d+) values from \S+ to \S+(?:, (?P<outside>\d+) outside)?$")
 LOG_POINTER = re.compile(r";? see \S+$")
+NO_ROW = "(none)"
 
 
 @dataclass
@@ -29,7 +30,7 @@ class Entry:
 # configuration
 
 def read_config(path, seen=None):
-    # included files add up, as signoff reads them; paths are relative to the project's root
+    # included files add up, as in signoff, and paths are relative to the project's root
     seen = set() if seen is None else seen
     path = Path(path)
     if path.resolve() in seen:
@@ -96,12 +97,12 @@ def read_run(runs, corner, bench, figures):
     folder = runs / corner / bench
 
     if not log.is_file() or not status.is_file():
-        return [Entry(corner, bench, "(none)", "failed: the run left no log", True, True)], set()
+        return [Entry(corner, bench, NO_ROW, "failed: the run left no log or no exit status", True, True)], set()
     text = log.read_text(errors="replace")
     try:
         code = int(status.read_text().strip())
     except ValueError:
-        return [Entry(corner, bench, "(none)", "failed: the run left no exit status", True, True)], set()
+        return [Entry(corner, bench, NO_ROW, "failed: the run left no exit status", True, True)], set()
     lines = [line.strip() for line in text.splitlines() if line.strip()]
     written = _values(folder) or []
     netlists = {item["netlist"] for item in written}
@@ -126,13 +127,13 @@ def read_run(runs, corner, bench, figures):
             entries.append(Entry(corner, bench, _figure(unmeasured["row"], figures),
                                  f"not measured: {_short(unmeasured['reason'])}", True, True))
         else:
-            entries.append(Entry(corner, bench, "(none)", f"failed: line not read: {line}", True, True))
+            entries.append(Entry(corner, bench, NO_ROW, f"failed: line not read: {line}", True, True))
 
     # signoff sim exits 1 for a missed row, so only other exits, or no rows, mark a crash
     missed = any(entry.failed for entry in entries)
     if not entries or (code != 0 and not missed) or code not in (0, 1):
         last = next((line for line in reversed(lines) if not line.startswith("Not a sign-off")), "no output")
-        entries.append(Entry(corner, bench, "(none)",
+        entries.append(Entry(corner, bench, NO_ROW,
                              f"failed: signoff sim exited {code}, {_short(last)}", True, True))
     return entries, netlists
 
@@ -153,6 +154,10 @@ def source_revision():
     return revision
 
 
+def _series(names):
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
 def _cell(text):
     return text.replace("\\", "\\\\").replace("*", "\\*").replace("`", "\\`").replace("|", "\\|")
 
@@ -165,6 +170,10 @@ def _list_table(header, rows, widths):
     return lines
 
 
+def _plain(number):
+    return "" if number is None else f"{number:g}"
+
+
 def _corner_rows(corners, defined):
     rows = []
     for name in corners:
@@ -175,8 +184,7 @@ def _corner_rows(corners, defined):
         passives = corner.get("res", "nominal")
         if corner.get("cap", passives) != passives:
             passives = f"res {passives}, cap {corner['cap']}"
-        rows.append([name, corner.get("process", ""), f"{corner.get('vdd', ''):g}",
-                     f"{corner.get('temp', ''):g}", passives])
+        rows.append([name, corner.get("process", ""), _plain(corner.get("vdd")), _plain(corner.get("temp")), passives])
     return rows
 
 
@@ -212,7 +220,7 @@ def write_document(path, config, corners, benches, defined, entries, netlists, r
         "Results",
         "-------",
         "",
-        f"The benches {', '.join(benches)} were run at each corner. "
+        f"The benches {_series(benches)} were run at each corner. "
         "The result is the verdict that signoff printed for each row of the specification, with "
         "the worst value and the row's limit. "
         "A row that samples mismatch gives its worst sample of the fixed seeds. "
@@ -229,8 +237,8 @@ def write_document(path, config, corners, benches, defined, entries, netlists, r
     if failed:
         text.append(f"{len(failed)} of {len(entries)} entries missed their limit or failed:")
         text.append("")
-        text += [f"- {_cell(entry.figure)} of {_cell(entry.bench)} at {_cell(entry.corner)}"
-                 for entry in failed]
+        text += [f"- {_cell(entry.bench)} at {_cell(entry.corner)}: "
+                 f"{_cell(entry.figure) if entry.figure != NO_ROW else 'the run itself'}" for entry in failed]
     else:
         text.append(f"Every one of the {len(entries)} entries met its limit.")
     Path(path).write_text("\n".join(text) + "\n")
@@ -267,7 +275,7 @@ def main(argv=None):
     write_document(args.output, args.config, corners, benches, defined, entries, netlists, source_revision())
     crashed = [entry for entry in entries if entry.crashed]
     missed = [entry for entry in entries if entry.failed and not entry.crashed]
-    print(f"crossings: {len(entries)} entries, {len(missed)} missed, {len(crashed)} failed runs; "
+    print(f"crossings: {len(entries)} entries, {len(missed)} missed, {len(crashed)} failed, "
           f"{args.output} written")
     for entry in crashed:
         print(f"crossings: {entry.corner} {entry.bench}: {entry.result}", file=sys.stderr)
