@@ -466,7 +466,7 @@ def postamp():
 
     d.label("m1", "vdd", rt[0] + t // 2, (rt[1] + rt[3]) // 2)
     d.label("m1", "vss", r5[0] + t // 2, (r5[1] + r5[3]) // 2)
-    return d, None, None
+    return d
 
 
 # ---------------------------------------------------------------- agor_input
@@ -478,6 +478,10 @@ def halves(devices, name):
 
 
 def input_stage():
+    """Placement of every device with its wells and rings; routed so far: M9, M13b and M9b with
+    the switch S9b, o1, g, gb, vb11 in its well, fb and pb.  Still to route: the range buffer
+    and its lines (range, rng, rngb, rngd), in, sink, nb, d1b, d12b, dump, vss and vdd of the
+    small rows, and the link from M13b's vb11 to the vb11 well."""
     dev = read_cell("agor_input")
     d = Drawing("agor_input")
     t = TAPW
@@ -656,12 +660,12 @@ def input_stage():
     for y in (mid(b2["o1"]), mid(b11["o1"]), mid(b9["o1"])):
         v2(xo1, y)
     d.label("m3", "o1", xo1, mid(b9["o1"]))
-    return d, R, locals()
+    return d
 
 
 CELLS = {"agor_postamp": postamp, "agor_input": input_stage}
 
 if __name__ == "__main__":
     for name in sys.argv[1:] or list(CELLS):
-        CELLS[name]()[0].write(os.path.join(ROOT, "build", "gds", name + ".gds"))
+        CELLS[name]().write(os.path.join(ROOT, "build", "gds", name + ".gds"))
         print("wrote build/gds/%s.gds" % name)
