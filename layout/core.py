@@ -203,7 +203,7 @@ class Row:
             if not ks:
                 continue
             bx0, bx1 = self.gx[ks[0]], self.gx[ks[-1]] + self.ls[ks[-1]]
-            ext = max(0, snap((BAR + 50 - (bx1 - bx0)) / 2 + 2.4))
+            ext = max(0, snap((BAR + 60 - (bx1 - bx0)) / 2 + 2.4))   # room for licon.8a
             bx0, bx1 = bx0 - ext, bx1 + ext
             by0, by1 = ys[side]
             d.box("poly", bx0, by0, bx1, by1)
@@ -528,7 +528,7 @@ def input_stage():
     # band T (vdd well: M9 sandwich | switches | buffer PMOS)
     xb, e = side(["m2", "s1b", "m1"], t + G)
     xsplit_b = e + G
-    xb2, xend_b = side(["m12", "s12"], xsplit_b + t + G)
+    xb2, xend_b = side(["m12", "s12"], xsplit_b + t + G, 650)   # implants of rows with no dummies
     xo = t + WG + WELL + t                      # inner left of the o1 well's ring
     xm, e = side(["m11", "sg"], xo + G)
     xo_end = e + G
@@ -660,6 +660,13 @@ def input_stage():
     for y in (mid(b2["o1"]), mid(b11["o1"]), mid(b9["o1"])):
         v2(xo1, y)
     d.label("m3", "o1", xo1, mid(b9["o1"]))
+
+    # ports on the rings and on the straps of the rows that are not routed yet
+    d.label("m1", "vdd", vddr[0] + t // 2, mid((vddr[1], vddr[3])))
+    d.label("m1", "vss", sub[0] + t // 2, mid((sub[1], sub[3])))
+    for row, net in (("m2", "in"), ("m1", "sink"), ("m1", "nb"), ("i1p", "range")):
+        s_ = R[row].straps[net]
+        d.label("m1", net, mid(s_[0::2]), mid(s_[1::2]))
     return d
 
 
