@@ -314,6 +314,31 @@ def _pulse(folder):
     return figures
 
 
+RANGE_BAND_V = 1e-3
+
+
+def _range(folder):
+    data = read_wrdata(folder / "range.txt")
+    time = data.scale
+    out = data.real("v(out)")
+    level = data.real("v(range)")
+
+    # each change is judged up to the next one, against the level it holds at the end of that window
+    middle = 0.5 * (level.min() + level.max())
+    if level.max() - level.min() < 1.0:
+        raise PostError("range.txt: the range pin never changes")
+    changes = [float(time[i + 1]) for i in np.nonzero(np.diff(np.sign(level - middle)) != 0)[0]]
+    if len(changes) != 2:
+        raise PostError(f"range.txt: {len(changes)} range changes, two are expected")
+    stops = changes[1:] + [float(time[-1])]
+    figures = []
+    for name, start, stop in zip(("lo", "hi"), changes, stops):
+        inside = (time >= start - 1e-9) & (time <= stop)
+        figures.append((f"settle_{name}_us",
+                        measure.settling_time(time[inside], out[inside], RANGE_BAND_V, start=start) * 1e6))
+    return [("settle_us", max(value for _, value in figures))] + figures
+
+
 STARTUP_FIRST_SAMPLE_S = 1e-7
 
 
@@ -339,6 +364,7 @@ BENCHES = {
     "noise": _noise,
     "pulse": _pulse,
     "startup": _startup,
+    "range": _range,
 }
 
 

@@ -1,4 +1,4 @@
-.subckt agor_bias iref vb11 g o1ref vshare pb nb pbu ibs inr fbr vdd vss
+.subckt agor_bias iref vb11 g o1ref vshare pb nb ibs inr fbr vdd vss
 
 * reference, wide-swing cascode
 xmn0c iref ncas n0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode of the nb unit
@@ -20,11 +20,15 @@ xcpb pb vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xmsc ibs ncas ns vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xms ns nb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
-* vb11 = vgs2 + 0.36 V, so o1 - in stays near 0.36 V
-xmch vb11 pb vdd vdd sky130_fd_pr__pfet_01v8 w=104 l=0.5 nf=13 ad=16.2 as=16.2 pd=116 ps=116 $ 0.1 mA chain plus 23 uA for M10
-xrch vb11 ch vss sky130_fd_pr__res_high_po w=2.85 l=30 $ 3.2k, 0.36 V, low and wide so errors move vb11 little
-xmdch ch ch vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ a copy of M2 at its current, so ch tracks in
-xcvb vb11 vss sky130_fd_pr__cap_mim_m3_1 w=87 l=87 $ 15 pF, corner near 2 MHz with the chain's 5k
+* vb11 = 1.47 vgs2, a shunt reference
+* The drop above in is a ratio of poly times an NMOS gate voltage, so it follows neither the
+* sheet resistance nor the chain current, and o1 tracks M5's threshold.
+xmch vb11 pb vdd vdd sky130_fd_pr__pfet_01v8 w=104 l=0.5 nf=13 ad=16.2 as=16.2 pd=116 ps=116 $ 0.12 mA: M10, the divider and the shunt
+xmsh vb11 ch vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ M2's density, so ch tracks in
+xrtop vb11 ch vss sky130_fd_pr__res_high_po w=0.35 l=40.6 $ 43k, 0.47 of xrbot
+xrbot ch vss vss sky130_fd_pr__res_high_po w=0.35 l=86.5 $ 91k, 10 uA
+xcsh2 vb11 ch sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, the divider's noise stays out above 0.5 MHz
+xcvb vb11 vss sky130_fd_pr__cap_mim_m3_1 w=87 l=87 $ 15 pF
 
 * half-scale replica of agor_input, high range, no photocurrent
 xm2r o1r inr vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 ad=0.58 as=0.58 pd=4.58 ps=4.58

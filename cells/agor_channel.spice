@@ -1,9 +1,9 @@
 .subckt agor_core in fb inr fbr out range iref sinks sinkm vdd vss
-xinput in fb o1 range sinkm vb11 g pb nb pbu iref vdd vss agor_input
+xinput in fb o1 range sinkm vb11 g pb nb vdd vss agor_input
 xpostamp o1 out vshare pb vdd vss agor_postamp
 * the servo holds o1 at the replica's o1, so the post-amplifier's offset stays out of I11
 xservo o1ref o1 sinks ibs vdd vss agor_servo
-xbias iref vb11 g o1ref vshare pb nb pbu ibs inr fbr vdd vss agor_bias
+xbias iref vb11 g o1ref vshare pb nb ibs inr fbr vdd vss agor_bias
 
 * estimated wire loads, dropped once the core is drawn
 cw_in in vss 10f

@@ -1,17 +1,17 @@
 .subckt agor_servo inp inn sink ibs vdd vss
 
 * reference diode
-xmref1 ibs ibs vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four units share the 2 uA of ibs; long units in strong inversion keep the fold currents, and so the offset, matched
-xmref2 ibs ibs vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmref3 ibs ibs vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmref4 ibs ibs vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmref1 ibs ibs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units share the 2 uA of ibs; long and wide units keep the fold currents matched and their vdsat near 0.15 V
+xmref2 ibs ibs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmref3 ibs ibs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmref4 ibs ibs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * fold sources
-xmfold1 fold1 ibs vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, 0.5 uA per fold
-xmfold2 fold2 ibs vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfold1 fold1 ibs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 0.5 uA per fold
+xmfold2 fold2 ibs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * nfet reference
-xmfeed nref ibs vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, 0.5 uA into the nfet diode
+xmfeed nref ibs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 0.5 uA into the nfet diode
 xmnref1 nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ five units at 0.1 uA each
 xmnref2 nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnref3 nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -35,11 +35,12 @@ xmpair1 fold1 inpf tail vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 nf=1 ad=1.74 as=1.
 xmpair2 fold2 innf tail vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * cascode line
-* xmcasref runs near 4 uA per square while the cascodes stay in weak inversion.
-* The difference in vsg leaves 0.2 V to 0.3 V across the fold sources at every corner.
+* xmcasref runs near 7 uA per square while the cascodes stay in weak inversion.
+* The difference in vsg leaves 0.19 V to 0.34 V across the fold sources, at least 0.07 V
+* above their vdsat, and the output keeps its cascode with 50 uA of ambient at ss_hot.
 xmcassink1 cascode nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units give 0.2 uA to the cascode line
 xmcassink2 cascode nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcasref cascode cascode vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=9 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow and long for a large vsg
+xmcasref cascode cascode vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=13 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow and long for a large vsg
 
 * folded cascode
 xmcas1 mirror cascode fold1 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide for a small vdsat at the top of the sink range

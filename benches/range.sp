@@ -1,0 +1,24 @@
+AGOR output settling after range changes
+.include "$ROOT/cells/agor_channel.spice"
+
+vdd vdd 0 {vdd}
+vbench vb 0 {vdd}
+iref vb iref dc 10u
+rref vb iref 10meg
+* low range from 2 us, high range again from 22 us
+vrng rs 0 pwl(0 0 2u 0 2.0002u {vdd} 22u {vdd} 22.0002u 0)
+rrng rs range 1k
+iamb 0 in dc 20u
+cpd in 0 200f
+rpd in 0 100meg
+xdut in out range iref vdd 0 agor_channel
+cload out 0 100f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 0.5n 42u 0 1n
+wrdata range.txt v(out) v(range) v(in) v(xdut.xcore.nb) v(iref)
+.endc
+.end
