@@ -51,9 +51,7 @@ xmload1 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.
 xmload2 sink mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * integrating capacitor
-xc1 sink vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF each, 10 pF in all
+xc1 sink vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 5 pF in all, crossover near 50 kHz high and 12 kHz low
 xc2 sink vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xc3 sink vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xc4 sink vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
 .ends agor_servo
