@@ -1,4 +1,4 @@
-BENCHES = ac loop noise ambient supply servo pulse startup
+BENCHES = ac loop noise ambient supply servo pulse startup range
 CONFIG = signoff/agor.toml
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -20,7 +20,7 @@ tt:
 	$(PYTHON) -m agor.table $(addprefix build/signoff/agor.sim.,$(BENCHES))
 
 # every configuration in signoff/ is run whole; a FAIL or ERROR in any fails the target
-test: deps pytest
+test: deps layout pytest
 	@status=0; configs=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); \
 	[ -n "$$configs" ] || { echo "no configuration in signoff/"; exit 1; }; \
 	for config in $$configs; do \
@@ -41,9 +41,13 @@ plots:
 	$(PYTHON) -m agor.plots
 
 # GDS of the drawn blocks in build/gds; PYTHON_EXE needs the klayout module
-.PHONY: layout
+.PHONY: layout picture
 layout:
 	$(PYTHON_EXE) layout/core.py
+
+# doc/layout.png, drawn from the GDS that make layout writes
+picture: layout
+	$(PYTHON_EXE) layout/picture.py doc/layout.png
 
 # corners outside the specification, run by hand and never in CI, each run in its own folder.
 # A run that crashes fails the target, but only after doc/crossings.rst is written.

@@ -5,12 +5,11 @@ xpostamp o1 out vshare pb vdd vss agor_postamp
 xservo o1ref o1 sinks ibs vdd vss agor_servo
 xbias iref vb11 g o1ref vshare pb nb ibs inr fbr vdd vss agor_bias
 
-* estimated wire loads, dropped once the core is drawn
-cw_in in vss 10f
-cw_o1 o1 vss 10f
-cw_out out vss 10f
-cw_sink sinkm vss 5f
-cw_vb11 vb11 vss 5f
+* routes between blocks, estimated; the wiring inside the drawn blocks comes from extraction
+cw_in in vss 10f $ in from the photodiode to agor_input, about 50 um
+cw_o1 o1 vss 10f $ o1 inside agor_input until it is drawn, then the route to agor_postamp
+cw_sink sinkm vss 5f $ sink from the servo
+cw_vb11 vb11 vss 5f $ vb11 from the bias block
 .ends agor_core
 
 .subckt agor_channel in out range iref vdd vss
