@@ -135,3 +135,73 @@ Gain at ss_cold under 63.5 dBohm after the vb11 chain change
    1.38 V, node a fell to 0.48 V, M5 left saturation and gain_hi read 63.2 dBohm there.
    The drop went to 0.36 V, and later k = 3.5 raised node a by 0.1 V; ss_cold now reads
    64.8 dBohm.
+
+Gain following the poly sheet resistance
+   The vb11 drop was the chain current times a poly resistor, so o1, and with it M5's current
+   and the post-amplifier's gain, followed the sheet resistance: at ss_hot the high range
+   read 67.55 dBohm with low resistors and 66.78 dBohm with high ones, and 67.8 dBohm at
+   ss, 1.89 V, 85 C with low resistors.  The drop also carried the mismatch of the chain
+   current (o1 spread 24 mV sigma at tt).  vb11 now comes from a shunt reference, an NMOS
+   at M2's density whose gate sits on a poly divider, so vb11 = 1.47 V_gs and the drop is a
+   ratio of poly times an NMOS gate voltage.  o1 spreads 16 mV sigma and the drop 5 mV.
+
+Post-amplifier gain against o1's level
+   With the replica share source the gain a/o1 still falls with o1 (6 dB/V at ff_hot,
+   10 to 14 dB/V at ss_cold, scratch runs with o1 forced from 1.2 V to 1.4 V).  Shorter
+   M5 units, longer M6 units and both together were tried and changed the slope by less
+   than 30 %, so it comes from M5's drain voltage and mobility, not from the devices'
+   lengths.  A differential pair with o1ref on its other gate would fix M5's current, but
+   its source node at o1 - V_gs5 leaves node a no room under out at 1.71 V.  The slope
+   stays, and o1 is held still instead (entry above).
+
+Range change knocking the bias core
+   The shares' gates were switched onto the unfiltered diode lines, and charge sharing
+   with the discharged gate lines pulled iref from 0.71 V to 0.21 V for 0.2 ns.  The gates
+   now stay on the filtered pb and nb lines, and the drains are switched.
+
+vb11 stepping at a range change
+   With M13b switched in beside M10b, vb11 moved by 10 mV between ranges at ss_cold,
+   because M13b (a pb copy) and M12b (an nb copy) differ with temperature by 5 uA, and
+   the out tail took 8 us to come within 1 mV.  M13b now feeds vb11 in both ranges and
+   M12b's current is steered to a dummy of M10b (M10d) in the high range, so vb11 carries
+   the same load in both.
+
+Gate lines kicked through the share drains
+   A switched drain swings by 0.4 V to 0.9 V and couples through C_gd into pb and nb,
+   which recover through their 400 kOhm filters in about 4 us.  M9b and M1b are now
+   steered to dummy diodes (M9d near o1's level, M1d near in's) in the high range, so their
+   drains hardly move.
+
+M9b short of M1b
+   At 0.5 V across it M9b gave 74 uA against the 87 uA that M1b takes at 0.9 V, because
+   of channel-length modulation in both mirrors.  M9b is now 9.5 units (10 fingers of
+   7.6 um).  A first try with 19 fingers of 4 um gave 100 uA, because the narrow fingers
+   have a lower threshold.
+
+Servo memory after the return to the high range
+   The share currents still differ by up to 2.5 uA at the corners, which the servo takes
+   out in the low range and must put back on the return.  With 10 pF of integrating
+   capacitance that took 4 to 6 us to come within 1 mV.  2.5 pF gave 1.3 to 2 us but
+   moved sink by a 100 uA overload pulse so far that the overload recovery did not settle
+   within the pulse bench's record at tt and ff_cold.  C_I is 5 pF, and the worst return
+   is 3.7 us at ff_hot.
+
+Servo fold sources out of saturation
+   The fold sources kept 0.167 V against a vdsat of 0.173 V at ss_cold, and with 40 uA of
+   ambient at ss_hot sink rose to 1.52 V and left the output cascode 11 mV, so the shift
+   reached 8 mV (19 mV at 50 uA).  The servo's PMOS units are now 4/8 um, xmcasref is
+   0.42/13 um and M1 is 4/2 um: the fold sources keep at least 0.07 V above vdsat and the
+   shift at 50 uA is 0.6 mV at ss_hot.
+
+M12 at the skew corner
+   At sf, 1.71 V, -20 C, g sat 21 mV above M12's vdsat.  The drop went from 0.37 V to
+   0.43 V, which gives 72 mV (44 mV in the worst of 30 samples).  A chain that adds M10's
+   gate voltage (a follower from a divided NMOS gate voltage) was simulated and holds g
+   near 0.39 V at every corner, but o1 then follows the PMOS threshold and reaches 1.45 V
+   at sf and ss_cold, where M5 keeps 42 mV and M9 0.14 V.  It was not kept.
+
+Measurement code refusing legal inputs
+   phase_margin refused a stable loop whose dominant pole lies below the sweep, because
+   its first phase is past -90 degrees, and peaking_db refused a response with an exact
+   zero above midband.  phase_margin now takes the expected starting phase from the slope
+   of the magnitude, and a zero is legal in peaking_db.  Tests hold both cases.
