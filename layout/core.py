@@ -478,10 +478,7 @@ def halves(devices, name):
 
 
 def input_stage():
-    """Placement of every device with its wells and rings; routed so far: M9, M13b and M9b with
-    the switch S9b, o1, g, gb, vb11 in its well, fb and pb.  Still to route: the range buffer
-    and its lines (range, rng, rngb, rngd), in, sink, nb, d1b, d12b, dump, vss and vdd of the
-    small rows, and the link from M13b's vb11 to the vb11 well."""
+    """Every device of agor_input in its well or ring, and the routes between them."""
     dev = read_cell("agor_input")
     d = Drawing("agor_input")
     t = TAPW
@@ -491,31 +488,41 @@ def input_stage():
     m11b = [("xm11b", 1)] * dev["xm11b"]["nf"]
     R = {   # units in order, gate bars, first strip
         # vdd well: M9 and M13b mirrored in one row between the two halves of M9b (common
-        # centroid), the drain switches, the range buffer's PMOS
+        # centroid), the drain switches of M9b, the range buffer's PMOS and M1b's dump diode
         "m9": Row(dev, seq9, {"pb": "top"}, start=start9),
         "m9t": Row(dev, top9b, {"pb": "top"}),
         "m9u": Row(dev, bot9b, {"pb": "bot"}),
+        "s9d": Row(dev, ["xs9d"], {"rng": "bot"}, start="d9b", dummies=False),
         "sw": Row(dev, ["xs9b"], {"rngb": "bot"}, start="d9b", dummies=False),
-        "i1p": Row(dev, ["xi1p"], {"range": "bot"}, dummies=False),
-        "i2p": Row(dev, ["xi2p"], {"rngb": "bot"}, dummies=False),
-        "i3p": Row(dev, ["xi3p"], {"rngb": "bot"}, dummies=False),
-        # o1 well: M11 among M11b, and the switch that parks M11b's gate; vb11 well: M10, M10b
+        "i1p": Row(dev, ["xi1p"], {"range": "top"}, dummies=False),
+        "i2p": Row(dev, ["xi2p"], {"rngb": "top"}, dummies=False),
+        "i3p": Row(dev, ["xi3p"], {"rngb": "top"}, dummies=False),
+        "m1d": Row(dev, ["xm1d"], {"dump1": "bot"}),
+        # o1 well: M11 among M11b, and the switch that parks M11b's gate; vb11 well: M10,
+        # M10b and M10b's dummy
         "m11": Row(dev, interleave(m11, m11b), {"g": "top", "gb": "bot"}, start="o1"),
         "sg": Row(dev, ["xsg"], {"rng": "top"}, dummies=False),
         "m10": Row(dev, ["xm10", "xm10b"], {"g": "top", "gb": "bot"}, start="vb11"),
-        "m10d": Row(dev, ["xm10d"], {"dump": "bot"}, start="vb11"),
+        "m10d": Row(dev, ["xm10d"], {"dump": "top"}, start="vb11"),
+        # substrate beside the wells: M9b's dump diode, buffer NMOS, M12b's switches
+        "m9d": Row(dev, ["xm9d"], {"dump9": "top"}),
         "i1n": Row(dev, ["xi1n"], {"range": "top"}, dummies=False),
         "i2n": Row(dev, ["xi2n"], {"rngb": "top"}, dummies=False),
         "i3n": Row(dev, ["xi3n"], {"rngb": "top"}, dummies=False),
-        # input devices in one substrate ring (M1 with M1b), bias sinks and their switch beside
+        "s12b": Row(dev, ["xs12b"], {"rng": "top"}, start="gb", dummies=False),
+        "s12d": Row(dev, ["xs12d"], {"rngb": "top"}, start="d12b", dummies=False),
+        # input devices in one substrate ring (M1 with M1b) with their switches, bias sinks beside
         "m2": Row(dev, ["xm2"], {"in": "top"}),
         "s1b": Row(dev, ["xs1b"], {"rngd": "bot"}, start="in", dummies=False),
         "m1": Row(dev, ["xm1", "xm1b"], {"sink": "top", "nb": "bot"}, start="in"),
+        "s1d": Row(dev, ["xs1d"], {"rngb": "top"}, start="d1b", dummies=False),
         "m12": Row(dev, ["xm12", "xm12b"], {"nb": "bot"}, dummies=False),
-        "s12": Row(dev, ["xs12b", "xs12d"], {"rng": "bot", "rngb": "top"}, start="gb", dummies=False),
     }
     GAP, LGAP = 400, 1000     # between rows; between the buffer's rows, for their vertical wires
+    SGAP = 650                # between rows with no dummies (implants)
     WG = 500                  # n-well to the substrate tap beside it: wells 1.27 apart across a tap
+    CH = 2100                 # channel under band M for three metal2 tracks
+    STUB = 700                # strip to the metal3 line beside it
 
     def side(names, x, gap=GAP):
         xs = {}
@@ -524,36 +531,44 @@ def input_stage():
             x += R[n].width + gap
         return xs, x - gap
 
-    # x: band B (input devices | bias sinks), band M (o1 well | vb11 well | buffer NMOS),
-    # band T (vdd well: M9 sandwich | switches | buffer PMOS)
+    # x: band B (input devices | bias sinks), band M (o1 well | vb11 well | dump diode,
+    # buffer NMOS and M12b's switches), band T (vdd well: M9 sandwich | switches | buffer PMOS)
     xb, e = side(["m2", "s1b", "m1"], t + G)
-    xsplit_b = e + G
-    xb2, xend_b = side(["m12", "s12"], xsplit_b + t + G, 650)   # implants of rows with no dummies
+    xb["s1d"] = e + SGAP
+    xsplit_b = xb["s1d"] + R["s1d"].width + G
+    xb2 = {"m12": xsplit_b + t + G}
+    xend_b = xb2["m12"] + R["m12"].width
     xo = t + WG + WELL + t                      # inner left of the o1 well's ring
     xm, e = side(["m11", "sg"], xo + G)
-    xo_end = e + G
+    xo_end = e + G + 500                        # room for rng's via beside Sg
     xsplit_m1 = xo_end + t + WELL + WG
     xv = xsplit_m1 + t + WG + WELL + t
     xm2, e = side(["m10", "m10d"], xv + G)
     xv_end = e + G
     xsplit_m2 = xv_end + t + WELL + WG
+    xr0 = xsplit_m2 + t + G
     w9 = R["m9"].width
     x9 = t + G
     xt = {"m9": x9, "m9t": x9 + snap((w9 - R["m9t"].width) / 2), "m9u": x9 + snap((w9 - R["m9u"].width) / 2)}
-    xt["sw"] = x9 + w9 + GAP
-    xl = max(xt["sw"] + R["sw"].width + LGAP, xsplit_m2 + t + G)
+    xt["s9d"] = x9 + w9 + GAP
+    xt["sw"] = xt["s9d"] + R["s9d"].width + SGAP
+    xl = max(xt["sw"] + R["sw"].width + LGAP, xr0 + R["m9d"].width + LGAP)
     xs_, e = side(["i1p", "i2p", "i3p"], xl, LGAP)
     xt.update(xs_)
-    xend_t = e
-    xn = {"i1n": xt["i1p"], "i2n": xt["i2p"],
-          "i3n": xt["i3p"] + R["i3p"].width - R["i3n"].width}
-    right = max(xend_b, xend_t, xn["i3n"] + R["i3n"].width) + G
+    xt["m1d"] = xl
+    xn = {"m9d": xr0, "i1n": xt["i1p"], "i2n": xt["i2p"],
+          "i3n": xt["i3p"] + R["i3p"].width - R["i3n"].width,
+          "s12b": xt["i3p"] + 300}
+    xn["s12d"] = xn["s12b"] + R["s12b"].width + SGAP
+    x_rngd = xn["i3n"] + R["i3n"].width - SD // 2 + STUB
+    right = max(xend_b, e, x_rngd + 200, xl + R["m1d"].width) + G
 
     # y
     yb = t + G + max(R[n].below for n in list(xb) + list(xb2))
     top_b = yb + max(R[n].w + R[n].above for n in list(xb) + list(xb2)) + G
-    ym = top_b + t + WG + WELL + t + G + max(R[n].below for n in ("m11", "sg", "m10", "m10d"))
-    hm = max(R[n].w + R[n].above for n in ("m11", "sg", "m10", "m10d"))
+    band_m = list(xm) + list(xm2) + list(xn)
+    ym = top_b + t + CH + WELL + t + G + max(R[n].below for n in band_m)
+    hm = max(R[n].w + R[n].above for n in band_m)
     o1_ring = (xo, ym - R["m11"].below - G, xo_end, ym + hm + G)
     vb_ring = (xv, ym - R["m10"].below - G, xv_end, ym + hm + G)
     top_m = max(o1_ring[3], vb_ring[3]) + t + WELL + WG
@@ -563,6 +578,7 @@ def input_stage():
     y9t = y9 + R["m9"].w + R["m9"].above + GAP + R["m9t"].below
     yT1 = y9t + R["m9t"].w + R["m9t"].above + G
     yl = yu + 600                              # switches and buffer PMOS
+    y1d = yl + max(R[n].w + R[n].above for n in ("i1p", "i2p", "i3p")) + GAP + R["m1d"].below
 
     sub = ring(d, t, t, right, top_m, "p", hsplits=[top_b],
                splits=[(xsplit_b, yb), (xsplit_m1, ym), (xsplit_m2, ym)])
@@ -572,9 +588,10 @@ def input_stage():
 
     for n, x in list(xb.items()) + list(xb2.items()):
         R[n].place(d, x, yb)
-    for n, x in list(xm.items()) + list(xm2.items()) + list(xn.items()):
-        R[n].place(d, x, ym)
-    for n, y in (("m9u", yu), ("m9", y9), ("m9t", y9t), ("sw", yl), ("i1p", yl), ("i2p", yl), ("i3p", yl)):
+    for n in band_m:
+        R[n].place(d, {**xm, **xm2, **xn}[n], ym)
+    for n, y in (("m9u", yu), ("m9", y9), ("m9t", y9t), ("s9d", yl), ("sw", yl),
+                 ("i1p", yl), ("i2p", yl), ("i3p", yl), ("m1d", y1d)):
         R[n].place(d, xt[n], y)
 
     def bands(row, nets, gap=300):
@@ -584,7 +601,7 @@ def input_stage():
         return {n: (y0 + snap(k * (h + gap)), y0 + snap(k * (h + gap) + h)) for k, n in enumerate(nets)}
 
     def mid(b):
-        return (b[0] + b[1]) // 2
+        return snap((b[0] + b[1]) / 2)
 
     def v2(x, y):
         d.stack(x, y, "m2", "m3")
@@ -592,23 +609,36 @@ def input_stage():
     def m3(x, ya, yb_):
         d.wire("m3", 400, (x, ya), (x, yb_))
 
-    # ---- band T: M9, M13b, M9b; switches
-    r9, r9t, r9u, sw = R["m9"], R["m9t"], R["m9u"], R["sw"]
+    def track(y, xa, xb_):
+        d.wire("m2", 300, (xa, y), (xb_, y))
+
+    def stub(row, k, x, y=None):
+        """Strip k to a metal3 line at x, on metal2 at height y (default the diffusion's middle)."""
+        y = mid(row.diff[1::2]) if y is None else y
+        row.pin(k, y, "m2")
+        track(y, row.xc[k], x)
+        v2(x, y)
+        return y
+
+    def ring_via(x, b):
+        d.via1(x + 55, b[0] + 85, x + t - 55, b[1] - 85)
+
+    # band T: M9, M13b, M9b; switches
+    r9, r9t, r9u, sw, s9d = R["m9"], R["m9t"], R["m9u"], R["sw"], R["s9d"]
     b9 = bands(r9, ["o1", "vb11", "vdd"])
     b9t = bands(r9t, ["d9b", "vdd"])
     b9u = bands(r9u, ["vdd", "d9b"])
     r9.bus("o1", *b9["o1"], right=sw.m1[1][2] + 30)
     sw.reach(1, b9["o1"][1])
     d.via1(sw.m1[1][0] + 55, b9["o1"][0] + 85, sw.m1[1][2] - 55, b9["o1"][1] - 85)
-    r9.bus("vb11", *b9["vb11"])
     r9u.bus("d9b", *b9u["d9b"], right=sw.m1[2][2] + 30)
-    for k in (0, 2):
-        sw.reach(k, b9u["d9b"][1])
-        d.via1(sw.m1[k][0] + 55, b9u["d9b"][0] + 85, sw.m1[k][2] - 55, b9u["d9b"][1] - 85)
+    for row in (s9d, sw):
+        for k in (0, 2):
+            row.reach(k, b9u["d9b"][1])
+            d.via1(row.m1[k][0] + 55, b9u["d9b"][0] + 85, row.m1[k][2] - 55, b9u["d9b"][1] - 85)
     for row, b in ((r9, b9), (r9t, b9t), (r9u, b9u)):
         row.bus("vdd", *b["vdd"], left=vddr[0])
-        d.via1(vddr[0] + 55, b["vdd"][0] + 85, vddr[0] + t - 55, b["vdd"][1] - 85)
-    r9t.bus("d9b", *b9t["d9b"])
+        ring_via(vddr[0], b["vdd"])
     # d9b of the two halves, and pb of the three rows, on metal3 at the right of the sandwich
     xd9 = r9t.m1[-1][2] + 600
     r9t.bus("d9b", *b9t["d9b"], right=xd9 + 200)
@@ -624,32 +654,32 @@ def input_stage():
         v2(xpb, mid(row.straps["pb"][1::2]))
     d.label("m2", "pb", (r9t.straps["pb"][0] + r9t.straps["pb"][2]) // 2, mid(r9t.straps["pb"][1::2]))
 
-    # ---- band M: M11, M11b, Sg in the o1 well; M10, M10b in the vb11 well
-    r11, sg, r10 = R["m11"], R["sg"], R["m10"]
+    # band M: M11, M11b, Sg in the o1 well; M10, M10b, M10d in the vb11 well
+    r11, sg, r10, r10d = R["m11"], R["sg"], R["m10"], R["m10d"]
     b11 = bands(r11, ["o1", "fb"])
-    r11.bus("o1", *b11["o1"], left=o1r[0], right=max(o1r[2], sg.m1[0][2] + 30))
-    for x in (o1r[0], o1r[2] - t):
-        d.via1(x + 55, b11["o1"][0] + 85, x + t - 55, b11["o1"][1] - 85)
-    sg.reach(0, b11["o1"][1])
+    r11.bus("o1", *b11["o1"], left=o1r[0], right=sg.m1[0][2] + 30)
+    ring_via(o1r[0], b11["o1"])
     d.via1(sg.m1[0][0] + 55, b11["o1"][0] + 85, sg.m1[0][2] - 55, min(b11["o1"][1], sg.m1[0][3]) - 85)
     r11.bus("fb", *b11["fb"])
     d.label("m2", "fb", r11.xc[1], mid(b11["fb"]))
     b10 = bands(r10, ["gb", "vb11", "g"])
     r10.bus("gb", *b10["gb"])
     r10.bus("vb11", *b10["vb11"], left=vbr[0], right=vbr[2])
+    r10d.bus("vb11", *b10["vb11"])
     for x in (vbr[0], vbr[2] - t):
-        d.via1(x + 55, b10["vb11"][0] + 85, x + t - 55, b10["vb11"][1] - 85)
+        ring_via(x, b10["vb11"])
     d.label("m2", "vb11", vbr[0] + t // 2, mid(b10["vb11"]))
-    r10.bus("g", *b10["g"])
+    r10d.bus("dump", *b10["gb"])
     # g along the top bars, gb along the bottom bars, each tied to M10's diode bus
     sg_ = r10.straps["g"]
-    gline = (r11.straps["g"][0], sg_[1], right - 1000, sg_[3])
     r11.lift("g", right=sg_[2])
     r10.lift("g", down=b10["g"][0])
     sb = r10.straps["gb"]
     r11.lift("gb", right=sb[2])
     r10.lift("gb", up=b10["gb"][1])
     d.label("m2", "g", r11.straps["g"][0] + 200, mid(sg_[1::2]))
+    sg.reach(1, sb[1] - 30)
+    d.via1(sg.m1[1][0] + 55, sb[1] + 70, sg.m1[1][2] - 55, sb[3] - 70)
 
     # o1 trunk: M9's bus, M11's bus and the o1 ring, M2's drain
     r2 = R["m2"]
@@ -661,12 +691,164 @@ def input_stage():
         v2(xo1, y)
     d.label("m3", "o1", xo1, mid(b9["o1"]))
 
-    # ports on the rings and on the straps of the rows that are not routed yet
+    # vb11 from M13b's bus down to the vb11 well
+    xvb = r10.xc[0]
+    r9.bus("vb11", *b9["vb11"], right=xvb + 200)
+    m3(xvb, mid(b9["vb11"]), mid(b10["vb11"]))
+    v2(xvb, mid(b9["vb11"]))
+    v2(xvb, mid(b10["vb11"]))
+
+    # band B: in on metal1 from M2's gate to S1b and M1; d1b under M1; vss to the taps
+    r1, s1b, s1d, r12 = R["m1"], R["s1b"], R["s1d"], R["m12"]
+    si = r2.straps["in"]
+    s1b.reach(0, si[3])
+    d.box("m1", si[0], si[1], r1.m1[0][2], si[3])
+    r2.bus("vss", *b2["vss"], left=sub[0])
+    ring_via(sub[0], b2["vss"])
+    b1 = bands(r1, ["d1b", "spare"])
+    r1.bus("d1b", *b1["d1b"], left=s1b.m1[1][0] - 30, right=s1d.m1[0][2])
+    for row, k in ((s1b, 1), (s1d, 0)):
+        row.reach(k, b1["d1b"][1])
+        d.via1(row.m1[k][0] + 55, b1["d1b"][0] + 85, row.m1[k][2] - 55, b1["d1b"][1] - 85)
+    for row in (r1, r12):
+        for k, n in enumerate(row.nets):
+            if n == "vss":
+                row.reach(k, top_b + t // 2)
+    r1.lift("nb", right=r12.straps["nb"][2])
+    r12.lift("nb")
+    b12 = bands(r12, ["d12b", "g"])
+
+    # the channel under band M: rngd to S1b, rngb to S1d, dump1 from S1d
+    yc = [top_b + t + 450 + 600 * k for k in range(3)]
+    x1b = s1b.gpin("rngd")[0]
+    m3(x1b, s1b.straps["rngd"][1], yc[0])
+    v2(x1b, yc[0])
+    x1d = s1d.gpin("rngb")[0]
+    m3(x1d, s1d.straps["rngb"][1], yc[1])
+    v2(x1d, yc[1])
+    xd1 = s1d.xc[1] + STUB
+    y = stub(s1d, 1, xd1)
+    m3(xd1, y, yc[2])
+    v2(xd1, yc[2])
+
+    # g from M12's drain up to M10's diode bus, d12b up to the switches
+    xg = r12.xc[r12.nets.index("g")]
+    r12.bus("g", *b12["g"])
+    r10.bus("g", *b10["g"], right=xg + 200)
+    m3(xg, mid(b12["g"]), mid(b10["g"]))
+    v2(xg, mid(b12["g"]))
+    v2(xg, mid(b10["g"]))
+    s12b, s12d = R["s12b"], R["s12d"]
+    xd12 = (s12b.bbox[2] + s12d.bbox[0]) // 2
+    r12.bus("d12b", *b12["d12b"], right=max(r12.m1[-1][2] + 30, xd12 + 200))
+    b12s = (s12b.diff[1] + 100, mid(s12b.diff[1::2]) - 100)
+    d.box("m2", s12b.m1[1][0] - 30, b12s[0], s12d.m1[0][2] + 30, b12s[1])
+    for row, k in ((s12b, 1), (s12d, 0)):
+        d.via1(row.m1[k][0] + 55, b12s[0] + 85, row.m1[k][2] - 55, b12s[1] - 85)
+    m3(xd12, mid(b12["d12b"]), mid(b12s))
+    v2(xd12, mid(b12["d12b"]))
+    v2(xd12, mid(b12s))
+
+    # gb along the bottom bars to S12b; dump along the top bars from M10d to S12d
+    d.box("m2", sb[2] - 100, sb[1], s12b.m1[0][2] + 30, sb[3])
+    s12b.reach(0, sb[1] - 30)
+    d.via1(s12b.m1[0][0] + 55, sb[1] + 70, s12b.m1[0][2] - 55, sb[3] - 70)
+    ks = [k for k, n in enumerate(r10d.nets) if n == "dump"]
+    xdd = r10d.xc[max(ks, key=lambda k: abs(r10d.xc[k] - xg))]
+    xdump = s12d.xc[1]
+    sd = r10d.lift("dump", right=xdump + 200)
+    m3(xdd, mid(b10["gb"]), mid(sd[1::2]))
+    v2(xdd, mid(b10["gb"]))
+    v2(xdd, mid(sd[1::2]))
+    ydump = s12d.diff[3] - 300
+    s12d.pin(1, ydump, "m3")
+    m3(xdump, ydump, mid(sd[1::2]))
+    v2(xdump, mid(sd[1::2]))
+
+    # dump diodes: M9d under its switch S9d, M1d fed from S1d through the channel
+    r9d, r1d = R["m9d"], R["m1d"]
+    r9d.reach(0, top_b + t // 2)
+    s_ = r9d.straps["dump9"]
+    x9d = r9d.xc[1]
+    y = mid(r9d.diff[1::2])
+    r9d.lift("dump9", right=x9d + 160, down=y - 160)
+    r9d.pin(1, y, "m2")
+    y = stub(s9d, 1, x9d)
+    m3(x9d, y, mid(s_[1::2]))
+    v2(x9d, mid(s_[1::2]))
+    b1d = bands(r1d, ["dump1", "vdd"])
+    xd1u = xl - 500
+    r1d.bus("dump1", *b1d["dump1"], left=xd1u - 200)
+    r1d.lift("dump1", up=b1d["dump1"][1])
+    r1d.bus("vdd", *b1d["vdd"], right=vddr[2])
+    ring_via(vddr[2] - t, b1d["vdd"])
+    track(yc[2], xd1, xd1u)
+    m3(xd1u, yc[2], mid(b1d["dump1"]))
+    v2(xd1u, yc[2])
+    v2(xd1u, mid(b1d["dump1"]))
+
+    # range buffer: gate lines on the gate straps, drain lines beside the drains
+    i1n, i2n, i3n, i1p, i2p, i3p = (R[n] for n in ("i1n", "i2n", "i3n", "i1p", "i2p", "i3p"))
+    for row in (i1n, i2n, i3n):
+        row.reach(0, top_b + t // 2)
+    for row in (i1p, i2p, i3p):
+        row.reach(0, yT0 - t // 2)
+    xr = i1n.gx[0] + 75
+    m3(xr, i1n.gpin("range", xr)[1], i1p.gpin("range", xr)[1])
+    x2g = i2n.gx[0] + 75
+    m3(x2g, i2n.gpin("rngb", x2g)[1], i2p.gpin("rngb", x2g)[1])
+    x3g = i3n.gx[0] + 75
+    s_ = i3p.straps["rngb"]
+    d.box("m1", s_[0], s_[1], x3g + 160, s_[3])
+    m3(x3g, i3n.gpin("rngb", x3g)[1], i3p.gpin("rngb", x3g)[1])
+    xb1 = i1n.xc[1] + STUB
+    x2d = i2n.xc[1] + STUB
+    ys = {}
+    for row, k, x in ((i1n, 1, xb1), (i1p, 1, xb1), (i2n, 1, x2d), (i2p, 1, x2d),
+                      (i3n, 1, x_rngd), (i3p, 1, x_rngd)):
+        ys[row] = stub(row, k, x)
+
+    # rngb: channel, buffer lines, S12d, and S9b below the vdd ring's edge
+    ybm = ym + R["m10"].w + 340 - 700         # under the top bars of band M
+    y_b = yT0 + 445
+    sw.lift("rngb", down=y_b - 150)
+    track(y_b, sw.straps["rngb"][0], xb1)
+    s12d.lift("rngb", up=ybm + 150)
+    track(ybm, xb1, x3g)
+    track(yc[1], x1d, xb1)
+    m3(xb1, yc[1], ys[i1p])
+    for y in (yc[1], ybm, y_b):
+        v2(xb1, y)
+    v2(x2g, ybm)
+    v2(x3g, ybm)
+
+    # rng: Sg, S9d, S12b on the drain line of the second inverter
+    s_ = sg.straps["rng"]
+    xsg = sg.xc[1] + 450
+    d.box("m1", s_[0], s_[1], xsg + 160, s_[3])
+    d.stack(xsg, mid(s_[1::2]), "m1", "m3")
+    y_r = top_m + t + WG // 2
+    m3(xsg, mid(s_[1::2]), y_r)
+    v2(xsg, y_r)
+    track(y_r, xsg, x2d)
+    s9d.lift("rng", down=y_r - 150)
+    s_ = s12b.lift("rng", left=x2d - 200)
+    m3(x2d, ys[i2n], ys[i2p])
+    v2(x2d, y_r)
+    v2(x2d, mid(s_[1::2]))
+
+    # rngd: back through the channel to S1b
+    track(yc[0], x1b, x_rngd)
+    m3(x_rngd, yc[0], ys[i3p])
+    v2(x_rngd, yc[0])
+
+    # ports on the rings and straps
     d.label("m1", "vdd", vddr[0] + t // 2, mid((vddr[1], vddr[3])))
     d.label("m1", "vss", sub[0] + t // 2, mid((sub[1], sub[3])))
     for row, net in (("m2", "in"), ("m1", "sink"), ("m1", "nb"), ("i1p", "range")):
         s_ = R[row].straps[net]
         d.label("m1", net, mid(s_[0::2]), mid(s_[1::2]))
+    d.rows = R
     return d
 
 
