@@ -1,10 +1,3 @@
-"""Layout of agor_postamp and agor_input in SKY130, drawn with klayout.db.
-
-Run from the repository root: python3 layout/core.py [cell ...]
-Writes build/gds/CELL.gds.  Devices and their sizes come from cells/CELL.spice; this file
-gives their order in rows, the rows' places and the routes.  Units are nm (dbu 1 nm, every
-coordinate on the 5 nm grid).
-"""
 import os
 import re
 import sys
@@ -105,7 +98,7 @@ class Drawing:
         self.layout.write(path)
 
 
-# ---------------------------------------------------------------- netlist
+# netlist
 
 def read_cell(name):
     """Transistors of a subcircuit: name -> dict(d, g, s, b, kind, w, l, nf), sizes in nm."""
@@ -127,7 +120,7 @@ def read_cell(name):
     return devices
 
 
-# ---------------------------------------------------------------- devices
+# devices
 
 class Row:
     """A row of fingers, gates vertical, with dummy poly at both ends.
@@ -342,7 +335,7 @@ def interleave(minor, major):
     return order
 
 
-# ---------------------------------------------------------------- agor_postamp
+# agor_postamp
 
 G = 300        # row to the inner edge of its ring
 
@@ -469,7 +462,7 @@ def postamp():
     return d
 
 
-# ---------------------------------------------------------------- agor_input
+# agor_input
 
 def halves(devices, name):
     """A device's fingers split over two rows, the larger half first."""
@@ -540,7 +533,7 @@ def input_stage():
     xend_b = xb2["m12"] + R["m12"].width
     xo = t + WG + WELL + t                      # inner left of the o1 well's ring
     xm, e = side(["m11", "sg"], xo + G)
-    xo_end = e + G + 500                        # room for rng's via beside Sg
+    xo_end = e + G
     xsplit_m1 = xo_end + t + WELL + WG
     xv = xsplit_m1 + t + WG + WELL + t
     xm2, e = side(["m10", "m10d"], xv + G)
@@ -603,6 +596,10 @@ def input_stage():
     def mid(b):
         return snap((b[0] + b[1]) / 2)
 
+    def narrow(b, h=600):
+        """Buses cut to height h at the middle of their bands, to keep o1's overlaps small."""
+        return {n: (mid(y) - h // 2, mid(y) + h // 2) for n, y in b.items()}
+
     def v2(x, y):
         d.stack(x, y, "m2", "m3")
 
@@ -625,17 +622,18 @@ def input_stage():
 
     # band T: M9, M13b, M9b; switches
     r9, r9t, r9u, sw, s9d = R["m9"], R["m9t"], R["m9u"], R["sw"], R["s9d"]
-    b9 = bands(r9, ["o1", "vb11", "vdd"])
+    b9 = narrow(bands(r9, ["o1", "vb11", "vdd"]))
     b9t = bands(r9t, ["d9b", "vdd"])
     b9u = bands(r9u, ["vdd", "d9b"])
     r9.bus("o1", *b9["o1"], right=sw.m1[1][2] + 30)
     sw.reach(1, b9["o1"][1])
     d.via1(sw.m1[1][0] + 55, b9["o1"][0] + 85, sw.m1[1][2] - 55, b9["o1"][1] - 85)
     r9u.bus("d9b", *b9u["d9b"], right=sw.m1[2][2] + 30)
+    # d9b strips stop at the bus's lower edge, away from the o1 strip between them
     for row in (s9d, sw):
         for k in (0, 2):
-            row.reach(k, b9u["d9b"][1])
-            d.via1(row.m1[k][0] + 55, b9u["d9b"][0] + 85, row.m1[k][2] - 55, b9u["d9b"][1] - 85)
+            row.reach(k, b9u["d9b"][0] + 430)
+            d.via1(row.m1[k][0] + 55, b9u["d9b"][0] + 85, row.m1[k][2] - 55, b9u["d9b"][0] + 345)
     for row, b in ((r9, b9), (r9t, b9t), (r9u, b9u)):
         row.bus("vdd", *b["vdd"], left=vddr[0])
         ring_via(vddr[0], b["vdd"])
@@ -656,7 +654,7 @@ def input_stage():
 
     # band M: M11, M11b, Sg in the o1 well; M10, M10b, M10d in the vb11 well
     r11, sg, r10, r10d = R["m11"], R["sg"], R["m10"], R["m10d"]
-    b11 = bands(r11, ["o1", "fb"])
+    b11 = narrow(bands(r11, ["o1", "fb"]))
     r11.bus("o1", *b11["o1"], left=o1r[0], right=sg.m1[0][2] + 30)
     ring_via(o1r[0], b11["o1"])
     d.via1(sg.m1[0][0] + 55, b11["o1"][0] + 85, sg.m1[0][2] - 55, min(b11["o1"][1], sg.m1[0][3]) - 85)
@@ -824,11 +822,11 @@ def input_stage():
 
     # rng: Sg, S9d, S12b on the drain line of the second inverter
     s_ = sg.straps["rng"]
-    xsg = sg.xc[1] + 450
-    d.box("m1", s_[0], s_[1], xsg + 160, s_[3])
-    d.stack(xsg, mid(s_[1::2]), "m1", "m3")
+    xsg, ysg = mid(s_[0::2]), s_[3] + 300
+    d.box("m1", s_[0], s_[1], s_[2], ysg + 160)
+    d.stack(xsg, ysg, "m1", "m3")
     y_r = top_m + t + WG // 2
-    m3(xsg, mid(s_[1::2]), y_r)
+    m3(xsg, ysg, y_r)
     v2(xsg, y_r)
     track(y_r, xsg, x2d)
     s9d.lift("rng", down=y_r - 150)
@@ -848,7 +846,6 @@ def input_stage():
     for row, net in (("m2", "in"), ("m1", "sink"), ("m1", "nb"), ("i1p", "range")):
         s_ = R[row].straps[net]
         d.label("m1", net, mid(s_[0::2]), mid(s_[1::2]))
-    d.rows = R
     return d
 
 
