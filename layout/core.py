@@ -129,10 +129,12 @@ class Row:
     bars: gate net -> "top" or "bot"; the gates of that net join a poly bar there.
     start: the net of the first strip (default the first finger's source).  Where a finger
     shares no net with the strip before it, the diffusion breaks.
+    bare: nets whose strips get contacts and metal1 only under their bus, to keep a drain's
+    wiring small where its series resistance does not matter (a current source on o1).
     Planned on creation (width, below, above: reach past the diffusion); place() draws it.
     """
 
-    def __init__(self, devices, units, bars, start=None, dummies=True):
+    def __init__(self, devices, units, bars, start=None, dummies=True, bare=()):
         fingers = []
         for u in units:
             name, count = (u, devices[u]["nf"]) if isinstance(u, str) else u
@@ -141,7 +143,7 @@ class Row:
         assert len(kinds) == 1, units
         self.kind, self.w = kinds.pop()
         self.ls = [f["l"] for f in fingers]
-        self.bars, self.dummies = bars, dummies
+        self.bars, self.dummies, self.bare = bars, dummies, bare
         # strips: [x from the first strip, net]; fingers: (left strip, right strip, gate net)
         self.sx, self.nets, self.fingers, self.breaks = [0], [start or fingers[0]["s"]], [], []
         for f in fingers:
@@ -211,9 +213,12 @@ class Row:
             d.box("m1", *self.straps[g])
         # source/drain contacts, local interconnect and metal1 strips
         self.m1 = []
-        for x in self.strips:
+        for x, net in zip(self.strips, self.nets):
             c = d.cuts("licon", x + 60, y0 + 60, x + SD - 60, y0 + w - 60, CUT, CUT)
             d.box("li", c[0], c[1] - 80, c[2], c[3] + 80)
+            if net in self.bare:
+                self.m1.append([x + SD // 2 - M1W // 2, None, x + SD // 2 + M1W // 2, None])
+                continue
             m = d.cuts("mcon", c[0], c[1] - 80, c[2], c[3] + 80, CUT, 190)
             cy, h = (m[1] + m[3]) // 2, max(m[3] - m[1] + 120, 400)
             box = [x + SD // 2 - M1W // 2, cy - h // 2, x + SD // 2 + M1W // 2, cy + h // 2]
@@ -231,7 +236,11 @@ class Row:
         d.box("m2", xl, y0, xr, y1)
         for k in ks:
             b = self.m1[k]
-            if b[1] > y0 - 30 or b[3] < y1 + 30:     # grow the strip over the bus
+            if b[1] is None:
+                d.cuts("mcon", b[0] + 45, y0 + 30, b[2] - 45, y1 - 30, CUT, 190)
+                b[1], b[3] = y0 - 30, y1 + 30
+                d.box("m1", *b)
+            elif b[1] > y0 - 30 or b[3] < y1 + 30:     # grow the strip over the bus
                 b[1], b[3] = min(b[1], y0 - 30), max(b[3], y1 + 30)
                 d.box("m1", *b)
             d.via1(b[0] + 55, y0 + 85, b[2] - 55, y1 - 85)
@@ -482,7 +491,7 @@ def input_stage():
     R = {   # units in order, gate bars, first strip
         # vdd well: M9 and M13b mirrored in one row between the two halves of M9b (common
         # centroid), the drain switches of M9b, the range buffer's PMOS and M1b's dump diode
-        "m9": Row(dev, seq9, {"pb": "top"}, start=start9),
+        "m9": Row(dev, seq9, {"pb": "top"}, start=start9, bare=("o1",)),
         "m9t": Row(dev, top9b, {"pb": "top"}),
         "m9u": Row(dev, bot9b, {"pb": "bot"}),
         "s9d": Row(dev, ["xs9d"], {"rng": "bot"}, start="d9b", dummies=False),
@@ -493,7 +502,8 @@ def input_stage():
         "m1d": Row(dev, ["xm1d"], {"dump1": "bot"}),
         # o1 well: M11 among M11b, and the switch that parks M11b's gate; vb11 well: M10,
         # M10b and M10b's dummy
-        "m11": Row(dev, interleave(m11, m11b), {"g": "top", "gb": "bot"}, start="o1"),
+        "m11": Row(dev, interleave(m11, m11b), {"g": "top", "gb": "bot"}, start="o1",
+                   bare=("o1", "fb")),
         "sg": Row(dev, ["xsg"], {"rng": "top"}, dummies=False),
         "m10": Row(dev, ["xm10", "xm10b"], {"g": "top", "gb": "bot"}, start="vb11"),
         "m10d": Row(dev, ["xm10d"], {"dump": "top"}, start="vb11"),
@@ -622,7 +632,8 @@ def input_stage():
 
     # band T: M9, M13b, M9b; switches
     r9, r9t, r9u, sw, s9d = R["m9"], R["m9t"], R["m9u"], R["sw"], R["s9d"]
-    b9 = narrow(bands(r9, ["o1", "vb11", "vdd"]))
+    b9 = bands(r9, ["o1", "vb11", "vdd"])
+    b9.update(narrow({n: b9[n] for n in ("o1", "vb11")}))
     b9t = bands(r9t, ["d9b", "vdd"])
     b9u = bands(r9u, ["vdd", "d9b"])
     r9.bus("o1", *b9["o1"], right=sw.m1[1][2] + 30)
