@@ -129,8 +129,8 @@ class Row:
     bars: gate net -> "top" or "bot"; the gates of that net join a poly bar there.
     start: the net of the first strip (default the first finger's source).  Where a finger
     shares no net with the strip before it, the diffusion breaks.
-    bare: nets whose strips get contacts and metal1 only under their bus, to keep a drain's
-    wiring small where its series resistance does not matter (a current source on o1).
+    bare: nets whose strips get contacts and metal1 only under their bus, to keep the wiring
+    at o1 small where the strips' series resistance does not matter.
     Planned on creation (width, below, above: reach past the diffusion); place() draws it.
     """
 
@@ -491,7 +491,7 @@ def input_stage():
     R = {   # units in order, gate bars, first strip
         # vdd well: M9 and M13b mirrored in one row between the two halves of M9b (common
         # centroid), the drain switches of M9b, the range buffer's PMOS and M1b's dump diode
-        "m9": Row(dev, seq9, {"pb": "top"}, start=start9, bare=("o1",)),
+        "m9": Row(dev, seq9, {"pb": "top"}, start=start9, bare=("o1", "vb11", "vdd")),
         "m9t": Row(dev, top9b, {"pb": "top"}),
         "m9u": Row(dev, bot9b, {"pb": "bot"}),
         "s9d": Row(dev, ["xs9d"], {"rng": "bot"}, start="d9b", dummies=False),
@@ -714,11 +714,11 @@ def input_stage():
     d.box("m1", si[0], si[1], r1.m1[0][2], si[3])
     r2.bus("vss", *b2["vss"], left=sub[0])
     ring_via(sub[0], b2["vss"])
-    b1 = bands(r1, ["d1b", "spare"])
-    r1.bus("d1b", *b1["d1b"], left=s1b.m1[1][0] - 30, right=s1d.m1[0][2])
+    yd1b = (r1.diff[1] + 100, mid(r1.diff[1::2]) - 150)
+    r1.bus("d1b", *yd1b, left=s1b.m1[1][0] - 30, right=s1d.m1[0][2])
     for row, k in ((s1b, 1), (s1d, 0)):
-        row.reach(k, b1["d1b"][1])
-        d.via1(row.m1[k][0] + 55, b1["d1b"][0] + 85, row.m1[k][2] - 55, b1["d1b"][1] - 85)
+        row.reach(k, yd1b[1])
+        d.via1(row.m1[k][0] + 55, yd1b[0] + 85, row.m1[k][2] - 55, yd1b[1] - 85)
     for row in (r1, r12):
         for k, n in enumerate(row.nets):
             if n == "vss":
