@@ -7,7 +7,7 @@ xbias iref vb11 g o1ref vshare pb nb ibs inr fbr vdd vss agor_bias
 
 * routes between blocks, estimated; the wiring inside the drawn blocks comes from extraction
 cw_in in vss 10f $ in from the photodiode to agor_input, about 50 um
-cw_o1 o1 vss 10f $ o1 inside agor_input until it is drawn, then the route to agor_postamp
+cw_o1 o1 vss 5f $ o1 from agor_input to agor_postamp, about 25 um
 cw_sink sinkm vss 5f $ sink from the servo
 cw_vb11 vb11 vss 5f $ vb11 from the bias block
 .ends agor_core
