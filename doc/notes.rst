@@ -205,3 +205,30 @@ Measurement code refusing legal inputs
    its first phase is past -90 degrees, and peaking_db refused a response with an exact
    zero above midband.  phase_margin now takes the expected starting phase from the slope
    of the magnitude, and a zero is legal in peaking_db.  Tests hold both cases.
+
+Peaking of the drawn input stage
+   The first complete drawing of agor_input put 40 fF of wiring on o1 (the o1 well's own
+   8 fF to the substrate, 8 fF to vdd, 4 fF to fb and the trunk from M2 to M9), and the input
+   bench's peaking at o1 rose from 0.60 dB on the schematic to 1.32 dB.  The o1, vb11 and fb
+   buses were narrowed to 0.6 um and the drain strips of M9 and M11 carry metal1 only under
+   their buses.  On the whole channel the extracted core reads 0.76 dB to 0.84 dB of
+   high-range peaking at the five corners, against 0.26 dB to 0.31 dB on the schematic.
+
+Switch gate shorted to o1
+   In the first drawing Sg's gate strip touched its own gate strap, which shorted the park
+   switch's gate to o1.  DRC was clean and LVS found it.  The strip was moved.
+
+Follower output loaded by its own drawing
+   The extracted post-amplifier gave 739 MHz from o1 to out at tt against 941 MHz on the
+   schematic, because M8's alternating out and vss strips and the metal over its well add
+   about 47 fF to out.  The limit is 150 MHz, so the strips were left as drawn.
+
+Gain spread over mismatch after the repairs
+   The shunt reference took the spread of the vb11 drop out of the gain, and the samples
+   outside 63.5 to 68.5 dBohm fell from 9 to 6 of 150 in the sign-off run.  The rest comes
+   from I11: over 30 seeds at ff_cold, in an operating-point run of the schematic outside
+   signoff, I11 spread from 28.9 uA to 40.9 uA while the replica's I11r stayed within 10 %,
+   so the threshold mismatch between M11 and M11r, and the servo's offset on top of it,
+   carries most of it.  M11 sets C_G and the loop's poles, so it cannot grow without a new
+   loop design, and the five corners alone span 64.1 dBohm to 66.9 dBohm of the 5 dB window.
+   gain_hi_mismatch stays in signoff/pending.
