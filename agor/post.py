@@ -330,10 +330,10 @@ def _range(folder):
     changes = [float(time[i + 1]) for i in np.nonzero(np.diff(np.sign(level - middle)) != 0)[0]]
     if len(changes) != 2:
         raise PostError(f"range.txt: {len(changes)} range changes, two are expected")
-    stops = changes[1:] + [float(time[-1])]
+    stops = changes[1:] + [math.inf]
     figures = []
     for name, start, stop in zip(("lo", "hi"), changes, stops):
-        inside = (time >= start - 1e-9) & (time <= stop)
+        inside = (time >= start) & (time < stop)
         figures.append((f"settle_{name}_us",
                         measure.settling_time(time[inside], out[inside], RANGE_BAND_V, start=start) * 1e6))
     return [("settle_us", max(value for _, value in figures))] + figures

@@ -16,10 +16,18 @@ def limit_text(spec):
     return " and ".join(parts) + f" {spec.get('unit', '')}".rstrip()
 
 
+def netlist_label(config_path):
+    # signoff calls a run "schematic" while any block is undrawn, so name the drawn core instead
+    config = tomllib.loads(Path(config_path).read_text())
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    return "extracted" if drawn else None
+
+
 def main(argv=None):
     args = sys.argv[1:] if argv is None else argv
     run = Path(args[0] if args else "build/signoff/agor")
     limits_path = Path(args[1] if len(args) > 1 else "signoff/agor.limits.toml")
+    label = netlist_label(args[2] if len(args) > 2 else "signoff/agor.toml")
     specs = tomllib.loads(limits_path.read_text())["spec"]
 
     found = {}
@@ -39,6 +47,7 @@ def main(argv=None):
             return max((low - value) if low is not None else -1e30, (value - high) if high is not None else -1e30)
 
         where, value, netlist = max(runs, key=excess)
+        netlist = label or netlist
         shown = f"{typical[0]:.4g}" if typical else "(samples only)"
         print(f"| {spec['name']} | {limit_text(spec)} | {shown} | {value:.4g} at {where} ({netlist}) |")
 

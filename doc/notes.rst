@@ -224,8 +224,10 @@ Follower output loaded by its own drawing
    about 47 fF to out.  The limit is 150 MHz, so the strips were left as drawn.
 
 Gain spread over mismatch after the repairs
-   The shunt reference took the spread of the vb11 drop out of the gain, and the samples
-   outside 63.5 to 68.5 dBohm fell from 9 to 6 of 150 in the sign-off run.  The rest comes
+   The shunt reference took the spread of the vb11 drop out of the gain, and on the
+   schematic the samples outside 63.5 to 68.5 dBohm fell from 9 to 6 of 150 (sign-off runs
+   before and after the change).  The extracted core reads 0.1 dB lower at ff_cold, and 10 of
+   150 samples are outside, the worst 62.65 dBohm at ff_cold.  The rest comes
    from I11: over 30 seeds at ff_cold, in an operating-point run of the schematic outside
    signoff, I11 spread from 28.9 uA to 40.9 uA while the replica's I11r stayed within 10 %,
    so the threshold mismatch between M11 and M11r, and the servo's offset on top of it,
