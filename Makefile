@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 PYTHON_EXE ?= python3
 
-.PHONY: all deps tt test pytest signoff pending plots crossings clean
+.PHONY: all deps tt test pytest signoff pending plots crossings headroom clean
 
 all: deps tt
 
@@ -71,6 +71,18 @@ crossings: deps
 	done
 	$(PYTHON) -m agor.crossings --config $(CROSSINGS_CONFIG) --runs $(CROSSINGS_RUNS) \
 	  --corners "$(CROSSINGS_CORNERS)" --benches "$(CROSSINGS_BENCHES)" --output $(CROSSINGS_DOC)
+
+# margins of the bias-critical devices from probes on the schematic, run by hand
+HEADROOM_CORNERS = tt ss_cold ss_hot ff_cold ff_hot $(CROSSINGS_CORNERS)
+HEADROOM_RUNS = build/headroom
+
+headroom: deps
+	rm -rf $(HEADROOM_RUNS); mkdir -p $(HEADROOM_RUNS)
+	@for corner in $(HEADROOM_CORNERS); do \
+	  $(SIGNOFF) sim $(CROSSINGS_CONFIG) headroom --corner $$corner --schematic --samples 0 \
+	    --out $(HEADROOM_RUNS)/$$corner > $(HEADROOM_RUNS)/$$corner.log 2>&1; \
+	done
+	$(PYTHON) -m agor.headroom --runs $(HEADROOM_RUNS) --corners "$(HEADROOM_CORNERS)" --output doc/headroom.rst
 
 clean:
 	rm -rf build
