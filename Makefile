@@ -2,11 +2,11 @@ BENCHES = ac loop noise ambient supply servo pulse startup range
 CONFIG = signoff/agor.toml
 PYTHON ?= python3
 SIGNOFF ?= signoff
-PYTHON_EXE ?= python3
+PYTHON_EXE ?= $(PYTHON)
 
 .PHONY: all deps tt test pytest signoff pending plots crossings headroom clean
 
-all: deps tt
+all: deps layout tt
 
 deps:
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }

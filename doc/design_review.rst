@@ -1,14 +1,17 @@
 Design review
 =============
 
-The plan was reviewed twice.  The first review found findings 1 to 11, the second added
-cases S1 and S2.  The table gives each failing case as it was found, its severity, the fix
-as built, and the run that covers it with its result.  Every result is from the schematic
-with estimated wire loads; nothing here comes from a drawn layout or from the model, which
-are not built yet.  "signoff run" is ``signoff run signoff/agor.toml`` over the five
-corners, as CI runs it.  "Recorded at C" is a run of ``signoff sim signoff/agor.toml BENCH
---corner C`` outside CI, made once for this table: the ac, pulse and op benches at ss_cold
-and ff_hot.
+The plan was reviewed twice before any design work (findings 1 to 11, then cases S1 and S2),
+and the first cut was reviewed once more at its corners and at the crossings outside them
+(findings R1 to R5).  The table gives each failing case as it was found, its severity, the
+fix as built, and the run that covers it with its result.
+
+"signoff run" is ``signoff run signoff/agor.toml`` over the five corners, as CI runs it, on
+the extracted agor_input and agor_postamp with agor_servo and agor_bias on their schematics.
+Its figures here are from the run made on 2026-12-21 after the core was drawn.  "Crossings"
+is ``make crossings`` (doc/crossings.rst) and "headroom" is ``make headroom``
+(doc/headroom.rst), both run by hand outside CI.  "Recorded at C" in rows 4 and 5 is a run
+of the first cut, on the schematic with estimated wire loads, kept for what it showed then.
 
 .. list-table::
    :header-rows: 1
@@ -24,24 +27,22 @@ and ff_hot.
      - high
      - g_m2 = 0.64 mS against g_m11 = 0.43 mS at tt (M2 4/0.4 um at 0.1 mA), no capacitor
        at g, loop broken at fb.  A first cut with g_m2 = 1.2 mS gave 48 degrees and 3.3 dB.
-     - signoff run, loop bench: tia_pm_hi at least 55.9 degrees, tia_pm_lo at least
-       77.7 degrees; ac bench: peak_hi at most 0.66 dB.  Met.
+     - signoff run, loop bench: tia_pm_hi at least 53.7 degrees, tia_pm_lo at least
+       68.2 degrees; ac bench: peak_hi at most 0.84 dB (0.31 dB on the schematic, the rest
+       is o1's wiring).  Met.
    * - 2
      - Post-amplifier gain moves by up to 7 dB at ff_hot because the share source is a
        fixed mirror.
      - high
      - Share source M6s on vshare, the gate of the replica's diode-connected share devices,
        so k = 3.5 is a count of equal units at every corner.
-     - Recorded at ss_cold and ff_hot: ac zt_hi 64.76 and 66.52 dBohm, pulse gain_err
-       0.57 and 1.27 dB.  signoff run: gain_hi 64.6 to 66.5 dBohm, main at most 1.57 dB
-       (ss_hot).  Met.
+     - signoff run: gain_hi 64.0 to 67.0 dBohm, main at most 1.85 dB (ff_cold).  Met.
    * - 3
      - Low-range start-up misses 200 us at ss_hot.
      - high
-     - OTA g_m near 5 uS from a weak-inversion pair at 0.4 uA of tail, C_I = 9.9 pF.
-       The servo's crossover is lower than planned (16 kHz high, 4 kHz low at tt) because
-       g_m1 is 0.11 mS, but the output starts close to its final level.
-     - signoff run, startup bench: at most 96 us (ss_hot).  Met.
+     - OTA g_m near 5 uS from a weak-inversion pair at 0.4 uA of tail, C_I = 5 pF (first
+       cut 9.9 pF, reduced for R2), g_m1 0.16 mS.
+     - signoff run, startup bench: at most 47.5 us (ss_hot).  Met.
    * - 4
      - Follower M8 in deep subthreshold; node a and out levels do not fit at ss_cold.
      - high
@@ -51,18 +52,19 @@ and ff_hot.
    * - 5
      - M11 near triode at ff_hot (V_sd11 about 0.17 V).
      - medium
-     - vb11 from a copy of M2 and M9 with a 3.2 kOhm drop, so o1 - in tracks V_gs2 plus
-       about 0.36 V.
-     - Recorded op at ff_hot: V_sd11 0.34 V against a vdsat of 0.14 V (0.39 V against
-       0.12 V at ss_cold).  Met.
+     - First cut: vb11 from a copy of M2 and M9 with a 3.2 kOhm drop, so o1 - in tracked
+       V_gs2 plus about 0.36 V.  Now vb11 = 1.47 V_gs from a shunt reference (R1), and
+       V_sd11 is 0.41 V to 0.42 V at every corner.
+     - Headroom: M11 keeps at least 0.26 V above vdsat at every corner and crossing.
+       Met.
    * - 6
      - Noise table left out the mirror lines and understated the post-amplifier
        (100 to 148 nA).
      - medium
      - pb and nb filtered by 400 kOhm and 10 pF (40 kHz), M12 long (L = 1.5 um), vb11
        decoupled with 15 pF, post-amplifier at 0.5 mA.
-     - signoff run, noise bench: in_hi_narms 115 nA rms at tt, at most 121 nA (ff_hot);
-       the three largest contributors are printed (M12, M10 and M5 at tt).  Met.
+     - signoff run, noise bench: in_hi_narms 118.9 nA rms at tt, at most 125.2 nA
+       (ff_hot); the three largest contributors are printed.  Met.
    * - 7
      - Gate-network current of 5 uA cannot give R_G = 3 R_f.
      - medium
@@ -75,14 +77,14 @@ and ff_hot.
      - medium
      - NMOS pair folded into PMOS cascodes; the inputs sit at o1 (1.23 V to 1.34 V)
        behind 200 kOhm each.
-     - signoff run, servo bench: servo_pm_hi at least 90.3 degrees, servo_pm_lo at least
-       92.3 degrees; ambient bench within 1.9 mV over 30 mismatch samples at every corner.
+     - signoff run, servo bench: servo_pm_hi at least 89.6 degrees, servo_pm_lo at least
+       91.3 degrees; ambient bench within 1.3 mV over 30 mismatch samples at every corner.
        Met.
    * - 9
      - Filter and decoupling capacitance had no area budget.
      - low
-     - agor_bias carries 47 pF of MIM (nb 10, pb 10, vshare 10, vb11 15, replica input
-       1, o1ref 1), agor_servo 9.9 pF.
+     - agor_bias carries 52 pF of MIM (nb 10, pb 10, vshare 10, vb11 15 and 5 across the
+       divider, replica input 1, o1ref 1), agor_servo 5 pF.
      - Counted from the netlists.
    * - 10
      - A PMOS in triode or saturation cannot be M11's gate resistor at g's level.
@@ -93,7 +95,8 @@ and ff_hot.
      - Run time holds only with parallel benches.
      - low
      - None needed.
-     - signoff run takes about 3 minutes on 8 cores; the CI log prints its time.
+     - signoff run takes about 15 minutes on 8 cores with the extracted core; the CI log
+       prints its time.
    * - S1
      - Mismatch between the channel and its replica moves I11, gain and bandwidth, and
        no row samples it.
@@ -103,13 +106,71 @@ and ff_hot.
        four units; k = 3.5 keeps M5 saturated; the servo's PMOS units run in strong
        inversion.  Own rows o1_offset, gain_hi_mismatch, bw_hi_mismatch and
        bw_lo_mismatch run 30 samples at every corner.
-     - signoff run: o1_offset within 6.8 mV (limit 15 mV), bw_hi_mismatch at least
-       395 MHz, bw_lo_mismatch at least 395 MHz: met.  gain_hi_mismatch spans 63.0 to
-       67.8 dBohm, 4 of 150 samples under 63.5 at ss_cold, after five recorded attempts
-       (design notes, "Gain spread over mismatch"): listed in signoff/pending.
+     - signoff run: o1_offset within 5.6 mV (limit 15 mV), bw_hi_mismatch at least
+       376 MHz, bw_lo_mismatch at least 393 MHz: met.  gain_hi_mismatch spans 62.65 to
+       68.26 dBohm, 10 of 150 samples outside, after the attempts in the design notes:
+       listed in signoff/pending.
    * - S2
      - The replica input stage is a loop without the photodiode, near oscillation.
      - high
      - 1 pF of MIM on the replica's input makes its pole dominant; the replica loop is
        broken at its own fb port in the loop bench.
-     - signoff run, loop bench: replica_pm at least 85.8 degrees.  Met.
+     - signoff run, loop bench: replica_pm at least 85.6 degrees.  Met.
+   * - R1
+     - Gain and main follow the poly sheet resistance: ss, 1.89 V, 85 C, low resistors gave
+       67.8 dBohm and a pulse error of 2.58 dB; ff, 1.71 V, -20 C, high resistors 63.9 dBohm.
+       The vb11 drop was a current times a poly resistance, so o1 and M5's current followed it.
+     - high
+     - vb11 from a shunt reference: an NMOS at M2's density whose gate sits on a poly divider,
+       so vb11 = 1.47 V_gs and the drop is a poly ratio times a gate voltage.  o1 tracks M5's
+       threshold and no longer follows the sheet resistance or the chain current.  The
+       post-amplifier's own slope against o1 stays (6 to 14 dB/V); a tail-fed stage does not
+       fit under out at 1.71 V (design notes).
+     - signoff run, own rows gain_hi_vdd and main_vdd: ss_hot at 1.89 V 67.39 dBohm and
+       2.01 dB, ff_cold at 1.71 V 63.70 dBohm and 2.05 dB.  Crossings: gain_hi met at all
+       six.  Met; gain_hi_mismatch stays pending.
+   * - R2
+     - A range change knocks the bias core out: charge sharing with the share gate lines
+       pulls iref from 0.71 V to 0.21 V, and out needs up to 7.6 us to come within 2 mV.
+     - high
+     - The shares keep their gates on the filtered lines and have their drains switched.
+       In the high range M9b, M1b and M12b are steered into dummy loads at the levels of o1,
+       in and gb (M9d, M1d, M10d), and M13b feeds vb11 in both ranges, so neither the lines
+       nor vb11 see the change.  M1b's switch has a slow rising gate (rngd), so it joins
+       after M9b and M11b and leaves before them.  C_I went from 9.9 pF to 5 pF, so the servo
+       takes out the share imbalance faster.
+     - signoff run, range bench, own row range_settle (at most 5 us within 1 mV, 1 mV being
+       a tenth of a 5 uA high-range pulse): 0.02 us to 3.96 us (ff_hot).  In a run of the range
+       bench at tt on the schematic outside signoff, iref stayed at 0.709 V through both
+       changes.  Met.
+   * - R3
+     - The servo OTA has no headroom: fold sources at 0.167 V against a vdsat of 0.173 V at
+       ss_cold, and with 20 uA to 50 uA of ambient at ss_hot the output cascode collapses
+       (shift 18.8 mV at 50 uA).
+     - medium
+     - Servo PMOS units 4/8 um (vdsat near 0.15 V), cascode reference 0.42/13 um, M1
+       4/2 um so sink stays lower at high ambient.
+     - Headroom: fold sources at least 0.073 V above vdsat (fs crossing), output cascode
+       at least 0.12 V with 40 uA at every corner and crossing.  signoff run, own rows
+       shift_hi_40u and shift_lo_40u: at most 0.61 mV over 30 samples at every corner; the
+       ambient bench also prints the shift at 50 uA.  Met.
+   * - R4
+     - M12 runs out of headroom at sf, 1.71 V, -20 C: g 21 mV above its vdsat, and below
+       it in some samples.  The vb11 chain subtracts no PMOS drop.
+     - medium
+     - The drop rose from 0.37 V to 0.43 V (vb11 = 1.47 V_gs).  A chain with the PMOS term
+       (a follower from a divided NMOS gate voltage) was simulated: it holds g near 0.39 V
+       everywhere but lifts o1 to 1.45 V at sf and ss_cold, where M5 keeps 42 mV and M9
+       0.14 V, so it was not kept (design notes).
+     - Headroom: M12 0.071 V above vdsat at sf, 1.71 V, -20 C (g 0.194 V), at least 0.17 V
+       at the five corners; in an operating-point run of 30 seeds at sf outside signoff the
+       worst was 0.044 V.  Met, with the least margin of the table.
+   * - R5
+     - Measurement code refuses two legal inputs: a stable loop whose dominant pole lies
+       below the sweep, and a response that is exactly zero at one sample.
+     - low
+     - phase_margin takes the expected starting phase from the slope of |t|;
+       peaking_db accepts a zero.
+     - pytest: a three-pole loop with its first pole at 100 Hz swept from 100 kHz against
+       its closed form, the same loop negated (must fail), and a response with one exact
+       zero.  Passed.

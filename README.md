@@ -7,7 +7,10 @@ resistance of M10, so Z_f = (R_G C_G s + 1)/(g_m11 + C_G s) with R_f = 1/g_m11 a
 A post-amplifier and a PMOS source follower drive the 100 fF input of the next stage, a slow
 gm-C servo removes ambient photocurrent, and the range pin selects 66 dBohm (high range, pin
 low) or 54 dBohm (low range, pin high) by switching in 2.5 more units of M11 with their share of
-bias current.  The channel runs from one supply of 1.71 V to 1.89 V over -20 C to 85 C on
+bias current.  The shares keep their gates on the filtered bias lines and have their drains
+switched, and in the high range their currents are steered into dummy loads at the levels of
+the nodes they feed, so a range change disturbs neither the lines nor vb11.  vb11 comes from a
+shunt reference whose drop above the input level is a poly ratio times an NMOS gate voltage.  The channel runs from one supply of 1.71 V to 1.89 V over -20 C to 85 C on
 nfet_01v8, pfet_01v8, cap_mim_m3_1 and the kit's poly resistors, and has no logic.
 
 ```
@@ -24,79 +27,138 @@ nfet_01v8, pfet_01v8, cap_mim_m3_1 and the kit's poly resistors, and has no logi
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (no layout is drawn yet),
+Rows marked "extracted" simulate agor_input and agor_postamp from their extracted layouts
+(Magic, capacitance only) with agor_servo and agor_bias on their schematics.  signoff's own
+table calls such a run "schematic", since two blocks are not drawn.  Every figure below comes
 from one run of `signoff run signoff/agor.toml` on 2026-12-21 over the five corners of the
-specification (tt, ss_cold, ss_hot, ff_cold, ff_hot).  The table was printed by
-`python3 -m agor.results` from that run.  The last column gives the worst corner, or the worst
-mismatch sample where a row samples mismatch.
+specification (tt, ss_cold, ss_hot, ff_cold, ff_hot), and the table was printed from it by
+`python3 -m agor.results`.  The last column gives the worst corner, or the worst mismatch
+sample where a row samples mismatch.
 
 | row | limit | tt | worst, corner |
 |---|---|---|---|
-| gain_hi | >= 63.5 and <= 68.5 dBohm | 65.89 | 64.57 at ff_cold (schematic) |
-| bw_hi | >= 150 MHz | 484.4 | 406.4 at ss_hot (schematic) |
-| bw_lo | >= 300 MHz | 503.9 | 433.2 at ss_hot (schematic) |
-| peak_hi | <= 1.5 dB | 0.6007 | 0.6579 at ss_hot (schematic) |
-| peak_lo | <= 1.5 dB | 0.03322 | 0.0967 at ss_cold (schematic) |
-| noise_hi | <= 150 nA rms | 115.4 | 121 at ff_hot (schematic) |
-| shift_hi | >= -20 and <= 20 mV | (samples only) | 1.168 at ss_hot sample 11 (schematic) |
-| shift_lo | >= -20 and <= 20 mV | (samples only) | 1.912 at ss_hot sample 1 (schematic) |
-| idd_lo | <= 2.5 mA | 1.344 | 1.344 at tt (schematic) |
-| tia_pm_hi | >= 45 deg | 56.48 | 55.95 at ss_hot (schematic) |
-| tia_pm_lo | >= 45 deg | 78.21 | 77.75 at ss_hot (schematic) |
-| servo_pm_hi | >= 60 deg | 90.37 | 90.31 at ff_cold (schematic) |
-| servo_pm_lo | >= 60 deg | 92.37 | 92.33 at ff_hot (schematic) |
-| main_tt | <= 1 dB | 0.592 | 0.592 at tt (schematic) |
-| main | <= 2.5 dB | 0.592 | 1.57 at ss_hot (schematic) |
-| startup | <= 200 us | 37.44 | 95.71 at ss_hot (schematic) |
+| gain_hi | >= 63.5 and <= 68.5 dBohm | 65.61 | 63.99 at ff_cold (extracted) |
+| bw_hi | >= 150 MHz | 476.9 | 402.6 at ss_hot (extracted) |
+| bw_lo | >= 300 MHz | 521.7 | 452.4 at ss_hot (extracted) |
+| peak_hi | <= 1.5 dB | 0.7916 | 0.8365 at ff_hot (extracted) |
+| peak_lo | <= 1.5 dB | 0.02949 | 0.05433 at ss_hot (extracted) |
+| noise_hi | <= 150 nA rms | 118.9 | 125.2 at ff_hot (extracted) |
+| shift_hi | >= -20 and <= 20 mV | (samples only) | 1.273 at ss_hot sample 24 (extracted) |
+| shift_lo | >= -20 and <= 20 mV | (samples only) | 0.333 at ss_hot sample 25 (extracted) |
+| idd_lo | <= 2.5 mA | 1.426 | 1.426 at tt (extracted) |
+| tia_pm_hi | >= 45 deg | 54.02 | 53.67 at ff_hot (extracted) |
+| tia_pm_lo | >= 45 deg | 68.99 | 68.15 at ss_hot (extracted) |
+| servo_pm_hi | >= 60 deg | 89.68 | 89.62 at ff_cold (extracted) |
+| servo_pm_lo | >= 60 deg | 91.27 | 91.27 at tt (extracted) |
+| main_tt | <= 1 dB | 0.1731 | 0.1731 at tt (extracted) |
+| main | <= 2.5 dB | 0.1731 | 1.85 at ff_cold (extracted) |
+| startup | <= 200 us | 38.42 | 47.53 at ss_hot (extracted) |
 | model_bw | >= -15 and <= 15 % | not measured | |
 | model_snr | >= 20 dB | not measured | |
+
+The model rows (model_bw, and the stretch row model_snr) have no bench yet.  The project's own
+rows in the same run:
+
+| row | limit | worst, corner |
+|---|---|---|
+| range_settle | <= 5 us | 3.96 at ff_hot |
+| replica_pm | >= 45 deg | 85.6 at ss_hot |
+| o1_offset | within 15 mV | 5.6 at ss_hot sample 14 |
+| shift_hi_40u, shift_lo_40u | within 20 mV | 0.61 at ss_hot sample 25 |
+| gain_hi_vdd | 63.5 to 68.5 dBohm at 1.71 V and 1.89 V | 63.70 at ff_cold, 1.71 V |
+| main_vdd | <= 2.5 dB at 1.71 V and 1.89 V, ss_hot and ff_cold | 2.05 at ff_cold, 1.71 V |
+| bw_hi_mismatch | >= 150 MHz | 376 at ss_hot sample 25 |
+| bw_lo_mismatch | >= 300 MHz | 393 at ss_hot sample 13 |
+| gain_hi_mismatch | 63.5 to 68.5 dBohm | 62.65 at ff_cold sample 13, missed (signoff/pending) |
+
+Every locked row that has a bench is met at every corner on the extracted core.
+gain_hi_mismatch misses in 10 of 150 samples, because I11 follows the threshold mismatch of
+M11 against the replica's M11r; it stays in `signoff/pending` with its figure.
 
 ![AC transimpedance at tt](doc/ac_tt.png)
 
 ![Pulse bench at tt](doc/pulse_tt.png)
 
-Both plots were drawn by `make plots` (`python3 -m agor.plots`) from the tt runs of `make`,
-on the schematic.  A range change moves the output by up to 150 mV for about 0.1 us while the
-share's gate network settles; the output is back within 2 mV of its level 0.3 us after the change.
+![Range changes at tt](doc/range_tt.png)
 
-The model rows (model_bw, and the stretch row model_snr) have no bench yet.  Own rows that
-sample mismatch over 30 fixed seeds at every corner: o1_offset (within 15 mV),
-bw_hi_mismatch and bw_lo_mismatch are met, gain_hi_mismatch is not (63.0 dBohm in the worst
-sample at ss_cold; see `signoff/pending`).  Every locked transistor row is met at every corner;
-the replica loop's phase margin (own row replica_pm) is at least 85.8 degrees.
+The three plots were drawn by `make plots` (`python3 -m agor.plots`) from the tt runs of
+`make`, on the extracted core.  A range change reaches neither the bias lines nor vb11: going
+to the low range the output is within 1 mV of its new level in tens of nanoseconds, and on the
+return the servo puts back the small share imbalance it had taken out, which takes up to 4 us.
+
+## Layout
+
+![agor_input (left) and agor_postamp (right)](doc/layout.png)
+
+agor_input (36.0 x 46.0 um, 1657 um^2) and agor_postamp (300 um^2) are drawn by one klayout.db
+script, `layout/core.py`, which reads the devices and their sizes from the cells and places and
+routes them by coordinates.  `make layout` writes build/gds/, and `make picture` draws the plot
+above from it.  Each drawn block has its own configuration of kind analog
+(signoff/agor_input.toml, signoff/agor_postamp.toml): zero DRC errors in the kit's KLayout deck
+and in Magic's full rules, an LVS match in netgen, and its own row on the extracted netlist at
+the five corners.  input_bw_hi (photodiode current to o1) and postamp_bw (o1 to out) are met at
+every corner in the run of 2026-12-21.
+
+| block | matching as drawn |
+|---|---|
+| agor_input | M11 among the units of M11b with dummies in one n-well on o1, with a guard ring; M10, M10b and M10d in the vb11 well beside it; M9, M9b and M13b centred on one point in the vdd well; M1 and M1b in one diffusion; M2, M1 and M1b inside a substrate ring |
+| agor_postamp | the 4 M6 units at positions 1, 5, 8 and 12 of the 14 units shared with M6s, so k is a count of equal units with a common centre; M5's units side by side; M8 in its own n-well on out inside a substrate ring |
+
+The wiring inside the drawn blocks comes from extraction.  The channel keeps estimated loads
+only for the routes between blocks (in from the photodiode, o1 between the two drawn cells,
+sink and vb11 from the undrawn blocks), each with its reason in cells/agor_channel.spice.
+The extracted o1 carries about 40 fF, so high-range peaking reads 0.76 dB to 0.84 dB against
+0.26 dB to 0.31 dB on the schematic.
+
+## Corners and crossings
+
+CI judges the five corners of the specification.  The crossings outside them (slow and cold at
+1.89 V, fast and hot at 1.71 V, slow and hot at 1.89 V with low passives, fast and cold at
+1.71 V with high passives, sf and fs cold at 1.71 V) were run by hand with `make crossings`,
+which runs the op, ac, loop, servo and startup benches there; the table is in
+doc/crossings.rst.  Every row is met at every crossing except gain_hi_mismatch, which misses in
+some samples at the cold fast and skewed crossings as it does at ff_cold.  `make headroom`
+records the margin above vdsat of the bias-critical devices at every corner and crossing from
+the schematic (doc/headroom.rst); the least is M12's 71 mV at sf, 1.71 V, -20 C.
 
 ## Blocks
 
 | cell | contents | ports |
 |---|---|---|
-| agor_input | M2, M9, M11 with M10 and M12, M1, the range share (M11b, M10b, M12b, M9b, M1b, M13b), switches and a local inverter | in fb o1 range sink vb11 g pb nb pbu nbu vdd vss |
+| agor_input | M2, M9, M11 with M10 and M12, M1, the range share (M11b, M10b, M12b, M9b, M1b, M13b) with its drain switches and dummy loads (M9d, M1d, M10d), and the range buffer | in fb o1 range sink vb11 g pb nb vdd vss |
 | agor_postamp | M5, diode M6 with share source M6s (k = 3.5), follower M8 in its own well, source M7 | o1 out vshare pb vdd vss |
-| agor_servo | folded NMOS-input OTA in weak inversion, C_I = 9.9 pF of MIM | inp inn sink ibs vdd vss |
-| agor_bias | cascoded reference mirrors from iref, filtered lines, the vb11 chain, half-scale replica of the input stage and of the post-amplifier's gain stage | iref vb11 g o1ref vshare pb nb pbu ibs inr fbr vdd vss |
+| agor_servo | folded NMOS-input OTA in weak inversion, C_I = 5 pF of MIM | inp inn sink ibs vdd vss |
+| agor_bias | cascoded reference mirrors from iref, filtered lines, the vb11 shunt reference, half-scale replica of the input stage and of the post-amplifier's gain stage | iref vb11 g o1ref vshare pb nb ibs inr fbr vdd vss |
 | agor_channel | wiring only (agor_core keeps fb, the replica's fb and the servo's output apart for the loop benches) | in out range iref vdd vss |
 
 ## Set-up and use
 
-The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy, scipy
-and pytest (installed by the Makefile), and `signoff`, the sign-off command installed on the
-design machines.  `signoff` is the project's sign-off: only its verdict SIGNOFF PASS counts as
-signed off, and the first cut ends SIGNOFF OPEN or FAIL while rows stay in `signoff/pending`.
+The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy, scipy,
+pytest and matplotlib (installed by the Makefile), the klayout Python module (in
+`$PYTHON_EXE`), and `signoff`, the sign-off command installed on the design machines, which
+runs KLayout, Magic and netgen for the drawn blocks.  `signoff` is the project's sign-off: only
+its verdict SIGNOFF PASS counts as signed off, and a configuration ends SIGNOFF OPEN while rows
+stay in `signoff/pending`.
 
 On a fresh machine two commands do all set-up:
 
-    make          # the main job: every bench of the channel at tt, then a table of its figures
-    make test     # pytest of the measurement code, then signoff run, whole, and the pending list
+    make          # the main job: the layout, then every bench of the channel at tt and a table of its figures
+    make test     # the layout, pytest, then signoff run, whole, on every configuration in signoff/, and the pending list
 
 `signoff sim signoff/agor.toml BENCH --corner CORNER` runs one bench at one corner while
-designing.  `.ci/run` installs what it uses and calls `make test`.
+designing.  `.ci/run` installs what it uses and calls `make test`.  Runs made by hand, outside
+CI: `make crossings` (doc/crossings.rst), `make headroom` (doc/headroom.rst), `make plots` and
+`make picture` (the plots in this file).
 
 ## Repository
 
 | path | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and agor_channel.spice |
-| benches/ | ngspice testbenches: ac, loop, noise, ambient, supply, servo, pulse, startup, op |
-| agor/ | measure.py (midband, bandwidth, peaking, phase margin, pulse height, settling, noise integral), post.py (the benches' post scripts), table.py |
-| signoff/ | agor.toml, agor.limits.toml (copy of the locked limits), pending |
+| benches/ | ngspice testbenches: ac, loop, noise, ambient, supply, servo, pulse, startup, range, op, the block benches input and postamp, and headroom (schematic only) |
+| layout/ | core.py, the klayout.db script of the drawn core, and picture.py |
+| agor/ | measure.py (midband, bandwidth, peaking, phase margin, pulse height, settling, noise integral), post.py (the benches' post scripts), table.py, results.py, plots.py, crossings.py, headroom.py |
+| signoff/ | agor.toml, agor_input.toml, agor_postamp.toml, the copies of the locked limits, pending |
+| crossings/ | agor.toml, the corners outside the specification, used by hand only |
 | tests/ | pytest; tests/cases/ (own inputs and their generator), tests/faults/ (planted faults) |
-| doc/ | design_review.rst, notes.rst |
+| doc/ | design_review.rst, notes.rst, crossings.rst and headroom.rst (generated), the plots |
