@@ -196,33 +196,31 @@ def read_noise_parts(path):
 
 # benches
 
+def _response(path, vector):
+    # midband level, -3 dB bandwidth and peaking of one frequency response
+    data = read_wrdata(path)
+    z = data.complex(vector)
+    ref, ref_db = measure.midband(data.scale, z, MIDBAND_HZ)
+    bandwidth = measure.bandwidth_3db(data.scale, z, ref, MIDBAND_HZ)
+    return ref_db, bandwidth / 1e6, measure.peaking_db(data.scale, z, ref, MIDBAND_HZ)
+
+
 def _ac(folder):
     figures = []
     for name in ("hi", "lo"):
-        data = read_wrdata(folder / f"ac_{name}.txt")
-        z = data.complex("v(out)")
-        ref, ref_db = measure.midband(data.scale, z, MIDBAND_HZ)
-        bandwidth = measure.bandwidth_3db(data.scale, z, ref, MIDBAND_HZ)
-        peak = measure.peaking_db(data.scale, z, ref, MIDBAND_HZ)
-        figures += [(f"zt_{name}_dbohm", ref_db), (f"bw_{name}_mhz", bandwidth / 1e6),
-                    (f"peak_{name}_db", peak)]
+        level, bandwidth, peak = _response(folder / f"ac_{name}.txt", "v(out)")
+        figures += [(f"zt_{name}_dbohm", level), (f"bw_{name}_mhz", bandwidth), (f"peak_{name}_db", peak)]
     return figures
 
 
 def _input(folder):
-    data = read_wrdata(folder / "input_hi.txt")
-    z = data.complex("v(xdut.xcore.o1)")
-    ref, ref_db = measure.midband(data.scale, z, MIDBAND_HZ)
-    return [("zt_o1_hi_dbohm", ref_db), ("bw_hi_mhz", measure.bandwidth_3db(data.scale, z, ref, MIDBAND_HZ) / 1e6),
-            ("peak_hi_db", measure.peaking_db(data.scale, z, ref, MIDBAND_HZ))]
+    level, bandwidth, peak = _response(folder / "input_hi.txt", "v(xdut.xcore.o1)")
+    return [("zt_o1_hi_dbohm", level), ("bw_hi_mhz", bandwidth), ("peak_hi_db", peak)]
 
 
 def _postamp(folder):
-    data = read_wrdata(folder / "postamp.txt")
-    h = data.complex("h")
-    ref, ref_db = measure.midband(data.scale, h, MIDBAND_HZ)
-    return [("gain_db", ref_db), ("bw_mhz", measure.bandwidth_3db(data.scale, h, ref, MIDBAND_HZ) / 1e6),
-            ("peak_db", measure.peaking_db(data.scale, h, ref, MIDBAND_HZ))]
+    level, bandwidth, peak = _response(folder / "postamp.txt", "h")
+    return [("gain_db", level), ("bw_mhz", bandwidth), ("peak_db", peak)]
 
 
 def _margins(folder, stem, prefix, unit, scale, names=("hi", "lo")):
