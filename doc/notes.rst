@@ -2,7 +2,10 @@ Design notes
 ============
 
 Each entry is a failure met while the first cut was built, with its cause and the fix now in the cells.
-Figures are from the schematic at tt unless another corner is named.
+Figures are from the schematic at tt unless another corner or the extracted core is named.
+The entries from "Gain following the poly sheet resistance" on were worked out with the
+benches' decks run on the schematic outside signoff, with the kit's models at the named
+corner; where an entry gives a sign-off figure, it says so.
 
 Low range short of 54 dBohm with M11 at L = 0.15 um
    The first input stage gave 267 Ohm in the low range against 523 Ohm for 1/(4 g_m11).
@@ -181,10 +184,11 @@ M9b short of M1b
 Servo memory after the return to the high range
    The share currents still differ by up to 2.5 uA at the corners, which the servo takes
    out in the low range and must put back on the return.  With 10 pF of integrating
-   capacitance that took 4 to 6 us to come within 1 mV.  2.5 pF gave 1.3 to 2 us but
+   capacitance that took 4 to 6 us to come within 1 mV (range bench runs on the schematic
+   outside signoff, as are the other figures of this entry).  2.5 pF gave 1.3 to 2 us but
    moved sink by a 100 uA overload pulse so far that the overload recovery did not settle
    within the pulse bench's record at tt and ff_cold.  C_I is 5 pF, and the worst return
-   is 3.7 us at ff_hot.
+   is 3.96 us at ff_hot on the extracted core (sign-off run, own row range_settle).
 
 Servo fold sources out of saturation
    The fold sources kept 0.167 V against a vdsat of 0.173 V at ss_cold, and with 40 uA of
