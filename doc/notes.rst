@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix now in the cells.
+Each entry is a design failure, with its cause and the fix now in the cells or the layout.
 Figures are from the schematic at tt unless another corner or the extracted core is named.
 The entries from "Gain following the poly sheet resistance" on were worked out with the
 benches' decks run on the schematic outside signoff, with the kit's models at the named
