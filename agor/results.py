@@ -2,7 +2,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from agor.table import rows
+from agor.table import netlist_label, rows
 
 # prints the README's results table from a whole signoff run; the rows of the locked limits only
 
@@ -14,13 +14,6 @@ def limit_text(spec):
     if "max" in spec:
         parts.append(f"<= {spec['max']:g}")
     return " and ".join(parts) + f" {spec.get('unit', '')}".rstrip()
-
-
-def netlist_label(config_path):
-    # signoff calls a run "schematic" while any block is undrawn, so name the drawn core instead
-    config = tomllib.loads(Path(config_path).read_text())
-    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
-    return "extracted" if drawn else None
 
 
 def main(argv=None):

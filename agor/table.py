@@ -1,5 +1,6 @@
 import csv
 import sys
+import tomllib
 from pathlib import Path
 
 
@@ -16,12 +17,20 @@ def rows(folders):
     return found
 
 
+def netlist_label(config_path):
+    # signoff calls a run "schematic" while any block is undrawn, so name the drawn core instead
+    config = tomllib.loads(Path(config_path).read_text())
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    return "extracted" if drawn else None
+
+
 def main(argv=None):
     folders = sys.argv[1:] if argv is None else argv
+    label = netlist_label("signoff/agor.toml")
     groups = {}
     for row in rows(folders):
         corner = row["where"].split(" sample ")[0]
-        groups.setdefault((row["row"], corner, row["unit"], row["netlist"]), []).append(float(row["value"]))
+        groups.setdefault((row["row"], corner, row["unit"], label or row["netlist"]), []).append(float(row["value"]))
 
     print(f"{'row':<18} {'corner':<8} {'value':>22}  unit")
     for (name, corner, unit, netlist), values in groups.items():

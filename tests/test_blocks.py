@@ -5,7 +5,7 @@ import pytest
 from scipy.optimize import brentq
 
 import make_cases as cases
-from agor import post, results
+from agor import post, table
 from test_measure import second_order_bandwidth
 
 GAIN, F0, Q = 2000.0, 600e6, 0.8
@@ -134,5 +134,5 @@ def test_results_label_follows_drawn_cells(tmp_path):
     drawn.write_text('[[cell]]\nname = "agor_input"\nlayout = "build/gds/agor_input.gds"\n')
     plain = tmp_path / "plain.toml"
     plain.write_text('[library]\ncells = ["agor_input"]\n')
-    assert results.netlist_label(drawn) == "extracted"
-    assert results.netlist_label(plain) is None
+    assert table.netlist_label(drawn) == "extracted"
+    assert table.netlist_label(plain) is None
