@@ -10,8 +10,9 @@ low) or 54 dBohm (low range, pin high) by switching in 2.5 more units of M11 wit
 bias current.  The shares keep their gates on the filtered bias lines and have their drains
 switched, and in the high range their currents are steered into dummy loads at the levels of
 the nodes they feed, so a range change disturbs neither the lines nor vb11.  vb11 comes from a
-shunt reference whose drop above the input level is a poly ratio times an NMOS gate voltage.  The channel runs from one supply of 1.71 V to 1.89 V over -20 C to 85 C on
-nfet_01v8, pfet_01v8, cap_mim_m3_1 and the kit's poly resistors, and has no logic.
+shunt reference whose drop above the input level is a poly ratio times an NMOS gate voltage.
+The channel runs from one supply of 1.71 V to 1.89 V over -20 C to 85 C on nfet_01v8,
+pfet_01v8, cap_mim_m3_1 and the kit's poly resistors, and has no logic.
 
 ```
                       range
