@@ -35,7 +35,7 @@ xmpair1 fold1 inpf tail vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 nf=1 ad=1.74 as=1.
 xmpair2 fold2 innf tail vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * cascode line
-* xmcasref runs near 7 uA per square while the cascodes stay in weak inversion.
+* xmcasref runs near 6 uA per square while the cascodes stay in weak inversion.
 * The difference in vsg leaves 0.19 V to 0.34 V across the fold sources, at least 0.07 V
 * above their vdsat, and the output keeps its cascode with 50 uA of ambient at ss_hot.
 xmcassink1 cascode nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units give 0.2 uA to the cascode line

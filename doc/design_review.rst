@@ -95,8 +95,8 @@ of the first cut, on the schematic with estimated wire loads, kept for what it s
      - Run time holds only with parallel benches.
      - low
      - None needed.
-     - signoff run takes about 15 minutes on 8 cores with the extracted core; the CI log
-       prints its time.
+     - signoff run takes about 11 minutes on 8 cores with the extracted core, and the whole
+       of .ci/run about 12 minutes; the CI log prints its time.
    * - S1
      - Mismatch between the channel and its replica moves I11, gain and bandwidth, and
        no row samples it.

@@ -97,8 +97,13 @@ routes them by coordinates.  `make layout` writes build/gds/, and `make picture`
 above from it.  Each drawn block has its own configuration of kind analog
 (signoff/agor_input.toml, signoff/agor_postamp.toml): zero DRC errors in the kit's KLayout deck
 and in Magic's full rules, an LVS match in netgen, and its own row on the extracted netlist at
-the five corners.  input_bw_hi (photodiode current to o1) and postamp_bw (o1 to out) are met at
-every corner in the run of 2026-12-21.
+the five corners.  In the runs of `signoff run` on both configurations on 2026-12-21, on the
+extracted netlists:
+
+| block | DRC (KLayout, Magic) | LVS | wiring | row, five corners |
+|---|---|---|---|---|
+| agor_input | 0, 0 | 28 devices and 11 ports match | 343 fF | input_bw_hi 445 MHz (ss_hot) to 616 MHz (ff_cold), at least 150 |
+| agor_postamp | 0, 0 | 18 devices and 6 ports match | 97 fF | postamp_bw 650 MHz (ss_hot) to 939 MHz (ff_cold), at least 150 |
 
 | block | matching as drawn |
 |---|---|
