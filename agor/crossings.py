@@ -162,7 +162,7 @@ def _cell(text):
     return text.replace("\\", "\\\\").replace("*", "\\*").replace("`", "\\`").replace("|", "\\|")
 
 
-def _list_table(header, rows, widths):
+def list_table(header, rows, widths):
     lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
     for row in [header] + rows:
         for index, item in enumerate(row):
@@ -223,7 +223,7 @@ def write_document(path, config, corners, benches, defined, entries, netlists, r
         "Corners",
         "-------",
         "",
-        *_list_table(["corner", "process", "vdd (V)", "temperature (C)", "resistors and capacitors"],
+        *list_table(["corner", "process", "vdd (V)", "temperature (C)", "resistors and capacitors"],
                      _corner_rows(corners, defined), [20, 10, 10, 15, 25]),
         "",
         "Results",
@@ -235,7 +235,7 @@ def write_document(path, config, corners, benches, defined, entries, netlists, r
         "A row that samples mismatch gives its worst sample of the fixed seeds. "
         "A run that crashed or gave no value is listed as failed.",
         "",
-        *_list_table(["case", "bench", "figure", "result"],
+        *list_table(["case", "bench", "figure", "result"],
                      [[entry.corner, entry.bench, entry.figure, entry.result] for entry in entries],
                      [16, 8, 30, 46]),
         "",

@@ -3,6 +3,8 @@ import re
 import sys
 from pathlib import Path
 
+from agor.crossings import list_table
+
 SUMMARY = re.compile(r"^headroom (?P<corner>\S+): (?P<figures>.+)$")
 FIGURE = re.compile(r"(?P<name>\w+)=(?P<value>-?[\d.]+(?:e-?\d+)?)")
 
@@ -21,14 +23,10 @@ def read_run(path):
 
 def table(corners, runs):
     names = sorted({name for figures in runs.values() if figures for name in figures})
-    lines = [".. list-table::", "   :header-rows: 1", "", "   * - corner"]
-    lines += [f"     - {name.removesuffix('_v')} (V)" for name in names]
-    for corner in corners:
-        figures = runs[corner]
-        lines.append(f"   * - {corner}")
-        for name in names:
-            lines.append(f"     - {figures[name]:.3f}" if figures else "     - no value, run failed")
-    return lines
+    rows = [[corner] + ([f"{runs[corner][name]:.3f}" for name in names] if runs[corner]
+                        else ["no value, run failed"] * len(names)) for corner in corners]
+    header = ["corner"] + [f"{name.removesuffix('_v')} (V)" for name in names]
+    return list_table(header, rows, [16] + [10] * len(names))
 
 
 def main(argv=None):

@@ -136,3 +136,23 @@ def test_results_label_follows_drawn_cells(tmp_path):
     plain.write_text('[library]\ncells = ["agor_input"]\n')
     assert table.netlist_label(drawn) == "extracted"
     assert table.netlist_label(plain) is None
+
+
+# headroom record
+
+def test_headroom_reads_the_summary_line(tmp_path):
+    from agor import headroom
+
+    log = tmp_path / "tt.log"
+    log.write_text("note: something\nheadroom tt: g_v=0.39287, m12_margin_v=0.25055, m5_margin_v=-1e-3\nNot a sign-off.\n")
+    assert headroom.read_run(log) == {"g_v": 0.39287, "m12_margin_v": 0.25055, "m5_margin_v": -1e-3}
+
+
+@pytest.mark.parametrize("text", ["Not a sign-off.\n", "headroom tt: no figures here\n"])
+def test_headroom_without_figures_fails(tmp_path, text):
+    from agor import headroom
+
+    log = tmp_path / "tt.log"
+    log.write_text(text)
+    with pytest.raises(ValueError):
+        headroom.read_run(log)
