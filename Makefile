@@ -86,3 +86,18 @@ headroom: deps
 
 clean:
 	rm -rf build
+
+# pulse trains through the small-signal model of each corner, run by hand and never in CI;
+# the model bench leaves each corner's parameters in its run folder
+PULSE_TRAIN_CORNERS = tt ss_cold ss_hot ff_cold ff_hot
+MODEL_RUNS = build/model
+PULSE_TRAIN_PARAMS = $(foreach corner,$(PULSE_TRAIN_CORNERS),$(MODEL_RUNS)/$(corner)/spec/model/$(corner)/model.json)
+
+.PHONY: model-runs pulse-train
+model-runs: deps layout
+	@for corner in $(PULSE_TRAIN_CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out $(MODEL_RUNS)/$$corner || exit 1; \
+	done
+
+pulse-train: model-runs
+	$(PYTHON) -m agor.pulsetrain $(foreach params,$(PULSE_TRAIN_PARAMS),--params $(params)) --output doc/pulse_train.rst

@@ -1,0 +1,341 @@
+import json
+import math
+from dataclasses import dataclass, fields
+from pathlib import Path
+
+import numpy as np
+
+from agor import measure
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+MIDBAND_HZ = 1e6
+NOISE_BAND_HZ = (1e6, 150e6)
+CASES = ("hi", "lo", "hi_amb20")
+
+
+class ModelError(ValueError):
+    pass
+
+
+def _value(group, name, raw):
+    try:
+        value = float(raw)
+    except (TypeError, ValueError):
+        raise ModelError(f"{group}.{name} is not a number: {raw!r}") from None
+    if not math.isfinite(value):
+        raise ModelError(f"{group}.{name} is not finite: {raw!r}")
+    return value
+
+
+def _build(cls, group, raw):
+    if not isinstance(raw, dict):
+        raise ModelError(f"{group} is not a table of parameters")
+    names = [item.name for item in fields(cls)]
+    missing = [name for name in names if name not in raw]
+    if missing:
+        raise ModelError(f"{group} lacks {', '.join(missing)}")
+    unknown = sorted(set(raw) - set(names))
+    if unknown:
+        raise ModelError(f"{group} has unknown parameters {', '.join(unknown)}")
+    part = cls(**{name: _value(group, name, raw[name]) for name in names})
+    part.check(group)
+    return part
+
+
+def _positive(group, part, *names):
+    for name in names:
+        if getattr(part, name) <= 0:
+            raise ModelError(f"{group}.{name} must be positive, got {getattr(part, name):g}")
+
+
+def _not_negative(group, part, *names):
+    for name in names:
+        if getattr(part, name) < 0:
+            raise ModelError(f"{group}.{name} must not be negative, got {getattr(part, name):g}")
+
+
+# input stage, nodes in, o1 and g
+
+@dataclass(frozen=True)
+class InputStage:
+    g_m2: float       # S, M2
+    g_m11: float      # S, M11 with g held
+    g_ds11: float     # S
+    g_o1: float       # S, o1 to ground: M9, M2 and the share's switches
+    g_in: float       # S, in to ground: M1 and M1b
+    r_g: float        # ohm, gate network at g, M10's diode with M12
+    g_m1: float       # S, sink to in
+    c_in: float       # F, total at in, block alone
+    c_o1: float       # F, total at o1, block alone
+    c_g: float        # F, total at g
+    c_sink: float     # F, M1's gate
+    c_in_o1: float    # F, charge at in per volt at o1
+    c_o1_in: float    # F
+    c_o1_g: float     # F
+    c_g_o1: float     # F, C_G: M11's gate charge per volt at its source
+    c_in_g: float     # F
+    c_g_in: float     # F
+    g_m11b: float     # S, range share, zero in the high range
+    r_gb: float       # ohm, share's gate network at gb
+    c_gb: float       # F, share's C_G
+    c_gbg: float      # F, gb to ground
+
+    def check(self, group):
+        _positive(group, self, "g_m2", "g_m11", "r_g", "g_m1", "c_in", "c_o1")
+        _not_negative(group, self, "c_g", "c_g_o1", "g_m11b", "c_gb", "c_gbg", "c_sink")
+        if self.g_m11b > 0 and self.r_gb <= 0:
+            raise ModelError(f"{group}.r_gb must be positive with a share, got {self.r_gb:g}")
+
+    def active_inductor(self, s):
+        # Z_f into M11's source with its drain held, C_G alone at g
+        return (self.r_g * self.c_g_o1 * s + 1) / (self.g_m11 + self.c_g_o1 * s)
+
+    def share(self, s):
+        # drain and source admittances of M11b per volt at o1, its gate gb free
+        if self.g_m11b == 0:
+            return np.zeros_like(s), np.zeros_like(s)
+        gate = self.c_gb * s / (1 / self.r_gb + (self.c_gb + self.c_gbg) * s)
+        drain = self.g_m11b * (1 - gate)
+        return drain, drain + self.c_gb * s * (1 - gate)
+
+
+@dataclass(frozen=True)
+class PostAmp:
+    a0: float         # V/V, o1 to out at low frequency, inverting
+    f_a: float        # Hz, pole of node a
+    g_out: float      # S, follower's output conductance
+    c_out: float      # F, follower's own capacitance at out
+    c_o1: float       # F, load on o1
+
+    def check(self, group):
+        _positive(group, self, "f_a", "g_out", "c_o1")
+        _not_negative(group, self, "c_out")
+
+    def gain(self, s, c_load):
+        follower = self.g_out / (self.g_out + (self.c_out + c_load) * s)
+        return self.a0 / (1 + s / (2 * math.pi * self.f_a)) * follower
+
+
+@dataclass(frozen=True)
+class Servo:
+    g_s: float        # S, o1 to sink current, low frequency
+    f_s: float        # Hz, pole of the input filter and pair
+    g_sink: float     # S, output conductance at sink
+    c_i: float        # F, integrating capacitor with the output's own
+    r_in: float       # ohm, input resistor seen from o1
+    c_in: float       # F, pair's gate behind it
+
+    def check(self, group):
+        _positive(group, self, "g_s", "f_s", "c_i", "r_in", "c_in")
+        _not_negative(group, self, "g_sink")
+
+    def transconductance(self, s):
+        return self.g_s / (1 + s / (2 * math.pi * self.f_s))
+
+    def load(self, s):
+        return self.c_in * s / (1 + self.r_in * self.c_in * s)
+
+
+@dataclass(frozen=True)
+class Bench:
+    c_pd: float       # F, photodiode
+    r_pd: float       # ohm, photodiode's leakage path
+    c_load: float     # F, next stage at out
+    c_route_in: float
+    c_route_o1: float
+    c_route_sink: float
+    ambient: float    # A, DC photocurrent of the operating point
+    temp: float       # C
+
+    def check(self, group):
+        _positive(group, self, "c_pd", "r_pd")
+        _not_negative(group, self, "c_load", "c_route_in", "c_route_o1", "c_route_sink", "ambient")
+
+
+# noise densities, one-sided, on a common frequency grid
+NOISE_SOURCES = {
+    "in": "A2/Hz, short-circuit at in without M11: M1, M1b and the nb line",
+    "o1": "A2/Hz, short-circuit at o1 without M11: M2, M9, M9b and the pb line",
+    "m11": "A2/Hz, M11's channel, from o1 into in",
+    "g": "A2/Hz, short-circuit at g: M10, M12, the vb11 shunt reference and its divider",
+    "sink": "A2/Hz, servo's output at sink",
+    "servo_o1": "A2/Hz, servo's input resistor into o1",
+    "postamp": "V2/Hz, at out with o1 held",
+}
+
+
+@dataclass(frozen=True)
+class Noise:
+    freq: np.ndarray
+    density: dict
+
+    @classmethod
+    def from_raw(cls, group, raw):
+        if not isinstance(raw, dict):
+            raise ModelError(f"{group} is not a table of spectra")
+        freq = _spectrum(group, "freq", raw.get("freq"))
+        if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+            raise ModelError(f"{group}.freq must rise from above zero")
+        density = {}
+        for name in NOISE_SOURCES:
+            values = _spectrum(group, name, raw.get(name))
+            if values.size != freq.size:
+                raise ModelError(f"{group}.{name} has {values.size} points against {freq.size} frequencies")
+            if np.any(values < 0):
+                raise ModelError(f"{group}.{name} is negative")
+            density[name] = values
+        unknown = sorted(set(raw) - set(NOISE_SOURCES) - {"freq"})
+        if unknown:
+            raise ModelError(f"{group} has unknown spectra {', '.join(unknown)}")
+        return cls(freq, density)
+
+    def at(self, name, freq):
+        # log-log between points, a small floor keeps a zero point finite
+        if np.min(freq) < self.freq[0] or np.max(freq) > self.freq[-1]:
+            raise ModelError(f"noise asked from {np.min(freq):g} to {np.max(freq):g} Hz, "
+                             f"outside the measured {self.freq[0]:g} to {self.freq[-1]:g} Hz")
+        values = np.maximum(self.density[name], 1e-60)
+        return np.exp(np.interp(np.log(freq), np.log(self.freq), np.log(values)))
+
+
+def _spectrum(group, name, raw):
+    if raw is None:
+        raise ModelError(f"{group} lacks {name}")
+    try:
+        values = np.asarray(raw, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError(f"{group}.{name} is not a list of numbers") from None
+    if values.ndim != 1 or values.size < 2:
+        raise ModelError(f"{group}.{name} is not a list of two numbers or more")
+    if not np.all(np.isfinite(values)):
+        raise ModelError(f"{group}.{name} holds a value that is not finite")
+    return values
+
+
+# the channel
+
+NODES = ("in", "o1", "g", "sink")
+
+
+@dataclass(frozen=True)
+class Channel:
+    name: str
+    input: InputStage
+    postamp: PostAmp
+    servo: Servo
+    bench: Bench
+    noise: Noise
+
+    @property
+    def ambient_a(self):
+        return self.bench.ambient
+
+    def admittance(self, s):
+        # nodal matrix of in, o1, g and sink; the post-amplifier only loads o1
+        stage, servo, bench = self.input, self.servo, self.bench
+        drain, source = stage.share(s)
+        y = np.zeros((s.size, 4, 4), dtype=complex)
+
+        y[:, 0, 0] = (stage.g_in + stage.g_ds11 + 1 / bench.r_pd
+                      + (stage.c_in + bench.c_pd + bench.c_route_in) * s)
+        y[:, 0, 1] = -(stage.g_m11 + stage.g_ds11) - stage.c_in_o1 * s - drain
+        y[:, 0, 2] = stage.g_m11 - stage.c_in_g * s
+        y[:, 0, 3] = stage.g_m1
+
+        y[:, 1, 0] = stage.g_m2 - stage.g_ds11 - stage.c_o1_in * s
+        y[:, 1, 1] = (stage.g_o1 + stage.g_m11 + stage.g_ds11 + source
+                      + (stage.c_o1 + bench.c_route_o1 + self.postamp.c_o1) * s + servo.load(s))
+        y[:, 1, 2] = -stage.g_m11 - stage.c_o1_g * s
+
+        y[:, 2, 0] = -stage.c_g_in * s
+        y[:, 2, 1] = -stage.c_g_o1 * s
+        y[:, 2, 2] = 1 / stage.r_g + stage.c_g * s
+
+        y[:, 3, 1] = servo.transconductance(s)
+        y[:, 3, 3] = servo.g_sink + (servo.c_i + stage.c_sink + bench.c_route_sink) * s
+        return y
+
+    def _to_out(self, freq):
+        # out per unit current injected at each node
+        freq = np.asarray(freq, dtype=float)
+        s = 2j * math.pi * freq
+        y = self.admittance(s)
+        o1 = np.zeros((s.size, len(NODES), 1), dtype=complex)
+        o1[:, NODES.index("o1"), 0] = 1
+        row = np.linalg.solve(np.transpose(y, (0, 2, 1)), o1)[:, :, 0]
+        return row * self.postamp.gain(s, self.bench.c_load)[:, None]
+
+    def transimpedance(self, freq):
+        # photocurrent flows into in
+        return self._to_out(freq)[:, 0]
+
+    def output_noise(self, freq):
+        freq = np.asarray(freq, dtype=float)
+        to_out = self._to_out(freq)
+        gain = np.abs(to_out) ** 2
+        m11 = np.abs(to_out[:, 0] - to_out[:, 1]) ** 2
+        noise = self.noise
+        resistor = 4 * BOLTZMANN * (self.bench.temp + 273.15) / self.bench.r_pd
+        return (gain[:, 0] * (noise.at("in", freq) + resistor)
+                + gain[:, 1] * (noise.at("o1", freq) + noise.at("servo_o1", freq))
+                + m11 * noise.at("m11", freq)
+                + gain[:, 2] * noise.at("g", freq)
+                + gain[:, 3] * noise.at("sink", freq)
+                + noise.at("postamp", freq))
+
+    def input_noise(self, freq):
+        return self.output_noise(freq) / np.abs(self.transimpedance(freq)) ** 2
+
+    def shot_noise(self):
+        # photodiode shot noise of the ambient current, A2/Hz at in
+        return 2 * CHARGE * self.bench.ambient
+
+    def figures(self, freq=None):
+        if freq is None:
+            freq = np.logspace(5, 10, 401)
+        z = self.transimpedance(freq)
+        ref, ref_db = measure.midband(freq, z, MIDBAND_HZ)
+        noise_freq = np.logspace(math.log10(NOISE_BAND_HZ[0]), math.log10(NOISE_BAND_HZ[1]), 201)
+        noise = measure.noise_integral(noise_freq, np.sqrt(self.input_noise(noise_freq)), *NOISE_BAND_HZ)
+        return {
+            "gain_dbohm": ref_db,
+            "bw_mhz": measure.bandwidth_3db(freq, z, ref, MIDBAND_HZ) / 1e6,
+            "peak_db": measure.peaking_db(freq, z, ref, MIDBAND_HZ),
+            "noise_na": noise * 1e9,
+        }
+
+    def ambient_shift(self, current=20e-6):
+        # DC output shift for an ambient step, held by the servo's finite gain
+        return float(np.real(self.transimpedance(np.array([1e-3]))[0]) * current)
+
+
+def channel_from_raw(name, raw):
+    if not isinstance(raw, dict):
+        raise ModelError(f"case {name} is not a table")
+    for group in ("input", "postamp", "servo", "bench", "noise"):
+        if group not in raw:
+            raise ModelError(f"case {name} lacks {group}")
+    return Channel(
+        name=name,
+        input=_build(InputStage, f"{name}.input", raw["input"]),
+        postamp=_build(PostAmp, f"{name}.postamp", raw["postamp"]),
+        servo=_build(Servo, f"{name}.servo", raw["servo"]),
+        bench=_build(Bench, f"{name}.bench", raw["bench"]),
+        noise=Noise.from_raw(f"{name}.noise", raw["noise"]),
+    )
+
+
+def load(path):
+    try:
+        raw = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error}") from None
+    except json.JSONDecodeError as error:
+        raise ModelError(f"{path} is not JSON: {error}") from None
+    if not isinstance(raw, dict) or not isinstance(raw.get("cases"), dict):
+        raise ModelError(f"{path} has no cases")
+    missing = [name for name in CASES if name not in raw["cases"]]
+    if missing:
+        raise ModelError(f"{path} lacks the cases {', '.join(missing)}")
+    return {name: channel_from_raw(name, raw["cases"][name]) for name in CASES}

@@ -1,0 +1,462 @@
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from agor import model, post, snr
+from agor.post import read_wrdata
+
+# one case a set of block runs at one operating point
+CASES = {
+    "hi": {"rng": 0, "ambient": 0.0},
+    "lo": {"rng": 1, "ambient": 0.0},
+    "hi_amb20": {"rng": 0, "ambient": 20e-6},
+}
+BLOCK_DECKS = ("input", "postamp", "servo")
+TRANSISTOR_DECKS = ("ac", "noise", "ambient")
+
+CONDUCTANCE_HZ = 1e6
+CAPACITANCE_HZ = 500e6
+POLE_HZ = 1e9
+SERVO_LOW_HZ = 1e3
+SERVO_POLE_HZ = 1e5
+SNR_SEED = 1
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+OP_NODES = {
+    "v(in)": "v_in",
+    "v(xdut.xcore.o1)": "v_o1",
+    "v(xdut.xcore.g)": "v_g",
+    "v(xdut.sink)": "v_sink",
+    "v(xdut.xcore.vb11)": "v_vb11",
+    "v(xdut.xcore.pb)": "v_pb",
+    "v(xdut.xcore.nb)": "v_nb",
+    "v(xdut.xcore.ibs)": "v_ibs",
+    "v(xdut.xcore.o1ref)": "v_o1ref",
+    "v(xdut.xcore.vshare)": "v_vshare",
+    "v(out)": "v_out",
+}
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+INPUT_NAMES = ("g_m2", "g_m11", "g_ds11", "g_o1", "g_in", "r_g", "g_m1", "c_in", "c_o1", "c_g", "c_sink",
+               "c_in_o1", "c_o1_in", "c_o1_g", "c_g_o1", "c_in_g", "c_g_in")
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
+    if not match:
+        raise BenchError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SUFFIX.get(match.group(2) or "", 1.0)
+
+
+def capacitor_on(path, node):
+    # the value of the single capacitor from a node to ground in a wiring or bench file
+    found = []
+    for line in Path(path).read_text().splitlines():
+        parts = line.split("$")[0].split()
+        if len(parts) >= 4 and parts[0].lower().startswith("c") and parts[1] == node and parts[2] in ("0", "vss"):
+            found.append(spice_number(parts[3]))
+    if len(found) != 1:
+        raise BenchError(f"{path}: {len(found)} capacitors from {node} to ground, one expected")
+    return found[0]
+
+
+def resistor_on(path, node):
+    found = []
+    for line in Path(path).read_text().splitlines():
+        parts = line.split("$")[0].split()
+        if len(parts) >= 4 and parts[0].lower().startswith("r") and parts[1] == node and parts[2] == "0":
+            found.append(spice_number(parts[3]))
+    if len(found) != 1:
+        raise BenchError(f"{path}: {len(found)} resistors from {node} to ground, one expected")
+    return found[0]
+
+
+# running decks
+
+class Runner:
+    def __init__(self, root, folder, header, netlist):
+        self.root, self.folder = Path(root), Path(folder)
+        self.header, self.netlist = Path(header), Path(netlist)
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"missing {path}")
+
+    def run(self, deck, where, params=None, outputs=()):
+        where = self.folder / where
+        where.mkdir(parents=True, exist_ok=True)
+        lines = (self.root / deck).read_text().replace("$ROOT", str(self.root)).splitlines()
+        body = [f"* {lines[0]}", f".include {self.header}", f".include {self.netlist}"] + lines[1:]
+        (where / "run.sp").write_text("\n".join(body) + "\n")
+        (where / ".spiceinit").write_text(SPICEINIT)
+        for name, text in (params or {}).items():
+            (where / name).write_text(text)
+        for name in outputs:
+            (where / name).unlink(missing_ok=True)
+
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=where, capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        (where / "run.log").write_text(log)
+        errors = [line for line in log.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
+        if result.returncode != 0 or errors:
+            raise BenchError(f"{deck} in {where}: ngspice exit {result.returncode}"
+                             + (f", {errors[0].strip()}" if errors else ""))
+        for name in outputs:
+            if not (where / name).is_file():
+                raise BenchError(f"{deck} in {where}: no {name}")
+        return where, log
+
+
+def read_print(path, expected):
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise BenchError(f"{path}: unparsed line {line!r}")
+        values[match.group(1).lower()] = float(match.group(2))
+    missing = [name for name in expected if name not in values]
+    if missing:
+        raise BenchError(f"{path}: no {', '.join(missing)}")
+    return values
+
+
+# extraction from the block runs
+
+def _at(data, vector, hz):
+    k = int(np.argmin(np.abs(data.scale - hz)))
+    if abs(data.scale[k] / hz - 1) > 0.01:
+        raise BenchError(f"{data.path.name} has no point near {hz:g} Hz")
+    return data.scale[k], data.complex(vector)[k]
+
+
+def input_matrix(folder, hz):
+    # port admittances of the held input stage: current into each pin per volt on another
+    y = {}
+    for column in ("in", "o1", "g", "sink"):
+        data = read_wrdata(folder / f"y_{column}.txt")
+        for row in ("in", "o1", "g"):
+            freq, value = _at(data, f"i(v{row})", hz)
+            y[row, column] = -value
+    return freq, y
+
+
+def share_parameters(low, high):
+    # what the low range adds at o1: M11b's drain current reaches in, its source current also
+    # charges C_Gb, and gb sits behind its own gate network
+    _, low_slow = input_matrix(low, CONDUCTANCE_HZ)
+    _, high_slow = input_matrix(high, CONDUCTANCE_HZ)
+    freq, low_fast = input_matrix(low, CAPACITANCE_HZ)
+    _, high_fast = input_matrix(high, CAPACITANCE_HZ)
+    omega = 2 * math.pi * freq
+
+    g_m = -(low_slow["in", "o1"] - high_slow["in", "o1"]).real
+    drain = -(low_fast["in", "o1"] - high_fast["in", "o1"])
+    source = low_fast["o1", "o1"] - high_fast["o1", "o1"]
+    if g_m <= 0 or drain == 0:
+        raise BenchError(f"the low range adds {g_m:g} S from o1 to in: no share")
+    c_gb = (source / drain).imag * g_m / omega
+    gate = 1 - drain / g_m
+    if c_gb <= 0 or gate == 0:
+        raise BenchError(f"share gives C_Gb {c_gb:g} F")
+    inverse = 1 / gate
+    r_gb = -1 / (omega * c_gb * inverse.imag)
+    c_gbg = c_gb * (inverse.real - 1)
+    if r_gb <= 0 or c_gbg < -0.1 * c_gb:
+        raise BenchError(f"share gives R_Gb {r_gb:g} ohm and C_gb to ground {c_gbg:g} F")
+    return {"g_m11b": g_m, "r_gb": r_gb, "c_gb": c_gb, "c_gbg": max(c_gbg, 0.0)}
+
+
+def _held_matrix(folder, hz, share):
+    freq, y = input_matrix(folder, hz)
+    if share is not None:
+        stage = model.InputStage(**{name: 0.0 for name in INPUT_NAMES}, **share)
+        drain, source = stage.share(np.array([2j * math.pi * freq]))
+        y["in", "o1"] = y["in", "o1"] + drain[0]
+        y["o1", "o1"] = y["o1", "o1"] - source[0]
+    return freq, y
+
+
+def input_stage(folder, share=None):
+    # conductances at low frequency; capacitances and the gate network near the loop's crossover,
+    # where vb11 is held by its capacitor
+    _, y = _held_matrix(folder, CONDUCTANCE_HZ, share)
+    freq, y_fast = _held_matrix(folder, CAPACITANCE_HZ, share)
+    omega = 2 * math.pi * freq
+    g_m11 = -y["o1", "g"].real
+    g_ds11 = -y["in", "o1"].real - g_m11
+    return {
+        "g_m2": y["o1", "in"].real + g_ds11,
+        "g_m11": g_m11,
+        "g_ds11": g_ds11,
+        "g_o1": y["o1", "o1"].real - g_m11 - g_ds11,
+        "g_in": y["in", "in"].real - g_ds11,
+        "r_g": 1 / y_fast["g", "g"].real,
+        "g_m1": y["in", "sink"].real,
+        "c_in": y_fast["in", "in"].imag / omega,
+        "c_o1": y_fast["o1", "o1"].imag / omega,
+        "c_g": y_fast["g", "g"].imag / omega,
+        "c_sink": _sink_capacitance(folder, freq),
+        "c_in_o1": -y_fast["in", "o1"].imag / omega,
+        "c_o1_in": -y_fast["o1", "in"].imag / omega,
+        "c_o1_g": -y_fast["o1", "g"].imag / omega,
+        "c_g_o1": -y_fast["g", "o1"].imag / omega,
+        "c_in_g": -y_fast["in", "g"].imag / omega,
+        "c_g_in": -y_fast["g", "in"].imag / omega,
+        **(share or {"g_m11b": 0.0, "r_gb": 0.0, "c_gb": 0.0, "c_gbg": 0.0}),
+    }
+
+
+def _sink_capacitance(folder, hz):
+    data = read_wrdata(folder / "y_sink.txt")
+    freq, value = _at(data, "i(vsink)", hz)
+    return (-value).imag / (2 * math.pi * freq)
+
+
+def postamp(folder, c_load):
+    gain = read_wrdata(folder / "gain.txt")
+    _, a0 = _at(gain, "v(out)", CONDUCTANCE_HZ)
+    freq, y_in = _at(gain, "i(vo1)", CAPACITANCE_HZ)
+    y_in = -y_in
+
+    output = read_wrdata(folder / "output.txt")
+    freq_out, z_out = _at(output, "v(out)", CAPACITANCE_HZ)
+    y_out = 1 / z_out - 2j * math.pi * freq_out * c_load
+    g_out, c_out = y_out.real, y_out.imag / (2 * math.pi * freq_out)
+
+    # node a's pole is the phase that the follower's pole leaves
+    freq_pole, h = _at(gain, "v(out)", POLE_HZ)
+    lag = -np.angle(h / a0.real)
+    follower = math.atan(2 * math.pi * freq_pole * (c_out + c_load) / g_out)
+    if not 0 < lag - follower < math.pi / 2:
+        raise BenchError(f"post-amplifier phase {math.degrees(lag):.1f} deg at {freq_pole:g} Hz "
+                         f"leaves no pole for node a beside the follower's {math.degrees(follower):.1f} deg")
+    return {
+        "a0": a0.real,
+        "f_a": freq_pole / math.tan(lag - follower),
+        "g_out": g_out,
+        "c_out": c_out,
+        "c_o1": y_in.imag / (2 * math.pi * freq),
+    }
+
+
+def servo(folder):
+    inn = read_wrdata(folder / "y_inn.txt")
+    _, g_low = _at(inn, "i(vsink)", SERVO_LOW_HZ)
+    freq_pole, g_pole = _at(inn, "i(vsink)", SERVO_POLE_HZ)
+    g_low, g_pole = -g_low, -g_pole
+    lag = -np.angle(g_pole / g_low.real)
+    if not 0 < lag < math.pi / 2:
+        raise BenchError(f"servo phase {math.degrees(lag):.2f} deg at {freq_pole:g} Hz gives no input pole")
+
+    freq, y_inn = _at(inn, "i(vinn)", CAPACITANCE_HZ)
+    z_inn = 1 / -y_inn
+    sink = read_wrdata(folder / "y_sink.txt")
+    freq_sink, y_sink = _at(sink, "i(vsink)", SERVO_LOW_HZ)
+    y_sink = -y_sink
+    return {
+        "g_s": g_low.real,
+        "f_s": freq_pole / math.tan(lag),
+        "g_sink": y_sink.real,
+        "c_i": y_sink.imag / (2 * math.pi * freq_sink),
+        "r_in": z_inn.real,
+        "c_in": -1 / (2 * math.pi * freq * z_inn.imag),
+    }
+
+
+def _density(folder, name):
+    data = read_wrdata(folder / name)
+    return data.scale, data.real("onoise_spectrum") ** 2
+
+
+def noise(input_folder, postamp_folder, servo_folder):
+    spectra = {}
+    freq = None
+    for key, folder, name in (("port_in", input_folder, "n_in.txt"), ("port_o1", input_folder, "n_o1.txt"),
+                              ("g", input_folder, "n_g.txt"), ("sum", input_folder, "n_sum.txt"),
+                              ("sink", servo_folder, "n_sink.txt"), ("servo_o1", servo_folder, "n_inn.txt"),
+                              ("postamp", postamp_folder, "n_out.txt")):
+        scale, spectra[key] = _density(folder, name)
+        if freq is None:
+            freq = scale
+        elif scale.size != freq.size or not np.allclose(scale, freq, rtol=1e-9):
+            raise BenchError(f"{folder / name} is on another frequency grid")
+
+    # M11's channel noise is the part of the in and o1 port currents that cancels in their sum
+    m11 = (spectra["port_in"] + spectra["port_o1"] - spectra["sum"]) / 2
+    floor = -1e-3 * np.minimum(spectra["port_in"], spectra["port_o1"])
+    if np.any(m11 < floor):
+        raise BenchError("in and o1 port noise correlate with the wrong sign for M11's channel")
+    m11 = np.maximum(m11, 0.0)
+    return {
+        "freq": freq.tolist(),
+        "in": np.maximum(spectra["port_in"] - m11, 0.0).tolist(),
+        "o1": np.maximum(spectra["port_o1"] - m11, 0.0).tolist(),
+        "m11": m11.tolist(),
+        "g": spectra["g"].tolist(),
+        "sink": spectra["sink"].tolist(),
+        "servo_o1": spectra["servo_o1"].tolist(),
+        "postamp": spectra["postamp"].tolist(),
+    }
+
+
+# the command
+
+def block_runs(runner, root, temp):
+    channel_file = root / "cells" / "agor_channel.spice"
+    ac_bench = root / "benches" / "ac.sp"
+    bench = {
+        "c_pd": capacitor_on(ac_bench, "in"),
+        "r_pd": resistor_on(ac_bench, "in"),
+        "c_load": capacitor_on(ac_bench, "out"),
+        "c_route_in": capacitor_on(channel_file, "in"),
+        "c_route_o1": capacitor_on(channel_file, "o1"),
+        "c_route_sink": capacitor_on(channel_file, "sinkm"),
+        "temp": temp,
+    }
+
+    folders = {}
+    for case, setting in CASES.items():
+        case_sp = f".param rng={setting['rng']}\n.param ambient={setting['ambient']!r}\n"
+        where, _ = runner.run("benches/model/op.sp", f"{case}/op", {"case.sp": case_sp}, ["op.txt"])
+        op = read_print(where / "op.txt", OP_NODES)
+        op_sp = "".join(f".param {OP_NODES[node]}={op[node]!r}\n" for node in OP_NODES)
+        params = {"case.sp": case_sp, "op.sp": op_sp}
+        folders[case] = {}
+        for deck, outputs in (("input", ["held.txt", "y_in.txt", "y_o1.txt", "y_g.txt", "y_sink.txt",
+                                         "n_in.txt", "n_o1.txt", "n_g.txt", "n_sum.txt"]),
+                              ("postamp", ["held.txt", "gain.txt", "output.txt", "n_out.txt"]),
+                              ("servo", ["held.txt", "y_inn.txt", "y_sink.txt", "n_sink.txt", "n_inn.txt"])):
+            folders[case][deck], _ = runner.run(f"benches/model/{deck}.sp", f"{case}/{deck}", params, outputs)
+        _check_held(folders[case], op, setting["ambient"], bench["r_pd"])
+
+    cases = {}
+    for case, setting in CASES.items():
+        runs = folders[case]
+        share = share_parameters(runs["input"], folders["hi"]["input"]) if setting["rng"] else None
+        cases[case] = {
+            "input": input_stage(runs["input"], share),
+            "postamp": postamp(runs["postamp"], bench["c_load"]),
+            "servo": servo(runs["servo"]),
+            "bench": {**bench, "ambient": setting["ambient"]},
+            "noise": noise(runs["input"], runs["postamp"], runs["servo"]),
+        }
+    return cases
+
+
+def _check_held(runs, op, ambient, r_pd):
+    # the held blocks must draw what the closed loop gave them, or the operating point was lost;
+    # at in the source stands in for the photodiode's leakage and the ambient current
+    held = read_print(runs["input"] / "held.txt", ["i(vin)", "i(vo1)", "i(vg)"])
+    expected_in = op["v(in)"] / r_pd - ambient
+    checks = [("o1", held["i(vo1)"], 0.0), ("g", held["i(vg)"], 0.0), ("in", held["i(vin)"], expected_in)]
+    for port, value, expected in checks:
+        if abs(value - expected) > 0.1e-6:
+            raise BenchError(f"input stage draws {value:g} A at {port} when held, {expected:g} A expected")
+    out = read_print(runs["postamp"] / "held.txt", ["v(out)"])["v(out)"]
+    if abs(out - op["v(out)"]) > 1e-3:
+        raise BenchError(f"post-amplifier gives out = {out:.4f} V when held, the channel {op['v(out)']:.4f} V")
+
+
+def transistor_runs(runner):
+    figures = {}
+    for deck in TRANSISTOR_DECKS:
+        where, log = runner.run(f"benches/{deck}.sp", f"transistors/{deck}")
+        if deck == "ambient":
+            for name in ("shift_hi_mv", "shift_lo_mv"):
+                match = re.search(rf"^{name} = (\S+)$", log, re.MULTILINE)
+                if not match:
+                    raise BenchError(f"ambient deck printed no {name}")
+                figures[name] = float(match.group(1))
+            continue
+        for line in post.run(deck, where):
+            match = re.fullmatch(r"(\w+) = (\S+)", line)
+            if match:
+                figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def compare(channels, transistors):
+    hi, lo = channels["hi"].figures(), channels["lo"].figures()
+    figures = [
+        ("bw_err_pct", 100 * (hi["bw_mhz"] / transistors["bw_hi_mhz"] - 1)),
+        ("bw_hi_mhz", hi["bw_mhz"]), ("bw_hi_transistors_mhz", transistors["bw_hi_mhz"]),
+        ("bw_lo_mhz", lo["bw_mhz"]), ("bw_lo_transistors_mhz", transistors["bw_lo_mhz"]),
+        ("gain_hi_dbohm", hi["gain_dbohm"]), ("gain_hi_transistors_dbohm", transistors["zt_hi_dbohm"]),
+        ("gain_lo_dbohm", lo["gain_dbohm"]), ("gain_lo_transistors_dbohm", transistors["zt_lo_dbohm"]),
+        ("peak_hi_db", hi["peak_db"]), ("peak_hi_transistors_db", transistors["peak_hi_db"]),
+        ("peak_lo_db", lo["peak_db"]), ("peak_lo_transistors_db", transistors["peak_lo_db"]),
+        ("noise_hi_na", hi["noise_na"]), ("noise_hi_transistors_na", transistors["in_hi_narms"]),
+        ("noise_lo_na", lo["noise_na"]),
+        ("shift_hi_mv", 1e3 * channels["hi"].ambient_shift()),
+        ("shift_hi_transistors_mv", transistors["shift_hi_mv"]),
+        ("shift_lo_mv", 1e3 * channels["lo"].ambient_shift()),
+        ("shift_lo_transistors_mv", transistors["shift_lo_mv"]),
+    ]
+
+    # a 2 uA pulse on 20 uA of ambient against seeded noise of the model's density
+    pulse = snr.snr_db(channels["hi_amb20"], SNR_SEED)
+    figures += [
+        ("snr_db", pulse.snr_db),
+        ("snr_peak_mv", 1e3 * pulse.peak),
+        ("snr_rms_mv", 1e3 * pulse.rms),
+        ("snr_rms_density_mv", 1e3 * pulse.rms_analytic),
+    ]
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m agor.model_bench",
+                                     description="Feed the AGOR model from block runs at one corner and "
+                                                 "compare it with the transistors.")
+    parser.parse_args(argv)
+    try:
+        env = {name: os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                                                   "SIGNOFF_TEMP", "SIGNOFF_CORNER")}
+    except KeyError as error:
+        print(f"model: {error.args[0]} is not set; run through signoff", file=sys.stderr)
+        return 1
+
+    root = Path.cwd()
+    folder = Path(env["SIGNOFF_DIR"])
+    try:
+        runner = Runner(root, folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+        cases = block_runs(runner, root, float(env["SIGNOFF_TEMP"]))
+        params = {"corner": env["SIGNOFF_CORNER"], "cases": cases}
+        (folder / "model.json").write_text(json.dumps(params, indent=1))
+        channels = model.load(folder / "model.json")
+        transistors = transistor_runs(runner)
+        figures = compare(channels, transistors)
+    except (BenchError, ValueError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        if not math.isfinite(value):
+            print(f"model: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

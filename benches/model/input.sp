@@ -1,0 +1,62 @@
+AGOR model, input stage and bias with in, o1 and g held
+.include "case.sp"
+.include "op.sp"
+
+vdd vdd 0 {vdd}
+vbench vb 0 {vdd}
+iref vb iref dc 10u
+rref vb iref 10meg
+vrng range 0 dc {rng*vdd}
+vin in 0 dc {v_in} ac 0
+vo1 o1 0 dc {v_o1} ac 0
+vg g 0 dc {v_g} ac 0
+vsink sink 0 dc {v_sink} ac 0
+vibs ibs 0 dc {v_ibs}
+xinput in in o1 range sink vb11 g pb nb vdd 0 agor_input
+xbias iref vb11 g o1ref vshare pb nb ibs inr inr vdd 0 agor_bias
+
+* port currents as voltages for .noise
+hin nin 0 vin 1
+ho1 no1 0 vo1 1
+hg ng 0 vg 1
+hsum nsum 0 poly(2) vin vo1 0 1 1
+
+* reference for .noise, which needs an input source
+vnref nref 0 dc 0 ac 1
+
+.control
+set num_threads=1
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+op
+print i(vin) i(vo1) i(vg) > held.txt
+alter @vin[acmag] = 1
+ac dec 20 1e5 1e10
+wrdata y_in.txt i(vin) i(vo1) i(vg) i(vsink)
+alter @vin[acmag] = 0
+alter @vo1[acmag] = 1
+ac dec 20 1e5 1e10
+wrdata y_o1.txt i(vin) i(vo1) i(vg) i(vsink)
+alter @vo1[acmag] = 0
+alter @vg[acmag] = 1
+ac dec 20 1e5 1e10
+wrdata y_g.txt i(vin) i(vo1) i(vg) i(vsink)
+alter @vg[acmag] = 0
+alter @vsink[acmag] = 1
+ac dec 20 1e5 1e10
+wrdata y_sink.txt i(vin) i(vo1) i(vg) i(vsink)
+noise v(nin) vnref dec 20 1e5 1e10
+setplot previous
+wrdata n_in.txt onoise_spectrum
+noise v(no1) vnref dec 20 1e5 1e10
+setplot previous
+wrdata n_o1.txt onoise_spectrum
+noise v(ng) vnref dec 20 1e5 1e10
+setplot previous
+wrdata n_g.txt onoise_spectrum
+noise v(nsum) vnref dec 20 1e5 1e10
+setplot previous
+wrdata n_sum.txt onoise_spectrum
+.endc
+.end

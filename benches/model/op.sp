@@ -1,0 +1,23 @@
+AGOR model, channel operating point
+.include "$ROOT/cells/agor_channel.spice"
+.include "case.sp"
+
+vdd vdd 0 {vdd}
+vbench vb 0 {vdd}
+iref vb iref dc 10u
+rref vb iref 10meg
+vrng rs 0 dc {rng*vdd}
+rrng rs range 1k
+iamb 0 in dc {ambient}
+cpd in 0 200f
+rpd in 0 100meg
+xdut in out range iref vdd 0 agor_channel
+cload out 0 100f
+
+.control
+set num_threads=1
+set numdgt=12
+op
+print v(in) v(xdut.xcore.o1) v(xdut.xcore.g) v(xdut.sink) v(xdut.xcore.vb11) v(xdut.xcore.pb) v(xdut.xcore.nb) v(xdut.xcore.ibs) v(xdut.xcore.o1ref) v(xdut.xcore.vshare) v(out) > op.txt
+.endc
+.end

@@ -1,0 +1,34 @@
+AGOR model, post-amplifier with o1 held
+.include "case.sp"
+.include "op.sp"
+
+vdd vdd 0 {vdd}
+vo1 o1 0 dc {v_o1} ac 0
+vshare vshare 0 dc {v_vshare}
+vpb pb 0 dc {v_pb}
+xpostamp o1 out vshare pb vdd 0 agor_postamp
+cload out 0 100f
+iout 0 out dc 0 ac 0
+
+* reference for .noise, which needs an input source
+vnref nref 0 dc 0 ac 1
+
+.control
+set num_threads=1
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+op
+print v(out) > held.txt
+alter @vo1[acmag] = 1
+ac dec 20 1e5 1e10
+wrdata gain.txt v(out) i(vo1)
+alter @vo1[acmag] = 0
+alter @iout[acmag] = 1
+ac dec 20 1e5 1e10
+wrdata output.txt v(out)
+noise v(out) vnref dec 20 1e5 1e10
+setplot previous
+wrdata n_out.txt onoise_spectrum
+.endc
+.end
