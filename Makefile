@@ -101,3 +101,12 @@ model-runs: deps layout
 
 pulse-train: model-runs
 	$(PYTHON) -m agor.pulsetrain $(foreach params,$(PULSE_TRAIN_PARAMS),--params $(params)) --output doc/pulse_train.rst
+
+# the model's curves and the datasheet, from the recorded runs
+.PHONY: model-plots datasheet
+model-plots:
+	$(PYTHON) -m agor.model_plots --runs $(MODEL_RUNS) --output doc
+
+# needs a whole signoff run of $(CONFIG), make model-runs and make datasheet-runs
+datasheet:
+	$(PYTHON) -m agor.datasheet --run build/signoff/agor --models $(MODEL_RUNS) --output doc/datasheet.md

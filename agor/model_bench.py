@@ -18,7 +18,6 @@ CASES = {
     "lo": {"rng": 1, "ambient": 0.0},
     "hi_amb20": {"rng": 0, "ambient": 20e-6},
 }
-BLOCK_DECKS = ("input", "postamp", "servo")
 TRANSISTOR_DECKS = ("ac", "noise", "ambient")
 
 CONDUCTANCE_HZ = 1e6

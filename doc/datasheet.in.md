@@ -1,0 +1,206 @@
+# AGOR photodiode transimpedance channel
+
+AGOR is the receive channel of a pulsed-light proximity and time-of-flight sensor in SKY130.
+It turns the current of an external photodiode into a voltage for the next stage, with
+66 dBohm of transimpedance in the high range (far targets) and 54 dBohm in the low range (near
+targets), more than 400 MHz of bandwidth with 200 fF of photodiode capacitance, and a slow
+servo that removes ambient photocurrent at the input.  It runs from one 1.8 V supply and a
+10 uA reference current and contains no logic.
+
+The input stage is a common-source NMOS (M2) whose local feedback is an active inductor: the
+PMOS M11 feeds o1 back to the input, and its gate reaches the bias vb11 through the diode
+resistance R_G of M10, so that the feedback impedance is
+
+    Z_f = (R_G C_G s + 1) / (g_m11 + C_G s),   R_f = 1/g_m11 at DC.
+
+A post-amplifier (common-source M5 with a diode load and a share source) and a PMOS source
+follower drive the 100 fF input of the next stage.  The range pin adds 2.5 units of M11 with
+their share of bias current.  A gm-C servo compares o1 with the level of a replica input
+stage and sinks the ambient photocurrent through M1, so the output's DC level does not follow
+the ambient light.
+
+## Block diagram
+
+```
+                      range
+                        |
+ photodiode             v
+ iph || C_pd --in--> agor_input --o1--> agor_postamp --out--> next stage (100 fF)
+                    ^  ^  ^                  ^
+               sink |  |  vb11, pb, nb       | vshare, pb
+                    |  |                     |
+               agor_servo <-- o1ref -- agor_bias <-- iref (10 uA)
+                (holds o1 at the replica's o1)
+```
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| in | input | photodiode current into the channel: the photodiode's anode, its cathode at a clean supply above in |
+| out | output | voltage output, rising with the photocurrent, for a capacitive load of 100 fF |
+| range | input | CMOS level: low selects the high range (66 dBohm), high the low range (54 dBohm) |
+| iref | input | 10 uA reference current into the channel, from a source tied to vdd |
+| vdd | supply | 1.71 V to 1.89 V |
+| vss | supply | ground |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply vdd | 1.71 | 1.8 | 1.89 | V |
+| temperature | -20 | 27 | 85 | C |
+| photodiode capacitance C_pd | | 200 | | fF |
+| reference current into iref | | 10 | | uA |
+| load on out | | 100 | | fF |
+| ambient photocurrent | 0 | | 20 | uA |
+
+The characteristics below hold at the specification's five corners: tt (1.8 V, 27 C), ss_cold
+(1.71 V, -20 C, high resistors and capacitors), ss_hot (1.71 V, 85 C, low), ff_cold (1.89 V,
+-20 C, high) and ff_hot (1.89 V, 85 C, low).  Rows that sample mismatch ran 30 fixed seeds at
+each corner.  "extracted" means that agor_input and agor_postamp are simulated from their
+extracted layouts (Magic, capacitance only), while agor_servo and agor_bias, which are not
+drawn yet, are simulated from their schematics with estimated route loads.
+
+## Electrical characteristics
+
+### Specification rows
+
+<!-- table: specification -->
+
+### Own rows
+
+These rows guard failure modes that the specification's rows do not reach.
+
+<!-- table: own -->
+
+### Further characteristics
+
+These figures come from the datasheet decks (benches/datasheet/), run at the five corners by
+`make datasheet-runs` outside CI.
+
+<!-- table: further -->
+
+### Model
+
+agor/model.py is the channel's small-signal model.  The input stage is written as the nodal
+equations of in, o1 and g (and the share's gate gb in the low range), with M2's and M11's
+transconductances, the output conductances, R_G, C_G and the other charge terms of the three
+nodes.  The post-amplifier is its low-frequency gain with the pole of node a and the
+follower's pole into the load, and the servo is its transconductance, output conductance and
+C_I.  Every parameter is read by the model bench (`signoff sim signoff/agor.toml model`) from
+runs of the blocks at the same corner, on the same netlists: the input stage and its bias with
+in, o1 and g held at the closed loop's operating point, the post-amplifier with o1 held, and
+the servo with its inputs and sink held.  Noise enters as the short-circuit noise currents of
+those held ports, M11's channel noise as the part of the in and o1 port noise that cancels in
+their sum.  The model has no fitted factor.
+
+Each cell gives the model's figure and then the transistors' figure from the ac, noise and
+ambient decks run by the same command on the same netlists.  The SNR row puts a 2 uA pulse
+(5 ns wide at half height, 1 ns edges) on 20 uA of ambient through the model in the high
+range.  Signal and seeded noise pass the same filter, an ideal band-pass from 1 MHz to 150 MHz
+applied by FFT, and the noise includes the shot noise of the ambient current.  The SNR is the
+filtered pulse's peak over the rms of the filtered noise record.
+
+<!-- table: model -->
+
+The model's high-range bandwidth lies 3 % to 5 % above the transistors', and its low-range
+bandwidth about 10 % above them.  Both come from the branches behind the range switches (M9b's
+drain switch, M11b's parked gate), whose losses grow with frequency and which the model's
+constant conductances and capacitances do not hold.
+
+## Typical curves
+
+![Transimpedance at the five corners](ds_ac.png)
+
+Transimpedance in both ranges at the five corners (ac deck, extracted core, `make datasheet-runs`).
+
+![Input-referred noise density](ds_noise.png)
+
+Input-referred noise density in both ranges at tt (noise deck, extracted core).
+
+![Pulse response](ds_pulse.png)
+
+Pulse response in both ranges at tt (pulse deck, extracted core).
+
+![Range change](ds_range.png)
+
+Output through a change of range and back, 20 uA of ambient, at tt (range deck, extracted core).
+
+![Overload recovery](ds_overload.png)
+
+Recovery from a 100 uA, 20 ns pulse in both ranges at tt (overload deck, extracted core).
+
+![Start-up](ds_startup.png)
+
+Output from the supply ramp at tt (start-up deck, extracted core).
+
+![Model against transistors](model_ac_tt.png)
+
+Model and transistors in both ranges at tt (model bench, extracted core, `make model-runs`).
+
+![Noise of the model](model_noise_tt.png)
+
+The model's input-referred noise density against ngspice's .noise, and the periodogram of the
+seeded noise record that the SNR run draws from the model's density, at tt (model bench,
+extracted core).
+
+![Layout](layout.png)
+
+agor_input (left) and agor_postamp (right), drawn by layout/core.py.
+
+## Application notes
+
+### Photodiode capacitance
+
+![Bandwidth against photodiode capacitance](ds_photodiode.png)
+
+The channel is specified with 200 fF at in.  The input node's own capacitance and the
+photodiode's set the loop's dominant pole, so a larger photodiode costs bandwidth while the
+loop stays damped.  The curve above comes from the model at the five corners, with only the
+photodiode capacitance changed (`make model-runs`, then `make model-plots`, which also prints
+the crossings).  In the model the high range keeps 150 MHz up to 660 fF and the low range
+300 MHz up to 320 fF at the worst corner (ss_hot).  The model reads a few percent above the
+transistors at 200 fF, so treat these as upper bounds and simulate the chosen photodiode on
+the transistors.
+
+### Choosing the range
+
+The high range gives the lower input-referred noise and suits far targets, whose pulses are
+small.  Change to the low range before the output nears its swing at 1 dB compression (table
+above).  A change of range moves no bias line and no reference, and the output settles to
+within 1 mV in at most range_settle (own rows).  The servo then trims the small offset between
+the share and its dummy loads.  A comparator behind the channel should ignore the output for
+that time after each change.
+
+### Low-frequency content
+
+The servo holds o1 at the replica's level with an integrator of about 5 pF.  Below its
+cut-off (table above) the channel is a high-pass, so ambient light, its slow flicker and any
+DC leakage of the photodiode are taken out at the input and never reach out.  A pulse train
+with a high duty cycle has a mean photocurrent that the servo also removes, so the output's
+baseline moves by the duty cycle times the pulse height within one servo time constant.  Pulses
+of tens of nanoseconds lie far above the cut-off and pass unchanged.
+
+## Layout and area
+
+| block | drawn | area |
+|---|---|---|
+| agor_input | yes, layout/core.py | 1657 um^2 (36.0 x 46.0 um) |
+| agor_postamp | yes, layout/core.py | 300 um^2 |
+| agor_servo | not yet | 2450 um^2 of MIM capacitor in the schematic |
+| agor_bias | not yet | 25 737 um^2 of MIM capacitor in the schematic |
+
+The drawn areas are the cells' bounding boxes from `make layout`.  The MIM areas are the sums
+of the capacitors' w times l in cells/agor_servo.spice and cells/agor_bias.spice, so the
+whole core takes at least 30 144 um^2, before the two undrawn blocks' devices and routing.
+The capacitors lie on metal 3 and can cover devices below them.
+
+## Sources
+
+The tables and curves above name their runs.  The specification and own rows come from a
+whole `signoff run signoff/agor.toml` on the date given in their run column.  The model rows
+and the model's curves come from `make model-runs`, which runs the model bench at the five
+corners.  The further characteristics come from `make datasheet-runs`, and the table file
+doc/datasheet_runs.csv names each run.  This file is generated by `make datasheet`
+(`python3 -m agor.datasheet`) from doc/datasheet.in.md.
