@@ -55,20 +55,23 @@ def _not_negative(group, part, *names):
             raise ModelError(f"{group}.{name} must not be negative, got {getattr(part, name):g}")
 
 
-# input stage, nodes in, o1 and g
+# input stage, nodes in, o1, g and vb11
 
 @dataclass(frozen=True)
 class InputStage:
     g_m2: float       # S, M2
-    g_m11: float      # S, M11 with g held
+    g_m11: float      # S, M11
     g_ds11: float     # S
     g_o1: float       # S, o1 to ground: M9, M2 and the share's switches
     g_in: float       # S, in to ground: M1 and M1b
-    r_g: float        # ohm, gate network at g, M10's diode with M12
+    g_m10: float      # S, M10's diode from vb11 to g
+    g_g: float        # S, g to ground: M12 and the replica's gate resistor
+    g_vb11: float     # S, vb11 to ground: the shunt reference, M13b and the dummies
     g_m1: float       # S, sink to in
     c_in: float       # F, total at in, block alone
     c_o1: float       # F, total at o1, block alone
     c_g: float        # F, total at g
+    c_vb11: float     # F, total at vb11, with its 15 pF
     c_sink: float     # F, M1's gate
     c_in_o1: float    # F, charge at in per volt at o1
     c_o1_in: float    # F
@@ -76,28 +79,49 @@ class InputStage:
     c_g_o1: float     # F, C_G: M11's gate charge per volt at its source
     c_in_g: float     # F
     c_g_in: float     # F
+    c_g_vb11: float   # F, M10
+    c_vb11_g: float   # F
     g_m11b: float     # S, range share, zero in the high range
-    r_gb: float       # ohm, share's gate network at gb
+    r_gb: float       # ohm, M10b from gb to vb11
     c_gb: float       # F, share's C_G
     c_gbg: float      # F, gb to ground
 
     def check(self, group):
-        _positive(group, self, "g_m2", "g_m11", "r_g", "g_m1", "c_in", "c_o1")
-        _not_negative(group, self, "c_g", "c_g_o1", "g_m11b", "c_gb", "c_gbg", "c_sink")
+        _positive(group, self, "g_m2", "g_m11", "g_m10", "g_m1", "c_in", "c_o1", "c_vb11")
+        _not_negative(group, self, "g_ds11", "g_o1", "g_in", "g_g", "g_vb11", "c_g", "c_g_o1",
+                      "g_m11b", "c_gb", "c_gbg", "c_sink")
         if self.g_m11b > 0 and self.r_gb <= 0:
             raise ModelError(f"{group}.r_gb must be positive with a share, got {self.r_gb:g}")
+
+    @property
+    def r_g(self):
+        # R_G with vb11 held
+        return 1 / (self.g_m10 + self.g_g)
 
     def active_inductor(self, s):
         # Z_f into M11's source with its drain held, C_G alone at g
         return (self.r_g * self.c_g_o1 * s + 1) / (self.g_m11 + self.c_g_o1 * s)
 
     def share(self, s):
-        # drain and source admittances of M11b per volt at o1, its gate gb free
+        # M11b with its gate gb eliminated: currents leaving o1, in and vb11 per volt at o1 and vb11
+        zero = np.zeros_like(s)
         if self.g_m11b == 0:
-            return np.zeros_like(s), np.zeros_like(s)
-        gate = self.c_gb * s / (1 / self.r_gb + (self.c_gb + self.c_gbg) * s)
-        drain = self.g_m11b * (1 - gate)
-        return drain, drain + self.c_gb * s * (1 - gate)
+            return {key: zero for key in SHARE_ENTRIES}
+        a, b, c = 1 / self.r_gb, self.c_gb, self.c_gbg
+        d = a + (b + c) * s
+        channel = self.g_m11b
+        source = self.g_m11b + b * s
+        return {
+            ("in", "o1"): -channel * (a + c * s) / d,
+            ("in", "vb11"): channel * a / d,
+            ("o1", "o1"): source * (a + c * s) / d,
+            ("o1", "vb11"): -source * a / d,
+            ("vb11", "o1"): -a * b * s / d,
+            ("vb11", "vb11"): a * (b + c) * s / d,
+        }
+
+
+SHARE_ENTRIES = (("in", "o1"), ("in", "vb11"), ("o1", "o1"), ("o1", "vb11"), ("vb11", "o1"), ("vb11", "vb11"))
 
 
 @dataclass(frozen=True)
@@ -109,8 +133,8 @@ class PostAmp:
     c_o1: float       # F, load on o1
 
     def check(self, group):
-        _positive(group, self, "f_a", "g_out", "c_o1")
-        _not_negative(group, self, "c_out")
+        _positive(group, self, "f_a", "g_out")
+        _not_negative(group, self, "c_out", "c_o1")
 
     def gain(self, s, c_load):
         follower = self.g_out / (self.g_out + (self.c_out + c_load) * s)
@@ -145,12 +169,14 @@ class Bench:
     c_route_in: float
     c_route_o1: float
     c_route_sink: float
+    c_route_vb11: float
     ambient: float    # A, DC photocurrent of the operating point
     temp: float       # C
 
     def check(self, group):
         _positive(group, self, "c_pd", "r_pd")
-        _not_negative(group, self, "c_load", "c_route_in", "c_route_o1", "c_route_sink", "ambient")
+        _not_negative(group, self, "c_load", "c_route_in", "c_route_o1", "c_route_sink", "c_route_vb11",
+                      "ambient")
 
 
 # noise densities, one-sided, on a common frequency grid
@@ -158,7 +184,9 @@ NOISE_SOURCES = {
     "in": "A2/Hz, short-circuit at in without M11: M1, M1b and the nb line",
     "o1": "A2/Hz, short-circuit at o1 without M11: M2, M9, M9b and the pb line",
     "m11": "A2/Hz, M11's channel, from o1 into in",
-    "g": "A2/Hz, short-circuit at g: M10, M12, the vb11 shunt reference and its divider",
+    "g": "A2/Hz, short-circuit at g without M10: M12",
+    "m10": "A2/Hz, M10's channel, from vb11 into g",
+    "vb11": "A2/Hz, short-circuit at vb11 without M10: the shunt reference, its divider and M13b",
     "sink": "A2/Hz, servo's output at sink",
     "servo_o1": "A2/Hz, servo's input resistor into o1",
     "postamp": "V2/Hz, at out with o1 held",
@@ -215,7 +243,7 @@ def _spectrum(group, name, raw):
 
 # the channel
 
-NODES = ("in", "o1", "g", "sink")
+NODES = ("in", "o1", "g", "vb11", "sink")
 
 
 @dataclass(frozen=True)
@@ -232,28 +260,36 @@ class Channel:
         return self.bench.ambient
 
     def admittance(self, s):
-        # nodal matrix of in, o1, g and sink; the post-amplifier only loads o1
+        # current leaving each node into the circuit per volt at each node; the post-amplifier
+        # only loads o1
         stage, servo, bench = self.input, self.servo, self.bench
-        drain, source = stage.share(s)
-        y = np.zeros((s.size, 4, 4), dtype=complex)
+        y = np.zeros((s.size, len(NODES), len(NODES)), dtype=complex)
+        IN, O1, G, VB11, SINK = range(len(NODES))
 
-        y[:, 0, 0] = (stage.g_in + stage.g_ds11 + 1 / bench.r_pd
-                      + (stage.c_in + bench.c_pd + bench.c_route_in) * s)
-        y[:, 0, 1] = -(stage.g_m11 + stage.g_ds11) - stage.c_in_o1 * s - drain
-        y[:, 0, 2] = stage.g_m11 - stage.c_in_g * s
-        y[:, 0, 3] = stage.g_m1
+        y[:, IN, IN] = (stage.g_in + stage.g_ds11 + 1 / bench.r_pd
+                        + (stage.c_in + bench.c_pd + bench.c_route_in) * s)
+        y[:, IN, O1] = -(stage.g_m11 + stage.g_ds11) - stage.c_in_o1 * s
+        y[:, IN, G] = stage.g_m11 - stage.c_in_g * s
+        y[:, IN, SINK] = stage.g_m1
 
-        y[:, 1, 0] = stage.g_m2 - stage.g_ds11 - stage.c_o1_in * s
-        y[:, 1, 1] = (stage.g_o1 + stage.g_m11 + stage.g_ds11 + source
-                      + (stage.c_o1 + bench.c_route_o1 + self.postamp.c_o1) * s + servo.load(s))
-        y[:, 1, 2] = -stage.g_m11 - stage.c_o1_g * s
+        y[:, O1, IN] = stage.g_m2 - stage.g_ds11 - stage.c_o1_in * s
+        y[:, O1, O1] = (stage.g_o1 + stage.g_m11 + stage.g_ds11
+                        + (stage.c_o1 + bench.c_route_o1 + self.postamp.c_o1) * s + servo.load(s))
+        y[:, O1, G] = -stage.g_m11 - stage.c_o1_g * s
 
-        y[:, 2, 0] = -stage.c_g_in * s
-        y[:, 2, 1] = -stage.c_g_o1 * s
-        y[:, 2, 2] = 1 / stage.r_g + stage.c_g * s
+        y[:, G, IN] = -stage.c_g_in * s
+        y[:, G, O1] = -stage.c_g_o1 * s
+        y[:, G, G] = stage.g_m10 + stage.g_g + stage.c_g * s
+        y[:, G, VB11] = -stage.g_m10 - stage.c_g_vb11 * s
 
-        y[:, 3, 1] = servo.transconductance(s)
-        y[:, 3, 3] = servo.g_sink + (servo.c_i + stage.c_sink + bench.c_route_sink) * s
+        y[:, VB11, G] = -stage.g_m10 - stage.c_vb11_g * s
+        y[:, VB11, VB11] = stage.g_m10 + stage.g_vb11 + (stage.c_vb11 + bench.c_route_vb11) * s
+
+        for (row, column), value in stage.share(s).items():
+            y[:, NODES.index(row), NODES.index(column)] += value
+
+        y[:, SINK, O1] = servo.transconductance(s)
+        y[:, SINK, SINK] = servo.g_sink + (servo.c_i + stage.c_sink + bench.c_route_sink) * s
         return y
 
     def _to_out(self, freq):
@@ -273,15 +309,16 @@ class Channel:
     def output_noise(self, freq):
         freq = np.asarray(freq, dtype=float)
         to_out = self._to_out(freq)
-        gain = np.abs(to_out) ** 2
-        m11 = np.abs(to_out[:, 0] - to_out[:, 1]) ** 2
+        node = {name: to_out[:, index] for index, name in enumerate(NODES)}
         noise = self.noise
         resistor = 4 * BOLTZMANN * (self.bench.temp + 273.15) / self.bench.r_pd
-        return (gain[:, 0] * (noise.at("in", freq) + resistor)
-                + gain[:, 1] * (noise.at("o1", freq) + noise.at("servo_o1", freq))
-                + m11 * noise.at("m11", freq)
-                + gain[:, 2] * noise.at("g", freq)
-                + gain[:, 3] * noise.at("sink", freq)
+        return (np.abs(node["in"]) ** 2 * (noise.at("in", freq) + resistor)
+                + np.abs(node["o1"]) ** 2 * (noise.at("o1", freq) + noise.at("servo_o1", freq))
+                + np.abs(node["in"] - node["o1"]) ** 2 * noise.at("m11", freq)
+                + np.abs(node["g"]) ** 2 * noise.at("g", freq)
+                + np.abs(node["g"] - node["vb11"]) ** 2 * noise.at("m10", freq)
+                + np.abs(node["vb11"]) ** 2 * noise.at("vb11", freq)
+                + np.abs(node["sink"]) ** 2 * noise.at("sink", freq)
                 + noise.at("postamp", freq))
 
     def input_noise(self, freq):

@@ -22,10 +22,17 @@ TRANSISTOR_DECKS = ("ac", "noise", "ambient")
 
 CONDUCTANCE_HZ = 1e6
 CAPACITANCE_HZ = 500e6
+# the shunt reference reaches its full g_m above its divider's corner near 0.7 MHz
+VB11_HZ = 10e6
+# the servo's input resistor and the pair's gate behind it, below their corner
+SERVO_INPUT_HZ = 10e6
 POLE_HZ = 1e9
 SERVO_LOW_HZ = 1e3
 SERVO_POLE_HZ = 1e5
 SNR_SEED = 1
+HELD_TOLERANCE_A = 0.1e-6
+# node a's pole must show at least this much phase at POLE_HZ to be read
+NODE_A_LEAST_RAD = 0.01
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -55,8 +62,10 @@ class BenchError(RuntimeError):
     pass
 
 
-INPUT_NAMES = ("g_m2", "g_m11", "g_ds11", "g_o1", "g_in", "r_g", "g_m1", "c_in", "c_o1", "c_g", "c_sink",
-               "c_in_o1", "c_o1_in", "c_o1_g", "c_g_o1", "c_in_g", "c_g_in")
+INPUT_NAMES = ("g_m2", "g_m11", "g_ds11", "g_o1", "g_in", "g_m10", "g_g", "g_vb11", "g_m1",
+               "c_in", "c_o1", "c_g", "c_vb11", "c_sink", "c_in_o1", "c_o1_in", "c_o1_g", "c_g_o1",
+               "c_in_g", "c_g_in", "c_g_vb11", "c_vb11_g")
+PORTS = ("in", "o1", "g", "vb11")
 
 
 def spice_number(text):
@@ -151,9 +160,9 @@ def _at(data, vector, hz):
 def input_matrix(folder, hz):
     # port admittances of the held input stage: current into each pin per volt on another
     y = {}
-    for column in ("in", "o1", "g", "sink"):
+    for column in PORTS + ("sink",):
         data = read_wrdata(folder / f"y_{column}.txt")
-        for row in ("in", "o1", "g"):
+        for row in PORTS + ("sink",):
             freq, value = _at(data, f"i(v{row})", hz)
             y[row, column] = -value
     return freq, y
@@ -189,46 +198,49 @@ def _held_matrix(folder, hz, share):
     freq, y = input_matrix(folder, hz)
     if share is not None:
         stage = model.InputStage(**{name: 0.0 for name in INPUT_NAMES}, **share)
-        drain, source = stage.share(np.array([2j * math.pi * freq]))
-        y["in", "o1"] = y["in", "o1"] + drain[0]
-        y["o1", "o1"] = y["o1", "o1"] - source[0]
+        for key, value in stage.share(np.array([2j * math.pi * freq])).items():
+            y[key] = y[key] - value[0]
     return freq, y
 
 
 def input_stage(folder, share=None):
-    # conductances at low frequency; capacitances and the gate network near the loop's crossover,
-    # where vb11 is held by its capacitor
+    # conductances at low frequency; capacitances near the loop's crossover
     _, y = _held_matrix(folder, CONDUCTANCE_HZ, share)
+    _, y_vb11 = _held_matrix(folder, VB11_HZ, share)
     freq, y_fast = _held_matrix(folder, CAPACITANCE_HZ, share)
     omega = 2 * math.pi * freq
+
+    def charge(row, column):
+        return -y_fast[row, column].imag / omega
+
     g_m11 = -y["o1", "g"].real
     g_ds11 = -y["in", "o1"].real - g_m11
+    g_m10 = -y["g", "vb11"].real
     return {
         "g_m2": y["o1", "in"].real + g_ds11,
         "g_m11": g_m11,
         "g_ds11": g_ds11,
         "g_o1": y["o1", "o1"].real - g_m11 - g_ds11,
         "g_in": y["in", "in"].real - g_ds11,
-        "r_g": 1 / y_fast["g", "g"].real,
+        "g_m10": g_m10,
+        "g_g": y["g", "g"].real - g_m10,
+        "g_vb11": y_vb11["vb11", "vb11"].real - g_m10,
         "g_m1": y["in", "sink"].real,
-        "c_in": y_fast["in", "in"].imag / omega,
-        "c_o1": y_fast["o1", "o1"].imag / omega,
-        "c_g": y_fast["g", "g"].imag / omega,
-        "c_sink": _sink_capacitance(folder, freq),
-        "c_in_o1": -y_fast["in", "o1"].imag / omega,
-        "c_o1_in": -y_fast["o1", "in"].imag / omega,
-        "c_o1_g": -y_fast["o1", "g"].imag / omega,
-        "c_g_o1": -y_fast["g", "o1"].imag / omega,
-        "c_in_g": -y_fast["in", "g"].imag / omega,
-        "c_g_in": -y_fast["g", "in"].imag / omega,
+        "c_in": -charge("in", "in"),
+        "c_o1": -charge("o1", "o1"),
+        "c_g": -charge("g", "g"),
+        "c_vb11": -charge("vb11", "vb11"),
+        "c_sink": -charge("sink", "sink"),
+        "c_in_o1": charge("in", "o1"),
+        "c_o1_in": charge("o1", "in"),
+        "c_o1_g": charge("o1", "g"),
+        "c_g_o1": charge("g", "o1"),
+        "c_in_g": charge("in", "g"),
+        "c_g_in": charge("g", "in"),
+        "c_g_vb11": charge("g", "vb11"),
+        "c_vb11_g": charge("vb11", "g"),
         **(share or {"g_m11b": 0.0, "r_gb": 0.0, "c_gb": 0.0, "c_gbg": 0.0}),
     }
-
-
-def _sink_capacitance(folder, hz):
-    data = read_wrdata(folder / "y_sink.txt")
-    freq, value = _at(data, "i(vsink)", hz)
-    return (-value).imag / (2 * math.pi * freq)
 
 
 def postamp(folder, c_load):
@@ -246,7 +258,7 @@ def postamp(folder, c_load):
     freq_pole, h = _at(gain, "v(out)", POLE_HZ)
     lag = -np.angle(h / a0.real)
     follower = math.atan(2 * math.pi * freq_pole * (c_out + c_load) / g_out)
-    if not 0 < lag - follower < math.pi / 2:
+    if not NODE_A_LEAST_RAD < lag - follower < math.pi / 2:
         raise BenchError(f"post-amplifier phase {math.degrees(lag):.1f} deg at {freq_pole:g} Hz "
                          f"leaves no pole for node a beside the follower's {math.degrees(follower):.1f} deg")
     return {
@@ -267,7 +279,7 @@ def servo(folder):
     if not 0 < lag < math.pi / 2:
         raise BenchError(f"servo phase {math.degrees(lag):.2f} deg at {freq_pole:g} Hz gives no input pole")
 
-    freq, y_inn = _at(inn, "i(vinn)", CAPACITANCE_HZ)
+    freq, y_inn = _at(inn, "i(vinn)", SERVO_INPUT_HZ)
     z_inn = 1 / -y_inn
     sink = read_wrdata(folder / "y_sink.txt")
     freq_sink, y_sink = _at(sink, "i(vsink)", SERVO_LOW_HZ)
@@ -287,11 +299,20 @@ def _density(folder, name):
     return data.scale, data.real("onoise_spectrum") ** 2
 
 
+def _between(first, second, total, ports, device):
+    # a device between two held ports puts opposite currents into them, which cancel in their sum
+    common = (first + second - total) / 2
+    if np.any(common < -1e-3 * np.minimum(first, second)):
+        raise BenchError(f"{ports} port noise correlate with the wrong sign for {device}'s channel")
+    return np.maximum(common, 0.0)
+
+
 def noise(input_folder, postamp_folder, servo_folder):
     spectra = {}
     freq = None
     for key, folder, name in (("port_in", input_folder, "n_in.txt"), ("port_o1", input_folder, "n_o1.txt"),
-                              ("g", input_folder, "n_g.txt"), ("sum", input_folder, "n_sum.txt"),
+                              ("port_g", input_folder, "n_g.txt"), ("port_vb11", input_folder, "n_vb11.txt"),
+                              ("sum", input_folder, "n_sum.txt"), ("gate", input_folder, "n_gate.txt"),
                               ("sink", servo_folder, "n_sink.txt"), ("servo_o1", servo_folder, "n_inn.txt"),
                               ("postamp", postamp_folder, "n_out.txt")):
         scale, spectra[key] = _density(folder, name)
@@ -300,18 +321,16 @@ def noise(input_folder, postamp_folder, servo_folder):
         elif scale.size != freq.size or not np.allclose(scale, freq, rtol=1e-9):
             raise BenchError(f"{folder / name} is on another frequency grid")
 
-    # M11's channel noise is the part of the in and o1 port currents that cancels in their sum
-    m11 = (spectra["port_in"] + spectra["port_o1"] - spectra["sum"]) / 2
-    floor = -1e-3 * np.minimum(spectra["port_in"], spectra["port_o1"])
-    if np.any(m11 < floor):
-        raise BenchError("in and o1 port noise correlate with the wrong sign for M11's channel")
-    m11 = np.maximum(m11, 0.0)
+    m11 = _between(spectra["port_in"], spectra["port_o1"], spectra["sum"], "in and o1", "M11")
+    m10 = _between(spectra["port_g"], spectra["port_vb11"], spectra["gate"], "g and vb11", "M10")
     return {
         "freq": freq.tolist(),
         "in": np.maximum(spectra["port_in"] - m11, 0.0).tolist(),
         "o1": np.maximum(spectra["port_o1"] - m11, 0.0).tolist(),
         "m11": m11.tolist(),
-        "g": spectra["g"].tolist(),
+        "g": np.maximum(spectra["port_g"] - m10, 0.0).tolist(),
+        "m10": m10.tolist(),
+        "vb11": np.maximum(spectra["port_vb11"] - m10, 0.0).tolist(),
         "sink": spectra["sink"].tolist(),
         "servo_o1": spectra["servo_o1"].tolist(),
         "postamp": spectra["postamp"].tolist(),
@@ -330,6 +349,7 @@ def block_runs(runner, root, temp):
         "c_route_in": capacitor_on(channel_file, "in"),
         "c_route_o1": capacitor_on(channel_file, "o1"),
         "c_route_sink": capacitor_on(channel_file, "sinkm"),
+        "c_route_vb11": capacitor_on(channel_file, "vb11"),
         "temp": temp,
     }
 
@@ -365,12 +385,15 @@ def block_runs(runner, root, temp):
 def _check_held(runs, op, ambient, r_pd):
     # the held blocks must draw what the closed loop gave them, or the operating point was lost;
     # at in the source stands in for the photodiode's leakage and the ambient current
-    held = read_print(runs["input"] / "held.txt", ["i(vin)", "i(vo1)", "i(vg)"])
+    held = read_print(runs["input"] / "held.txt", ["i(vin)", "i(vo1)", "i(vg)", "i(vvb11)"])
+    servo_held = read_print(runs["servo"] / "held.txt", ["i(vsink)"])
     expected_in = op["v(in)"] / r_pd - ambient
-    checks = [("o1", held["i(vo1)"], 0.0), ("g", held["i(vg)"], 0.0), ("in", held["i(vin)"], expected_in)]
-    for port, value, expected in checks:
-        if abs(value - expected) > 0.1e-6:
-            raise BenchError(f"input stage draws {value:g} A at {port} when held, {expected:g} A expected")
+    checks = [("input stage", "o1", held["i(vo1)"], 0.0), ("input stage", "g", held["i(vg)"], 0.0),
+              ("input stage", "vb11", held["i(vvb11)"], 0.0), ("input stage", "in", held["i(vin)"], expected_in),
+              ("servo", "sink", servo_held["i(vsink)"], 0.0)]
+    for block, port, value, expected in checks:
+        if abs(value - expected) > HELD_TOLERANCE_A:
+            raise BenchError(f"{block} draws {value:g} A at {port} when held, {expected:g} A expected")
     out = read_print(runs["postamp"] / "held.txt", ["v(out)"])["v(out)"]
     if abs(out - op["v(out)"]) > 1e-3:
         raise BenchError(f"post-amplifier gives out = {out:.4f} V when held, the channel {op['v(out)']:.4f} V")

@@ -244,25 +244,31 @@ Model's gate network read where vb11 still moves
    100 MHz.  There vb11's 15 pF does not yet hold M10's source, and the gate node showed
    about 13 fF more than at 300 MHz and above, as g_m10^2/(omega^2 C_vb11) predicts.  The
    model then gave 1.04 dB of high-range peaking against 0.79 dB on the transistors (tt,
-   extracted core, model bench run by signoff sim).  Conductances are now read at 1 MHz and
-   capacitances and R_G at 500 MHz, near the loop's crossover, and the model reads 0.90 dB.
+   extracted core, model bench run by signoff sim).  Reading the capacitances at 500 MHz
+   instead brought the peaking to 0.90 dB but left two faults, both found in review of the
+   change: in the low range g_m11 read at 1 MHz was 757 uS, because driving g moved vb11 and
+   through M10b the share's gate, against 427 uS with vb11 held, and R_G read at 500 MHz left
+   the model's noise density at 1 MHz 20 % below .noise.  vb11 is now a node of the model.
+   The input deck holds it as a port, M10 sits between vb11 and g, and the shunt reference
+   with its 15 pF and its own noise loads vb11.  The model reads 0.82 dB of peaking and
+   119.3 nA of noise against 0.79 dB and 118.9 nA on the transistors at tt.
 
 Model's low range with the share as one admittance
    The share's gate gb is inside agor_input, so the low range's share was first taken as a
    single admittance (g + sC)/(1 + s tau) from o1 into in.  That is M11b's source current,
    while in receives only its drain current, and the low range's bandwidth came out 17 %
-   high at tt.  The model now gives M11b its own gate node behind R_Gb with C_Gb to o1 and
-   C_gb to ground, read from what the low range adds to the held stage's in-o1 and o1-o1
-   admittances.  The low range still reads 8 % to 12 % above the transistors at the five
-   corners.  With the measured admittance matrix in place of the named elements the
-   difference vanishes (520.6 MHz against 521.7 MHz at tt), so the rest comes from the switch
-   and park branches (M9b through its drain switch, M11b's parked gate through Sg), whose
-   real parts grow with frequency and which constant conductances and capacitances cannot
-   hold.  The same branches leave the high range 3 % to 4 % wide of the transistors.
+   high at tt.  The model now solves M11b's gate gb behind R_Gb (M10b to vb11) with C_Gb to
+   o1 and C_gb to ground, read from what the low range adds to the held stage's in-o1 and
+   o1-o1 admittances.  With vb11 a node as well, the low range reads 542 MHz against 522 MHz
+   on the transistors at tt.  What is left in both ranges comes from the branches behind the
+   range switches (M9b through its drain switch, M11b's parked gate through Sg), whose real
+   parts grow with frequency and which constant conductances and capacitances cannot hold.
+   With the measured admittance matrix in place of the named elements the difference
+   vanishes (520.6 MHz against 521.7 MHz in the low range at tt).
 
 Model fault too strong to read
    The first planted model fault drew the replica's M11r at half its width.  I11 doubled,
    M2 was starved in the low range, and the model bench stopped on a negative g_m2 instead of
    printing a figure.  The fault kept in tests/faults draws M11r at M11's own width, which
    moves I11 from 32 uA to 40 uA and the model's high-range gain at ff_cold from 64.0 dBohm
-   to 62.4 dBohm (62.4 dBohm on the ac deck in the same run).
+   to 62.4 dBohm (62.4 dBohm on the ac deck in the same run), about 1.6 dB at every corner.

@@ -18,15 +18,17 @@ def _case(**changes):
     # a bare input stage: no gate coupling, no output conductances, a servo far below the band
     raw = {
         "input": {
-            "g_m2": 0.6e-3, "g_m11": 0.45e-3, "g_ds11": 0.0, "g_o1": 0.0, "g_in": 0.0, "r_g": 3.5e3,
-            "g_m1": 0.17e-3, "c_in": 150e-15, "c_o1": 60e-15, "c_g": 40e-15, "c_sink": 0.0,
+            "g_m2": 0.6e-3, "g_m11": 0.45e-3, "g_ds11": 0.0, "g_o1": 0.0, "g_in": 0.0,
+            "g_m10": 1 / 3.5e3, "g_g": 0.0, "g_vb11": 1e3, "g_m1": 0.17e-3,
+            "c_in": 150e-15, "c_o1": 60e-15, "c_g": 40e-15, "c_vb11": 15e-12, "c_sink": 0.0,
             "c_in_o1": 0.0, "c_o1_in": 0.0, "c_o1_g": 0.0, "c_g_o1": 0.0, "c_in_g": 0.0, "c_g_in": 0.0,
-            "g_m11b": 0.0, "r_gb": 0.0, "c_gb": 0.0, "c_gbg": 0.0,
+            "c_g_vb11": 0.0, "c_vb11_g": 0.0, "g_m11b": 0.0, "r_gb": 0.0, "c_gb": 0.0, "c_gbg": 0.0,
         },
         "postamp": {"a0": -0.9, "f_a": 1e18, "g_out": 1e6, "c_out": 0.0, "c_o1": 20e-15},
         "servo": {"g_s": 1e-15, "f_s": 1e6, "g_sink": 0.0, "c_i": 5e-12, "r_in": 2e5, "c_in": 1e-21},
         "bench": {"c_pd": 200e-15, "r_pd": 1e15, "c_load": 0.0, "c_route_in": 10e-15,
-                  "c_route_o1": 5e-15, "c_route_sink": 0.0, "ambient": 0.0, "temp": 27.0},
+                  "c_route_o1": 5e-15, "c_route_sink": 0.0, "c_route_vb11": 0.0, "ambient": 0.0,
+                  "temp": 27.0},
         "noise": {"freq": FREQ.tolist(), **{name: _flat(1e-24) for name in model.NOISE_SOURCES}},
     }
     for key, value in changes.items():
@@ -66,10 +68,41 @@ def test_active_inductor_ends():
     assert abs(stage.active_inductor(np.array([2j * math.pi * 1e15]))[0]) == pytest.approx(3.5e3, rel=1e-3)
 
 
+def test_active_inductor_in_the_loop():
+    # a very large g_m2 holds in still, so M11's drain current equals the photocurrent and
+    # v_o1 - v_g = -i/g_m11 with g behind R_G; this takes the g column and row of the nodal
+    # matrix through their signs, and o1 sees Z_f, which also counts the current in C_G
+    c_g = 20e-15
+    channel = _channel(input__g_m2=1e3, input__c_g_o1=c_g, input__c_o1_g=c_g, input__c_g=c_g,
+                       input__c_o1=c_g, input__g_m10=1 / 20e3, postamp__c_o1=0.0, bench__c_route_o1=0.0,
+                       servo__c_in=1e-30)
+    freq = np.logspace(6, 10, 21)
+    s = 2j * math.pi * freq
+    expected = 0.9 * (20e3 * c_g * s + 1) / 0.45e-3
+    np.testing.assert_allclose(channel.transimpedance(freq), expected, rtol=1e-4)
+
+    y = channel.admittance(s)
+    o1, g = model.NODES.index("o1"), model.NODES.index("g")
+    into_o1 = y[:, o1, o1] - y[:, o1, g] * y[:, g, o1] / y[:, g, g]
+    np.testing.assert_allclose(1 / into_o1, channel.input.active_inductor(s), rtol=1e-9)
+
+
+def test_servo_sets_the_low_frequency_response():
+    # the integrator's finite gain A = g_s/g_sink adds g_m1 A to g_m11 at DC, and the corner
+    # follows g_m1 g_s/C_I; a swapped sign would turn the high-pass into a gain
+    g_s, g_sink, c_i, g_m1, g_m11 = 4e-6, 1e-8, 5e-12, 0.17e-3, 0.45e-3
+    channel = _channel(servo__g_s=g_s, servo__g_sink=g_sink, servo__c_i=c_i, servo__f_s=1e9)
+    freq = np.array([1e-3, 1e2, 1e3, 1e4, 1e5])
+    s = 2j * math.pi * freq
+    expected = 0.9 / (g_m11 + g_m1 * g_s / (g_sink + c_i * s))
+    np.testing.assert_allclose(channel.transimpedance(freq), expected, rtol=2e-3)
+    assert channel.ambient_shift(20e-6) == pytest.approx(0.9 * 20e-6 / (g_m11 + g_m1 * g_s / g_sink), rel=1e-3)
+
+
 def test_gate_network_lifts_the_response():
     # R_G above 1/g_m11 makes M11 look inductive, so the same stage peaks more with C_G than without
     flat = _channel().figures()["peak_db"]
-    inductive = _channel(input__c_g_o1=20e-15, input__r_g=20e3).figures()["peak_db"]
+    inductive = _channel(input__c_g_o1=20e-15, input__c_o1_g=20e-15, input__g_m10=1 / 20e3).figures()["peak_db"]
     assert inductive > flat + 0.1
 
 
@@ -103,8 +136,11 @@ def test_m11_noise_enters_between_o1_and_in():
 @pytest.mark.parametrize("change, message", [
     (lambda raw: raw["input"].pop("g_m11"), "lacks g_m11"),
     (lambda raw: raw["input"].update(g_m2="fast"), "not a number"),
-    (lambda raw: raw["input"].update(r_g=float("nan")), "not finite"),
-    (lambda raw: raw["input"].update(r_g=-1.0), "must be positive"),
+    (lambda raw: raw["input"].update(g_m10=float("nan")), "not finite"),
+    (lambda raw: raw["input"].update(g_m10=-1e-4), "must be positive"),
+    (lambda raw: raw["input"].update(g_ds11=-1e-6), "must not be negative"),
+    (lambda raw: raw["input"].update(g_o1=-1e-6), "must not be negative"),
+    (lambda raw: raw["input"].update(g_m11b=1e-3, r_gb=0.0), "r_gb must be positive"),
     (lambda raw: raw["input"].update(c_gain=1.0), "unknown parameters"),
     (lambda raw: raw["postamp"].update(f_a=0.0), "must be positive"),
     (lambda raw: raw.pop("servo"), "lacks servo"),
@@ -153,34 +189,44 @@ def _held_stage(folder, stage, share=None):
     # port currents of an element-level stage, written as the input deck writes them
     freq = np.logspace(5, 10, 101)
     s = 2j * math.pi * freq
-    drain = source = np.zeros_like(s)
-    if share:
-        names = {name: 0.0 for name in model_bench.INPUT_NAMES}
-        drain, source = model.InputStage(**names, **share).share(s)
     y = {
         ("in", "in"): stage["g_in"] + stage["g_ds11"] + stage["c_in"] * s,
-        ("in", "o1"): -(stage["g_m11"] + stage["g_ds11"]) - stage["c_in_o1"] * s - drain,
+        ("in", "o1"): -(stage["g_m11"] + stage["g_ds11"]) - stage["c_in_o1"] * s,
         ("in", "g"): stage["g_m11"] - stage["c_in_g"] * s,
         ("in", "sink"): stage["g_m1"] + 0 * s,
         ("o1", "in"): stage["g_m2"] - stage["g_ds11"] - stage["c_o1_in"] * s,
-        ("o1", "o1"): stage["g_o1"] + stage["g_m11"] + stage["g_ds11"] + stage["c_o1"] * s + source,
+        ("o1", "o1"): stage["g_o1"] + stage["g_m11"] + stage["g_ds11"] + stage["c_o1"] * s,
         ("o1", "g"): -stage["g_m11"] - stage["c_o1_g"] * s,
-        ("o1", "sink"): 0 * s,
         ("g", "in"): -stage["c_g_in"] * s,
         ("g", "o1"): -stage["c_g_o1"] * s,
-        ("g", "g"): 1 / stage["r_g"] + stage["c_g"] * s,
-        ("g", "sink"): 0 * s,
+        ("g", "g"): stage["g_m10"] + stage["g_g"] + stage["c_g"] * s,
+        ("g", "vb11"): -stage["g_m10"] - stage["c_g_vb11"] * s,
+        ("vb11", "g"): -stage["g_m10"] - stage["c_vb11_g"] * s,
+        ("vb11", "vb11"): stage["g_m10"] + stage["g_vb11"] + stage["c_vb11"] * s,
         ("sink", "sink"): stage["c_sink"] * s,
     }
-    for column in ("in", "o1", "g", "sink"):
-        vectors = {f"i(v{row})": -y.get((row, column), 0 * s) for row in ("in", "o1", "g", "sink")}
+    if share:
+        # M11b with its gate node gb solved by hand, gb behind r_gb to vb11
+        a, b, c = 1 / share["r_gb"], share["c_gb"], share["c_gbg"]
+        gate_o1 = b * s / (a + (b + c) * s)
+        gate_vb11 = a / (a + (b + c) * s)
+        y["in", "o1"] = y["in", "o1"] - share["g_m11b"] * (1 - gate_o1)
+        y["in", "vb11"] = share["g_m11b"] * gate_vb11
+        y["o1", "o1"] = y["o1", "o1"] + (share["g_m11b"] + b * s) * (1 - gate_o1)
+        y["o1", "vb11"] = -(share["g_m11b"] + b * s) * gate_vb11
+        y["vb11", "o1"] = -a * gate_o1
+        y["vb11", "vb11"] = y["vb11", "vb11"] + a * (1 - gate_vb11)
+    ports = ("in", "o1", "g", "vb11", "sink")
+    for column in ports:
+        vectors = {f"i(v{row})": -y.get((row, column), 0 * s) for row in ports}
         _write_complex(folder / f"y_{column}.txt", freq, vectors)
 
 
 STAGE = {
-    "g_m2": 0.61e-3, "g_m11": 0.43e-3, "g_ds11": 20e-6, "g_o1": 25e-6, "g_in": 1e-6, "r_g": 3.6e3,
-    "g_m1": 0.17e-3, "c_in": 35e-15, "c_o1": 100e-15, "c_g": 57e-15, "c_sink": 60e-15,
-    "c_in_o1": 14e-15, "c_o1_in": 23e-15, "c_o1_g": 14e-15, "c_g_o1": 19e-15, "c_in_g": 6e-15, "c_g_in": 1e-15,
+    "g_m2": 0.61e-3, "g_m11": 0.43e-3, "g_ds11": 20e-6, "g_o1": 25e-6, "g_in": 1e-6, "g_m10": 0.27e-3,
+    "g_g": 3e-6, "g_vb11": 0.66e-3, "g_m1": 0.17e-3, "c_in": 35e-15, "c_o1": 100e-15, "c_g": 57e-15,
+    "c_vb11": 15e-12, "c_sink": 60e-15, "c_in_o1": 14e-15, "c_o1_in": 23e-15, "c_o1_g": 14e-15,
+    "c_g_o1": 19e-15, "c_in_g": 6e-15, "c_g_in": 1e-15, "c_g_vb11": 9e-15, "c_vb11_g": 11e-15,
 }
 
 
@@ -203,8 +249,8 @@ def test_share_extraction_known_answer(tmp_path):
     for name, value in share.items():
         assert found[name] == pytest.approx(value, rel=1e-3), name
     stage = model_bench.input_stage(low, found)
-    assert stage["g_m11"] == pytest.approx(STAGE["g_m11"], rel=1e-6)
-    assert stage["c_o1"] == pytest.approx(STAGE["c_o1"], rel=1e-3)
+    for name, value in STAGE.items():
+        assert stage[name] == pytest.approx(value, rel=1e-3, abs=1e-18), name
 
 
 def test_share_extraction_without_a_share_fails(tmp_path):
@@ -243,3 +289,116 @@ def test_read_print_fails_on_garble(tmp_path):
     path.write_text("v(in) = 9.1e-01\n")
     with pytest.raises(model_bench.BenchError, match="no v\\(out\\)"):
         model_bench.read_print(path, ["v(in)", "v(out)"])
+
+
+def _write_real(path, freq, vectors):
+    rows = ["frequency " + " ".join(vectors)]
+    for k, f in enumerate(freq):
+        rows.append(f"{f:.12e} " + " ".join(f"{v[k]:.12e}" for v in vectors.values()))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_postamp_extraction_known_answer(tmp_path):
+    a0, f_a, g_out, c_out, c_load, c_o1 = -0.88, 7e9, 0.93e-3, 42e-15, 100e-15, 27e-15
+    freq = np.logspace(5, 10, 101)
+    s = 2j * math.pi * freq
+    gain = a0 / (1 + s / (2 * math.pi * f_a)) * g_out / (g_out + (c_out + c_load) * s)
+    _write_complex(tmp_path / "gain.txt", freq, {"v(out)": gain, "i(vo1)": -c_o1 * s})
+    _write_complex(tmp_path / "output.txt", freq, {"v(out)": 1 / (g_out + (c_out + c_load) * s)})
+    found = model_bench.postamp(tmp_path, c_load)
+    expected = {"a0": a0, "f_a": f_a, "g_out": g_out, "c_out": c_out, "c_o1": c_o1}
+    for name, value in expected.items():
+        assert found[name] == pytest.approx(value, rel=1e-3), name
+
+
+def test_postamp_without_room_for_node_a_fails(tmp_path):
+    # a follower pole alone leaves node a nothing, which must not become an infinite f_a
+    freq = np.logspace(5, 10, 101)
+    s = 2j * math.pi * freq
+    gain = -0.88 * 0.93e-3 / (0.93e-3 + 142e-15 * s)
+    _write_complex(tmp_path / "gain.txt", freq, {"v(out)": gain, "i(vo1)": -27e-15 * s})
+    _write_complex(tmp_path / "output.txt", freq, {"v(out)": 1 / (0.93e-3 + 142e-15 * s)})
+    with pytest.raises(model_bench.BenchError, match="no pole for node a"):
+        model_bench.postamp(tmp_path, 100e-15)
+
+
+def test_servo_extraction_known_answer(tmp_path):
+    g_s, f_s, g_sink, c_i, r_in, c_in = 4.2e-6, 4e6, 1e-8, 4.95e-12, 2e5, 33e-15
+    freq = np.logspace(3, 10, 141)
+    s = 2j * math.pi * freq
+    transfer = g_s / (1 + s / (2 * math.pi * f_s))
+    load = c_in * s / (1 + r_in * c_in * s)
+    _write_complex(tmp_path / "y_inn.txt", freq, {"i(vsink)": -transfer, "i(vinn)": -load})
+    _write_complex(tmp_path / "y_sink.txt", freq, {"i(vsink)": -(g_sink + c_i * s), "i(vinn)": 0 * s})
+    found = model_bench.servo(tmp_path)
+    expected = {"g_s": g_s, "f_s": f_s, "g_sink": g_sink, "c_i": c_i, "r_in": r_in, "c_in": c_in}
+    for name, value in expected.items():
+        assert found[name] == pytest.approx(value, rel=1e-3), name
+
+
+def test_noise_separates_devices_between_ports(tmp_path):
+    freq = np.logspace(5, 10, 101)
+    one = np.ones_like(freq)
+    parts = {"in": 1e-24, "o1": 4e-24, "m11": 2e-24, "g": 3e-24, "m10": 5e-24, "vb11": 7e-24}
+    spectra = {
+        "n_in.txt": parts["in"] + parts["m11"], "n_o1.txt": parts["o1"] + parts["m11"],
+        "n_sum.txt": parts["in"] + parts["o1"], "n_g.txt": parts["g"] + parts["m10"],
+        "n_vb11.txt": parts["vb11"] + parts["m10"], "n_gate.txt": parts["g"] + parts["vb11"],
+        "n_sink.txt": 6e-30, "n_inn.txt": 8e-26, "n_out.txt": 9e-16,
+    }
+    for name, power in spectra.items():
+        _write_real(tmp_path / name, freq, {"onoise_spectrum": np.sqrt(power) * one})
+    found = model_bench.noise(tmp_path, tmp_path, tmp_path)
+    for name, value in parts.items():
+        np.testing.assert_allclose(found[name], value, rtol=1e-9, err_msg=name)
+    np.testing.assert_allclose(found["postamp"], 9e-16, rtol=1e-9)
+
+    # a sum larger than both ports together means the ports correlate the other way
+    _write_real(tmp_path / "n_sum.txt", freq, {"onoise_spectrum": np.sqrt(20e-24) * one})
+    with pytest.raises(model_bench.BenchError, match="wrong sign for M11"):
+        model_bench.noise(tmp_path, tmp_path, tmp_path)
+
+
+def _held(tmp_path, vin=9.14e-9, vo1=0.0, vg=0.0, vvb11=0.0, sink=0.0, out=1.4346):
+    (tmp_path / "input").mkdir(exist_ok=True)
+    (tmp_path / "postamp").mkdir(exist_ok=True)
+    (tmp_path / "servo").mkdir(exist_ok=True)
+    (tmp_path / "input" / "held.txt").write_text(
+        f"i(vin) = {vin}\ni(vo1) = {vo1}\ni(vg) = {vg}\ni(vvb11) = {vvb11}\n")
+    (tmp_path / "postamp" / "held.txt").write_text(f"v(out) = {out}\n")
+    (tmp_path / "servo" / "held.txt").write_text(f"i(vsink) = {sink}\n")
+    return {name: tmp_path / name for name in ("input", "postamp", "servo")}
+
+
+def test_held_operating_point_is_checked(tmp_path):
+    op = {"v(in)": 0.914, "v(out)": 1.4346}
+    model_bench._check_held(_held(tmp_path), op, 0.0, 100e6)
+    model_bench._check_held(_held(tmp_path, vin=9.14e-9 - 20e-6), op, 20e-6, 100e6)
+    for change, message in ((dict(vo1=2e-6), "at o1"), (dict(vvb11=-1e-6), "at vb11"),
+                            (dict(vin=9.14e-9 + 20e-6), "at in"), (dict(sink=1e-6), "servo draws"),
+                            (dict(out=1.40), "post-amplifier gives")):
+        with pytest.raises(model_bench.BenchError, match=message):
+            model_bench._check_held(_held(tmp_path, **change), op, 20e-6 if "vin" in change else 0.0, 100e6)
+
+
+class _Stub:
+    def __init__(self, bandwidth):
+        self.bandwidth = bandwidth
+
+    def figures(self):
+        return {"bw_mhz": self.bandwidth, "gain_dbohm": 65.0, "peak_db": 0.5, "noise_na": 110.0}
+
+    def ambient_shift(self):
+        return 2e-4
+
+
+def test_compare_takes_the_high_range(monkeypatch):
+    monkeypatch.setattr(model_bench.snr, "snr_db", lambda channel, seed: type(
+        "Result", (), {"snr_db": 25.0, "peak": 4e-3, "rms": 2.3e-4, "rms_analytic": 2.3e-4})())
+    transistors = {"bw_hi_mhz": 400.0, "bw_lo_mhz": 600.0, "zt_hi_dbohm": 65.0, "zt_lo_dbohm": 54.0,
+                   "peak_hi_db": 0.4, "peak_lo_db": 0.0, "in_hi_narms": 115.0,
+                   "shift_hi_mv": 0.2, "shift_lo_mv": 0.2}
+    figures = dict(model_bench.compare({"hi": _Stub(440.0), "lo": _Stub(500.0), "hi_amb20": None}, transistors))
+    assert figures["bw_err_pct"] == pytest.approx(10.0)
+    figures = dict(model_bench.compare({"hi": _Stub(360.0), "lo": _Stub(700.0), "hi_amb20": None}, transistors))
+    assert figures["bw_err_pct"] == pytest.approx(-10.0)

@@ -1,4 +1,4 @@
-AGOR model, input stage and bias with in, o1 and g held
+AGOR model, input stage and bias with in, o1, g and vb11 held
 .include "case.sp"
 .include "op.sp"
 
@@ -10,6 +10,7 @@ vrng range 0 dc {rng*vdd}
 vin in 0 dc {v_in} ac 0
 vo1 o1 0 dc {v_o1} ac 0
 vg g 0 dc {v_g} ac 0
+vvb11 vb11 0 dc {v_vb11} ac 0
 vsink sink 0 dc {v_sink} ac 0
 vibs ibs 0 dc {v_ibs}
 xinput in in o1 range sink vb11 g pb nb vdd 0 agor_input
@@ -19,7 +20,9 @@ xbias iref vb11 g o1ref vshare pb nb ibs inr inr vdd 0 agor_bias
 hin nin 0 vin 1
 ho1 no1 0 vo1 1
 hg ng 0 vg 1
+hvb11 nvb11 0 vvb11 1
 hsum nsum 0 poly(2) vin vo1 0 1 1
+hgate ngate 0 poly(2) vg vvb11 0 1 1
 
 * reference for .noise, which needs an input source
 vnref nref 0 dc 0 ac 1
@@ -30,22 +33,26 @@ set numdgt=12
 set wr_singlescale
 set wr_vecnames
 op
-print i(vin) i(vo1) i(vg) > held.txt
+print i(vin) i(vo1) i(vg) i(vvb11) > held.txt
 alter @vin[acmag] = 1
 ac dec 20 1e5 1e10
-wrdata y_in.txt i(vin) i(vo1) i(vg) i(vsink)
+wrdata y_in.txt i(vin) i(vo1) i(vg) i(vvb11) i(vsink)
 alter @vin[acmag] = 0
 alter @vo1[acmag] = 1
 ac dec 20 1e5 1e10
-wrdata y_o1.txt i(vin) i(vo1) i(vg) i(vsink)
+wrdata y_o1.txt i(vin) i(vo1) i(vg) i(vvb11) i(vsink)
 alter @vo1[acmag] = 0
 alter @vg[acmag] = 1
 ac dec 20 1e5 1e10
-wrdata y_g.txt i(vin) i(vo1) i(vg) i(vsink)
+wrdata y_g.txt i(vin) i(vo1) i(vg) i(vvb11) i(vsink)
 alter @vg[acmag] = 0
+alter @vvb11[acmag] = 1
+ac dec 20 1e5 1e10
+wrdata y_vb11.txt i(vin) i(vo1) i(vg) i(vvb11) i(vsink)
+alter @vvb11[acmag] = 0
 alter @vsink[acmag] = 1
 ac dec 20 1e5 1e10
-wrdata y_sink.txt i(vin) i(vo1) i(vg) i(vsink)
+wrdata y_sink.txt i(vin) i(vo1) i(vg) i(vvb11) i(vsink)
 noise v(nin) vnref dec 20 1e5 1e10
 setplot previous
 wrdata n_in.txt onoise_spectrum
@@ -55,8 +62,14 @@ wrdata n_o1.txt onoise_spectrum
 noise v(ng) vnref dec 20 1e5 1e10
 setplot previous
 wrdata n_g.txt onoise_spectrum
+noise v(nvb11) vnref dec 20 1e5 1e10
+setplot previous
+wrdata n_vb11.txt onoise_spectrum
 noise v(nsum) vnref dec 20 1e5 1e10
 setplot previous
 wrdata n_sum.txt onoise_spectrum
+noise v(ngate) vnref dec 20 1e5 1e10
+setplot previous
+wrdata n_gate.txt onoise_spectrum
 .endc
 .end

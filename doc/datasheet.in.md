@@ -84,16 +84,17 @@ These figures come from the datasheet decks (benches/datasheet/), run at the fiv
 ### Model
 
 agor/model.py is the channel's small-signal model.  The input stage is written as the nodal
-equations of in, o1 and g (and the share's gate gb in the low range), with M2's and M11's
-transconductances, the output conductances, R_G, C_G and the other charge terms of the three
-nodes.  The post-amplifier is its low-frequency gain with the pole of node a and the
-follower's pole into the load, and the servo is its transconductance, output conductance and
-C_I.  Every parameter is read by the model bench (`signoff sim signoff/agor.toml model`) from
-runs of the blocks at the same corner, on the same netlists: the input stage and its bias with
-in, o1 and g held at the closed loop's operating point, the post-amplifier with o1 held, and
-the servo with its inputs and sink held.  Noise enters as the short-circuit noise currents of
-those held ports, M11's channel noise as the part of the in and o1 port noise that cancels in
-their sum.  The model has no fitted factor.
+equations of in, o1, g and vb11 (and the share's gate gb in the low range), with M2's and M11's
+transconductances, the output conductances, M10's diode between vb11 and g, C_G and the other
+charge terms of the nodes, and vb11 with the shunt reference's conductance and 15 pF.  The
+post-amplifier is its low-frequency gain with the pole of node a and the follower's pole into
+the load, and the servo is its transconductance, output conductance and C_I.  Every parameter
+is read by the model bench (`signoff sim signoff/agor.toml model`) from runs of the blocks at
+the same corner, on the same netlists: the input stage and its bias with in, o1, g and vb11
+held at the closed loop's operating point, the post-amplifier with o1 held, and the servo with
+its inputs and sink held.  Noise enters as the short-circuit noise currents of those held
+ports, and the channel noise of M11 (and of M10) as the part of the in and o1 (g and vb11) port
+noise that cancels in their sum.  The model has no fitted factor.
 
 Each cell gives the model's figure and then the transistors' figure from the ac, noise and
 ambient decks run by the same command on the same netlists.  The SNR row puts a 2 uA pulse
@@ -104,10 +105,12 @@ filtered pulse's peak over the rms of the filtered noise record.
 
 <!-- table: model -->
 
-The model's high-range bandwidth lies 3 % to 5 % above the transistors', and its low-range
-bandwidth about 10 % above them.  Both come from the branches behind the range switches (M9b's
-drain switch, M11b's parked gate), whose losses grow with frequency and which the model's
-constant conductances and capacitances do not hold.
+The model's bandwidth lies 4 % to 5 % above the transistors' in the high range and 3 % to
+5 % above them in the low range.  The difference comes from the branches behind the range
+switches (M9b's drain switch, M11b's parked gate), whose losses grow with frequency and which
+the model's constant conductances and capacitances do not hold.  Gain, peaking and noise agree
+to within 0.05 dB, 0.06 dB and 0.4 % in the high range.  The model has no large-signal
+behaviour, so it says nothing about compression or overload.
 
 ## Typical curves
 
@@ -159,8 +162,8 @@ The channel is specified with 200 fF at in.  The input node's own capacitance an
 photodiode's set the loop's dominant pole, so a larger photodiode costs bandwidth while the
 loop stays damped.  The curve above comes from the model at the five corners, with only the
 photodiode capacitance changed (`make model-runs`, then `make model-plots`, which also prints
-the crossings).  In the model the high range keeps 150 MHz up to 660 fF and the low range
-300 MHz up to 320 fF at the worst corner (ss_hot).  The model reads a few percent above the
+the crossings).  In the model the high range keeps 150 MHz up to 650 fF and the low range
+300 MHz up to 310 fF at the worst corner (ss_hot).  The model reads a few percent above the
 transistors at 200 fF, so treat these as upper bounds and simulate the chosen photodiode on
 the transistors.
 
