@@ -59,13 +59,13 @@ def test_two_pole_known_answer():
     q = math.sqrt(g_m11 * g_m2 * c_in * c_o1) / (c_in * g_m11)
     x = 1 - 1 / (2 * q * q)
     f3 = omega / (2 * math.pi) * math.sqrt(x + math.sqrt(x * x + 1))
-    assert figures["bw_mhz"] == pytest.approx(f3 / 1e6, rel=0.005)
+    assert figures["bw_mhz"] == pytest.approx(f3 / 1e6, rel=0.005, abs=0)
 
 
 def test_active_inductor_ends():
     stage = _channel(input__c_g_o1=20e-15).input
-    assert abs(stage.active_inductor(np.array([0j]))[0]) == pytest.approx(1 / 0.45e-3)
-    assert abs(stage.active_inductor(np.array([2j * math.pi * 1e15]))[0]) == pytest.approx(3.5e3, rel=1e-3)
+    assert abs(stage.active_inductor(np.array([0j]))[0]) == pytest.approx(1 / 0.45e-3, rel=1e-9, abs=0)
+    assert abs(stage.active_inductor(np.array([2j * math.pi * 1e15]))[0]) == pytest.approx(3.5e3, rel=1e-3, abs=0)
 
 
 def test_active_inductor_in_the_loop():
@@ -87,6 +87,18 @@ def test_active_inductor_in_the_loop():
     np.testing.assert_allclose(1 / into_o1, channel.input.active_inductor(s), rtol=1e-9)
 
 
+def test_vb11_in_series_with_the_gate_network():
+    # vb11 behind 1/g_vb11 adds to M10's diode resistance at g, so R_G reads 20k + 5k
+    c_g = 20e-15
+    channel = _channel(input__g_m2=1e3, input__c_g_o1=c_g, input__c_o1_g=c_g, input__c_g=c_g,
+                       input__c_o1=c_g, input__g_m10=1 / 20e3, input__g_vb11=1 / 5e3, input__c_vb11=1e-30,
+                       postamp__c_o1=0.0, bench__c_route_o1=0.0, servo__c_in=1e-30)
+    freq = np.logspace(6, 9, 13)
+    s = 2j * math.pi * freq
+    expected = 0.9 * (25e3 * c_g * s + 1) / 0.45e-3
+    np.testing.assert_allclose(channel.transimpedance(freq), expected, rtol=1e-4)
+
+
 def test_servo_sets_the_low_frequency_response():
     # the integrator's finite gain A = g_s/g_sink adds g_m1 A to g_m11 at DC, and the corner
     # follows g_m1 g_s/C_I; a swapped sign would turn the high-pass into a gain
@@ -96,7 +108,7 @@ def test_servo_sets_the_low_frequency_response():
     s = 2j * math.pi * freq
     expected = 0.9 / (g_m11 + g_m1 * g_s / (g_sink + c_i * s))
     np.testing.assert_allclose(channel.transimpedance(freq), expected, rtol=2e-3)
-    assert channel.ambient_shift(20e-6) == pytest.approx(0.9 * 20e-6 / (g_m11 + g_m1 * g_s / g_sink), rel=1e-3)
+    assert channel.ambient_shift(20e-6) == pytest.approx(0.9 * 20e-6 / (g_m11 + g_m1 * g_s / g_sink), rel=1e-3, abs=0)
 
 
 def test_gate_network_lifts_the_response():
@@ -116,7 +128,7 @@ def test_noise_of_one_source_refers_to_the_input():
     freq = np.array([1e6, 1e7, 1e8])
     resistor = 4 * model.BOLTZMANN * 300.15 / 1e15
     np.testing.assert_allclose(channel.input_noise(freq), 4e-24 + resistor, rtol=1e-6)
-    assert channel.figures()["noise_na"] == pytest.approx(2e-12 * math.sqrt(149e6) * 1e9, rel=1e-3)
+    assert channel.figures()["noise_na"] == pytest.approx(2e-12 * math.sqrt(149e6) * 1e9, rel=1e-3, abs=0)
 
 
 def test_m11_noise_enters_between_o1_and_in():
@@ -129,7 +141,7 @@ def test_m11_noise_enters_between_o1_and_in():
     freq = np.array([1e6])
     to_out = channel._to_out(freq)
     expected = abs(to_out[0, 0] - to_out[0, 1]) ** 2 * 1e-24
-    assert channel.output_noise(freq)[0] == pytest.approx(expected, rel=1e-9)
+    assert channel.output_noise(freq)[0] == pytest.approx(expected, rel=1e-9, abs=0)
     assert expected > 0
 
 
@@ -234,7 +246,7 @@ def test_input_stage_extraction_known_answer(tmp_path):
     _held_stage(tmp_path, STAGE)
     extracted = model_bench.input_stage(tmp_path)
     for name, value in STAGE.items():
-        assert extracted[name] == pytest.approx(value, rel=1e-6), name
+        assert extracted[name] == pytest.approx(value, rel=1e-6, abs=0), name
     assert extracted["g_m11b"] == 0
 
 
@@ -247,10 +259,10 @@ def test_share_extraction_known_answer(tmp_path):
     _held_stage(low, STAGE, share)
     found = model_bench.share_parameters(low, high)
     for name, value in share.items():
-        assert found[name] == pytest.approx(value, rel=1e-3), name
+        assert found[name] == pytest.approx(value, rel=1e-3, abs=0), name
     stage = model_bench.input_stage(low, found)
     for name, value in STAGE.items():
-        assert stage[name] == pytest.approx(value, rel=1e-3, abs=1e-18), name
+        assert stage[name] == pytest.approx(value, rel=1e-3, abs=0), name
 
 
 def test_share_extraction_without_a_share_fails(tmp_path):
@@ -274,9 +286,9 @@ def test_garbled_block_run_fails(tmp_path):
 
 
 def test_spice_numbers():
-    assert model_bench.spice_number("200f") == pytest.approx(200e-15)
-    assert model_bench.spice_number("100meg") == pytest.approx(1e8)
-    assert model_bench.spice_number("10K") == pytest.approx(1e4)
+    assert model_bench.spice_number("200f") == pytest.approx(200e-15, rel=1e-9, abs=0)
+    assert model_bench.spice_number("100meg") == pytest.approx(1e8, rel=1e-9, abs=0)
+    assert model_bench.spice_number("10K") == pytest.approx(1e4, rel=1e-9, abs=0)
     with pytest.raises(model_bench.BenchError):
         model_bench.spice_number("lots")
 
@@ -308,7 +320,7 @@ def test_postamp_extraction_known_answer(tmp_path):
     found = model_bench.postamp(tmp_path, c_load)
     expected = {"a0": a0, "f_a": f_a, "g_out": g_out, "c_out": c_out, "c_o1": c_o1}
     for name, value in expected.items():
-        assert found[name] == pytest.approx(value, rel=1e-3), name
+        assert found[name] == pytest.approx(value, rel=1e-3, abs=0), name
 
 
 def test_postamp_without_room_for_node_a_fails(tmp_path):
@@ -333,7 +345,7 @@ def test_servo_extraction_known_answer(tmp_path):
     found = model_bench.servo(tmp_path)
     expected = {"g_s": g_s, "f_s": f_s, "g_sink": g_sink, "c_i": c_i, "r_in": r_in, "c_in": c_in}
     for name, value in expected.items():
-        assert found[name] == pytest.approx(value, rel=1e-3), name
+        assert found[name] == pytest.approx(value, rel=1e-3, abs=0), name
 
 
 def test_noise_separates_devices_between_ports(tmp_path):
@@ -399,6 +411,30 @@ def test_compare_takes_the_high_range(monkeypatch):
                    "peak_hi_db": 0.4, "peak_lo_db": 0.0, "in_hi_narms": 115.0,
                    "shift_hi_mv": 0.2, "shift_lo_mv": 0.2}
     figures = dict(model_bench.compare({"hi": _Stub(440.0), "lo": _Stub(500.0), "hi_amb20": None}, transistors))
-    assert figures["bw_err_pct"] == pytest.approx(10.0)
+    assert figures["bw_err_pct"] == pytest.approx(10.0, rel=1e-9, abs=0)
     figures = dict(model_bench.compare({"hi": _Stub(360.0), "lo": _Stub(700.0), "hi_amb20": None}, transistors))
-    assert figures["bw_err_pct"] == pytest.approx(-10.0)
+    assert figures["bw_err_pct"] == pytest.approx(-10.0, rel=1e-9, abs=0)
+
+
+def test_m10_noise_enters_between_vb11_and_g():
+    # with in held by a large g_m2, M10's noise reaches out as a0/g_m10 whatever vb11's load;
+    # noise injected at vb11 alone would see 1/g_vb11 as well
+    raw = _case(input__g_m2=1e3, input__g_vb11=1 / 5e3, input__c_vb11=1e-30, input__g_m10=1 / 20e3)
+    for name in model.NOISE_SOURCES:
+        raw["noise"][name] = _flat(0.0)
+    raw["noise"]["m10"] = _flat(1e-24)
+    channel = model.channel_from_raw("hi", raw)
+    assert channel.output_noise(np.array([1e6]))[0] == pytest.approx((0.9 * 20e3) ** 2 * 1e-24, rel=1e-3, abs=0)
+
+
+def test_postamp_poles():
+    # node a's pole and the follower's pole into its load, each at its own frequency
+    postamp = model.PostAmp(a0=-0.9, f_a=5e9, g_out=1e-3, c_out=59.15e-15, c_o1=20e-15)
+    follower_hz = 1e-3 / (2 * math.pi * 159.15e-15)
+    s = 2j * math.pi * np.array([1e3, 5e9, follower_hz])
+    gain = postamp.gain(s, 100e-15)
+    assert gain[0] == pytest.approx(-0.9, rel=1e-5, abs=0)
+    expected = -0.9 / (1 + 1j) / (1 + 1j * 5e9 / follower_hz)
+    assert gain[1] == pytest.approx(expected, rel=1e-6, abs=0)
+    expected = -0.9 / (1 + 1j * follower_hz / 5e9) / (1 + 1j)
+    assert gain[2] == pytest.approx(expected, rel=1e-6, abs=0)
