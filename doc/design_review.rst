@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed twice before any design work (findings 1 to 11, then cases S1 and S2),
-and the first cut was reviewed once more at its corners and at the crossings outside them
-(findings R1 to R5).  The table gives each failing case as it was found, its severity, the
+the first cut was reviewed once more at its corners and at the crossings outside them
+(findings R1 to R5), and the small-signal model with its bench was reviewed once by a reviewer
+who had not written it (findings M1 to M7).  The table gives each failing case as it was found, its severity, the
 fix as built, and the run that covers it with its result.
 
 "signoff run" is ``signoff run signoff/agor.toml`` over the five corners, as CI runs it, on
@@ -174,3 +175,57 @@ of the first cut, on the schematic with estimated wire loads, kept for what it s
      - pytest: a three-pole loop with its first pole at 100 Hz swept from 100 kHz against
        its closed form, the same loop negated (must fail), and a response with one exact
        zero.  Passed.
+   * - M1
+     - In the low range the model's g_m11 was read at 1 MHz with g held, where vb11 still
+       moves and carries the drive through M10b into the share: 757 uS against 427 uS with
+       vb11 held, and g_ds11 came out at -308 uS (tt, model bench).
+     - medium
+     - vb11 is held as a port in the input deck and is a node of the model, with M10 between
+       vb11 and g and the share's gate behind M10b.  Negative conductances are refused when
+       the parameters are read.
+     - ``make model-runs`` at the five corners: low-range bandwidth 2.7 % to 4.5 % above the
+       transistors (it was 8 % to 12 %).  pytest: negative g_ds11 and g_o1 must fail.  Met.
+   * - M2
+     - R_G read at 500 MHz left the model's noise density at 1 MHz at 0.80 of .noise and the
+       high-range noise at 115.0 nA against 118.9 nA (tt).
+     - medium
+     - Same fix as M1: the shunt reference's conductance (read at 10 MHz, above its divider's
+       corner), its 15 pF and its own noise load vb11, and M10's channel noise is separated
+       from the g and vb11 port noise like M11's.
+     - ``make model-runs``: noise_hi 114.5 nA to 125.5 nA against 114.2 nA to 125.2 nA on the
+       transistors, at most 0.4 % apart; doc/model_noise_tt.png.  Met.
+   * - M3
+     - 16 of 21 single mutations of the model and its extraction (signs of M11's g_m and of
+       the servo, factors of 2 on noise terms, c_i, a0, g_s, the held-point check switched
+       off, bw_err taken from the low range) passed every test and the locked rows.  Small
+       quantities were compared with pytest.approx's default absolute tolerance of 1e-12.
+     - high
+     - Known-answer tests for the gate network in the loop, vb11 in series with it, the
+       servo's low-frequency response, M10's and M11's noise paths, the post-amplifier's
+       poles, and each extraction step (input stage, share, post-amplifier, servo, noise,
+       held operating point, comparison); no absolute tolerance on small quantities.
+     - pytest tests/test_model.py (38 cases).  A set of 15 mutations, the survivors above
+       among them, was rerun by a scratch script against the new tests: every one failed.
+   * - M4
+     - The servo's held operating point was written but never read.
+     - low
+     - The held check includes i(vsink) of the servo deck.
+     - pytest: a servo drawing 1 uA at sink must fail.  Passed.
+   * - M5
+     - The servo's input resistor and gate capacitance read 36.5 kOhm and 4.2 fF at 500 MHz,
+       not the 200 kOhm and about 33 fF that their names say.
+     - low
+     - Read at 10 MHz, below their corner.
+     - pytest: servo extraction from a 200 kOhm, 33 fF input.  Passed.
+   * - M6
+     - The planted model fault claimed about 1 dB; it moves gain_hi by 1.6 dB and fails only at
+       ff_cold.
+     - low
+     - The patch's text says 1.6 dB.  The row is judged at every corner, and ff_cold is where
+       it fails (62.4 dBohm in the model and on the ac deck).
+     - signoff run: faults check.  Passed.
+   * - M7
+     - ``make datasheet`` needs runs and plots that were not yet in the repository.
+     - low
+     - doc/datasheet_runs.csv and the curves are committed with the generator that wrote them.
+     - ``make datasheet`` from the committed files.  Passed.
