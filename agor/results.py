@@ -7,6 +7,13 @@ from agor.table import netlist_label, rows
 # prints the README's results table from a whole signoff run; the rows of the locked limits only
 
 
+def source(spec, netlist):
+    # a model row's figure is the model's, fed by block runs on the same netlists
+    if spec["figure"].startswith("model."):
+        return f"model, from block runs on the {netlist} core"
+    return f"transistors, {netlist} core"
+
+
 def limit_text(spec):
     parts = []
     if "min" in spec:
@@ -30,7 +37,7 @@ def main(argv=None):
     for spec in specs:
         runs = found.get(spec["name"])
         if not runs:
-            print(f"| {spec['name']} | {limit_text(spec)} | not measured | |")
+            print(f"| {spec['name']} | {limit_text(spec)} | not measured | | |")
             continue
         typical = [value for where, value, _ in runs if where == "tt"]
         low, high = spec.get("min"), spec.get("max")
@@ -42,7 +49,7 @@ def main(argv=None):
         where, value, netlist = max(runs, key=excess)
         netlist = label or netlist
         shown = f"{typical[0]:.4g}" if typical else "(samples only)"
-        print(f"| {spec['name']} | {limit_text(spec)} | {shown} | {value:.4g} at {where} ({netlist}) |")
+        print(f"| {spec['name']} | {limit_text(spec)} | {shown} | {value:.4g} at {where} | {source(spec, netlist)} |")
 
 
 if __name__ == "__main__":

@@ -138,6 +138,13 @@ def test_results_label_follows_drawn_cells(tmp_path):
     assert table.netlist_label(plain) is None
 
 
+def test_results_source_names_the_model():
+    from agor import results
+
+    assert results.source({"figure": "model.bw_err_pct"}, "extracted").startswith("model,")
+    assert results.source({"figure": "ac.zt_hi_dbohm"}, "extracted") == "transistors, extracted core"
+
+
 # headroom record
 
 def test_headroom_reads_the_summary_line(tmp_path):

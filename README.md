@@ -26,39 +26,44 @@ pfet_01v8, cap_mim_m3_1 and the kit's poly resistors, and has no logic.
                        (holds o1 at the replica's o1)
 ```
 
+The channel's user-facing reference is its datasheet, doc/datasheet.md.  A small-signal model
+fed from block runs at each corner (agor/model.py) follows the transistors within 5 % in
+bandwidth and carries the long pulse-train records.
+
 ## Results
 
-Rows marked "extracted" simulate agor_input and agor_postamp from their extracted layouts
-(Magic, capacitance only) with agor_servo and agor_bias on their schematics.  signoff's own
-table calls such a run "schematic", since two blocks are not drawn.  Every figure below comes
-from one run of `signoff run signoff/agor.toml` on 2026-12-21 over the five corners of the
-specification (tt, ss_cold, ss_hot, ff_cold, ff_hot), and the table was printed from it by
-`python3 -m agor.results`.  The last column gives the worst corner, or the worst mismatch
-sample where a row samples mismatch.
+Every figure below comes from one run of `signoff run signoff/agor.toml` on 2026-12-22 over the
+five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot), and the table was
+printed from it by `python3 -m agor.results`.  "extracted core" means that agor_input and
+agor_postamp are simulated from their extracted layouts (Magic, capacitance only) with
+agor_servo and agor_bias on their schematics; signoff's own table calls such a run
+"schematic", since two blocks are not drawn.  The model rows are figures of the small-signal
+model, whose parameters the model bench reads from block runs on the same netlists at the same
+corner.  The worst column gives the worst corner, or the worst mismatch sample where a row
+samples mismatch.
 
-| row | limit | tt | worst, corner |
-|---|---|---|---|
-| gain_hi | >= 63.5 and <= 68.5 dBohm | 65.61 | 63.99 at ff_cold (extracted) |
-| bw_hi | >= 150 MHz | 476.9 | 402.6 at ss_hot (extracted) |
-| bw_lo | >= 300 MHz | 521.7 | 452.4 at ss_hot (extracted) |
-| peak_hi | <= 1.5 dB | 0.7916 | 0.8365 at ff_hot (extracted) |
-| peak_lo | <= 1.5 dB | 0.02949 | 0.05433 at ss_hot (extracted) |
-| noise_hi | <= 150 nA rms | 118.9 | 125.2 at ff_hot (extracted) |
-| shift_hi | >= -20 and <= 20 mV | (samples only) | 1.273 at ss_hot sample 24 (extracted) |
-| shift_lo | >= -20 and <= 20 mV | (samples only) | 0.333 at ss_hot sample 25 (extracted) |
-| idd_lo | <= 2.5 mA | 1.426 | 1.426 at tt (extracted) |
-| tia_pm_hi | >= 45 deg | 54.02 | 53.67 at ff_hot (extracted) |
-| tia_pm_lo | >= 45 deg | 68.99 | 68.15 at ss_hot (extracted) |
-| servo_pm_hi | >= 60 deg | 89.68 | 89.62 at ff_cold (extracted) |
-| servo_pm_lo | >= 60 deg | 91.27 | 91.27 at tt (extracted) |
-| main_tt | <= 1 dB | 0.1731 | 0.1731 at tt (extracted) |
-| main | <= 2.5 dB | 0.1731 | 1.85 at ff_cold (extracted) |
-| startup | <= 200 us | 38.42 | 47.53 at ss_hot (extracted) |
-| model_bw | >= -15 and <= 15 % | not measured | |
-| model_snr | >= 20 dB | not measured | |
+| row | limit | tt | worst | from |
+|---|---|---|---|---|
+| gain_hi | >= 63.5 and <= 68.5 dBohm | 65.61 | 63.99 at ff_cold | transistors, extracted core |
+| bw_hi | >= 150 MHz | 476.9 | 402.6 at ss_hot | transistors, extracted core |
+| bw_lo | >= 300 MHz | 521.7 | 452.4 at ss_hot | transistors, extracted core |
+| peak_hi | <= 1.5 dB | 0.7916 | 0.8365 at ff_hot | transistors, extracted core |
+| peak_lo | <= 1.5 dB | 0.02949 | 0.05433 at ss_hot | transistors, extracted core |
+| noise_hi | <= 150 nA rms | 118.9 | 125.2 at ff_hot | transistors, extracted core |
+| shift_hi | >= -20 and <= 20 mV | (samples only) | 1.273 at ss_hot sample 24 | transistors, extracted core |
+| shift_lo | >= -20 and <= 20 mV | (samples only) | 0.333 at ss_hot sample 25 | transistors, extracted core |
+| idd_lo | <= 2.5 mA | 1.426 | 1.426 at tt | transistors, extracted core |
+| tia_pm_hi | >= 45 deg | 54.02 | 53.67 at ff_hot | transistors, extracted core |
+| tia_pm_lo | >= 45 deg | 68.99 | 68.15 at ss_hot | transistors, extracted core |
+| servo_pm_hi | >= 60 deg | 89.68 | 89.62 at ff_cold | transistors, extracted core |
+| servo_pm_lo | >= 60 deg | 91.27 | 91.27 at tt | transistors, extracted core |
+| main_tt | <= 1 dB | 0.1731 | 0.1731 at tt | transistors, extracted core |
+| main | <= 2.5 dB | 0.1731 | 1.85 at ff_cold | transistors, extracted core |
+| startup | <= 200 us | 38.42 | 47.53 at ss_hot | transistors, extracted core |
+| model_bw | >= -15 and <= 15 % | 4.502 | 4.71 at ff_hot | model, from block runs on the extracted core |
+| model_snr | >= 20 dB | 24.93 | 24.49 at ff_hot | model, from block runs on the extracted core |
 
-The model rows (model_bw, and the stretch row model_snr) have no bench yet.  The project's own
-rows in the same run:
+The project's own rows in the same run:
 
 | row | limit | worst, corner |
 |---|---|---|
@@ -70,11 +75,14 @@ rows in the same run:
 | main_vdd | <= 2.5 dB at 1.71 V and 1.89 V, ss_hot and ff_cold | 2.05 at ff_cold, 1.71 V |
 | bw_hi_mismatch | >= 150 MHz | 376 at ss_hot sample 25 |
 | bw_lo_mismatch | >= 300 MHz | 393 at ss_hot sample 13 |
+| model_gain_hi | 63.5 to 68.5 dBohm, the model's gain_hi | 64.00 at ff_cold (model) |
 | gain_hi_mismatch | 63.5 to 68.5 dBohm | 62.65 at ff_cold sample 13, missed (signoff/pending) |
 
-Every locked row that has a bench is met at every corner on the extracted core.
+Every locked row is met at every corner, on the extracted core or in the model fed from it.
 gain_hi_mismatch misses in 10 of 150 samples, because I11 follows the threshold mismatch of
-M11 against the replica's M11r; it stays in `signoff/pending` with its figure.
+M11 against the replica's M11r; it stays in `signoff/pending` with its figure.  The
+datasheet, doc/datasheet.md, gives every row with its minimum, typical and maximum, the
+figures a user needs beyond them, and the curves.
 
 ![AC transimpedance at tt](doc/ac_tt.png)
 
@@ -86,6 +94,51 @@ The three plots were drawn by `make plots` (`python3 -m agor.plots`) from the tt
 `make`, on the extracted core.  A range change reaches neither the bias lines nor vb11: going
 to the low range the output is within 1 mV of its new level in tens of nanoseconds, and on the
 return the servo puts back the small share imbalance it had taken out, which takes up to 4 us.
+
+## Model
+
+agor/model.py is the channel's small-signal model: the nodal equations of in, o1, g and vb11
+(and the share's gate in the low range) with M2's and M11's transconductances, M10's diode
+between vb11 and g, the output conductances and the charge terms of each node, the
+post-amplifier's gain with the poles of node a and of the follower into 100 fF, and the
+servo's integrator.  Its parameters have names and units and no fitted factor.  The model
+bench (`python3 -m agor.model_bench`, bench `model` in signoff/agor.toml) reads them at each
+corner from port-level runs of the blocks on the same netlists (benches/model/): the input
+stage and its bias with in, o1, g and vb11 held at the closed loop's operating point, the
+post-amplifier with o1 held, and the servo with its inputs and sink held.  Noise enters as the
+short-circuit noise currents of the held ports, and each device that sits between two held
+ports (M11, M10) as the part of their noise that cancels in the sum.  The same command runs the
+ac, noise and ambient decks on the same netlists and prints both sides.
+
+In `make model-runs` on 2026-12-22 (model / transistors, extracted core):
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| high-range bandwidth (MHz) | 498 / 477 | 537 / 516 | 421 / 403 | 584 / 559 | 461 / 440 |
+| bw_err_pct (%) | 4.5 | 4.1 | 4.5 | 4.4 | 4.7 |
+| low-range bandwidth (MHz) | 542 / 522 | 590 / 567 | 465 / 452 | 598 / 572 | 487 / 469 |
+| high-range gain (dBohm) | 65.62 / 65.61 | 64.56 / 64.55 | 66.98 / 66.96 | 64.00 / 63.99 | 66.13 / 66.12 |
+| high-range peaking (dB) | 0.82 / 0.79 | 0.85 / 0.81 | 0.76 / 0.79 | 0.81 / 0.76 | 0.86 / 0.84 |
+| high-range noise (nA rms) | 119.3 / 118.9 | 114.5 / 114.2 | 122.3 / 122.0 | 118.3 / 117.9 | 125.5 / 125.2 |
+| output shift, 20 uA ambient, high range (mV) | 0.245 / 0.222 | 0.225 / 0.202 | 0.296 / 0.269 | 0.200 / 0.180 | 0.256 / 0.232 |
+| snr_db, model only (dB) | 24.9 | 25.3 | 24.7 | 25.0 | 24.5 |
+
+The model's bandwidth reads 4 % to 5 % high in the high range and 3 % to 5 % high in the low
+range, because the branches behind the range switches lose more at high frequency than
+constant conductances and capacitances can hold (doc/notes.rst).  snr_db puts a 2 uA pulse
+(5 ns wide at half height, 1 ns edges) on 20 uA of ambient through the model in the high range
+and compares the peak with the rms of seeded noise of the model's density, with the ambient's
+shot noise, both through an ideal band-pass from 1 MHz to 150 MHz applied by FFT.
+`make pulse-train` runs trains of 2000 pulses from the noise floor up through each range with
+seeded noise at the five corners and records their height spread and SNR in
+doc/pulse_train.rst.  The model is linear and carries no compression or overload.
+
+The planted model fault (tests/faults/replica_m11r_at_m11_width.patch) draws the replica's
+M11r at M11's width, so the servo forces 40 uA into M11 instead of 32 uA.  The model's gain
+falls by about 1.6 dB with the transistors', and own row model_gain_hi fails at ff_cold
+(62.4 dBohm).
+
+![Model against transistors at tt](doc/model_ac_tt.png)
 
 ## Layout
 
@@ -153,18 +206,30 @@ On a fresh machine two commands do all set-up:
 
 `signoff sim signoff/agor.toml BENCH --corner CORNER` runs one bench at one corner while
 designing.  `.ci/run` installs what it uses and calls `make test`.  Runs made by hand, outside
-CI: `make crossings` (doc/crossings.rst), `make headroom` (doc/headroom.rst), `make plots` and
-`make picture` (the plots in this file).
+CI, each writing the file named beside it:
+
+| target | what it runs | writes |
+|---|---|---|
+| make crossings | op, ac, loop, servo and startup at the crossings | doc/crossings.rst |
+| make headroom | margins above vdsat on the schematic | doc/headroom.rst |
+| make plots, make picture | the tt runs of `make`, the GDS | doc/ac_tt.png, pulse_tt.png, range_tt.png, layout.png |
+| make model-runs | the model bench at the five corners | build/model/ |
+| make pulse-train | model-runs, then pulse trains through the model | doc/pulse_train.rst |
+| make model-plots | the model at the five corners | doc/model_ac_tt.png, model_noise_tt.png, ds_photodiode.png |
+| make datasheet-runs | the datasheet decks and the curve benches at the five corners | doc/datasheet_runs.csv |
+| make datasheet-plots | the datasheet runs | doc/ds_*.png |
+| make datasheet | the recorded runs above and a whole signoff run | doc/datasheet.md |
 
 ## Repository
 
 | path | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and agor_channel.spice |
-| benches/ | ngspice testbenches: ac, loop, noise, ambient, supply, servo, pulse, startup, range, op, the block benches input and postamp, and headroom (schematic only) |
+| benches/ | ngspice testbenches: ac, loop, noise, ambient, supply, servo, pulse, startup, range, op, the block benches input and postamp, and headroom (schematic only); benches/model/, the block decks of the model bench; benches/datasheet/, the datasheet decks |
 | layout/ | core.py, the klayout.db script of the drawn core, and picture.py |
-| agor/ | measure.py (midband, bandwidth, peaking, phase margin, pulse height, settling, noise integral), post.py (the benches' post scripts), table.py, results.py, plots.py, crossings.py, headroom.py |
+| agor/ | measure.py (midband, bandwidth, peaking, phase margin, pulse height, settling, noise integral), post.py (the benches' post scripts), table.py, results.py, plots.py, crossings.py, headroom.py; model.py (the small-signal model), model_bench.py (its command bench), snr.py and pulsetrain.py (seeded noise, pulses and the band filter), model_plots.py; datasheet.py (the datasheet generator), datasheet_runs.py, datasheet_post.py and datasheet_plots.py |
 | signoff/ | agor.toml, agor_input.toml, agor_postamp.toml, the copies of the locked limits, pending |
 | crossings/ | agor.toml, the corners outside the specification, used by hand only |
+| datasheet/ | agor.toml, the datasheet decks as benches, used by hand only |
 | tests/ | pytest; tests/cases/ (own inputs and their generator), tests/faults/ (planted faults) |
-| doc/ | design_review.rst, notes.rst, crossings.rst and headroom.rst (generated), the plots |
+| doc/ | datasheet.md (generated from datasheet.in.md), design_review.rst, notes.rst, crossings.rst, headroom.rst, pulse_train.rst and datasheet_runs.csv (generated), the plots |
