@@ -1,4 +1,4 @@
-BENCHES = ac loop noise ambient supply servo pulse startup range
+BENCHES = ac loop noise ambient supply servo pulse startup range model
 CONFIG = signoff/agor.toml
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -110,3 +110,29 @@ model-plots:
 # needs a whole signoff run of $(CONFIG), make model-runs and make datasheet-runs
 datasheet:
 	$(PYTHON) -m agor.datasheet --run build/signoff/agor --models $(MODEL_RUNS) --output doc/datasheet.md
+
+# datasheet figures and curves at the specification's corners, run by hand and never in CI, each run
+# in its own folder. A run that fails fails the target, but only after the table is written.
+DATASHEET_CONFIG = datasheet/agor.toml
+DATASHEET_CORNERS = tt ss_cold ss_hot ff_cold ff_hot
+DATASHEET_BENCHES = psrr lowcut swing overload noise_lo supply supply_hi ambient_max
+DATASHEET_CURVES = ac noise pulse range startup
+DATASHEET_RUNS = build/datasheet
+
+.PHONY: datasheet-runs datasheet-plots
+datasheet-runs: deps
+	rm -rf $(DATASHEET_RUNS)
+	@for corner in $(DATASHEET_CORNERS); do \
+	  mkdir -p $(DATASHEET_RUNS)/$$corner; \
+	  for bench in $(DATASHEET_BENCHES) $(DATASHEET_CURVES); do \
+	    echo "datasheet: $$bench at $$corner"; \
+	    $(SIGNOFF) sim $(DATASHEET_CONFIG) $$bench --corner $$corner --samples 0 --out $(DATASHEET_RUNS)/$$corner/$$bench \
+	      > $(DATASHEET_RUNS)/$$corner/$$bench.log 2>&1; \
+	    echo $$? > $(DATASHEET_RUNS)/$$corner/$$bench.status; \
+	  done; \
+	done
+	$(PYTHON) -m agor.datasheet_runs --runs $(DATASHEET_RUNS) --corners "$(DATASHEET_CORNERS)" \
+	  --benches "$(DATASHEET_BENCHES)" --curves "$(DATASHEET_CURVES)" --output doc/datasheet_runs.csv
+
+datasheet-plots:
+	$(PYTHON) -m agor.datasheet_plots --runs $(DATASHEET_RUNS) --output doc

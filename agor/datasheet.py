@@ -22,20 +22,21 @@ USER_FIGURES = (
     ("idd_hi_ma", "supply current, high range", "mA"),
     ("out_dc_hi_v", "output DC level, high range, 20 uA of ambient", "V"),
     ("out_dc_lo_v", "output DC level, low range, 20 uA of ambient", "V"),
-    ("in_1db_hi_ua", "input pulse at 1 dB compression, high range", "uA"),
-    ("in_1db_lo_ua", "input pulse at 1 dB compression, low range", "uA"),
-    ("swing_hi_mv", "output pulse swing at 1 dB compression, high range", "mV"),
-    ("swing_lo_mv", "output pulse swing at 1 dB compression, low range", "mV"),
-    ("recovery_hi_ns", "recovery after a 100 uA, 20 ns overload, high range", "ns"),
-    ("recovery_lo_ns", "recovery after a 100 uA, 20 ns overload, low range", "ns"),
+    ("idd_lo_ma", "supply current, low range", "mA"),
+    ("in_1db_hi_ua", "input pulse at which the pulse gain has moved 1 dB, high range", "uA"),
+    ("in_1db_lo_ua", "input pulse at which the pulse gain has moved 1 dB, low range", "uA"),
+    ("swing_hi_mv", "largest output pulse, high range", "mV"),
+    ("swing_lo_mv", "largest output pulse, low range", "mV"),
+    ("recovery_hi_ns", "recovery to within 2 mV after a 100 uA, 20 ns overload, high range", "ns"),
+    ("recovery_lo_ns", "recovery to within 2 mV after a 100 uA, 20 ns overload, low range", "ns"),
     ("psr_hi_1m_db", "supply to output gain at 1 MHz, high range", "dB"),
     ("psr_hi_100m_db", "supply to output gain at 100 MHz, high range", "dB"),
     ("psr_lo_1m_db", "supply to output gain at 1 MHz, low range", "dB"),
     ("psr_lo_100m_db", "supply to output gain at 100 MHz, low range", "dB"),
     ("cutoff_hi_khz", "servo's low cut-off, high range", "kHz"),
     ("cutoff_lo_khz", "servo's low cut-off, low range", "kHz"),
-    ("ambient_max_hi_ua", "largest ambient with the output within 20 mV, high range", "uA"),
-    ("ambient_max_lo_ua", "largest ambient with the output within 20 mV, low range", "uA"),
+    ("ambient_max_hi_ua", "ambient with the output still within 20 mV, high range (the sweep ends there)", "uA"),
+    ("ambient_max_lo_ua", "ambient with the output still within 20 mV, low range (the sweep ends there)", "uA"),
 )
 
 # model figures printed by the model bench, beside the transistors' own
@@ -95,6 +96,12 @@ def spread(entries):
     return number(min(values)), middle, number(max(values))
 
 
+def source_of(spec, label):
+    if spec.get("figure", "").startswith("model."):
+        return f"model, {label}"
+    return label
+
+
 def spec_table(specs, found, label, run):
     body = []
     for spec in specs:
@@ -105,7 +112,7 @@ def spec_table(specs, found, label, run):
             continue
         least, typical, greatest = spread(entries)
         body.append([spec["name"], spec.get("about", ""), least, typical, greatest, spec.get("unit", ""),
-                     limit_text(spec), label, run])
+                     limit_text(spec), source_of(spec, label), run])
     return markdown(["row", "parameter", "min", "typ", "max", "unit", "limit", "netlist", "run"], body)
 
 
@@ -145,7 +152,9 @@ def model_table(models):
                 raise DatasheetError(f"model run at {corner} printed no {name}")
             cells.append(number(figures[corner][name]))
         body.append([parameter, unit] + cells)
-    return markdown(header, body)
+    made = run_date(Path(models) / "tt" / "spec" / "model" / "tt" / "command.log")
+    caption = f"From `make model-runs` on {made}, model bench on the extracted core."
+    return caption + "\n\n" + markdown(header, body)
 
 
 def user_table(path):
@@ -169,8 +178,9 @@ def user_table(path):
         if missing:
             typical += f" (no run at {', '.join(missing)})"
         netlists = sorted({netlist for _, _, netlist, _ in entries})
-        runs = sorted({run for _, _, _, run in entries})
-        body.append([parameter, least, typical, greatest, unit, ", ".join(netlists), ", ".join(runs)])
+        decks = sorted({Path(run).name for _, _, _, run in entries})
+        runs = f"make datasheet-runs, {', '.join(decks)} deck, {run_date(path)}"
+        body.append([parameter, least, typical, greatest, unit, ", ".join(netlists), runs])
     return markdown(["parameter", "min", "typ", "max", "unit", "netlist", "run"], body)
 
 
@@ -179,7 +189,7 @@ def build(args):
     values = run / "spec" / "values.csv"
     if not values.is_file():
         raise DatasheetError(f"no {values}; run signoff run {args.config} first")
-    label = netlist_label(args.config) or "schematic"
+    label = "extracted core" if netlist_label(args.config) else "schematic"
     stamp = f"signoff run {args.config}, {run_date(values)}"
 
     found = {}

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed twice before any design work (findings 1 to 11, then cases S1 and S2),
 the first cut was reviewed once more at its corners and at the crossings outside them
 (findings R1 to R5), and the small-signal model with its bench was reviewed once by a reviewer
-who had not written it (findings M1 to M7).  The table gives each failing case as it was found, its severity, the
+who had not written it (findings M1 to M7).  Findings M8 and M9 came from the datasheet runs.  The table gives each failing case as it was found, its severity, the
 fix as built, and the run that covers it with its result.
 
 "signoff run" is ``signoff run signoff/agor.toml`` over the five corners, as CI runs it, on
@@ -229,3 +229,22 @@ of the first cut, on the schematic with estimated wire loads, kept for what it s
      - low
      - doc/datasheet_runs.csv and the curves are committed with the generator that wrote them.
      - ``make datasheet`` from the committed files.  Passed.
+   * - M8
+     - The output follows the supply: the supply-to-output gain is -1.2 dB to -2.3 dB at 1 MHz
+       and 100 MHz in both ranges at the five corners (psrr deck, ``make datasheet-runs``).
+       Node a hangs from vdd through M6's diode and the follower copies it.
+     - medium
+     - None in this change, because no row of the specification bounds it and a fix (a
+       reference output from the replica's post-amplifier, so the next stage reads out
+       against it, or a filtered supply for the post-amplifier) changes the channel's ports.
+       The datasheet gives the figures and asks for a quiet supply.
+     - psrr deck at the five corners (doc/datasheet_runs.csv).  Recorded, open.
+   * - M9
+     - The pulse gain expands before the output clips: a pulse takes its current from M11,
+       whose g_m falls, so the high range reads 1.2 dB high at 10 uA and 3 dB high at 20 uA
+       (swing deck at tt).  The main bench's 5 uA pulses sit at +0.5 dB.
+     - low
+     - None in the circuit; a larger I11 would cost gain and noise.  The datasheet gives the
+       input at which the gain has moved 1 dB in each range, and the application note says to
+       change to the low range above it.
+     - swing deck at the five corners (doc/datasheet_runs.csv).  Recorded.

@@ -34,7 +34,7 @@ def test_user_table_names_missing_corners(tmp_path):
     table = datasheet.user_table(path)
     row = next(line for line in table.splitlines() if line.startswith("| supply current, high range"))
     assert "| 1.3 | 1.4 (no run at ss_cold, ff_cold, ff_hot) | 1.4 |" in row
-    assert "| input pulse at 1 dB compression, high range |  | not measured |" in table
+    assert "| input pulse at which the pulse gain has moved 1 dB, high range |  | not measured |" in table
 
 
 def test_user_table_fails_on_garble(tmp_path):

@@ -1,0 +1,28 @@
+AGOR output level against ambient photocurrent, both ranges
+.include "$ROOT/cells/agor_channel.spice"
+
+.param rng=0
+vdd vdd 0 {vdd}
+vbench vb 0 {vdd}
+iref vb iref dc 10u
+rref vb iref 10meg
+vrng rs 0 pwl(0 {rng*vdd} 1 {rng*vdd})
+rrng rs range 1k
+iamb 0 in dc 0
+cpd in 0 200f
+rpd in 0 100meg
+xdut in out range iref vdd 0 agor_channel
+cload out 0 100f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc iamb 0 100u 2.5u
+wrdata ambient_hi.txt v(out)
+alterparam rng=1
+reset
+dc iamb 0 100u 2.5u
+wrdata ambient_lo.txt v(out)
+.endc
+.end

@@ -170,11 +170,20 @@ the transistors.
 ### Choosing the range
 
 The high range gives the lower input-referred noise and suits far targets, whose pulses are
-small.  Change to the low range before the output nears its swing at 1 dB compression (table
-above).  A change of range moves no bias line and no reference, and the output settles to
-within 1 mV in at most range_settle (own rows).  The servo then trims the small offset between
-the share and its dummy loads.  A comparator behind the channel should ignore the output for
-that time after each change.
+small.  Its pulse gain is not constant with amplitude: a pulse takes its current from M11, whose
+g_m falls, so the gain rises by 1 dB at the input pulse given in the table above, well before the
+output clips.  Change to the low range before pulses reach the high
+range's 1 dB point.  A change of range moves no bias line and no reference, and the output
+settles to within 1 mV in at most range_settle (own rows).  The servo then trims the small
+offset between the share and its dummy loads.  A comparator behind the channel should ignore
+the output for that time after each change.
+
+### Supply
+
+The output follows the supply with a gain close to one from 1 MHz to 100 MHz (table above),
+because the post-amplifier's node a hangs from vdd through its diode load and the follower
+copies it.  Feed the channel from a quiet, filtered supply, and refer the next stage's
+threshold to the same supply.
 
 ### Low-frequency content
 
