@@ -227,8 +227,10 @@ of the first cut, on the schematic with estimated wire loads, kept for what it s
    * - M7
      - ``make datasheet`` needs runs and plots that were not yet in the repository.
      - low
-     - doc/datasheet_runs.csv and the curves are committed with the generator that wrote them.
-     - ``make datasheet`` from the committed files.  Passed.
+     - doc/datasheet_runs.csv and the curves are committed with the scripts that wrote them.
+       The generator still needs a whole signoff run and ``make model-runs`` in build/,
+       as the datasheet's sources say.
+     - ``make datasheet`` after both, on 2026-12-22.  Passed.
    * - M8
      - The output follows the supply: the supply-to-output gain is -1.2 dB to -2.3 dB at 1 MHz
        and 100 MHz in both ranges at the five corners (psrr deck, ``make datasheet-runs``).
