@@ -272,3 +272,12 @@ Model fault too strong to read
    printing a figure.  The fault kept in tests/faults draws M11r at M11's own width, which
    moves I11 from 32 uA to 40 uA and the model's high-range gain at ff_cold from 64.0 dBohm
    to 62.4 dBohm (62.4 dBohm on the ac deck in the same run), about 1.6 dB at every corner.
+
+Datasheet's linear range and overload recovery read the wrong thing
+   The first swing deck stepped its pulses 1, 2, 5, 10, 20 and 40 uA and looked only for the
+   gain falling 1 dB, which it found after the output clipped, at 180 uA to 290 uA in the high
+   range.  The gain rises first, because a pulse takes its current from M11 and g_m11 falls
+   (1.2 dB at 10 uA at tt).  The deck now steps 9 % apart from 2.2 uA to 150 uA, and the figure
+   is the input at which the gain has moved 1 dB either way.  The overload deck's 1 mV band sat
+   on the servo's 1.0 mV tail in the high range, so its recovery jumped between 7 ns and 405 ns
+   from corner to corner.  The band is 2 mV.
