@@ -221,8 +221,9 @@ of the first cut, on the schematic with estimated wire loads, kept for what it s
      - The planted model fault claimed about 1 dB; it moves gain_hi by 1.6 dB and fails only at
        ff_cold.
      - low
-     - The patch's text says 1.6 dB.  The row is judged at every corner, and ff_cold is where
-       it fails (62.4 dBohm in the model and on the ac deck).
+     - The patch's text says 1.6 dB.  The row is judged at every corner, and it fails at
+       ss_cold and ff_cold (62.87 dBohm and 62.43 dBohm in the model, 62.85 dBohm and
+       62.42 dBohm on the ac deck, in the fault run of the signoff run of 2026-12-22).
      - signoff run: faults check.  Passed.
    * - M7
      - ``make datasheet`` needs runs and plots that were not yet in the repository.

@@ -271,7 +271,7 @@ Model fault too strong to read
    M2 was starved in the low range, and the model bench stopped on a negative g_m2 instead of
    printing a figure.  The fault kept in tests/faults draws M11r at M11's own width, which
    moves I11 from 32 uA to 40 uA and the model's high-range gain at ff_cold from 64.0 dBohm
-   to 62.4 dBohm (62.4 dBohm on the ac deck in the same run), about 1.6 dB at every corner.
+   to 62.4 dBohm (62.4 dBohm on the ac deck in the same run), 1.6 dB to 1.8 dB at every corner.
 
 Datasheet's linear range and overload recovery read the wrong thing
    The first swing deck stepped its pulses 1, 2, 5, 10, 20 and 40 uA and looked only for the

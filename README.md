@@ -135,8 +135,9 @@ doc/pulse_train.rst.  The model is linear and carries no compression or overload
 
 The planted model fault (tests/faults/replica_m11r_at_m11_width.patch) draws the replica's
 M11r at M11's width, so the servo forces 40 uA into M11 instead of 32 uA.  The model's gain
-falls by about 1.6 dB with the transistors', and own row model_gain_hi fails at ff_cold
-(62.4 dBohm).
+falls by 1.6 dB to 1.8 dB with the transistors', and in the fault run of signoff's faults check
+own row model_gain_hi fails at ss_cold (62.87 dBohm) and ff_cold (62.43 dBohm), where the ac
+deck reads 62.85 dBohm and 62.42 dBohm.
 
 ![Model against transistors at tt](doc/model_ac_tt.png)
 
