@@ -1,13 +1,11 @@
-import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from agor import measure
-from agor.post import NOISE_BAND_HZ, PostError, read_wrdata
+from agor.post import NOISE_BAND_HZ, PostError, bench_and_folder, read_wrdata
 
 RANGES = ("hi", "lo")
 LOWCUT_MIDBAND_HZ = 10e6
@@ -243,16 +241,9 @@ def run(bench, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m agor.datasheet_post",
-                                     description="Print the figures of one AGOR datasheet bench from the files its deck wrote.")
-    parser.add_argument("bench", choices=sorted(BENCHES))
-    parser.add_argument("--dir", help="folder of the deck's files (default: $SIGNOFF_DIR)")
-    args = parser.parse_args(argv)
-
-    folder = args.dir or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        parser.error("no folder: give --dir or set SIGNOFF_DIR")
-
+    args, folder = bench_and_folder("python3 -m agor.datasheet_post",
+                                    "Print the figures of one AGOR datasheet bench from the files its deck wrote.",
+                                    BENCHES, argv)
     lines, failures = run(args.bench, folder)
     if lines:
         print("\n".join(lines))

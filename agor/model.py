@@ -121,6 +121,7 @@ class InputStage:
         }
 
 
+SHARE_PARAMETERS = ("g_m11b", "r_gb", "c_gb", "c_gbg")
 SHARE_ENTRIES = (("in", "o1"), ("in", "vb11"), ("o1", "o1"), ("o1", "vb11"), ("vb11", "o1"), ("vb11", "vb11"))
 
 

@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import fields
 from pathlib import Path
 
 import numpy as np
@@ -62,9 +63,7 @@ class BenchError(RuntimeError):
     pass
 
 
-INPUT_NAMES = ("g_m2", "g_m11", "g_ds11", "g_o1", "g_in", "g_m10", "g_g", "g_vb11", "g_m1",
-               "c_in", "c_o1", "c_g", "c_vb11", "c_sink", "c_in_o1", "c_o1_in", "c_o1_g", "c_g_o1",
-               "c_in_g", "c_g_in", "c_g_vb11", "c_vb11_g")
+INPUT_NAMES = tuple(item.name for item in fields(model.InputStage) if item.name not in model.SHARE_PARAMETERS)
 PORTS = ("in", "o1", "g", "vb11")
 
 
@@ -75,26 +74,15 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIX.get(match.group(2) or "", 1.0)
 
 
-def capacitor_on(path, node):
-    # the value of the single capacitor from a node to ground in a wiring or bench file
+def to_ground(path, kind, node):
+    # the value of the single capacitor or resistor from a node to ground in a wiring or bench file
     found = []
     for line in Path(path).read_text().splitlines():
         parts = line.split("$")[0].split()
-        if len(parts) >= 4 and parts[0].lower().startswith("c") and parts[1] == node and parts[2] in ("0", "vss"):
+        if len(parts) >= 4 and parts[0].lower().startswith(kind) and parts[1] == node and parts[2] in ("0", "vss"):
             found.append(spice_number(parts[3]))
     if len(found) != 1:
-        raise BenchError(f"{path}: {len(found)} capacitors from {node} to ground, one expected")
-    return found[0]
-
-
-def resistor_on(path, node):
-    found = []
-    for line in Path(path).read_text().splitlines():
-        parts = line.split("$")[0].split()
-        if len(parts) >= 4 and parts[0].lower().startswith("r") and parts[1] == node and parts[2] == "0":
-            found.append(spice_number(parts[3]))
-    if len(found) != 1:
-        raise BenchError(f"{path}: {len(found)} resistors from {node} to ground, one expected")
+        raise BenchError(f"{path}: {len(found)} elements {kind}* from {node} to ground, one expected")
     return found[0]
 
 
@@ -239,7 +227,7 @@ def input_stage(folder, share=None):
         "c_g_in": charge("g", "in"),
         "c_g_vb11": charge("g", "vb11"),
         "c_vb11_g": charge("vb11", "g"),
-        **(share or {"g_m11b": 0.0, "r_gb": 0.0, "c_gb": 0.0, "c_gbg": 0.0}),
+        **(share or {name: 0.0 for name in model.SHARE_PARAMETERS}),
     }
 
 
@@ -343,13 +331,13 @@ def block_runs(runner, root, temp):
     channel_file = root / "cells" / "agor_channel.spice"
     ac_bench = root / "benches" / "ac.sp"
     bench = {
-        "c_pd": capacitor_on(ac_bench, "in"),
-        "r_pd": resistor_on(ac_bench, "in"),
-        "c_load": capacitor_on(ac_bench, "out"),
-        "c_route_in": capacitor_on(channel_file, "in"),
-        "c_route_o1": capacitor_on(channel_file, "o1"),
-        "c_route_sink": capacitor_on(channel_file, "sinkm"),
-        "c_route_vb11": capacitor_on(channel_file, "vb11"),
+        "c_pd": to_ground(ac_bench, "c", "in"),
+        "r_pd": to_ground(ac_bench, "r", "in"),
+        "c_load": to_ground(ac_bench, "c", "out"),
+        "c_route_in": to_ground(channel_file, "c", "in"),
+        "c_route_o1": to_ground(channel_file, "c", "o1"),
+        "c_route_sink": to_ground(channel_file, "c", "sinkm"),
+        "c_route_vb11": to_ground(channel_file, "c", "vb11"),
         "temp": temp,
     }
 

@@ -379,17 +379,22 @@ def run(bench, folder):
     return lines
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m agor.post",
-                                     description="Print the figures of one AGOR bench from the files its deck wrote.")
-    parser.add_argument("bench", choices=sorted(BENCHES))
+def bench_and_folder(prog, description, benches, argv):
+    # a post script's command line: the bench, and the folder its deck wrote
+    parser = argparse.ArgumentParser(prog=prog, description=description)
+    parser.add_argument("bench", choices=sorted(benches))
     parser.add_argument("--dir", help="folder of the deck's files (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
-
     folder = args.dir or os.environ.get("SIGNOFF_DIR")
     if not folder:
         parser.error("no folder: give --dir or set SIGNOFF_DIR")
+    return args, folder
 
+
+def main(argv=None):
+    args, folder = bench_and_folder("python3 -m agor.post",
+                                    "Print the figures of one AGOR bench from the files its deck wrote.",
+                                    BENCHES, argv)
     try:
         lines = run(args.bench, folder)
     except ValueError as error:
