@@ -245,39 +245,52 @@ Model's gate network read where vb11 still moves
    about 13 fF more than at 300 MHz and above, as g_m10^2/(omega^2 C_vb11) predicts.  The
    model then gave 1.04 dB of high-range peaking against 0.79 dB on the transistors (tt,
    extracted core, model bench run by signoff sim).  Reading the capacitances at 500 MHz
-   instead brought the peaking to 0.90 dB but left two faults, both found in review of the
-   change: in the low range g_m11 read at 1 MHz was 757 uS, because driving g moved vb11 and
-   through M10b the share's gate, against 427 uS with vb11 held, and R_G read at 500 MHz left
-   the model's noise density at 1 MHz 20 % below .noise.  vb11 is now a node of the model.
+   instead brought the peaking to 0.90 dB (same bench) but left two faults, both found in
+   review of the change from the model bench's files at tt and a scratch copy of the input
+   deck with vb11 held: in the low range g_m11 read at 1 MHz was 757 uS, because driving g
+   moved vb11 and through M10b the share's gate, against 427 uS with vb11 held, and R_G read at
+   500 MHz left the model's noise density at 1 MHz 20 % below .noise.  vb11 is now a node of the model.
    The input deck holds it as a port, M10 sits between vb11 and g, and the shunt reference
    with its 15 pF and its own noise loads vb11.  The model reads 0.82 dB of peaking and
-   119.3 nA of noise against 0.79 dB and 118.9 nA on the transistors at tt.
+   119.3 nA of noise against 0.79 dB and 118.9 nA on the transistors at tt (make model-runs,
+   extracted core).
 
 Model's low range with the share as one admittance
    The share's gate gb is inside agor_input, so the low range's share was first taken as a
    single admittance (g + sC)/(1 + s tau) from o1 into in.  That is M11b's source current,
    while in receives only its drain current, and the low range's bandwidth came out 17 %
-   high at tt.  The model now solves M11b's gate gb behind R_Gb (M10b to vb11) with C_Gb to
+   high at tt (model bench by signoff sim, extracted core).  The model now solves M11b's gate gb behind R_Gb (M10b to vb11) with C_Gb to
    o1 and C_gb to ground, read from what the low range adds to the held stage's in-o1 and
    o1-o1 admittances.  With vb11 a node as well, the low range reads 542 MHz against 522 MHz
-   on the transistors at tt.  What is left in both ranges comes from the branches behind the
+   on the transistors at tt (make model-runs, extracted core).  What is left in both ranges comes from the branches behind the
    range switches (M9b through its drain switch, M11b's parked gate through Sg), whose real
    parts grow with frequency and which constant conductances and capacitances cannot hold.
    With the measured admittance matrix in place of the named elements the difference
-   vanishes (520.6 MHz against 521.7 MHz in the low range at tt).
+   vanishes (520.6 MHz against 521.7 MHz in the low range at tt, a scratch script on the files
+   of an earlier model bench run at tt, extracted core).
 
 Model fault too strong to read
    The first planted model fault drew the replica's M11r at half its width.  I11 doubled,
    M2 was starved in the low range, and the model bench stopped on a negative g_m2 instead of
    printing a figure.  The fault kept in tests/faults draws M11r at M11's own width, which
    moves I11 from 32 uA to 40 uA and the model's high-range gain at ff_cold from 64.0 dBohm
-   to 62.4 dBohm (62.4 dBohm on the ac deck in the same run), 1.6 dB to 1.8 dB at every corner.
+   to 62.4 dBohm (62.4 dBohm on the ac deck in the same run, signoff sim of a patched scratch
+   copy, extracted core), and by 1.6 dB to 1.8 dB at every corner in the fault run of the
+   sign-off run of 2026-12-22.
 
 Datasheet's linear range and overload recovery read the wrong thing
    The first swing deck stepped its pulses 1, 2, 5, 10, 20 and 40 uA and looked only for the
    gain falling 1 dB, which it found after the output clipped, at 180 uA to 290 uA in the high
-   range.  The gain rises first, because a pulse takes its current from M11 and g_m11 falls
-   (1.2 dB at 10 uA at tt).  The deck now steps 9 % apart from 2.2 uA to 150 uA, and the figure
+   range (make datasheet-runs, extracted core).  The gain rises first, because a pulse takes
+   its current from M11 and g_m11 falls (1.2 dB at 10 uA at tt, same runs).  The deck now steps 9 % apart from 2.2 uA to 150 uA, and the figure
    is the input at which the gain has moved 1 dB either way.  The overload deck's 1 mV band sat
    on the servo's 1.0 mV tail in the high range, so its recovery jumped between 7 ns and 405 ns
    from corner to corner.  The band is 2 mV.
+
+Model tests that passed any small value
+   The first model tests compared capacitances and noise densities with pytest.approx at its
+   default absolute tolerance of 1e-12, so any femtofarad or any V^2/Hz matched, and a factor
+   of 2 on M11's noise passed.  In review, 16 of 21 single mutations of the model and its
+   extraction passed every test.  The tests now set no absolute tolerance on small quantities
+   and carry known answers for the gate network, vb11, the servo, both noise paths and each
+   extraction step; the 15 mutations rerun against them all fail.

@@ -28,7 +28,8 @@ pfet_01v8, cap_mim_m3_1 and the kit's poly resistors, and has no logic.
 
 The channel's user-facing reference is its datasheet, doc/datasheet.md.  A small-signal model
 fed from block runs at each corner (agor/model.py) follows the transistors within 5 % in
-bandwidth and carries the long pulse-train records.
+bandwidth (make model-runs on the extracted core, table below) and carries the long pulse-train
+records.
 
 ## Results
 

@@ -4,7 +4,8 @@
 AGOR is the receive channel of a pulsed-light proximity and time-of-flight sensor in SKY130.
 It turns the current of an external photodiode into a voltage for the next stage, with
 66 dBohm of transimpedance in the high range (far targets) and 54 dBohm in the low range (near
-targets), more than 400 MHz of bandwidth with 200 fF of photodiode capacitance, and a slow
+targets), more than 400 MHz of bandwidth with 200 fF of photodiode capacitance (extracted
+core, specification rows below), and a slow
 servo that removes ambient photocurrent at the input.  It runs from one 1.8 V supply and a
 10 uA reference current and contains no logic.
 
