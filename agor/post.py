@@ -207,7 +207,7 @@ def _response(path, vector):
 
 def _ac(folder):
     figures = []
-    for name in ("hi", "lo"):
+    for name in ("hi", "lo", "near"):
         level, bandwidth, peak = _response(folder / f"ac_{name}.txt", "v(out)")
         figures += [(f"zt_{name}_dbohm", level), (f"bw_{name}_mhz", bandwidth), (f"peak_{name}_db", peak)]
     return figures
@@ -235,11 +235,11 @@ def _margins(folder, stem, prefix, unit, scale, names=("hi", "lo")):
 
 def _loop(folder):
     # rep is the replica input stage inside the bias block, high range only
-    return _margins(folder, "loop", "fc", "mhz", 1e6, ("hi", "lo", "rep"))
+    return _margins(folder, "loop", "fc", "mhz", 1e6, ("hi", "lo", "near", "rep"))
 
 
 def _servo(folder):
-    return _margins(folder, "servo", "fu", "khz", 1e3)
+    return _margins(folder, "servo", "fu", "khz", 1e3, ("hi", "lo", "near"))
 
 
 def _noise(folder):

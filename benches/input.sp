@@ -3,17 +3,19 @@ AGOR input stage, photodiode current to o1, high range
 .include "$ROOT/cells/agor_postamp.spice"
 .include "$ROOT/cells/agor_servo.spice"
 .include "$ROOT/cells/agor_bias.spice"
+.include "$ROOT/benches/parts.spice"
 
 vdd vdd 0 {vdd}
 vbench vb 0 {vdd}
-iref vb iref dc 10u
-rref vb iref 10meg
+xiref iref vb 0 bench_iref
 vrng rs 0 pwl(0 0 1 0)
 rrng rs range 1k
+vnear ns 0 pwl(0 0 1 0)
+rnear ns near 1k
 ipd 0 in dc 0 ac 1
 cpd in 0 200f
 rpd in 0 100meg
-xdut in out range iref vdd 0 agor_channel
+xdut in out range near iref vdd 0 agor_channel
 cload out 0 100f
 
 .control

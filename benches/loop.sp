@@ -1,20 +1,22 @@
 AGOR input-stage loop gain at fb, and the replica's, Tian's method
 .include "$ROOT/cells/agor_channel.spice"
+.include "$ROOT/benches/parts.spice"
 
-.param rng=0
+.param rng=0 nr=0
 vdd vdd 0 {vdd}
 vbench vb 0 {vdd}
-iref vb iref dc 10u
-rref vb iref 10meg
+xiref iref vb 0 bench_iref
 vrng rs 0 pwl(0 {rng*vdd} 1 {rng*vdd})
 rrng rs range 1k
+vnear ns 0 pwl(0 {nr*vdd} 1 {nr*vdd})
+rnear ns near 1k
 cpd in 0 200f
 rpd in 0 100meg
-xdut in fb inr fbr out range iref sinks sinkm vdd 0 agor_core
+xdut in fb inr fbr out range near iref ota otai vdd 0 agor_core
 
 * the servo closes at dc and is held still above it, so these breaks see the input stage alone
-lservo sinks sinkm 1e6
-cservo sinkm 0 1
+lservo ota otai 1e6
+cservo otai 0 1
 cload out 0 100f
 
 * breaks between M11's drain and the input, and between M11r's drain and the replica's input
@@ -45,9 +47,13 @@ wrdata loop_rep.txt t
 alter iir acmag=0
 
 
-while k < 2
+while k < 3
   if k = 1
     alterparam rng=1
+    reset
+  end
+  if k = 2
+    alterparam nr=1
     reset
   end
   alter ii acmag=0
@@ -64,8 +70,12 @@ while k < 2
   let t = -1/(1-1/(2*({$first}.iv1*vx2 - {$first}.vx1*iv2) + {$first}.vx1 + iv2))
   if k = 0
     wrdata loop_hi.txt t
-  else
+  end
+  if k = 1
     wrdata loop_lo.txt t
+  end
+  if k = 2
+    wrdata loop_near.txt t
   end
   let k = k + 1
 end

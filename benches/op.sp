@@ -1,17 +1,19 @@
 AGOR operating point, both ranges
 .include "$ROOT/cells/agor_channel.spice"
+.include "$ROOT/benches/parts.spice"
 
-.param rng=0
+.param rng=0 nr=0
 vdd vdd 0 {vdd}
 vbench vb 0 {vdd}
-iref vb iref dc 10u
-rref vb iref 10meg
+xiref iref vb 0 bench_iref
 vrng rs 0 pwl(0 {rng*vdd} 1 {rng*vdd})
 rrng rs range 1k
+vnear ns 0 pwl(0 {nr*vdd} 1 {nr*vdd})
+rnear ns near 1k
 ipd 0 in dc 0
 cpd in 0 200f
 rpd in 0 100meg
-xdut in out range iref vdd 0 agor_channel
+xdut in out range near iref vdd 0 agor_channel
 cload out 0 100f
 
 .control

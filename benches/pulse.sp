@@ -1,13 +1,15 @@
 AGOR pulse transimpedance through range changes
 .include "$ROOT/cells/agor_channel.spice"
+.include "$ROOT/benches/parts.spice"
 
 vdd vdd 0 {vdd}
 vbench vb 0 {vdd}
-iref vb iref dc 10u
-rref vb iref 10meg
+xiref iref vb 0 bench_iref
 * high range, low range from 2.5 us, high range again from 4 us
 vrng rs 0 pwl(0 0 2.5u 0 2.5002u {vdd} 4u {vdd} 4.0002u 0)
 rrng rs range 1k
+vnear ns 0 pwl(0 0 1 0)
+rnear ns near 1k
 iamb 0 in dc 20u
 * 5 uA pulses of 20 ns at 1, 3.5 and 5 us, and a 100 uA overload at 1.5 us
 ipd 0 pd pwl(0 0 1u 0 1.001u 5u 1.02u 5u 1.021u 0
@@ -17,7 +19,7 @@ ipd 0 pd pwl(0 0 1u 0 1.001u 5u 1.02u 5u 1.021u 0
 vpd pd in 0
 cpd in 0 200f
 rpd in 0 100meg
-xdut in out range iref vdd 0 agor_channel
+xdut in out range near iref vdd 0 agor_channel
 cload out 0 100f
 
 .control

@@ -1,4 +1,4 @@
-.subckt agor_bias iref vb11 g o1ref vshare pb nb ibs inr fbr vdd vss
+.subckt agor_bias iref vb11 g o1ref vshare pb pbs nb ibs inr fbr vdd vss
 
 * reference, wide-swing cascode
 xmn0c iref ncas n0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode of the nb unit
@@ -15,6 +15,9 @@ xrnb iref nb vss sky130_fd_pr__res_high_po w=0.35 l=380 $ 400k
 xcnb nb vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF
 xrpb pbu pb vss sky130_fd_pr__res_high_po w=0.35 l=380
 xcpb pb vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* the shares' sources have a line of their own, so the drain steps of a range change stay off pb
+xrpbs pbu pbs vss sky130_fd_pr__res_high_po w=0.35 l=380
+xcpbs pbs vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * servo tail reference, 2 uA
 xmsc ibs ncas ns vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18

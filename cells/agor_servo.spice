@@ -1,4 +1,4 @@
-.subckt agor_servo inp inn sink ibs vdd vss
+.subckt agor_servo inp inn ota otai sink sinkb sinkn selh sell seln ibs vdd vss
 
 * reference diode
 xmref1 ibs ibs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units share the 2 uA of ibs; long and wide units keep the fold currents matched and their vdsat near 0.15 V
@@ -44,14 +44,33 @@ xmcasref cascode cascode vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=13 nf=1 ad=0.1
 
 * folded cascode
 xmcas1 mirror cascode fold1 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide for a small vdsat at the top of the sink range
-xmcas2 sink cascode fold2 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmcas2 ota cascode fold2 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * output mirror
 xmload1 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for output resistance, sets the dc gain
-xmload2 sink mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload2 ota mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* integrating capacitor
-xc1 sink vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 5 pF in all, crossover near 50 kHz high and 12 kHz low
+* range steering
+* The high range integrates on sink alone and holds it in the other ranges, so a return to
+* the high range finds M1 where it was left.  sinkb joins in the low and near ranges and
+* sinkn in the near range; the copiers leave them at one level, so they join without a step.
+xtgh sink selh otai vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtghp sink selhb otai vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtgl sinkb sell otai vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtglp sinkb sellb otai vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtgn sinkn seln otai vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtgnp sinkn selnb otai vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xivhp selhb selh vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xivhn selhb selh vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xivlp sellb sell vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xivln sellb sell vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xivnp selnb seln vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xivnn selnb seln vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* integrating capacitors
+xc1 sink vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 5 pF in all, crossover near 50 kHz high
 xc2 sink vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcb sinkb vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF each
+xcn sinkn vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
 .ends agor_servo

@@ -1,13 +1,15 @@
 AGOR pulse transimpedance against pulse amplitude, both ranges
 .include "$ROOT/cells/agor_channel.spice"
+.include "$ROOT/benches/parts.spice"
 
-.param rng=0
+.param rng=0 nr=0
 vdd vdd 0 {vdd}
 vbench vb 0 {vdd}
-iref vb iref dc 10u
-rref vb iref 10meg
+xiref iref vb 0 bench_iref
 vrng rs 0 pwl(0 {rng*vdd} 1 {rng*vdd})
 rrng rs range 1k
+vnear ns 0 pwl(0 {nr*vdd} 1 {nr*vdd})
+rnear ns near 1k
 iamb 0 in dc 20u
 * 20 ns pulses every 250 ns: 1 and 2 uA, then 9 % steps from 2.2 uA to 150 uA, where the
 * gain's 1 dB point lies in both ranges, then 20 % steps to 1.5 mA
@@ -79,7 +81,7 @@ ipd 0 pd pwl(0 0
 vpd pd in 0
 cpd in 0 200f
 rpd in 0 100meg
-xdut in out range iref vdd 0 agor_channel
+xdut in out range near iref vdd 0 agor_channel
 cload out 0 100f
 
 .control

@@ -1,11 +1,11 @@
 AGOR model, input stage and bias with in, o1, g and vb11 held
 .include "case.sp"
 .include "op.sp"
+.include "$ROOT/benches/parts.spice"
 
 vdd vdd 0 {vdd}
 vbench vb 0 {vdd}
-iref vb iref dc 10u
-rref vb iref 10meg
+xiref iref vb 0 bench_iref
 vrng range 0 dc {rng*vdd}
 vin in 0 dc {v_in} ac 0
 vo1 o1 0 dc {v_o1} ac 0

@@ -1,17 +1,19 @@
 AGOR model, channel operating point
 .include "$ROOT/cells/agor_channel.spice"
 .include "case.sp"
+.include "$ROOT/benches/parts.spice"
 
 vdd vdd 0 {vdd}
 vbench vb 0 {vdd}
-iref vb iref dc 10u
-rref vb iref 10meg
+xiref iref vb 0 bench_iref
 vrng rs 0 dc {rng*vdd}
 rrng rs range 1k
+vnear ns 0 pwl(0 0 1 0)
+rnear ns near 1k
 iamb 0 in dc {ambient}
 cpd in 0 200f
 rpd in 0 100meg
-xdut in out range iref vdd 0 agor_channel
+xdut in out range near iref vdd 0 agor_channel
 cload out 0 100f
 
 .control
