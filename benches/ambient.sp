@@ -43,5 +43,15 @@ let shift_lo50 = 1000*(lo50 - lo0)
 echo "shift_lo_mv = $&shift_lo"
 echo "shift_lo_40u_mv = $&shift_lo40"
 echo "shift_lo_50u_mv = $&shift_lo50"
+alterparam nr=1
+reset
+dc iamb 0 50u 10u
+meas dc near0 find v(out) at=0
+meas dc near20 find v(out) at=20u
+meas dc near40 find v(out) at=40u
+let shift_near = 1000*(near20 - near0)
+let shift_near40 = 1000*(near40 - near0)
+echo "shift_near_mv = $&shift_near"
+echo "shift_near_40u_mv = $&shift_near40"
 .endc
 .end

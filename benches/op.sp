@@ -1,4 +1,4 @@
-AGOR operating point, both ranges
+AGOR operating point, every range
 .include "$ROOT/cells/agor_channel.spice"
 .include "$ROOT/benches/parts.spice"
 
@@ -19,16 +19,24 @@ cload out 0 100f
 .control
 set num_threads=1
 let k = 0
-while k < 2
+while k < 3
   if k = 1
     alterparam rng=1
+    reset
+  end
+  if k = 2
+    alterparam nr=1
     reset
   end
   op
   if k = 0
     set tag = hi
-  else
+  end
+  if k = 1
     set tag = lo
+  end
+  if k = 2
+    set tag = near
   end
   let node_in = v(in)
   let node_o1 = v(xdut.xcore.o1)

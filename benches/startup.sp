@@ -1,4 +1,4 @@
-AGOR start-up from a supply ramp, both ranges
+AGOR start-up from a supply ramp, every range
 .include "$ROOT/cells/agor_channel.spice"
 .include "$ROOT/benches/parts.spice"
 
@@ -8,7 +8,7 @@ vbench vb 0 pwl(0 0 10u {vdd})
 xiref iref vb 0 bench_iref
 vrng rs 0 pwl(0 0 10u {rng*vdd})
 rrng rs range 1k
-vnear ns 0 pwl(0 {nr*vdd} 1 {nr*vdd})
+vnear ns 0 pwl(0 0 10u {nr*vdd})
 rnear ns near 1k
 ipd 0 in dc 0
 cpd in 0 200f
@@ -21,10 +21,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 20n 400u 0 50n uic
-wrdata startup_hi.txt v(out)
+wrdata startup_hi.txt v(out) v(in)
 alterparam rng=1
 reset
 tran 20n 400u 0 50n uic
-wrdata startup_lo.txt v(out)
+wrdata startup_lo.txt v(out) v(in)
+alterparam nr=1
+reset
+tran 20n 400u 0 50n uic
+wrdata startup_near.txt v(out) v(in)
 .endc
 .end

@@ -15,7 +15,7 @@ xm1 in sink vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8
 xm11b fb gb o1 o1 sky130_fd_pr__pfet_01v8 w=40 l=0.2 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.5
 xm10b gb gb vb11 vb11 sky130_fd_pr__pfet_01v8 w=20 l=0.2 nf=5 ad=3.48 as=3.48 pd=25.7 ps=25.7
 xm12b d12b nb vss vss sky130_fd_pr__nfet_01v8 w=30 l=1.5 nf=5 ad=5.22 as=5.22 pd=37.7 ps=37.7
-xm9b d9b pbs vdd vdd sky130_fd_pr__pfet_01v8 w=76 l=0.5 nf=10 ad=11.0 as=13.2 pd=82.9 ps=99.6 $ 9.5 pb units, M11b's 80 uA at 0.5 V across
+xm9b d9b pbs vdd vdd sky130_fd_pr__pfet_01v8 w=68.4 l=0.5 nf=9 ad=11.02 as=11.02 pd=78.9 ps=78.9 $ 8.5 pb units, M11b's 85 uA with its drain at the copier's level
 xm1b d1b sinkb vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 $ copier, its diode level near in's, so its drain hardly moves
 xm13b vb11 pb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=6 ad=6.96 as=9.28 pd=49.7 ps=66.3 $ feeds M10b or its dummy, so vb11 holds
 xm10d dump dump vb11 vb11 sky130_fd_pr__pfet_01v8 w=20 l=0.2 nf=5 ad=3.48 as=3.48 pd=25.7 ps=25.7 $ dummy of M10b, takes M12b's current in the high range
@@ -38,7 +38,7 @@ xm11n fb gn o1 vb11 sky130_fd_pr__pfet_01v8 w=112 l=0.2 nf=28 ad=16.24 as=17.4 p
 xm10n d10n d10n vb11 vb11 sky130_fd_pr__pfet_01v8 w=56 l=0.2 nf=14 ad=8.12 as=9.28 pd=60.1 ps=68.6
 xm12n d10n nb vss vss sky130_fd_pr__nfet_01v8 w=84 l=1.5 nf=14 ad=12.18 as=13.05 pd=102.1 ps=110.2
 xm13n vb11 pb vdd vdd sky130_fd_pr__pfet_01v8 w=136 l=0.5 nf=17 ad=19.72 as=21.0 pd=151.0 ps=160.3 $ feeds M10n, so vb11 carries the same load in every range
-xm9n d9n pbs vdd vdd sky130_fd_pr__pfet_01v8 w=212.8 l=0.5 nf=28 ad=30.9 as=33.1 pd=220.9 ps=236.7 $ 27 pb units, M11n's 224 uA
+xm9n d9n pbs vdd vdd sky130_fd_pr__pfet_01v8 w=197.6 l=0.5 nf=26 ad=28.65 as=30.86 pd=205.1 ps=220.9 $ 25 pb units, M11n's 240 uA with its drain at the copier's level
 xm9e d9e pbs vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=13.9 as=16.2 pd=95.8 ps=111.5 $ 12 pb units for M2 in the near range, since I11n follows I11's spread sevenfold
 xm9ed dump9e dump9e vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes M9e's current near o1's level while the near range is off
 xm1n d1n sinkn vss vss sky130_fd_pr__nfet_01v8 w=44.8 l=1 nf=8 ad=6.5 as=8.12 pd=47.1 ps=58.9 $ copier at M1b's density, so sinkb and sinkn sit at one level
@@ -82,20 +82,9 @@ xgd1 sink lowin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 p
 xgd2 sinkb lowin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xgd3 sinkn lowin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* M2 can carry all of the M9 currents with in floating at o1 while every sink is off, a state
-* the servo would keep.  Above about 0.9 V from g to in a sensor on g pulls the sinks up.
-xghp hin g in vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 nA at the 0.55 V of tt, about 1 uA once in reaches o1
-xghl hin nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 30 nA
-xgip hinb hin vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgin hinb hin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgu1 sink hinb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgu2 sinkb hinb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgu3 sinkn hinb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* In the near range M2 can carry all of the M9 currents with in floating at o1 while every
+* sink is off, a state the servo would keep.  Once in rises to about 0.9 V above g a sensor on
+* g feeds sinkn, which pulls in down again.
+xghp sinkn g in vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pA at the 0.55 V of tt, about 1 uA once in reaches o1
 
-* overload clamp
-* Mc is off by the threshold difference between l = 0.3 um and 0.15 um while o1 is above in,
-* and conducts once in rises above o1, so M11's drain stays off its well.
-xmc fb gcl o1 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.3 nf=16 ad=11.6 as=13.05 pd=84.6 ps=95.2 $ about 1 mA at 0.45 V above o1, 0.2 uA while off
-xmcb gcl gcl o1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcs gcl nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 1 uA
 .ends agor_input
