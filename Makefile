@@ -115,7 +115,7 @@ datasheet:
 # in its own folder. A run that fails fails the target, but only after the table is written.
 DATASHEET_CONFIG = datasheet/agor.toml
 DATASHEET_CORNERS = tt ss_cold ss_hot ff_cold ff_hot
-DATASHEET_BENCHES = psrr lowcut swing overload noise_lo supply supply_hi ambient_max
+DATASHEET_BENCHES = psrr lowcut swing overload noise_lo supply supply_hi ambient_max in_dc thresholds gain_lo delay zout glitch
 DATASHEET_CURVES = ac noise pulse range startup
 DATASHEET_RUNS = build/datasheet
 

@@ -14,30 +14,57 @@ MARKER = re.compile(r"^<!-- table: (\w+) -->$")
 
 # further characteristics from the datasheet runs: figure, parameter, unit
 USER_FIGURES = (
-    ("density_hi_10m_pa", "input-referred noise density at 10 MHz, high range", "pA/rtHz"),
-    ("density_hi_100m_pa", "input-referred noise density at 100 MHz, high range", "pA/rtHz"),
+    ("gain_lo_dbohm", "low-range midband transimpedance at 1 MHz (gain_lo)", "dBohm"),
+    ("density_hi_10m_pa", "input-referred noise density at 10 MHz, high range (high-range sweep of the noise_lo deck)",
+     "pA/rtHz"),
+    ("density_hi_100m_pa", "input-referred noise density at 100 MHz, high range (high-range sweep of the noise_lo deck)",
+     "pA/rtHz"),
     ("noise_lo_na", "input-referred noise, 1 MHz to 150 MHz, low range", "nA rms"),
     ("density_lo_10m_pa", "input-referred noise density at 10 MHz, low range", "pA/rtHz"),
     ("density_lo_100m_pa", "input-referred noise density at 100 MHz, low range", "pA/rtHz"),
     ("idd_hi_ma", "supply current, high range", "mA"),
+    ("idd_lo_ma", "supply current, low range", "mA"),
+    ("in_dc_hi_v", "DC level of in, the photodiode's bias, high range, 20 uA of ambient", "V"),
+    ("in_dc_lo_v", "DC level of in, the photodiode's bias, low range, 20 uA of ambient", "V"),
     ("out_dc_hi_v", "output DC level, high range, 20 uA of ambient", "V"),
     ("out_dc_lo_v", "output DC level, low range, 20 uA of ambient", "V"),
-    ("idd_lo_ma", "supply current, low range", "mA"),
+    ("zout_hi_1m_ohm", "output impedance at 1 MHz, high range, with the 100 fF load", "Ohm"),
+    ("zout_hi_100m_ohm", "output impedance at 100 MHz, high range, with the 100 fF load", "Ohm"),
+    ("zout_lo_1m_ohm", "output impedance at 1 MHz, low range, with the 100 fF load", "Ohm"),
+    ("zout_lo_100m_ohm", "output impedance at 100 MHz, low range, with the 100 fF load", "Ohm"),
+    ("delay_hi_10m_ns", "group delay at 10 MHz, high range", "ns"),
+    ("delay_hi_100m_ns", "group delay at 100 MHz, high range", "ns"),
+    ("delay_lo_10m_ns", "group delay at 10 MHz, low range", "ns"),
+    ("delay_lo_100m_ns", "group delay at 100 MHz, low range", "ns"),
+    ("rise_hi_ns", "rise time, 10 % to 90 %, of a 2 uA step, high range", "ns"),
+    ("rise_lo_ns", "rise time, 10 % to 90 %, of a 2 uA step, low range", "ns"),
     ("in_1db_hi_ua", "input pulse at which the pulse gain has moved 1 dB, high range", "uA"),
     ("in_1db_lo_ua", "input pulse at which the pulse gain has moved 1 dB, low range", "uA"),
     ("swing_hi_mv", "largest output pulse, high range", "mV"),
     ("swing_lo_mv", "largest output pulse, low range", "mV"),
-    ("recovery_hi_ns", "recovery to within 2 mV after a 100 uA, 20 ns overload, high range", "ns"),
-    ("recovery_lo_ns", "recovery to within 2 mV after a 100 uA, 20 ns overload, low range", "ns"),
+    ("recovery_2mv_hi_ns", "recovery to within 2 mV after a 100 uA, 20 ns overload, high range", "ns"),
+    ("recovery_1mv_hi_ns", "recovery to within 1 mV after a 100 uA, 20 ns overload, high range", "ns"),
+    ("recovery_2mv_lo_ns", "recovery to within 2 mV after a 100 uA, 20 ns overload, low range", "ns"),
+    ("recovery_1mv_lo_ns", "recovery to within 1 mV after a 100 uA, 20 ns overload, low range", "ns"),
     ("psr_hi_1m_db", "supply to output gain at 1 MHz, high range", "dB"),
     ("psr_hi_100m_db", "supply to output gain at 100 MHz, high range", "dB"),
     ("psr_lo_1m_db", "supply to output gain at 1 MHz, low range", "dB"),
     ("psr_lo_100m_db", "supply to output gain at 100 MHz, low range", "dB"),
     ("cutoff_hi_khz", "servo's low cut-off, high range", "kHz"),
     ("cutoff_lo_khz", "servo's low cut-off, low range", "kHz"),
-    ("ambient_max_hi_ua", "ambient with the output still within 20 mV, high range (the sweep ends there)", "uA"),
-    ("ambient_max_lo_ua", "ambient with the output still within 20 mV, low range (the sweep ends there)", "uA"),
+    ("ambient_max_hi_ua", "ambient with the output still within 20 mV, high range", "uA"),
+    ("ambient_max_lo_ua", "ambient with the output still within 20 mV, low range", "uA"),
+    ("vth_range_rise_v", "range pin threshold, rising", "V"),
+    ("vth_range_fall_v", "range pin threshold, falling", "V"),
+    ("vth_near_rise_v", "near pin threshold, rising", "V"),
+    ("vth_near_fall_v", "near pin threshold, falling", "V"),
+    ("glitch_to_lo_mv", "largest output excursion, signed, in the 1 us after a change to the low range", "mV"),
+    ("glitch_to_hi_mv", "largest output excursion, signed, in the 1 us after a change to the high range", "mV"),
 )
+
+# figures whose sweep ends at this value, where a reading is only a lower bound
+SWEEP_ENDS = {"ambient_max_hi_ua": 100.0, "ambient_max_lo_ua": 100.0}
+UNRUN = "to be filled from runs"
 
 # model figures printed by the model bench, beside the transistors' own
 MODEL_FIGURES = (
@@ -145,7 +172,7 @@ def model_table(models):
             cells.append(f"{number(own)} / {number(theirs)}")
         body.append([parameter, unit] + cells)
     for name, parameter, unit in (("bw_err_pct", "model_bw: bandwidth error of the model", "%"),
-                                  ("snr_db", "model_snr: 2 uA, 5 ns pulse on 20 uA of ambient", "dB")):
+                                  ("snr_db", "model_snr (stretch row, gates nothing): 2 uA, 5 ns pulse on 20 uA of ambient", "dB")):
         cells = []
         for corner in CORNERS:
             if name not in figures[corner]:
@@ -155,6 +182,21 @@ def model_table(models):
     made = run_date(Path(models) / "tt" / "spec" / "model" / "tt" / "command.log")
     caption = f"From `make model-runs` on {made}, model bench on the extracted core."
     return caption + "\n\n" + markdown(header, body)
+
+
+def bounded(entries, end):
+    # a reading at the end of the sweep only says that the figure lies there or beyond
+    values = [value for _, value, _, _ in entries]
+    if min(values) >= end:
+        return f"at least {number(end)}", "", ""
+    least, typical, greatest = spread([(corner, value) for corner, value, _, _ in entries])
+    at_end = f"at least {number(end)}"
+    tt = [value for corner, value, _, _ in entries if corner == "tt"]
+    if tt and tt[0] >= end:
+        typical = at_end
+    if max(values) >= end:
+        greatest = at_end
+    return least, typical, greatest
 
 
 def user_table(path):
@@ -170,9 +212,11 @@ def user_table(path):
     for name, parameter, unit in USER_FIGURES:
         entries = found.get(name)
         if not entries:
-            body.append([parameter, "", "not measured", "", unit, "", ""])
+            body.append([parameter, "", UNRUN, "", unit, "", ""])
             continue
         least, typical, greatest = spread([(corner, value) for corner, value, _, _ in entries])
+        if name in SWEEP_ENDS:
+            least, typical, greatest = bounded(entries, SWEEP_ENDS[name])
         corners = {corner for corner, _, _, _ in entries}
         missing = [corner for corner in CORNERS if corner not in corners]
         if missing:

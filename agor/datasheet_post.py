@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from agor import measure
+from agor import measure, post
 from agor.post import NOISE_BAND_HZ, PostError, bench_and_folder, read_wrdata
 
 RANGES = ("hi", "lo")
@@ -12,11 +12,18 @@ LOWCUT_MIDBAND_HZ = 10e6
 DEVIATION_DB = 1.0
 DEVIATION_STEP = 1.1
 PULSE_DETECT_A = 1e-8
-# the servo's tail after an overload sits near 1 mV for some 0.4 us in the high range, so a
-# 1 mV band would make the figure jump between corners
-RECOVERY_BAND_V = 2e-3
+# the fast part of the recovery ends within 2 mV; the servo's tail then sits near 1 mV for some
+# 0.4 us in the high range, so the time to 1 mV jumps between corners and both are given
+RECOVERY_BANDS_V = ((2e-3, "2mv"), (1e-3, "1mv"))
 AMBIENT_BAND_V = 0.02
 DENSITIES_HZ = ((10e6, "10m"), (100e6, "100m"))
+SETTLED_WINDOW_S = 0.5e-6
+SETTLED_DRIFT_V = 1e-3
+DELAY_HZ = ((10e6, "10m"), (100e6, "100m"))
+ZOUT_HZ = ((1e6, "1m"), (100e6, "100m"))
+RISE_LEVELS = (0.1, 0.9)
+GLITCH_BEFORE_S = 0.1e-6
+GLITCH_AFTER_S = 1e-6
 
 
 # spectra
@@ -124,11 +131,121 @@ def deviation_point(amplitudes, steps, limit_db=DEVIATION_DB, largest_step=DEVIA
     return at, abs(small)
 
 
-def recovery_after(time, v, stimulus, band=RECOVERY_BAND_V):
+def single_pulse(time, v, stimulus):
     pulses = measure.pulse_heights(time, v, stimulus)
     if len(pulses) != 1:
         raise ValueError(f"{len(pulses)} pulses in the record, one is expected")
-    return measure.recovery_time(time, v, pulses[0], band)
+    return pulses[0]
+
+
+def recovery_after(time, v, stimulus, band):
+    return measure.recovery_time(time, v, single_pulse(time, v, stimulus), band)
+
+
+def rise_time(time, v, stimulus, levels=RISE_LEVELS):
+    # between the first crossings of 10 % and 90 % of the step, from the pulse's own baseline
+    time = np.asarray(time, dtype=float)
+    v = np.asarray(v, dtype=float)
+    pulse = single_pulse(time, v, stimulus)
+    step = pulse.top - pulse.baseline
+    inside = (time >= pulse.first) & (time <= pulse.end)
+    t, y = time[inside], (v[inside] - pulse.baseline) / step
+    crossings = []
+    for level in levels:
+        above = np.nonzero((y[:-1] < level) & (y[1:] >= level) & (t[1:] > pulse.start))[0]
+        if above.size == 0:
+            raise ValueError(f"output never reaches {100 * level:g} % of its step")
+        i = int(above[0])
+        crossings.append(t[i] + (level - y[i]) / (y[i + 1] - y[i]) * (t[i + 1] - t[i]))
+    return crossings[1] - crossings[0]
+
+
+# responses
+
+def group_delay(freq, z, at):
+    # minus the slope of the unwrapped phase against angular frequency, straight between samples
+    freq = np.asarray(freq, dtype=float)
+    z = np.asarray(z)
+    if freq.shape != z.shape or freq.size < 3:
+        raise ValueError("scale and response differ in length, or hold fewer than three points")
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise ValueError("frequency is not positive and strictly increasing")
+    if not np.all(np.isfinite(z)) or np.any(z == 0):
+        raise ValueError("response holds a zero or a value that is not finite")
+    if not freq[0] < at < freq[-1]:
+        raise ValueError(f"{at:g} Hz lies outside the sweep ({freq[0]:g} to {freq[-1]:g} Hz)")
+    delay = -np.diff(np.unwrap(np.angle(z))) / (2 * math.pi * np.diff(freq))
+    middle = np.sqrt(freq[:-1] * freq[1:])
+    return float(np.interp(math.log(at), np.log(middle), delay))
+
+
+# levels and pins
+
+def settled_level(time, v, window=SETTLED_WINDOW_S, drift=SETTLED_DRIFT_V):
+    # the mean over the last window, which must be flat to within the drift
+    time = np.asarray(time, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if time.shape != v.shape or time.size < 2:
+        raise ValueError("time and trace differ in length, or hold fewer than two points")
+    if time[-1] - time[0] < 2 * window:
+        raise ValueError(f"record of {time[-1] - time[0]:g} s is shorter than twice the {window:g} s window")
+    last = time >= time[-1] - window
+    if np.any(~np.isfinite(v[last])):
+        raise ValueError("trace holds NaN or infinity")
+    moved = float(np.max(v[last]) - np.min(v[last]))
+    if moved > drift:
+        raise ValueError(f"level moves by {moved * 1e3:.3g} mV in the last {window * 1e6:g} us, "
+                         f"more than {drift * 1e3:g} mV")
+    return float(np.trapezoid(v[last], time[last]) / (time[last][-1] - time[last][0]))
+
+
+def pin_threshold(pin, decoded, supply, follows):
+    # the pin's level where the decoded line crosses half the supply, once on the way up
+    # and once on the way down
+    pin = np.asarray(pin, dtype=float)
+    decoded = np.asarray(decoded, dtype=float)
+    supply = np.asarray(supply, dtype=float)
+    if not pin.shape == decoded.shape == supply.shape or pin.size < 2:
+        raise ValueError("pin, decoded line and supply differ in length, or hold fewer than two points")
+    half = supply / 2
+    high = decoded > half
+    changes = np.nonzero(high[:-1] != high[1:])[0]
+    if changes.size != 2:
+        raise ValueError(f"decoded line changes {changes.size} times, twice is expected")
+    peak = int(np.argmax(pin))
+    levels = []
+    for i in changes:
+        d0, d1 = decoded[i] - half[i], decoded[i + 1] - half[i + 1]
+        fraction = d0 / (d0 - d1)
+        levels.append(float(pin[i] + fraction * (pin[i + 1] - pin[i])))
+    if not changes[0] < peak <= changes[1]:
+        raise ValueError("decoded line does not change once on each side of the pin's peak")
+    if follows != bool(high[changes[0] + 1]):
+        raise ValueError("decoded line moves against the pin")
+    return levels[0], levels[1]
+
+
+def glitches(time, v, pin, before=GLITCH_BEFORE_S, after=GLITCH_AFTER_S):
+    # at each pin edge, the largest excursion of out from its mean just before the edge
+    time = np.asarray(time, dtype=float)
+    v = np.asarray(v, dtype=float)
+    pin = np.asarray(pin, dtype=float)
+    if not time.shape == v.shape == pin.shape or time.size < 2:
+        raise ValueError("time, output and pin differ in length, or hold fewer than two points")
+    high = pin > 0.5 * np.max(pin)
+    edges = np.nonzero(high[:-1] != high[1:])[0]
+    found = []
+    for i in edges:
+        edge = float(time[i])
+        if edge - before < time[0] or edge + after > time[-1]:
+            raise ValueError(f"range edge at {edge:g} s lacks {before:g} s before it or {after:g} s after it")
+        quiet = (time >= edge - before) & (time <= edge)
+        level = float(np.trapezoid(v[quiet], time[quiet]) / (time[quiet][-1] - time[quiet][0]))
+        window = (time > edge) & (time <= edge + after)
+        excursion = v[window] - level
+        j = int(np.argmax(np.abs(excursion)))
+        found.append(("lo" if high[i + 1] else "hi", float(excursion[j])))
+    return found
 
 
 # dc sweeps
@@ -181,8 +298,11 @@ def _overload(folder):
     for name in RANGES:
         def figures(name=name):
             data = read_wrdata(folder / f"overload_{name}.txt")
-            recovery = recovery_after(data.scale, data.real("v(out)"), data.real("i(vpd)"))
-            return [(f"recovery_{name}_ns", recovery * 1e9)]
+            found = []
+            for band, label in RECOVERY_BANDS_V:
+                recovery = recovery_after(data.scale, data.real("v(out)"), data.real("i(vpd)"), band)
+                found.append((f"recovery_{label}_{name}_ns", recovery * 1e9))
+            return found
         yield figures
 
 
@@ -214,12 +334,79 @@ def _ambient_max(folder):
         yield figures
 
 
+def _in_dc(folder):
+    for name in RANGES:
+        def figures(name=name):
+            data = read_wrdata(folder / f"in_dc_{name}.txt")
+            return [(f"in_dc_{name}_v", settled_level(data.scale, data.real("v(in)")))]
+        yield figures
+
+
+def _thresholds(folder):
+    # rngb is the inverse of range, nr follows near
+    for pin, decoded, follows in (("range", "v(xdut.xcore.rngb)", False), ("near", "v(xdut.xcore.nr)", True)):
+        def figures(pin=pin, decoded=decoded, follows=follows):
+            data = read_wrdata(folder / f"threshold_{pin}.txt")
+            up, down = pin_threshold(data.real(f"v({pin})"), data.real(decoded), data.real("v(vdd)"), follows)
+            return [(f"vth_{pin}_rise_v", up), (f"vth_{pin}_fall_v", down)]
+        yield figures
+
+
+def _gain_lo(folder):
+    def figures():
+        data = read_wrdata(folder / "gain_lo.txt")
+        z = data.complex("v(out)")
+        _, level = measure.midband(data.scale, z, post.MIDBAND_HZ)
+        return [("gain_lo_dbohm", level)]
+    yield figures
+
+
+def _delay(folder):
+    for name in RANGES:
+        def response(name=name):
+            data = read_wrdata(folder / f"delay_ac_{name}.txt")
+            z = data.complex("v(out)")
+            return [(f"delay_{name}_{label}_ns", group_delay(data.scale, z, at) * 1e9) for at, label in DELAY_HZ]
+
+        def step(name=name):
+            data = read_wrdata(folder / f"delay_tran_{name}.txt")
+            return [(f"rise_{name}_ns", rise_time(data.scale, data.real("v(out)"), data.real("i(vpd)")) * 1e9)]
+        yield response
+        yield step
+
+
+def _zout(folder):
+    for name in RANGES:
+        def figures(name=name):
+            data = read_wrdata(folder / f"zout_{name}.txt")
+            magnitude = np.abs(data.complex("v(out)"))
+            return [(f"zout_{name}_{label}_ohm", value_at(data.scale, magnitude, at)) for at, label in ZOUT_HZ]
+        yield figures
+
+
+def _glitch(folder):
+    def figures():
+        data = read_wrdata(folder / "glitch.txt")
+        found = glitches(data.scale, data.real("v(out)"), data.real("v(range)"))
+        targets = [target for target, _ in found]
+        if sorted(targets) != ["hi", "lo"]:
+            raise ValueError(f"range edges to {', '.join(targets) or 'nothing'}, one to each range is expected")
+        return [(f"glitch_to_{target}_mv", excursion * 1e3) for target, excursion in found]
+    yield figures
+
+
 BENCHES = {
     "lowcut": _lowcut,
     "swing": _swing,
     "overload": _overload,
     "noise_lo": _noise_lo,
     "ambient_max": _ambient_max,
+    "in_dc": _in_dc,
+    "thresholds": _thresholds,
+    "gain_lo": _gain_lo,
+    "delay": _delay,
+    "zout": _zout,
+    "glitch": _glitch,
 }
 
 

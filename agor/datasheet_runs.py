@@ -10,12 +10,22 @@ FIGURES = {
     "lowcut": (("cutoff_hi_khz", "kHz"), ("cutoff_lo_khz", "kHz")),
     "swing": (("out_dc_hi_v", "V"), ("in_1db_hi_ua", "uA"), ("swing_hi_mv", "mV"),
               ("out_dc_lo_v", "V"), ("in_1db_lo_ua", "uA"), ("swing_lo_mv", "mV")),
-    "overload": (("recovery_hi_ns", "ns"), ("recovery_lo_ns", "ns")),
+    "overload": (("recovery_2mv_hi_ns", "ns"), ("recovery_1mv_hi_ns", "ns"),
+                 ("recovery_2mv_lo_ns", "ns"), ("recovery_1mv_lo_ns", "ns")),
     "noise_lo": (("noise_lo_na", "nA rms"), ("density_lo_10m_pa", "pA/rtHz"), ("density_lo_100m_pa", "pA/rtHz"),
                  ("density_hi_10m_pa", "pA/rtHz"), ("density_hi_100m_pa", "pA/rtHz")),
     "supply": (("idd_lo_ma", "mA"), ("idd", "A")),
     "supply_hi": (("idd_hi_ma", "mA"),),
     "ambient_max": (("ambient_max_hi_ua", "uA"), ("ambient_max_lo_ua", "uA")),
+    "in_dc": (("in_dc_hi_v", "V"), ("in_dc_lo_v", "V")),
+    "thresholds": (("vth_range_rise_v", "V"), ("vth_range_fall_v", "V"),
+                   ("vth_near_rise_v", "V"), ("vth_near_fall_v", "V")),
+    "gain_lo": (("gain_lo_dbohm", "dBohm"),),
+    "delay": (("delay_hi_10m_ns", "ns"), ("delay_hi_100m_ns", "ns"), ("rise_hi_ns", "ns"),
+              ("delay_lo_10m_ns", "ns"), ("delay_lo_100m_ns", "ns"), ("rise_lo_ns", "ns")),
+    "zout": (("zout_hi_1m_ohm", "Ohm"), ("zout_hi_100m_ohm", "Ohm"),
+             ("zout_lo_1m_ohm", "Ohm"), ("zout_lo_100m_ohm", "Ohm")),
+    "glitch": (("glitch_to_lo_mv", "mV"), ("glitch_to_hi_mv", "mV")),
 }
 EXTRACTED = "extracted core"
 UNDRAWN = {"agor_servo", "agor_bias"}

@@ -204,6 +204,12 @@ def _power_law_area(f0, f1, y0, y1):
 
 
 def noise_integral(freq, density, f1, f2):
+    # a float conversion would read text such as "1e6" as a number
+    if np.asarray(freq).dtype.kind not in "iuf":
+        raise ValueError("frequency is not numeric")
+    for edge in (f1, f2):
+        if isinstance(edge, (bool, np.bool_)) or not isinstance(edge, (int, float, np.integer, np.floating)):
+            raise ValueError(f"band edge {edge!r} is not a number")
     freq = _frequency(freq)
     density = _trace(freq, density, "noise density", real=True)
     if np.any(density < 0):

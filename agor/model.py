@@ -11,7 +11,7 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 MIDBAND_HZ = 1e6
 NOISE_BAND_HZ = (1e6, 150e6)
-CASES = ("hi", "lo", "hi_amb20")
+CASES = ("hi", "lo", "near", "hi_amb20")
 
 
 class ModelError(ValueError):
@@ -62,17 +62,17 @@ class InputStage:
     g_m2: float       # S, M2
     g_m11: float      # S, M11
     g_ds11: float     # S
-    g_o1: float       # S, o1 to ground: M9, M2 and the share's switches
-    g_in: float       # S, in to ground: M1 and M1b
+    g_o1: float       # S, o1 to ground: M9, M2 and the shares' sources
+    g_in: float       # S, in to ground: M1 and the copiers
     g_m10: float      # S, M10's diode from vb11 to g
     g_g: float        # S, g to ground: M12 and the replica's gate resistor
     g_vb11: float     # S, vb11 to ground: the shunt reference, M13b and the dummies
-    g_m1: float       # S, sink to in
+    g_m1: float       # S, servo's line to in: M1, M1b or M1b with M1n
     c_in: float       # F, total at in, block alone
     c_o1: float       # F, total at o1, block alone
     c_g: float        # F, total at g
     c_vb11: float     # F, total at vb11, with its 15 pF
-    c_sink: float     # F, M1's gate
+    c_sink: float     # F, gates on the servo's line
     c_in_o1: float    # F, charge at in per volt at o1
     c_o1_in: float    # F
     c_o1_g: float     # F
@@ -81,17 +81,24 @@ class InputStage:
     c_g_in: float     # F
     c_g_vb11: float   # F, M10
     c_vb11_g: float   # F
-    g_m11b: float     # S, range share, zero in the high range
+    g_m11b: float     # S, low share, zero in the high range
     r_gb: float       # ohm, M10b from gb to vb11
-    c_gb: float       # F, share's C_G
+    c_gb: float       # F, low share's C_G
     c_gbg: float      # F, gb to ground
+    c_gbd: float      # F, gb to in
+    g_m11n: float     # S, near share, zero outside the near range
+    r_gn: float       # ohm, M10n and its switch from gn to vb11
+    c_gn: float       # F, near share's C_G
+    c_gng: float      # F, gn to ground
+    c_gnd: float      # F, gn to in
 
     def check(self, group):
         _positive(group, self, "g_m2", "g_m11", "g_m10", "g_m1", "c_in", "c_o1", "c_vb11")
         _not_negative(group, self, "g_ds11", "g_o1", "g_in", "g_g", "g_vb11", "c_g", "c_g_o1",
-                      "g_m11b", "c_gb", "c_gbg", "c_sink")
-        if self.g_m11b > 0 and self.r_gb <= 0:
-            raise ModelError(f"{group}.r_gb must be positive with a share, got {self.r_gb:g}")
+                      "c_sink", *SHARE_PARAMETERS)
+        for g_m, r_g, *_ in SHARES.values():
+            if getattr(self, g_m) > 0 and getattr(self, r_g) <= 0:
+                raise ModelError(f"{group}.{r_g} must be positive with a share, got {getattr(self, r_g):g}")
 
     @property
     def r_g(self):
@@ -102,27 +109,43 @@ class InputStage:
         # Z_f into M11's source with its drain held, C_G alone at g
         return (self.r_g * self.c_g_o1 * s + 1) / (self.g_m11 + self.c_g_o1 * s)
 
-    def share(self, s):
-        # M11b with its gate gb eliminated: currents leaving o1, in and vb11 per volt at o1 and vb11
-        zero = np.zeros_like(s)
-        if self.g_m11b == 0:
-            return {key: zero for key in SHARE_ENTRIES}
-        a, b, c = 1 / self.r_gb, self.c_gb, self.c_gbg
-        d = a + (b + c) * s
-        channel = self.g_m11b
-        source = self.g_m11b + b * s
-        return {
-            ("in", "o1"): -channel * (a + c * s) / d,
-            ("in", "vb11"): channel * a / d,
-            ("o1", "o1"): source * (a + c * s) / d,
-            ("o1", "vb11"): -source * a / d,
-            ("vb11", "o1"): -a * b * s / d,
-            ("vb11", "vb11"): a * (b + c) * s / d,
-        }
+    def share(self, s, name="low"):
+        return share_admittance(s, *(getattr(self, key) for key in SHARES[name]))
+
+    def shares(self, s):
+        total = {key: np.zeros_like(s) for key in SHARE_ENTRIES}
+        for name in SHARES:
+            for key, value in self.share(s, name).items():
+                total[key] = total[key] + value
+        return total
 
 
-SHARE_PARAMETERS = ("g_m11b", "r_gb", "c_gb", "c_gbg")
-SHARE_ENTRIES = (("in", "o1"), ("in", "vb11"), ("o1", "o1"), ("o1", "vb11"), ("vb11", "o1"), ("vb11", "vb11"))
+# each feedback share beside M11 by its g_m, its gate's resistance to vb11 and its gate's
+# capacitance to o1, to ground and to in
+SHARES = {
+    "low": ("g_m11b", "r_gb", "c_gb", "c_gbg", "c_gbd"),
+    "near": ("g_m11n", "r_gn", "c_gn", "c_gng", "c_gnd"),
+}
+SHARE_PARAMETERS = SHARES["low"] + SHARES["near"]
+SHARE_NODES = ("in", "o1", "vb11")
+SHARE_ENTRIES = tuple((row, column) for row in SHARE_NODES for column in SHARE_NODES)
+
+
+def share_admittance(s, g_m, r_g, c_g, c_gg, c_gd):
+    # one share with its gate eliminated: currents leaving in, o1 and vb11 per volt at each
+    if g_m == 0:
+        return {key: np.zeros_like(s) for key in SHARE_ENTRIES}
+    a = 1 / r_g
+    d = a + (c_g + c_gg + c_gd) * s
+    gate = {"in": c_gd * s / d, "o1": c_g * s / d, "vb11": a / d}
+    entries = {}
+    for column in SHARE_NODES:
+        own = {node: float(node == column) for node in SHARE_NODES}
+        channel = g_m * (own["o1"] - gate[column])
+        entries["in", column] = -channel + c_gd * s * (own["in"] - gate[column])
+        entries["o1", column] = channel + c_g * s * (own["o1"] - gate[column])
+        entries["vb11", column] = a * (own["vb11"] - gate[column])
+    return entries
 
 
 @dataclass(frozen=True)
@@ -182,15 +205,25 @@ class Bench:
 
 # noise densities, one-sided, on a common frequency grid
 NOISE_SOURCES = {
-    "in": "A2/Hz, short-circuit at in without M11: M1, M1b and the nb line",
-    "o1": "A2/Hz, short-circuit at o1 without M11: M2, M9, M9b and the pb line",
-    "m11": "A2/Hz, M11's channel, from o1 into in",
+    "in": "A2/Hz, short-circuit at in without M11: M1 and the copiers",
+    "o1": "A2/Hz, short-circuit at o1 without M11: M2, M9, the shares' sources and the pb lines",
+    "m11": "A2/Hz, M11's channel with the shares', from o1 into in",
     "g": "A2/Hz, short-circuit at g without M10: M12",
     "m10": "A2/Hz, M10's channel, from vb11 into g",
     "vb11": "A2/Hz, short-circuit at vb11 without M10: the shunt reference, its divider and M13b",
     "sink": "A2/Hz, servo's output at sink",
     "servo_o1": "A2/Hz, servo's input resistor into o1",
     "postamp": "V2/Hz, at out with o1 held",
+    "nb": "V2/Hz, nb line's own noise, open-circuit: its filter resistor and the reference",
+}
+
+# the nb line's noise reaches several ports at once, through these real parts of the port
+# admittances to nb
+NB_TRANSFERS = {
+    "nb_in": "S, current leaving in per volt at nb",
+    "nb_o1": "S, current leaving o1 per volt at nb",
+    "nb_g": "S, current leaving g per volt at nb: M12",
+    "nb_vb11": "S, current leaving vb11 per volt at nb: M12b and M12n through their diodes",
 }
 
 
@@ -198,6 +231,7 @@ NOISE_SOURCES = {
 class Noise:
     freq: np.ndarray
     density: dict
+    transfer: dict
 
     @classmethod
     def from_raw(cls, group, raw):
@@ -214,18 +248,32 @@ class Noise:
             if np.any(values < 0):
                 raise ModelError(f"{group}.{name} is negative")
             density[name] = values
-        unknown = sorted(set(raw) - set(NOISE_SOURCES) - {"freq"})
+        transfer = {}
+        for name in NB_TRANSFERS:
+            values = _spectrum(group, name, raw.get(name))
+            if values.size != freq.size:
+                raise ModelError(f"{group}.{name} has {values.size} points against {freq.size} frequencies")
+            transfer[name] = values
+        unknown = sorted(set(raw) - set(NOISE_SOURCES) - set(NB_TRANSFERS) - {"freq"})
         if unknown:
             raise ModelError(f"{group} has unknown spectra {', '.join(unknown)}")
-        return cls(freq, density)
+        return cls(freq, density, transfer)
 
-    def at(self, name, freq):
-        # log-log between points, a small floor keeps a zero point finite
+    def _inside(self, freq):
         if np.min(freq) < self.freq[0] or np.max(freq) > self.freq[-1]:
             raise ModelError(f"noise asked from {np.min(freq):g} to {np.max(freq):g} Hz, "
                              f"outside the measured {self.freq[0]:g} to {self.freq[-1]:g} Hz")
+
+    def at(self, name, freq):
+        # log-log between points, a small floor keeps a zero point finite
+        self._inside(freq)
         values = np.maximum(self.density[name], 1e-60)
         return np.exp(np.interp(np.log(freq), np.log(self.freq), np.log(values)))
+
+    def gain(self, name, freq):
+        # signed, so linear against log frequency
+        self._inside(freq)
+        return np.interp(np.log(freq), np.log(self.freq), self.transfer[name])
 
 
 def _spectrum(group, name, raw):
@@ -286,7 +334,7 @@ class Channel:
         y[:, VB11, G] = -stage.g_m10 - stage.c_vb11_g * s
         y[:, VB11, VB11] = stage.g_m10 + stage.g_vb11 + (stage.c_vb11 + bench.c_route_vb11) * s
 
-        for (row, column), value in stage.share(s).items():
+        for (row, column), value in stage.shares(s).items():
             y[:, NODES.index(row), NODES.index(column)] += value
 
         y[:, SINK, O1] = servo.transconductance(s)
@@ -313,6 +361,7 @@ class Channel:
         node = {name: to_out[:, index] for index, name in enumerate(NODES)}
         noise = self.noise
         resistor = 4 * BOLTZMANN * (self.bench.temp + 273.15) / self.bench.r_pd
+        nb = sum(node[port] * noise.gain(f"nb_{port}", freq) for port in ("in", "o1", "g", "vb11"))
         return (np.abs(node["in"]) ** 2 * (noise.at("in", freq) + resistor)
                 + np.abs(node["o1"]) ** 2 * (noise.at("o1", freq) + noise.at("servo_o1", freq))
                 + np.abs(node["in"] - node["o1"]) ** 2 * noise.at("m11", freq)
@@ -320,6 +369,7 @@ class Channel:
                 + np.abs(node["g"] - node["vb11"]) ** 2 * noise.at("m10", freq)
                 + np.abs(node["vb11"]) ** 2 * noise.at("vb11", freq)
                 + np.abs(node["sink"]) ** 2 * noise.at("sink", freq)
+                + np.abs(nb) ** 2 * noise.at("nb", freq)
                 + noise.at("postamp", freq))
 
     def input_noise(self, freq):

@@ -15,9 +15,10 @@ from agor.post import read_wrdata
 
 # one case a set of block runs at one operating point
 CASES = {
-    "hi": {"rng": 0, "ambient": 0.0},
-    "lo": {"rng": 1, "ambient": 0.0},
-    "hi_amb20": {"rng": 0, "ambient": 20e-6},
+    "hi": {"rng": 0, "nr": 0, "ambient": 0.0},
+    "lo": {"rng": 1, "nr": 0, "ambient": 0.0},
+    "near": {"rng": 1, "nr": 1, "ambient": 0.0},
+    "hi_amb20": {"rng": 0, "nr": 0, "ambient": 20e-6},
 }
 TRANSISTOR_DECKS = ("ac", "noise", "ambient")
 
@@ -46,9 +47,13 @@ OP_NODES = {
     "v(in)": "v_in",
     "v(xdut.xcore.o1)": "v_o1",
     "v(xdut.xcore.g)": "v_g",
-    "v(xdut.sink)": "v_sink",
+    "v(xdut.ota)": "v_ota",
+    "v(xdut.xcore.sink)": "v_sink",
+    "v(xdut.xcore.sinkb)": "v_sinkb",
+    "v(xdut.xcore.sinkn)": "v_sinkn",
     "v(xdut.xcore.vb11)": "v_vb11",
     "v(xdut.xcore.pb)": "v_pb",
+    "v(xdut.xcore.pbs)": "v_pbs",
     "v(xdut.xcore.nb)": "v_nb",
     "v(xdut.xcore.ibs)": "v_ibs",
     "v(xdut.xcore.o1ref)": "v_o1ref",
@@ -156,46 +161,60 @@ def input_matrix(folder, hz):
     return freq, y
 
 
-def share_parameters(low, high):
-    # what the low range adds at o1: M11b's drain current reaches in, its source current also
-    # charges C_Gb, and gb sits behind its own gate network
-    _, low_slow = input_matrix(low, CONDUCTANCE_HZ)
-    _, high_slow = input_matrix(high, CONDUCTANCE_HZ)
-    freq, low_fast = input_matrix(low, CAPACITANCE_HZ)
-    _, high_fast = input_matrix(high, CAPACITANCE_HZ)
-    omega = 2 * math.pi * freq
-
-    g_m = -(low_slow["in", "o1"] - high_slow["in", "o1"]).real
-    drain = -(low_fast["in", "o1"] - high_fast["in", "o1"])
-    source = low_fast["o1", "o1"] - high_fast["o1", "o1"]
-    if g_m <= 0 or drain == 0:
-        raise BenchError(f"the low range adds {g_m:g} S from o1 to in: no share")
-    c_gb = (source / drain).imag * g_m / omega
-    gate = 1 - drain / g_m
-    if c_gb <= 0 or gate == 0:
-        raise BenchError(f"share gives C_Gb {c_gb:g} F")
-    inverse = 1 / gate
-    r_gb = -1 / (omega * c_gb * inverse.imag)
-    c_gbg = c_gb * (inverse.real - 1)
-    if r_gb <= 0 or c_gbg < -0.1 * c_gb:
-        raise BenchError(f"share gives R_Gb {r_gb:g} ohm and C_gb to ground {c_gbg:g} F")
-    return {"g_m11b": g_m, "r_gb": r_gb, "c_gb": c_gb, "c_gbg": max(c_gbg, 0.0)}
+# where each share's gate rests while its range is off
+PARKED = {"low": "o1", "near": "vdd"}
 
 
-def _held_matrix(folder, hz, share):
+def share_parameters(on, off, name="low"):
+    # what a range adds over the range below it, read where the parked share leaves no trace.
+    # The row of vb11 sees the gate through R_G, and the row of in sees the drain current.  The
+    # share's g_m takes its g_ds as well, since the row of in shows them together at o1, so the
+    # held stage keeps the g_ds of M11 alone.
+    _, on_slow = input_matrix(on, CONDUCTANCE_HZ)
+    _, off_slow = input_matrix(off, CONDUCTANCE_HZ)
+    freq, on_fast = input_matrix(on, CAPACITANCE_HZ)
+    _, off_fast = input_matrix(off, CAPACITANCE_HZ)
+    slow = {key: on_slow[key] - off_slow[key] for key in on_slow}
+    fast = {key: on_fast[key] - off_fast[key] for key in on_fast}
+    s = 2j * math.pi * freq
+
+    g_m = slow["in", "vb11"].real
+    g_drain = -slow["in", "o1"].real
+    to_vb11 = -fast["vb11", "o1"]
+    if g_m <= 0 or g_drain <= 0 or to_vb11 == 0:
+        raise BenchError(f"the {name} range adds {g_m:g} S from vb11 to in: no share")
+    c_g = (g_m * to_vb11 / (s * (fast["in", "vb11"] - fast["vb11", "in"]))).real
+    if c_g <= 0:
+        raise BenchError(f"the {name} share gives C_G {c_g:g} F")
+    c_gd = (-c_g * fast["vb11", "in"] / to_vb11).real
+    tau = ((c_g * s / to_vb11 - 1) / s).real
+
+    # a share parked at its source left C_gd between in and o1
+    drain = fast["in", "o1"] - (c_gd * s if PARKED[name] == "o1" else 0)
+    a = ((g_m - c_gd * s) * c_g * s / ((drain + g_drain) * (1 + tau * s))).real
+    c_gg = tau * a - c_g - c_gd
+    if a <= 0 or c_gd < -0.1 * c_g or c_gg < -0.1 * c_g:
+        raise BenchError(f"the {name} share gives 1/R_G {a:g} S, gate to in {c_gd:g} F "
+                         f"and gate to ground {c_gg:g} F")
+    return dict(zip(model.SHARES[name], (g_drain, 1 / a, c_g, max(c_gg, 0.0), max(c_gd, 0.0))))
+
+
+def _held_matrix(folder, hz, shares):
     freq, y = input_matrix(folder, hz)
-    if share is not None:
-        stage = model.InputStage(**{name: 0.0 for name in INPUT_NAMES}, **share)
-        for key, value in stage.share(np.array([2j * math.pi * freq])).items():
+    if shares:
+        parameters = {name: 0.0 for name in model.SHARE_PARAMETERS}
+        parameters.update(shares)
+        stage = model.InputStage(**{name: 0.0 for name in INPUT_NAMES}, **parameters)
+        for key, value in stage.shares(np.array([2j * math.pi * freq])).items():
             y[key] = y[key] - value[0]
     return freq, y
 
 
-def input_stage(folder, share=None):
+def input_stage(folder, shares=None):
     # conductances at low frequency; capacitances near the loop's crossover
-    _, y = _held_matrix(folder, CONDUCTANCE_HZ, share)
-    _, y_vb11 = _held_matrix(folder, VB11_HZ, share)
-    freq, y_fast = _held_matrix(folder, CAPACITANCE_HZ, share)
+    _, y = _held_matrix(folder, CONDUCTANCE_HZ, shares)
+    _, y_vb11 = _held_matrix(folder, VB11_HZ, shares)
+    freq, y_fast = _held_matrix(folder, CAPACITANCE_HZ, shares)
     omega = 2 * math.pi * freq
 
     def charge(row, column):
@@ -227,7 +246,8 @@ def input_stage(folder, share=None):
         "c_g_in": charge("g", "in"),
         "c_g_vb11": charge("g", "vb11"),
         "c_vb11_g": charge("vb11", "g"),
-        **(share or {name: 0.0 for name in model.SHARE_PARAMETERS}),
+        **{name: 0.0 for name in model.SHARE_PARAMETERS},
+        **(shares or {}),
     }
 
 
@@ -301,6 +321,7 @@ def noise(input_folder, postamp_folder, servo_folder):
     for key, folder, name in (("port_in", input_folder, "n_in.txt"), ("port_o1", input_folder, "n_o1.txt"),
                               ("port_g", input_folder, "n_g.txt"), ("port_vb11", input_folder, "n_vb11.txt"),
                               ("sum", input_folder, "n_sum.txt"), ("gate", input_folder, "n_gate.txt"),
+                              ("nb", input_folder, "n_nb.txt"),
                               ("sink", servo_folder, "n_sink.txt"), ("servo_o1", servo_folder, "n_inn.txt"),
                               ("postamp", postamp_folder, "n_out.txt")):
         scale, spectra[key] = _density(folder, name)
@@ -311,6 +332,15 @@ def noise(input_folder, postamp_folder, servo_folder):
 
     m11 = _between(spectra["port_in"], spectra["port_o1"], spectra["sum"], "in and o1", "M11")
     m10 = _between(spectra["port_g"], spectra["port_vb11"], spectra["gate"], "g and vb11", "M10")
+
+    # the nb line, held in the block run, as a voltage behind its own admittance
+    transfer = read_wrdata(input_folder / "y_nb.txt")
+    if transfer.scale.size != freq.size or not np.allclose(transfer.scale, freq, rtol=1e-9):
+        raise BenchError(f"{input_folder / 'y_nb.txt'} is on another frequency grid than the noise runs")
+    line = -transfer.complex("i(vnb)")
+    if np.any(line.real <= 0):
+        raise BenchError("the admittance of nb has no positive real part")
+    gains = {f"nb_{port}": (-transfer.complex(f"i(v{port})")).real.tolist() for port in PORTS}
     return {
         "freq": freq.tolist(),
         "in": np.maximum(spectra["port_in"] - m11, 0.0).tolist(),
@@ -322,10 +352,36 @@ def noise(input_folder, postamp_folder, servo_folder):
         "sink": spectra["sink"].tolist(),
         "servo_o1": spectra["servo_o1"].tolist(),
         "postamp": spectra["postamp"].tolist(),
+        "nb": (spectra["nb"] / np.abs(line) ** 2).tolist(),
+        **gains,
     }
 
 
 # the command
+
+SERVO_LINES = ("sink", "sinkb", "sinkn")
+
+
+def servo_lines(setting):
+    # the lines that the servo drives in a range, as agor_servo steers them
+    if setting["nr"]:
+        return ("sinkb", "sinkn")
+    if setting["rng"]:
+        return ("sinkb",)
+    return ("sink",)
+
+
+def line_sources(setting, deck):
+    # the input deck drives the servo's line through vsink, the servo deck drives its output
+    # and leaves the line on its capacitors; both rest the other lines at the channel's levels
+    driven = servo_lines(setting)
+    lines = []
+    if deck == "input":
+        lines.append(f"vsink {driven[0]} 0 dc {{v_{driven[0]}}} ac 0")
+        lines += [f"vjoin_{line} {line} {driven[0]} dc 0" for line in driven[1:]]
+    lines += [f"vrest_{line} {line} 0 dc {{v_{line}}}" for line in SERVO_LINES if line not in driven]
+    return "".join(line + "\n" for line in lines)
+
 
 def block_runs(runner, root, temp):
     channel_file = root / "cells" / "agor_channel.spice"
@@ -336,35 +392,41 @@ def block_runs(runner, root, temp):
         "c_load": to_ground(ac_bench, "c", "out"),
         "c_route_in": to_ground(channel_file, "c", "in"),
         "c_route_o1": to_ground(channel_file, "c", "o1"),
-        "c_route_sink": to_ground(channel_file, "c", "sinkm"),
         "c_route_vb11": to_ground(channel_file, "c", "vb11"),
         "temp": temp,
     }
 
     folders = {}
     for case, setting in CASES.items():
-        case_sp = f".param rng={setting['rng']}\n.param ambient={setting['ambient']!r}\n"
+        case_sp = (f".param rng={setting['rng']} nr={setting['nr']}\n"
+                   f".param ambient={setting['ambient']!r}\n")
         where, _ = runner.run("benches/model/op.sp", f"{case}/op", {"case.sp": case_sp}, ["op.txt"])
         op = read_print(where / "op.txt", OP_NODES)
         op_sp = "".join(f".param {OP_NODES[node]}={op[node]!r}\n" for node in OP_NODES)
-        params = {"case.sp": case_sp, "op.sp": op_sp}
         folders[case] = {}
-        for deck, outputs in (("input", ["held.txt", "y_in.txt", "y_o1.txt", "y_g.txt", "y_sink.txt",
-                                         "n_in.txt", "n_o1.txt", "n_g.txt", "n_sum.txt"]),
+        for deck, outputs in (("input", ["held.txt", "y_in.txt", "y_o1.txt", "y_g.txt", "y_vb11.txt",
+                                         "y_sink.txt", "y_nb.txt", "n_in.txt", "n_o1.txt", "n_g.txt",
+                                         "n_vb11.txt", "n_sum.txt", "n_gate.txt", "n_nb.txt"]),
                               ("postamp", ["held.txt", "gain.txt", "output.txt", "n_out.txt"]),
                               ("servo", ["held.txt", "y_inn.txt", "y_sink.txt", "n_sink.txt", "n_inn.txt"])):
+            params = {"case.sp": case_sp, "op.sp": op_sp, "lines.sp": line_sources(setting, deck)}
             folders[case][deck], _ = runner.run(f"benches/model/{deck}.sp", f"{case}/{deck}", params, outputs)
         _check_held(folders[case], op, setting["ambient"], bench["r_pd"])
 
+    # the low share is what the low range adds to the high range, the near share what the near
+    # range adds to the low range, whose share stays on
+    low = share_parameters(folders["lo"]["input"], folders["hi"]["input"], "low")
+    near = share_parameters(folders["near"]["input"], folders["lo"]["input"], "near")
     cases = {}
     for case, setting in CASES.items():
         runs = folders[case]
-        share = share_parameters(runs["input"], folders["hi"]["input"]) if setting["rng"] else None
+        shares = {**(low if setting["rng"] or setting["nr"] else {}), **(near if setting["nr"] else {})}
+        route_sink = sum(to_ground(channel_file, "c", line) for line in servo_lines(setting))
         cases[case] = {
-            "input": input_stage(runs["input"], share),
+            "input": input_stage(runs["input"], shares),
             "postamp": postamp(runs["postamp"], bench["c_load"]),
             "servo": servo(runs["servo"]),
-            "bench": {**bench, "ambient": setting["ambient"]},
+            "bench": {**bench, "c_route_sink": route_sink, "ambient": setting["ambient"]},
             "noise": noise(runs["input"], runs["postamp"], runs["servo"]),
         }
     return cases
@@ -373,11 +435,14 @@ def block_runs(runner, root, temp):
 def _check_held(runs, op, ambient, r_pd):
     # the held blocks must draw what the closed loop gave them, or the operating point was lost;
     # at in the source stands in for the photodiode's leakage and the ambient current
-    held = read_print(runs["input"] / "held.txt", ["i(vin)", "i(vo1)", "i(vg)", "i(vvb11)"])
+    held = read_print(runs["input"] / "held.txt",
+                      ["i(vin)", "i(vo1)", "i(vg)", "i(vvb11)", "i(vsink)", "i(vnb)"])
     servo_held = read_print(runs["servo"] / "held.txt", ["i(vsink)"])
     expected_in = op["v(in)"] / r_pd - ambient
     checks = [("input stage", "o1", held["i(vo1)"], 0.0), ("input stage", "g", held["i(vg)"], 0.0),
               ("input stage", "vb11", held["i(vvb11)"], 0.0), ("input stage", "in", held["i(vin)"], expected_in),
+              ("input stage", "the servo's line", held["i(vsink)"], 0.0),
+              ("input stage", "nb", held["i(vnb)"], 0.0),
               ("servo", "sink", servo_held["i(vsink)"], 0.0)]
     for block, port, value, expected in checks:
         if abs(value - expected) > HELD_TOLERANCE_A:
@@ -406,15 +471,19 @@ def transistor_runs(runner):
 
 
 def compare(channels, transistors):
-    hi, lo = channels["hi"].figures(), channels["lo"].figures()
+    hi, lo, near = (channels[name].figures() for name in ("hi", "lo", "near"))
     figures = [
         ("bw_err_pct", 100 * (hi["bw_mhz"] / transistors["bw_hi_mhz"] - 1)),
+        ("bw_near_err_pct", 100 * (near["bw_mhz"] / transistors["bw_near_mhz"] - 1)),
         ("bw_hi_mhz", hi["bw_mhz"]), ("bw_hi_transistors_mhz", transistors["bw_hi_mhz"]),
         ("bw_lo_mhz", lo["bw_mhz"]), ("bw_lo_transistors_mhz", transistors["bw_lo_mhz"]),
+        ("bw_near_mhz", near["bw_mhz"]), ("bw_near_transistors_mhz", transistors["bw_near_mhz"]),
         ("gain_hi_dbohm", hi["gain_dbohm"]), ("gain_hi_transistors_dbohm", transistors["zt_hi_dbohm"]),
         ("gain_lo_dbohm", lo["gain_dbohm"]), ("gain_lo_transistors_dbohm", transistors["zt_lo_dbohm"]),
+        ("gain_near_dbohm", near["gain_dbohm"]), ("gain_near_transistors_dbohm", transistors["zt_near_dbohm"]),
         ("peak_hi_db", hi["peak_db"]), ("peak_hi_transistors_db", transistors["peak_hi_db"]),
         ("peak_lo_db", lo["peak_db"]), ("peak_lo_transistors_db", transistors["peak_lo_db"]),
+        ("peak_near_db", near["peak_db"]), ("peak_near_transistors_db", transistors["peak_near_db"]),
         ("noise_hi_na", hi["noise_na"]), ("noise_hi_transistors_na", transistors["in_hi_narms"]),
         ("noise_lo_na", lo["noise_na"]),
         ("shift_hi_mv", 1e3 * channels["hi"].ambient_shift()),
@@ -431,6 +500,9 @@ def compare(channels, transistors):
         ("snr_rms_mv", 1e3 * pulse.rms),
         ("snr_rms_density_mv", 1e3 * pulse.rms_analytic),
     ]
+
+    # the same pulse with no band filter, as a comparator behind out would see it
+    figures.append(("snr_full_db", snr.snr_full_db(channels["hi_amb20"]).snr_db))
     return figures
 
 

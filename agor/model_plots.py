@@ -26,7 +26,8 @@ def response_plot(runs, target, corner="tt"):
     folder = _folder(runs, corner)
     channels = model.load(folder / "model.json")
     fig, axis = plt.subplots(figsize=SIZE, dpi=100)
-    for name, label, colour in (("hi", "high range", "C0"), ("lo", "low range", "C1")):
+    ranges = (("hi", "high range", "C0"), ("lo", "low range", "C1"), ("near", "near range", "C2"))
+    for name, label, colour in ranges:
         data = read_wrdata(folder / "transistors" / "ac" / f"ac_{name}.txt")
         axis.semilogx(data.scale, 20 * np.log10(np.abs(data.complex("v(out)"))), colour,
                       label=f"{label}, transistors")
@@ -48,8 +49,12 @@ def noise_plot(runs, target, corner="tt"):
     folder = _folder(runs, corner)
     channels = model.load(folder / "model.json")
     data = read_wrdata(folder / "transistors" / "noise" / "noise.txt")
-    freq = data.scale
     hi, lit = channels["hi"], channels["hi_amb20"]
+
+    # the noise deck sweeps from 1 kHz, below the model's grid
+    inside = (data.scale >= hi.noise.freq[0]) & (data.scale <= hi.noise.freq[-1])
+    freq = data.scale[inside]
+    deck_density = data.real("inoise_spectrum")[inside]
 
     # the SNR's seeded record, referred to the input and averaged over bands of 1/20 decade
     result = snr.snr_db(lit, SNR_SEED)
@@ -63,7 +68,7 @@ def noise_plot(runs, target, corner="tt"):
             level.append(np.mean(result.periodogram[inside] / np.abs(lit.transimpedance(f)) ** 2))
 
     fig, axis = plt.subplots(figsize=SIZE, dpi=100)
-    axis.loglog(freq, data.real("inoise_spectrum") * 1e12, label=".noise, transistors, no ambient")
+    axis.loglog(freq, deck_density * 1e12, label=".noise, transistors, no ambient")
     axis.loglog(freq, np.sqrt(hi.input_noise(freq)) * 1e12, "--", label="model, no ambient")
     with_shot = np.sqrt(lit.input_noise(freq) + lit.shot_noise()) * 1e12
     axis.loglog(freq, with_shot, ":", label="model, 20 uA ambient with its shot noise")

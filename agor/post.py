@@ -12,9 +12,12 @@ from agor import measure
 
 MIDBAND_HZ = 1e6
 NOISE_BAND_HZ = (1e6, 150e6)
+NOISE_FULL_BAND_HZ = (1e3, 10e9)
 ZT_HI_NOMINAL_DBOHM = 66.0
 ZT_LO_NOMINAL_DBOHM = 54.0
+ZT_NEAR_NOMINAL_DBOHM = 42.0
 PULSE_STEP_A = 5e-6
+NEAR_PULSE_STEP_A = 50e-6
 PULSE_STEP_TOLERANCE = 0.2
 OVERLOAD_RATIO = 4.0
 RECOVERY_FRACTION = 0.1
@@ -247,6 +250,11 @@ def _noise(folder):
     current = measure.noise_integral(data.scale, data.real("inoise_spectrum"), *NOISE_BAND_HZ)
     figures = [("in_hi_narms", current * 1e9)]
 
+    # output noise in the band, and over the full band for a next stage without a band filter
+    output = data.real("onoise_spectrum")
+    figures.append(("out_band_mvrms", measure.noise_integral(data.scale, output, *NOISE_BAND_HZ) * 1e3))
+    figures.append(("out_full_mvrms", measure.noise_integral(data.scale, output, *NOISE_FULL_BAND_HZ) * 1e3))
+
     parts = read_noise_parts(folder / "noise_parts.txt")
     if len(parts) < NOISE_PARTS_SHOWN:
         raise PostError(f"noise_parts.txt lists {len(parts)} devices, fewer than the {NOISE_PARTS_SHOWN} it must show")
@@ -267,38 +275,54 @@ def _range_edge(time, level, after):
     return float(time[moved][0]) if moved.any() else None
 
 
+def _kind(time, range_level, near_level, start, stop):
+    # near high selects the near range whatever the range pin says
+    if measure.range_of(time, near_level, start, stop) == "lo":
+        return "near"
+    return measure.range_of(time, range_level, start, stop)
+
+
+def _pin_edge(time, levels, after):
+    edges = [_range_edge(time, level, after) for level in levels]
+    edges = [edge for edge in edges if edge is not None]
+    return min(edges) if edges else None
+
+
 def _pulse(folder):
     data = read_wrdata(folder / "pulse.txt")
     time = data.scale
     out = data.real("v(out)")
     stimulus = data.real("i(vpd)")
-    level = data.real("v(range)")
+    pins = (data.real("v(range)"), data.real("v(near)"))
 
+    steps = {"hi": PULSE_STEP_A, "lo": PULSE_STEP_A, "near": NEAR_PULSE_STEP_A}
     pulses = measure.pulse_heights(time, out, stimulus)
-    ordinary = {"hi": [], "lo": []}
+    ordinary = {"hi": [], "lo": [], "near": []}
     overload = []
     for index, pulse in enumerate(pulses):
         step = abs(pulse.current_step)
-        kind = measure.range_of(time, level, pulse.first, pulse.last)
-        if abs(step / PULSE_STEP_A - 1) <= PULSE_STEP_TOLERANCE:
+        kind = _kind(time, *pins, pulse.first, pulse.last)
+        if abs(step / steps[kind] - 1) <= PULSE_STEP_TOLERANCE:
             ordinary[kind].append(pulse)
-        elif step > OVERLOAD_RATIO * PULSE_STEP_A:
-            stops = [_range_edge(time, level, pulse.end)]
+        elif step > OVERLOAD_RATIO * steps[kind]:
+            stops = [_pin_edge(time, pins, pulse.end)]
             if index + 1 < len(pulses):
                 stops.append(pulses[index + 1].first)
             stops = [stop for stop in stops if stop is not None]
             overload.append((kind, pulse, min(stops) if stops else None))
         else:
             raise PostError(f"pulse at {pulse.start * 1e9:.3f} ns steps {step * 1e6:.3g} uA, "
-                            f"neither {PULSE_STEP_A * 1e6:g} uA nor an overload")
-    for kind in ("hi", "lo"):
+                            f"neither {steps[kind] * 1e6:g} uA nor an overload in the {kind} range")
+    for kind in ("hi", "lo", "near"):
         if not ordinary[kind]:
-            raise PostError(f"no {PULSE_STEP_A * 1e6:g} uA pulse in the {kind} range")
+            raise PostError(f"no {steps[kind] * 1e6:g} uA pulse in the {kind} range")
 
     zt_hi = measure.worst_error([pulse.zt_dbohm for pulse in ordinary["hi"]], ZT_HI_NOMINAL_DBOHM)
     zt_lo = measure.worst_error([pulse.zt_dbohm for pulse in ordinary["lo"]], ZT_LO_NOMINAL_DBOHM)
+    zt_near = measure.worst_error([pulse.zt_dbohm for pulse in ordinary["near"]], ZT_NEAR_NOMINAL_DBOHM)
     figures = [("zt_hi_tr_dbohm", zt_hi), ("zt_lo_tr_dbohm", zt_lo),
-               ("gain_err_db", measure.gain_error_db(zt_hi, zt_lo, ZT_HI_NOMINAL_DBOHM, ZT_LO_NOMINAL_DBOHM))]
+               ("gain_err_db", measure.gain_error_db(zt_hi, zt_lo, ZT_HI_NOMINAL_DBOHM, ZT_LO_NOMINAL_DBOHM)),
+               ("zt_near_tr_dbohm", zt_near), ("near_err_db", abs(zt_near - ZT_NEAR_NOMINAL_DBOHM))]
 
     # recovery counts once the output is back within a tenth of an ordinary pulse of the same range
     if overload:
@@ -312,45 +336,100 @@ def _pulse(folder):
     return figures
 
 
+LIN_STEP_DB = 1.0
+
+
+def _lin(folder):
+    # the smallest pulse is the reference; the figure is where the gain first moves 1 dB
+    data = read_wrdata(folder / "lin.txt")
+    pulses = measure.pulse_heights(data.scale, data.real("v(out)"), data.real("i(vpd)"))
+    if len(pulses) < 3:
+        raise PostError(f"lin.txt: {len(pulses)} pulses, at least 3 are expected")
+    amplitudes = np.array([abs(pulse.current_step) for pulse in pulses])
+    if np.any(np.diff(amplitudes) <= 0):
+        raise PostError("lin.txt: pulse amplitudes do not rise")
+    moved = np.abs(np.array([pulse.zt_dbohm for pulse in pulses]) - pulses[0].zt_dbohm)
+    beyond = np.nonzero(moved > LIN_STEP_DB)[0]
+    if beyond.size == 0:
+        # no pulse moved 1 dB, so the largest one is a lower bound
+        return [("lin_near_ua", amplitudes[-1] * 1e6), ("lin_near_bound", 1.0),
+                ("lin_near_moved_db", float(moved[-1]))]
+    i = int(beyond[0])
+    a0, a1 = np.log(amplitudes[i - 1]), np.log(amplitudes[i])
+    at = a0 + (LIN_STEP_DB - moved[i - 1]) / (moved[i] - moved[i - 1]) * (a1 - a0)
+    return [("lin_near_ua", float(np.exp(at)) * 1e6), ("lin_near_bound", 0.0),
+            ("lin_near_moved_db", float(moved[-1]))]
+
+
 RANGE_BAND_V = 1e-3
+RANGE_REFERENCE_S = 50e-6
+
+
+def _state(range_high, near_high):
+    return "near" if near_high else ("lo" if range_high else "hi")
 
 
 def _range(folder):
     data = read_wrdata(folder / "range.txt")
     time = data.scale
     out = data.real("v(out)")
-    level = data.real("v(range)")
+    pins = [data.real("v(range)"), data.real("v(near)")]
 
-    # each change is judged up to the next one, against the level it holds at the end of that window
-    middle = 0.5 * (level.min() + level.max())
-    if level.max() - level.min() < 1.0:
-        raise PostError("range.txt: the range pin never changes")
-    changes = [float(time[i + 1]) for i in np.nonzero(np.diff(np.sign(level - middle)) != 0)[0]]
-    if len(changes) != 2:
-        raise PostError(f"range.txt: {len(changes)} range changes, two are expected")
-    stops = changes[1:] + [math.inf]
+    # a change is any crossing of either pin; each is judged against out 50 us after it
+    changes = []
+    for level in pins:
+        if level.max() - level.min() < 1.0:
+            raise PostError("range.txt: a pin never changes")
+        middle = 0.5 * (level.min() + level.max())
+        changes += [float(time[i + 1]) for i in np.nonzero(np.diff(np.sign(level - middle)) != 0)[0]]
+    changes = sorted(set(changes))
+    if not changes:
+        raise PostError("range.txt: no change of range or near")
     figures = []
-    for name, start, stop in zip(("lo", "hi"), changes, stops):
-        inside = (time >= start) & (time < stop)
-        figures.append((f"settle_{name}_us",
-                        measure.settling_time(time[inside], out[inside], RANGE_BAND_V, start=start) * 1e6))
-    return [("settle_us", max(value for _, value in figures))] + figures
+    for number, start in enumerate(changes, 1):
+        reference = start + RANGE_REFERENCE_S
+        stop = changes[number] if number < len(changes) else time[-1]
+        if reference > stop + 1e-9:
+            raise PostError(f"range.txt: change {number} at {start * 1e6:.3g} us has no 50 us of steady pins after it")
+        if number < len(changes):
+            # out is read before the next change's edge reaches it
+            reference = min(reference, float(time[time < stop][-1]))
+        before = [float(np.interp(start - 1e-7, time, level)) > 0.9 for level in pins]
+        after = [float(np.interp(start + 1e-7, time, level)) > 0.9 for level in pins]
+        name = f"{number}_{_state(*before)}_{_state(*after)}"
+        final = float(np.interp(reference, time, out))
+        inside = (time >= start) & (time <= reference)
+        settle = measure.settling_time(time[inside], out[inside], RANGE_BAND_V, start=start, final=final)
+        glitch = float(np.max(np.abs(out[inside] - final)))
+        figures += [(f"settle_{name}_us", settle * 1e6), (f"glitch_{name}_mv", glitch * 1e3)]
+    settles = [value for key, value in figures if key.startswith("settle_")]
+    return [("settle_us", max(settles))] + figures
 
 
 STARTUP_FIRST_SAMPLE_S = 1e-7
 
 
+STARTUP_IN_BAND_V = 0.02
+
+
 def _startup(folder):
-    times = {}
-    for name in ("hi", "lo"):
+    # in is judged as well as out, since a latched input stage can leave out settled
+    figures, settles, levels, irefs = [], [], [], []
+    for name in ("hi", "lo", "near"):
         data = read_wrdata(folder / f"startup_{name}.txt")
         # a transient with uic writes no sample at t = 0, so the record opens one step after the ramp starts
         first = float(data.scale[0])
         if first > STARTUP_FIRST_SAMPLE_S:
             raise PostError(f"startup_{name}.txt opens at {first:g} s, later than the ramp's start")
-        times[name] = first + measure.settling_time(data.scale, data.real("v(out)"), STARTUP_BAND_V, start=first)
-    return [("settle_us", max(times.values()) * 1e6),
-            ("settle_hi_us", times["hi"] * 1e6), ("settle_lo_us", times["lo"] * 1e6)]
+        out_time = first + measure.settling_time(data.scale, data.real("v(out)"), STARTUP_BAND_V, start=first)
+        in_time = first + measure.settling_time(data.scale, data.real("v(in)"), STARTUP_IN_BAND_V, start=first)
+        level = float(data.real("v(in)")[-1])
+        irefs.append(float(np.max(data.real("v(iref)"))))
+        settles.append(max(out_time, in_time))
+        levels.append(level)
+        figures += [(f"settle_{name}_us", out_time * 1e6), (f"settle_in_{name}_us", in_time * 1e6),
+                    (f"in_{name}_v", level)]
+    return [("settle_us", max(settles) * 1e6), ("in_min_v", min(levels)), ("iref_max_v", max(irefs))] + figures
 
 
 BENCHES = {
@@ -363,6 +442,7 @@ BENCHES = {
     "pulse": _pulse,
     "startup": _startup,
     "range": _range,
+    "lin": _lin,
 }
 
 

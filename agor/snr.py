@@ -19,6 +19,9 @@ SNR_STEP = 0.125e-9
 SNR_COUNT = 2**18
 SNR_START = 16e-6
 
+# the unfiltered noise is integrated over the model's own grid, which must reach this far
+FULL_GRID_TOP = 10e9
+
 # frequencies handed to the channel at once, which bounds the model's nodal matrices
 CHUNK = 2**14
 
@@ -277,3 +280,48 @@ def snr_db(channel, seed):
     if name != SNR_CASE:
         raise ValueError(f"the SNR is taken in case {SNR_CASE}, not {name!r}")
     return pulse_snr(channel, SNR_AMPLITUDE, seed)
+
+
+# pulse over noise without a band filter
+
+def noise_grid(channel):
+    freq = getattr(getattr(channel, "noise", None), "freq", None)
+    if freq is None:
+        raise ValueError("channel has no noise grid")
+    freq = real_record(freq, "noise grid")
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise ValueError("noise grid does not rise from above zero")
+    if freq[-1] < FULL_GRID_TOP:
+        raise ValueError(f"noise grid ends at {freq[-1]:g} Hz, short of {FULL_GRID_TOP:g} Hz")
+    return freq
+
+
+def full_rms(channel):
+    freq = noise_grid(channel)
+    return noise_integral(freq, np.sqrt(output_density(channel, freq)), freq[0], freq[-1])
+
+
+@dataclass(frozen=True)
+class FullSnr:
+    snr_db: float
+    peak: float
+    rms: float
+    low: float
+    high: float
+
+
+def full_pulse_snr(channel, amplitude, count=SNR_COUNT, step=SNR_STEP, start=SNR_START):
+    current = pulse_record(count, step, [start], [amplitude])
+    peak, _, _ = peak_of(response(channel, current, step))
+    rms = full_rms(channel)
+    if rms == 0:
+        raise ValueError("channel has no noise on its grid")
+    freq = noise_grid(channel)
+    return FullSnr(float(db(peak / rms)), peak, rms, float(freq[0]), float(freq[-1]))
+
+
+def snr_full_db(channel):
+    name = getattr(channel, "name", None)
+    if name != SNR_CASE:
+        raise ValueError(f"the SNR is taken in case {SNR_CASE}, not {name!r}")
+    return full_pulse_snr(channel, SNR_AMPLITUDE)

@@ -20,10 +20,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
+* contributors over the band of the noise row, then the spectra over the full band
 noise v(out) ipd dec 40 1e6 200e6 1
-setplot previous
-wrdata noise.txt inoise_spectrum
-setplot next
 print all > noise_parts.txt
+noise v(out) ipd dec 40 1e3 10e9 1
+setplot previous
+wrdata noise.txt inoise_spectrum onoise_spectrum
 .endc
 .end

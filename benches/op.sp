@@ -43,7 +43,7 @@ while k < 3
   let node_g = v(xdut.xcore.g)
   let node_a = v(xdut.xcore.xpostamp.a)
   let node_out = v(out)
-  let node_sink = v(xdut.sink)
+  let node_sink = v(xdut.xcore.sink)
   let node_vb11 = v(xdut.xcore.vb11)
   let node_o1ref = v(xdut.xcore.o1ref)
   let node_vshare = v(xdut.xcore.vshare)

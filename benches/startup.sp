@@ -21,14 +21,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 20n 400u 0 50n uic
-wrdata startup_hi.txt v(out) v(in)
+wrdata startup_hi.txt v(out) v(in) v(iref)
 alterparam rng=1
 reset
 tran 20n 400u 0 50n uic
-wrdata startup_lo.txt v(out) v(in)
+wrdata startup_lo.txt v(out) v(in) v(iref)
 alterparam nr=1
 reset
 tran 20n 400u 0 50n uic
-wrdata startup_near.txt v(out) v(in)
+wrdata startup_near.txt v(out) v(in) v(iref)
 .endc
 .end

@@ -9,9 +9,9 @@ fix as built, and the run that covers it with its result.
 
 "signoff run" is ``signoff run signoff/agor.toml`` over the five corners, as CI runs it, on
 the extracted agor_input and agor_postamp with agor_servo and agor_bias on their schematics.
-Its figures here are from the run made on 2026-12-21 after the core was drawn.  "Crossings"
-is ``make crossings`` (doc/crossings.rst) and "headroom" is ``make headroom``
-(doc/headroom.rst), both run by hand outside CI.  "Recorded at C" in rows 4 and 5 is a run
+Its figures here are from the run made on 2026-12-22 after the core was drawn, the run that
+the README's results come from.  "Crossings" is ``make crossings`` (doc/crossings.rst) and
+"headroom" is ``make headroom`` (doc/headroom.rst), both run by hand outside CI.  "Recorded at C" in rows 4 and 5 is a run
 of the first cut, on the schematic with estimated wire loads, kept for what it showed then.
 
 .. list-table::
@@ -204,8 +204,10 @@ of the first cut, on the schematic with estimated wire loads, kept for what it s
        servo's low-frequency response, M10's and M11's noise paths, the post-amplifier's
        poles, and each extraction step (input stage, share, post-amplifier, servo, noise,
        held operating point, comparison); no absolute tolerance on small quantities.
-     - pytest tests/test_model.py (38 cases).  A set of 15 mutations, the survivors above
-       among them, was rerun by a scratch script against the new tests: every one failed.
+     - pytest tests/test_model.py (38 cases).  15 of the 21 mutations were rerun by a
+       scratch script against the new tests and every one failed.  The repository keeps
+       neither the script nor its list, so which 15 is not recorded, and at least one of the
+       16 that had passed was not rerun.  Partly rerun.
    * - M4
      - The servo's held operating point was written but never read.
      - low

@@ -114,7 +114,7 @@ Replica at half scale, not one eighth
 
 High range 1.7 dB short with I11 at 40 uA
    With the post-amplifier's gain near 0.9 and I11 at 40 uA, the channel gave 64.3 dBohm
-   and 52.7 dBohm.  I11 is now 34 uA (M11r is 1.25 M11 at the 40 uA of four nb units), which
+   and 52.7 dBohm.  I11 is now 32 uA (M11r is 1.25 M11 at the 40 uA of four nb units), which
    puts R_f at 2.3 kOhm.  I10 stayed near 23 uA, so R_G = 1/g_m10 is 1.6 R_f rather than the
    3 R_f of the plan; the loop keeps 56 degrees with it.
 
@@ -236,7 +236,8 @@ Gain spread over mismatch after the repairs
    signoff, I11 spread from 28.9 uA to 40.9 uA while the replica's I11r stayed within 10 %,
    so the threshold mismatch between M11 and M11r, and the servo's offset on top of it,
    carries most of it.  M11 sets C_G and the loop's poles, so it cannot grow without a new
-   loop design, and the five corners alone span 64.1 dBohm to 66.9 dBohm of the 5 dB window.
+   loop design, and the five corners alone span 63.99 dBohm to 66.96 dBohm of the 5 dB window
+   (sign-off run of 2026-12-22, extracted core).
    gain_hi_mismatch stays in signoff/pending.
 
 Model's gate network read where vb11 still moves
@@ -285,7 +286,9 @@ Datasheet's linear range and overload recovery read the wrong thing
    its current from M11 and g_m11 falls (1.2 dB at 10 uA at tt, same runs).  The deck now steps 9 % apart from 2.2 uA to 150 uA, and the figure
    is the input at which the gain has moved 1 dB either way.  The overload deck's 1 mV band sat
    on the servo's 1.0 mV tail in the high range, so its recovery jumped between 7 ns and 405 ns
-   from corner to corner.  The band is 2 mV.
+   from corner to corner.  The band was then widened to 2 mV, which hid the tail behind a figure
+   of a few nanoseconds.  The deck now gives both times, the fast part to 2 mV and the tail to
+   1 mV.
 
 Model tests that passed any small value
    The first model tests compared capacitances and noise densities with pytest.approx at its
@@ -293,4 +296,6 @@ Model tests that passed any small value
    of 2 on M11's noise passed.  In review, 16 of 21 single mutations of the model and its
    extraction passed every test.  The tests now set no absolute tolerance on small quantities
    and carry known answers for the gate network, vb11, the servo, both noise paths and each
-   extraction step; the 15 mutations rerun against them all fail.
+   extraction step.  15 of the 21 mutations were rerun against them by a scratch script and
+   every one failed.  The repository keeps neither the script nor its list, so which 15 were
+   rerun is not recorded, and at least one of the 16 that had passed was not rerun.

@@ -7,6 +7,7 @@ from scipy.optimize import brentq
 import make_cases as cases
 from agor import post, table
 from test_measure import second_order_bandwidth
+from test_post import CASES
 
 GAIN, F0, Q = 2000.0, 600e6, 0.8
 
@@ -49,81 +50,112 @@ def test_postamp_bench_wants_complex_data(tmp_path):
         post.run("postamp", tmp_path)
 
 
-# range bench: out settles exponentially after each change of the pin
+# range bench: out settles exponentially after each change of range or near
 
-CHANGES = (2e-6, 22e-6)
-STOP = 42e-6
 BAND = 1e-3
-
-
-def range_record(folder, steps, taus, changes=CHANGES):
-    time = np.linspace(0, STOP, 42001)
-    level = np.zeros_like(time)
-    out = np.full_like(time, 1.43)
-    high = False
-    for change, step, tau in zip(changes, steps, taus):
-        high = not high
-        after = time >= change
-        level[after] = 1.8 if high else 0.0
-        out[after] = 1.43 + step * np.exp(-(time[after] - change) / tau)
-    cases.write_wrdata(folder / "range.txt", "time", time, [("v(out)", out), ("v(range)", level)])
+NAMES = ["1_hi_lo", "2_lo_near", "3_near_lo", "4_lo_hi", "5_hi_near", "6_near_near", "7_near_hi"]
 
 
 def expected(step, tau):
     return tau * math.log(abs(step) / BAND) * 1e6
 
 
-def test_range_bench(tmp_path):
-    range_record(tmp_path, (4e-3, -6e-3), (1e-6, 2e-6))
-    values = figures(post.run("range", tmp_path))
-    assert values["settle_lo_us"] == pytest.approx(expected(4e-3, 1e-6), rel=1e-3)
-    assert values["settle_hi_us"] == pytest.approx(expected(-6e-3, 2e-6), rel=1e-3)
-    assert values["settle_us"] == values["settle_hi_us"]
+def changed(number, step, tau, changes=cases.RANGE_CHANGES):
+    changes = list(changes)
+    changes[number] = changes[number][:3] + (step, tau)
+    return changes
 
 
-def test_range_bench_takes_the_slower_change(tmp_path):
-    range_record(tmp_path, (-6e-3, 4e-3), (2e-6, 1e-6))
+def test_range_bench():
+    values = figures(post.run("range", CASES / "range"))
+    assert list(values) == ["settle_us"] + [f"{kind}_{name}_{unit}" for name in NAMES
+                                            for kind, unit in (("settle", "us"), ("glitch", "mv"))]
+    for name, (_, _, _, step, tau) in zip(NAMES, cases.RANGE_CHANGES):
+        assert values[f"settle_{name}_us"] == pytest.approx(expected(step, tau), rel=2e-3)
+        assert values[f"glitch_{name}_mv"] == pytest.approx(abs(step) * 1e3, abs=1e-5)
+    assert values["settle_us"] == values["settle_7_near_hi_us"]
+    assert values["settle_7_near_hi_us"] > values["settle_2_lo_near_us"] + 1
+
+
+@pytest.mark.parametrize("slow", [0, 3])
+def test_range_bench_takes_the_slowest_change(tmp_path, slow):
+    changes = changed(slow, 9e-3, 3e-6, changed(6, -2e-3, 0.5e-6))
+    cases.write_range(tmp_path, changes)
     values = figures(post.run("range", tmp_path))
-    assert values["settle_us"] == values["settle_lo_us"]
-    assert values["settle_lo_us"] > values["settle_hi_us"]
+    assert values["settle_us"] == values[f"settle_{NAMES[slow]}_us"]
+    assert values["settle_us"] == pytest.approx(expected(9e-3, 3e-6), rel=1e-3)
 
 
 def test_range_bench_within_band_is_zero(tmp_path):
-    range_record(tmp_path, (0.5e-3, -0.2e-3), (1e-6, 1e-6))
-    assert figures(post.run("range", tmp_path))["settle_us"] == 0.0
+    changes = [change[:3] + (0.5e-3 * (-1) ** number, 1e-6) for number, change in enumerate(cases.RANGE_CHANGES)]
+    cases.write_range(tmp_path, changes)
+    values = figures(post.run("range", tmp_path))
+    assert values["settle_us"] == 0.0
+    assert values["glitch_2_lo_near_mv"] == pytest.approx(0.5, abs=1e-5)
 
 
-def test_range_bench_without_change_fails(tmp_path):
-    range_record(tmp_path, (), ())
+def test_range_bench_reads_the_level_50_us_after_each_change(tmp_path):
+    # a slow drift after change 5 is judged against its level 50 us on, not against where it heads
+    first, second = cases.RANGE_CHANGES[4][0], cases.RANGE_CHANGES[5][0]
+    drift, tau = 50e-3, 20e-6
+
+    def tail(time):
+        inside = (time > first) & (time < second + cases.PULSE_EDGE / 2)
+        return np.where(inside, drift * np.exp(-(time - first) / tau), 0.0)
+
+    cases.write_range(tmp_path, tail=tail)
+    values = figures(post.run("range", tmp_path))
+    final = drift * math.exp(-(second - first) / tau)
+    late = -tau * math.log(BAND / drift + final / drift) - cases.PULSE_EDGE
+    assert late == pytest.approx(45.64e-6, abs=0.01e-6)
+    assert values["settle_5_hi_near_us"] == pytest.approx(late * 1e6, rel=1e-3)
+    assert values["settle_us"] == values["settle_5_hi_near_us"]
+    step = cases.RANGE_CHANGES[4][3]
+    assert values["glitch_5_hi_near_mv"] == pytest.approx((drift + step - final) * 1e3, abs=1e-3)
+    assert values["settle_4_lo_hi_us"] == pytest.approx(expected(-5e-3, 1.5e-6), rel=2e-3)
+    assert values["settle_6_near_near_us"] == pytest.approx(expected(2e-3, 0.6e-6), rel=2e-3)
+
+
+@pytest.mark.parametrize("changes, stop, message", [
+    ([change if number != 3 else (150e-6,) + change[1:] for number, change in enumerate(cases.RANGE_CHANGES)],
+     cases.RANGE_STOP, "change 3 at 110 us has no 50 us"),
+    (cases.RANGE_CHANGES, 350e-6, "change 7 at 310 us has no 50 us"),
+])
+def test_range_bench_with_a_short_window_fails(tmp_path, changes, stop, message):
+    cases.write_range(tmp_path, changes, stop)
+    with pytest.raises(post.PostError, match=message):
+        post.run("range", tmp_path)
+
+
+@pytest.mark.parametrize("changes", [
+    [(10e-6, 1, 0, 4e-3, 1e-6), (60e-6, 0, 0, 4e-3, 1e-6)],
+    [(10e-6, 0, 1, 4e-3, 1e-6), (60e-6, 0, 0, 4e-3, 1e-6)],
+    [],
+])
+def test_range_bench_with_a_pin_that_never_changes_fails(tmp_path, changes):
+    cases.write_range(tmp_path, changes, 110e-6)
     with pytest.raises(post.PostError, match="never changes"):
         post.run("range", tmp_path)
 
 
-def test_range_bench_with_one_change_fails(tmp_path):
-    range_record(tmp_path, (4e-3,), (1e-6,), changes=(2e-6,))
-    with pytest.raises(post.PostError, match="1 range changes"):
-        post.run("range", tmp_path)
+def test_range_bench_that_rings_to_the_end_of_a_window_fails(tmp_path):
+    def ring(time):
+        return 5e-3 * np.sin(2 * np.pi * 0.37e6 * time) * ((time > 90e-6) & (time < 110e-6))
 
-
-def test_range_bench_with_slow_drift_reads_late(tmp_path):
-    # a drift slower than the window is judged against the window's end, so it reads late
-    range_record(tmp_path, (4e-3, 50e-3), (1e-6, 20e-6))
-    values = figures(post.run("range", tmp_path))
-    assert values["settle_us"] == values["settle_hi_us"] > 15
-
-
-def test_range_bench_that_rings_to_the_end_fails(tmp_path):
-    range_record(tmp_path, (4e-3, 4e-3), (1e-6, 1e-6))
-    data = post.read_wrdata(tmp_path / "range.txt")
-    out = data.real("v(out)") + 5e-3 * np.sin(2 * np.pi * 1e6 * data.scale) * (data.scale > 30e-6)
-    cases.write_wrdata(tmp_path / "range.txt", "time", data.scale,
-                       [("v(out)", out), ("v(range)", data.real("v(range)"))])
+    cases.write_range(tmp_path, tail=ring)
     with pytest.raises(ValueError, match="does not settle"):
         post.run("range", tmp_path)
 
 
+def test_range_bench_without_near_pin_fails(tmp_path):
+    time, out, range_pin, _ = cases.range_record()
+    cases.write_wrdata(tmp_path / "range.txt", "time", time, [("v(out)", out), ("v(range)", range_pin)])
+    with pytest.raises(post.PostError, match=r"no vector v\(near\)"):
+        post.run("range", tmp_path)
+
+
 def test_range_bench_with_missing_file_fails(tmp_path):
-    with pytest.raises(post.PostError):
+    with pytest.raises(post.PostError, match="range.txt: file not found"):
         post.run("range", tmp_path)
 
 

@@ -34,7 +34,24 @@ def test_user_table_names_missing_corners(tmp_path):
     table = datasheet.user_table(path)
     row = next(line for line in table.splitlines() if line.startswith("| supply current, high range"))
     assert "| 1.3 | 1.4 (no run at ss_cold, ff_cold, ff_hot) | 1.4 |" in row
-    assert "| input pulse at which the pulse gain has moved 1 dB, high range |  | not measured |" in table
+    assert "| input pulse at which the pulse gain has moved 1 dB, high range |  | to be filled from runs |" in table
+
+
+def ambient_row(tmp_path, values):
+    text = "".join(f"ambient_max_hi_ua,{corner},{value},uA,extracted core,build/datasheet/{corner}/ambient_max\n"
+                   for corner, value in values)
+    table = datasheet.user_table(_user(tmp_path, text))
+    return next(line for line in table.splitlines() if line.startswith("| ambient with the output still within 20 mV, high"))
+
+
+def test_ambient_at_the_end_of_the_sweep_is_a_lower_bound(tmp_path):
+    row = ambient_row(tmp_path, [(corner, 100) for corner in datasheet.CORNERS])
+    assert "| at least 100 |  |  | uA |" in row
+
+
+def test_ambient_below_the_end_of_the_sweep_is_a_figure(tmp_path):
+    row = ambient_row(tmp_path, [("tt", 100), ("ss_hot", 72.5), ("ff_cold", 100)])
+    assert "| 72.5 | at least 100 (no run at ss_cold, ff_hot) | at least 100 | uA |" in row
 
 
 def test_user_table_fails_on_garble(tmp_path):

@@ -149,22 +149,37 @@ def write_overload(path, tail, tau, start=500e-9, stop=8e-6):
 
 
 def test_overload_bench(tmp_path):
-    # tails of 6 mV and 3 mV reach the 2 mV band after ln 3 and ln 1.5 time constants
+    # tails of 6 mV and 3 mV reach the 2 mV band after ln 3 and ln 1.5 time constants, and the
+    # 1 mV band after ln 6 and ln 3
     end = write_overload(tmp_path / "overload_hi.txt", -6e-3, 500e-9)
     write_overload(tmp_path / "overload_lo.txt", 3e-3, 200e-9)
-    values, _, failures = figures("overload", tmp_path)
+    values, lines, failures = figures("overload", tmp_path)
     assert not failures
+    assert [line.split(" = ")[0] for line in lines] == [
+        "recovery_2mv_hi_ns", "recovery_1mv_hi_ns", "recovery_2mv_lo_ns", "recovery_1mv_lo_ns"]
     fall = end - cases.PULSE_EDGE / 2
-    assert values["recovery_hi_ns"] == pytest.approx((fall + 500e-9 * math.log(3) - end) * 1e9, abs=0.05)
-    assert values["recovery_lo_ns"] == pytest.approx((fall + 200e-9 * math.log(1.5) - end) * 1e9, abs=0.05)
+    for name, tail, tau in (("hi", 6e-3, 500e-9), ("lo", 3e-3, 200e-9)):
+        for label, band in (("2mv", 2e-3), ("1mv", 1e-3)):
+            expected = (fall + tau * math.log(tail / band) - end) * 1e9
+            assert values[f"recovery_{label}_{name}_ns"] == pytest.approx(expected, abs=0.05)
 
 
 def test_overload_without_recovery_fails(tmp_path):
     write_overload(tmp_path / "overload_hi.txt", -3e-3, 1e-3)
     write_overload(tmp_path / "overload_lo.txt", 1.5e-3, 200e-9)
     values, _, failures = figures("overload", tmp_path)
-    assert "recovery_hi_ns" not in values and "recovery_lo_ns" in values
+    assert not [name for name in values if name.endswith("_hi_ns")]
+    assert "recovery_2mv_lo_ns" in values and "recovery_1mv_lo_ns" in values
     assert len(failures) == 1 and "does not settle" in failures[0]
+
+
+def test_overload_tail_between_the_bands_fails_the_tail_only(tmp_path):
+    # a tail held at 1.5 mV is inside 2 mV and never inside 1 mV
+    write_overload(tmp_path / "overload_hi.txt", -1.5e-3, 1.0)
+    write_overload(tmp_path / "overload_lo.txt", 3e-3, 200e-9)
+    values, _, failures = figures("overload", tmp_path)
+    assert "recovery_1mv_hi_ns" not in values
+    assert len(failures) == 1 and "does not settle within 0.001 of" in failures[0]
 
 
 # noise
@@ -211,6 +226,176 @@ def test_ambient_held_to_the_end_is_a_lower_bound(tmp_path):
     assert not failures
     assert values["ambient_max_lo_ua"] == pytest.approx(100.0)
     assert "ambient_max_lo_ua: lower bound, out stays within 20 mV to the end of the sweep" in lines
+
+
+# DC level of in
+
+def write_level(path, final, kick, tau, stop=3e-6):
+    time = np.linspace(0, stop, 3001)
+    cases.write_wrdata(path, "time", time, [("v(in)", final + kick * np.exp(-time / tau)),
+                                            ("v(out)", np.full(time.size, OUT_LEVEL))])
+
+
+def test_in_dc_bench(tmp_path):
+    write_level(tmp_path / "in_dc_hi.txt", 0.91, 0.05, 0.1e-6)
+    write_level(tmp_path / "in_dc_lo.txt", 0.92, -0.05, 0.1e-6)
+    values, _, failures = figures("in_dc", tmp_path)
+    assert not failures
+    assert values["in_dc_hi_v"] == pytest.approx(0.91, abs=1e-9)
+    assert values["in_dc_lo_v"] == pytest.approx(0.92, abs=1e-9)
+
+
+def test_in_dc_still_moving_fails(tmp_path):
+    write_level(tmp_path / "in_dc_hi.txt", 0.91, 0.05, 0.1e-6)
+    write_level(tmp_path / "in_dc_lo.txt", 0.92, -0.05, 1e-6)
+    values, _, failures = figures("in_dc", tmp_path)
+    assert "in_dc_hi_v" in values and "in_dc_lo_v" not in values
+    assert len(failures) == 1 and "moves by" in failures[0]
+
+
+# pin thresholds
+
+def write_pin(path, pin, decoded, up, down, inverting, supply=1.8):
+    # the pin rises to the supply and falls back; the decoded line switches at up on the way
+    # up and at down on the way back, as an inverter or a buffer
+    time = np.linspace(0, 10e-6, 20001)
+    level = np.interp(time, [0, 1e-6, 5e-6, 6e-6, 10e-6], [0, 0, supply, supply, 0])
+    threshold = np.where(time < 5.5e-6, up, down)
+    out = supply / 2 * (1 + np.tanh((level - threshold) / 0.02))
+    if inverting:
+        out = supply - out
+    cases.write_wrdata(path, "time", time, [(f"v({pin})", level), (decoded, out),
+                                            ("v(vdd)", np.full(time.size, supply))])
+
+
+def test_thresholds_bench(tmp_path):
+    write_pin(tmp_path / "threshold_range.txt", "range", "v(xdut.xcore.rngb)", 0.91, 0.88, True)
+    write_pin(tmp_path / "threshold_near.txt", "near", "v(xdut.xcore.nr)", 0.85, 0.83, False)
+    values, _, failures = figures("thresholds", tmp_path)
+    assert not failures
+    assert values["vth_range_rise_v"] == pytest.approx(0.91, abs=1e-4)
+    assert values["vth_range_fall_v"] == pytest.approx(0.88, abs=1e-4)
+    assert values["vth_near_rise_v"] == pytest.approx(0.85, abs=1e-4)
+    assert values["vth_near_fall_v"] == pytest.approx(0.83, abs=1e-4)
+
+
+def test_thresholds_with_a_line_against_its_pin_fail(tmp_path):
+    write_pin(tmp_path / "threshold_range.txt", "range", "v(xdut.xcore.rngb)", 0.91, 0.88, False)
+    write_pin(tmp_path / "threshold_near.txt", "near", "v(xdut.xcore.nr)", 2.5, 2.5, False)
+    values, _, failures = figures("thresholds", tmp_path)
+    assert not values
+    assert len(failures) == 2
+    assert "against the pin" in failures[0] and "changes 0 times" in failures[1]
+
+
+# low-range gain
+
+def test_gain_lo_bench(tmp_path):
+    freq = cases.decade_grid(1e5, 1e10, 40)
+    cases.write_wrdata(tmp_path / "gain_lo.txt", "frequency", freq, [("v(out)", 500.0 / (1 + 1j * freq / 500e6))])
+    values, _, failures = figures("gain_lo", tmp_path)
+    assert not failures
+    exact = 20 * math.log10(500.0 / math.sqrt(1 + (1e6 / 500e6) ** 2))
+    assert values["gain_lo_dbohm"] == pytest.approx(exact, abs=1e-4)
+
+
+# group delay and rise time
+
+def write_delay(folder, name, pole, tau):
+    freq = cases.decade_grid(1e5, 1e10, 200)
+    cases.write_wrdata(folder / f"delay_ac_{name}.txt", "frequency", freq, [("v(out)", 2e3 / (1 + 1j * freq / pole))])
+    start, edge = 1e-6, 5e-12
+    time = cases.edge_grid(1.1e-6, 1e-9, 2e-12, 10e-9, [start, start + 30e-9])
+    shape, response = cases.rc_pulse(time, start, 30e-9, edge, tau)
+    cases.write_wrdata(folder / f"delay_tran_{name}.txt", "time", time,
+                       [("v(out)", OUT_LEVEL + 2e3 * 2e-6 * response), ("i(vpd)", 2e-6 * shape)])
+    return start, edge
+
+
+def exact_rise(start, edge, tau):
+    def level(fraction):
+        def gap(t):
+            return cases.rc_pulse(np.array([t]), start, 30e-9, edge, tau)[1][0] - fraction
+        return brentq(gap, start, start + 20 * tau, xtol=1e-16)
+    return level(0.9) - level(0.1)
+
+
+def test_delay_bench(tmp_path):
+    poles = {"hi": 450e6, "lo": 600e6}
+    taus = {"hi": 0.4e-9, "lo": 0.3e-9}
+    edges = {name: write_delay(tmp_path, name, poles[name], taus[name]) for name in poles}
+    values, _, failures = figures("delay", tmp_path)
+    assert not failures
+    for name, pole in poles.items():
+        for at, label in ((10e6, "10m"), (100e6, "100m")):
+            exact = 1 / (2 * math.pi * pole) / (1 + (at / pole) ** 2)
+            assert values[f"delay_{name}_{label}_ns"] == pytest.approx(exact * 1e9, rel=2e-3)
+        start, edge = edges[name]
+        assert values[f"rise_{name}_ns"] == pytest.approx(exact_rise(start, edge, taus[name]) * 1e9, rel=2e-3)
+        assert values[f"rise_{name}_ns"] == pytest.approx(taus[name] * math.log(9) * 1e9, rel=0.02)
+
+
+@pytest.mark.parametrize("freq, z, at, match", [
+    ([1e6, 1e7, 1e8], [1, 1, 1], 1e9, "outside the sweep"),
+    ([1e6, 1e7, 1e8], [1, 0, 1], 1e7, "zero"),
+    ([1e6, 1e7, 1e8], [1, np.nan, 1], 1e7, "not finite"),
+    ([1e6, 1e6, 1e8], [1, 1, 1], 1e7, "strictly increasing"),
+    ([1e6, 1e8], [1, 1], 1e7, "three points"),
+])
+def test_group_delay_rejects_garbled_input(freq, z, at, match):
+    with pytest.raises(ValueError, match=match):
+        datasheet_post.group_delay(np.array(freq, dtype=float), np.array(z, dtype=complex), at)
+
+
+# output impedance
+
+def test_zout_bench(tmp_path):
+    freq = cases.decade_grid(1e5, 1e10, 40)
+    for name, resistance in (("hi", 1000.0), ("lo", 800.0)):
+        z = resistance / (1 + 2j * math.pi * freq * resistance * 100e-15)
+        cases.write_wrdata(tmp_path / f"zout_{name}.txt", "frequency", freq, [("v(out)", z)])
+    values, _, failures = figures("zout", tmp_path)
+    assert not failures
+    for name, resistance in (("hi", 1000.0), ("lo", 800.0)):
+        for at, label in ((1e6, "1m"), (100e6, "100m")):
+            exact = resistance / math.hypot(1, 2 * math.pi * at * resistance * 100e-15)
+            assert values[f"zout_{name}_{label}_ohm"] == pytest.approx(exact, rel=1e-6)
+
+
+# glitch at a range change
+
+def write_glitch(path, bumps, edges=(2e-6, 8e-6), stop=14e-6):
+    time = cases.edge_grid(stop, 5e-9, 0.1e-9, 50e-9, list(edges))
+    pin = np.zeros(time.size)
+    for index, edge in enumerate(edges):
+        pin = np.where(time >= edge, 1.8 if index % 2 == 0 else 0.0, pin)
+    out = np.full(time.size, OUT_LEVEL)
+    for edge, (height, width) in zip(edges, bumps):
+        out = out + height * np.exp(-((time - edge - 3 * width) / width) ** 2)
+    cases.write_wrdata(path, "time", time, [("v(out)", out), ("v(range)", pin)])
+
+
+def test_glitch_bench(tmp_path):
+    write_glitch(tmp_path / "glitch.txt", [(5e-3, 2e-9), (-3e-3, 4e-9)])
+    values, lines, failures = figures("glitch", tmp_path)
+    assert not failures
+    assert [line.split(" = ")[0] for line in lines] == ["glitch_to_lo_mv", "glitch_to_hi_mv"]
+    assert values["glitch_to_lo_mv"] == pytest.approx(5.0, rel=1e-3)
+    assert values["glitch_to_hi_mv"] == pytest.approx(-3.0, rel=1e-3)
+
+
+def test_glitch_without_a_return_fails(tmp_path):
+    write_glitch(tmp_path / "glitch.txt", [(5e-3, 2e-9)], edges=(2e-6,))
+    values, _, failures = figures("glitch", tmp_path)
+    assert not values
+    assert len(failures) == 1 and "one to each range" in failures[0]
+
+
+def test_glitch_edge_too_late_fails(tmp_path):
+    write_glitch(tmp_path / "glitch.txt", [(5e-3, 2e-9), (-3e-3, 4e-9)], edges=(2e-6, 13.5e-6))
+    values, _, failures = figures("glitch", tmp_path)
+    assert not values
+    assert len(failures) == 1 and "after it" in failures[0]
 
 
 # command line

@@ -21,7 +21,8 @@ def table(path):
 
 def test_figures_of_one_run(tmp_path):
     runs = tmp_path / "runs"
-    record(runs, "tt", "overload", "overload tt: recovery_hi_ns=261.95, recovery_lo_ns=1.8236\n")
+    record(runs, "tt", "overload", "overload tt: recovery_2mv_hi_ns=5.9, recovery_1mv_hi_ns=261.95, "
+                                   "recovery_2mv_lo_ns=1.59, recovery_1mv_lo_ns=1.8236\n")
     record(runs, "tt", "ac", "ac tt: zt_hi_dbohm=65.605\nrow gain_hi, met on the schematic: 65.6 dBohm\n")
     output = tmp_path / "runs.csv"
     code = datasheet_runs.main(["--runs", str(runs), "--corners", "tt", "--benches", "overload",
@@ -29,12 +30,14 @@ def test_figures_of_one_run(tmp_path):
     assert code == 0
     assert output.read_text().splitlines()[0] == "figure,corner,value,unit,netlist,run"
     assert table(output) == [
-        {"figure": "recovery_hi_ns", "corner": "tt", "value": "261.95", "unit": "ns",
-         "netlist": "extracted core", "run": str(runs / "tt" / "overload")},
-        {"figure": "recovery_lo_ns", "corner": "tt", "value": "1.8236", "unit": "ns",
-         "netlist": "extracted core", "run": str(runs / "tt" / "overload")},
+        {"figure": name, "corner": "tt", "value": value, "unit": "ns",
+         "netlist": "extracted core", "run": str(runs / "tt" / "overload")}
+        for name, value in (("recovery_2mv_hi_ns", "5.9"), ("recovery_1mv_hi_ns", "261.95"),
+                            ("recovery_2mv_lo_ns", "1.59"), ("recovery_1mv_lo_ns", "1.8236"))
     ]
-    assert "| recovery to within 2 mV after a 100 uA, 20 ns overload, high range | 261.9 | 261.9" in datasheet.user_table(output)
+    user = datasheet.user_table(output)
+    assert "| recovery to within 1 mV after a 100 uA, 20 ns overload, high range | 261.9 | 261.9" in user
+    assert "| recovery to within 2 mV after a 100 uA, 20 ns overload, high range | 5.9 | 5.9" in user
 
 
 def test_schematic_run_is_named():
@@ -68,7 +71,8 @@ def test_unknown_bench_is_refused(tmp_path):
 
 def test_run_with_missed_rows_only_is_complete(tmp_path, capsys):
     runs = tmp_path / "runs"
-    record(runs, "tt", "overload", "overload tt: recovery_hi_ns=9.6, recovery_lo_ns=2.3\n")
+    record(runs, "tt", "overload", "overload tt: recovery_2mv_hi_ns=9.6, recovery_1mv_hi_ns=200, "
+                                   "recovery_2mv_lo_ns=2.3, recovery_1mv_lo_ns=2.5\n")
     record(runs, "tt", "pulse", "pulse tt: gain_err_db=1.6\nrow main_tt, missed on the schematic: 1.6 dB\n", code=1)
     record(runs, "tt", "range", "row range_settle, not measured: no figure\n", code=1)
     code = datasheet_runs.main(["--runs", str(runs), "--corners", "tt", "--benches", "overload",

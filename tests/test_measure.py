@@ -334,6 +334,60 @@ def test_noise_negative_density_raises():
         measure.noise_integral(freq, density, 1e6, 150e6)
 
 
+def noise_inputs():
+    freq = cases.decade_grid(1e5, 1e10, 10)
+    return freq, np.full(freq.size, 1e-12)
+
+
+@pytest.mark.parametrize("where", ["frequency", "density"])
+@pytest.mark.parametrize("index", [0, 12, -1])
+def test_noise_with_nan_raises(where, index):
+    freq, density = noise_inputs()
+    (freq if where == "frequency" else density)[index] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        measure.noise_integral(freq, density, 1e6, 150e6)
+
+
+@pytest.mark.parametrize("text", ["abc", "1e-12", ""])
+def test_noise_with_text_in_the_density_raises(text):
+    freq, density = noise_inputs()
+    values = list(density)
+    values[20] = text
+    with pytest.raises(ValueError):
+        measure.noise_integral(freq, values, 1e6, 150e6)
+
+
+@pytest.mark.parametrize("text", ["abc", "same"])
+def test_noise_with_text_in_the_frequency_raises(text):
+    # "same" writes the sample's own value as text, which a float conversion would accept
+    freq, density = noise_inputs()
+    values = list(freq)
+    values[20] = repr(float(freq[20])) if text == "same" else text
+    with pytest.raises(ValueError):
+        measure.noise_integral(values, density, 1e6, 150e6)
+
+
+def test_noise_with_every_frequency_as_text_raises():
+    freq, density = noise_inputs()
+    with pytest.raises(ValueError, match="not numeric"):
+        measure.noise_integral([repr(float(value)) for value in freq], density, 1e6, 150e6)
+
+
+@pytest.mark.parametrize("band", [("1e6", 150e6), (1e6, "150e6"), (None, 150e6), (True, 150e6)])
+def test_noise_with_a_band_edge_not_a_number_raises(band):
+    freq, density = noise_inputs()
+    with pytest.raises(ValueError, match="not a number"):
+        measure.noise_integral(freq, density, *band)
+
+
+@pytest.mark.parametrize("freq_points, density_points", [(51, 50), (51, 52), (50, 51)])
+def test_noise_with_unequal_lengths_raises(freq_points, density_points):
+    freq = cases.decade_grid(1e5, 1e10, 10)[:freq_points]
+    density = np.full(density_points, 1e-12)
+    with pytest.raises(ValueError, match="points against"):
+        measure.noise_integral(freq, density, 1e6, 150e6)
+
+
 # pulse heights
 
 PULSE_TAU = 3e-9

@@ -23,13 +23,15 @@ def _case(**changes):
             "c_in": 150e-15, "c_o1": 60e-15, "c_g": 40e-15, "c_vb11": 15e-12, "c_sink": 0.0,
             "c_in_o1": 0.0, "c_o1_in": 0.0, "c_o1_g": 0.0, "c_g_o1": 0.0, "c_in_g": 0.0, "c_g_in": 0.0,
             "c_g_vb11": 0.0, "c_vb11_g": 0.0, "g_m11b": 0.0, "r_gb": 0.0, "c_gb": 0.0, "c_gbg": 0.0,
+            "c_gbd": 0.0, "g_m11n": 0.0, "r_gn": 0.0, "c_gn": 0.0, "c_gng": 0.0, "c_gnd": 0.0,
         },
         "postamp": {"a0": -0.9, "f_a": 1e18, "g_out": 1e6, "c_out": 0.0, "c_o1": 20e-15},
         "servo": {"g_s": 1e-15, "f_s": 1e6, "g_sink": 0.0, "c_i": 5e-12, "r_in": 2e5, "c_in": 1e-21},
         "bench": {"c_pd": 200e-15, "r_pd": 1e15, "c_load": 0.0, "c_route_in": 10e-15,
                   "c_route_o1": 5e-15, "c_route_sink": 0.0, "c_route_vb11": 0.0, "ambient": 0.0,
                   "temp": 27.0},
-        "noise": {"freq": FREQ.tolist(), **{name: _flat(1e-24) for name in model.NOISE_SOURCES}},
+        "noise": {"freq": FREQ.tolist(), **{name: _flat(1e-24) for name in model.NOISE_SOURCES},
+                  **{name: _flat(0.0) for name in model.NB_TRANSFERS}},
     }
     for key, value in changes.items():
         group, name = key.split("__")
@@ -111,6 +113,27 @@ def test_servo_sets_the_low_frequency_response():
     assert channel.ambient_shift(20e-6) == pytest.approx(0.9 * 20e-6 / (g_m11 + g_m1 * g_s / g_sink), rel=1e-3, abs=0)
 
 
+def test_shares_add_to_m11_in_the_loop():
+    # with in held by a large g_m2, each share's drain current follows v_o1 through its gate
+    # network, which leaves the gate at vb11 at low frequency and pulls it to o1 above 1/(R C_G)
+    low = {"g_m11b": 1.1e-3, "r_gb": 2e3, "c_gb": 50e-15}
+    near = {"g_m11n": 3.2e-3, "r_gn": 600.0, "c_gn": 150e-15}
+    # C_gd adds to the gate's load and carries current into in as the gate moves
+    near_gd = {**near, "c_gnd": 20e-15}
+    channel = _channel(input__g_m2=1e3, **{f"input__{name}": value for name, value in {**low, **near}.items()})
+    freq = np.logspace(6, 9.5, 15)
+    s = 2j * math.pi * freq
+    conductance = (0.45e-3 + 1.1e-3 / (1 + 2e3 * 50e-15 * s) + 3.2e-3 / (1 + 600 * 150e-15 * s))
+    np.testing.assert_allclose(channel.transimpedance(freq), 0.9 / conductance, rtol=1e-4)
+    assert channel.transimpedance(np.array([1e3]))[0] == pytest.approx(0.9 / 4.75e-3, rel=1e-6, abs=0)
+
+    # the near share alone is what the near range adds
+    only_near = _channel(input__g_m2=1e3, **{f"input__{name}": value for name, value in near_gd.items()})
+    gate = 150e-15 * s / (1 / 600 + 170e-15 * s)
+    conductance = 0.45e-3 + 3.2e-3 * (1 - gate) + 20e-15 * s * gate
+    np.testing.assert_allclose(only_near.transimpedance(freq), 0.9 / conductance, rtol=1e-4)
+
+
 def test_gate_network_lifts_the_response():
     # R_G above 1/g_m11 makes M11 look inductive, so the same stage peaks more with C_G than without
     flat = _channel().figures()["peak_db"]
@@ -153,6 +176,8 @@ def test_m11_noise_enters_between_o1_and_in():
     (lambda raw: raw["input"].update(g_ds11=-1e-6), "must not be negative"),
     (lambda raw: raw["input"].update(g_o1=-1e-6), "must not be negative"),
     (lambda raw: raw["input"].update(g_m11b=1e-3, r_gb=0.0), "r_gb must be positive"),
+    (lambda raw: raw["input"].update(g_m11n=1e-3, r_gn=0.0), "r_gn must be positive"),
+    (lambda raw: raw["input"].update(c_gn=-1e-15), "must not be negative"),
     (lambda raw: raw["input"].update(c_gain=1.0), "unknown parameters"),
     (lambda raw: raw["postamp"].update(f_a=0.0), "must be positive"),
     (lambda raw: raw.pop("servo"), "lacks servo"),
@@ -160,6 +185,8 @@ def test_m11_noise_enters_between_o1_and_in():
     (lambda raw: raw["noise"].update(o1=_flat(1e-24)[:-1]), "points against"),
     (lambda raw: raw["noise"].update(g=_flat(-1e-24)), "negative"),
     (lambda raw: raw["noise"].pop("postamp"), "lacks postamp"),
+    (lambda raw: raw["noise"].pop("nb_g"), "lacks nb_g"),
+    (lambda raw: raw["noise"].update(nb_vb11=_flat(0.0)[:-1]), "points against"),
 ])
 def test_garbled_parameters_fail(change, message):
     raw = _case()
@@ -197,7 +224,7 @@ def _write_complex(path, freq, vectors):
     path.write_text("\n".join(rows) + "\n")
 
 
-def _held_stage(folder, stage, share=None):
+def _held_stage(folder, stage, *shares, parked=()):
     # port currents of an element-level stage, written as the input deck writes them
     freq = np.logspace(5, 10, 101)
     s = 2j * math.pi * freq
@@ -217,17 +244,27 @@ def _held_stage(folder, stage, share=None):
         ("vb11", "vb11"): stage["g_m10"] + stage["g_vb11"] + stage["c_vb11"] * s,
         ("sink", "sink"): stage["c_sink"] * s,
     }
-    if share:
-        # M11b with its gate node gb solved by hand, gb behind r_gb to vb11
-        a, b, c = 1 / share["r_gb"], share["c_gb"], share["c_gbg"]
-        gate_o1 = b * s / (a + (b + c) * s)
-        gate_vb11 = a / (a + (b + c) * s)
-        y["in", "o1"] = y["in", "o1"] - share["g_m11b"] * (1 - gate_o1)
-        y["in", "vb11"] = share["g_m11b"] * gate_vb11
-        y["o1", "o1"] = y["o1", "o1"] + (share["g_m11b"] + b * s) * (1 - gate_o1)
-        y["o1", "vb11"] = -(share["g_m11b"] + b * s) * gate_vb11
-        y["vb11", "o1"] = -a * gate_o1
-        y["vb11", "vb11"] = y["vb11", "vb11"] + a * (1 - gate_vb11)
+    for share in shares:
+        # each share with its gate solved by hand, the gate behind r_g to vb11
+        g_m, r_g, c_g, c_gg, c_gd = share.values()
+        a, b, c, e = 1 / r_g, c_g, c_gg, c_gd
+        d = a + (b + c + e) * s
+        gate = {"in": e * s / d, "o1": b * s / d, "vb11": a / d}
+        for column, k in gate.items():
+            y["in", column] = (y.get(("in", column), 0 * s) - g_m * ((column == "o1") - k)
+                               + e * s * ((column == "in") - k))
+            y["o1", column] = y.get(("o1", column), 0 * s) + (g_m + b * s) * ((column == "o1") - k)
+            y["vb11", column] = y.get(("vb11", column), 0 * s) + a * ((column == "vb11") - k)
+    for share, place in parked:
+        # a parked gate puts C_gd on in and C_G on o1 towards where it rests
+        _, _, c_g, _, c_gd = share.values()
+        y["in", "in"] = y["in", "in"] + c_gd * s
+        if place == "o1":
+            y["in", "o1"] = y["in", "o1"] - c_gd * s
+            y["o1", "in"] = y["o1", "in"] - c_gd * s
+            y["o1", "o1"] = y["o1", "o1"] + c_gd * s
+        else:
+            y["o1", "o1"] = y["o1", "o1"] + c_g * s
     ports = ("in", "o1", "g", "vb11", "sink")
     for column in ports:
         vectors = {f"i(v{row})": -y.get((row, column), 0 * s) for row in ports}
@@ -250,19 +287,86 @@ def test_input_stage_extraction_known_answer(tmp_path):
     assert extracted["g_m11b"] == 0
 
 
+LOW_SHARE = {"g_m11b": 1.1e-3, "r_gb": 1.5e3, "c_gb": 50e-15, "c_gbg": 30e-15, "c_gbd": 4e-15}
+NEAR_SHARE = {"g_m11n": 3.1e-3, "r_gn": 0.6e3, "c_gn": 140e-15, "c_gng": 90e-15, "c_gnd": 13e-15}
+
+
 def test_share_extraction_known_answer(tmp_path):
-    share = {"g_m11b": 1.1e-3, "r_gb": 1.5e3, "c_gb": 50e-15, "c_gbg": 30e-15}
     high, low = tmp_path / "hi", tmp_path / "lo"
     high.mkdir()
     low.mkdir()
-    _held_stage(high, STAGE)
-    _held_stage(low, STAGE, share)
+    _held_stage(high, STAGE, parked=[(LOW_SHARE, "o1")])
+    _held_stage(low, STAGE, LOW_SHARE)
     found = model_bench.share_parameters(low, high)
-    for name, value in share.items():
+    for name, value in LOW_SHARE.items():
         assert found[name] == pytest.approx(value, rel=1e-3, abs=0), name
     stage = model_bench.input_stage(low, found)
     for name, value in STAGE.items():
         assert stage[name] == pytest.approx(value, rel=1e-3, abs=0), name
+    assert stage["g_m11n"] == 0
+
+
+def test_near_share_extraction_known_answer(tmp_path):
+    # the near share is read against the low range, whose share stays on beside it
+    low, near = tmp_path / "lo", tmp_path / "near"
+    low.mkdir()
+    near.mkdir()
+    _held_stage(low, STAGE, LOW_SHARE, parked=[(NEAR_SHARE, "vdd")])
+    _held_stage(near, STAGE, LOW_SHARE, NEAR_SHARE)
+    found = model_bench.share_parameters(near, low, "near")
+    assert sorted(found) == sorted(NEAR_SHARE)
+    for name, value in NEAR_SHARE.items():
+        assert found[name] == pytest.approx(value, rel=1e-3, abs=0), name
+    stage = model_bench.input_stage(near, {**LOW_SHARE, **found})
+    # the shares leave residues near a nS beside their mS
+    for name, value in {**STAGE, **LOW_SHARE}.items():
+        assert stage[name] == pytest.approx(value, rel=1e-3, abs=1e-8 if name.startswith("g_") else 0), name
+
+
+def test_line_sources_drive_the_servo_line():
+    near = model_bench.line_sources(model_bench.CASES["near"], "input").splitlines()
+    assert near == ["vsink sinkb 0 dc {v_sinkb} ac 0", "vjoin_sinkn sinkn sinkb dc 0",
+                    "vrest_sink sink 0 dc {v_sink}"]
+    high = model_bench.line_sources(model_bench.CASES["hi"], "servo").splitlines()
+    assert high == ["vrest_sinkb sinkb 0 dc {v_sinkb}", "vrest_sinkn sinkn 0 dc {v_sinkn}"]
+    low = model_bench.line_sources(model_bench.CASES["lo"], "input").splitlines()
+    assert low[0] == "vsink sinkb 0 dc {v_sinkb} ac 0" and len(low) == 3
+
+
+def test_servo_lines_follow_the_steering():
+    assert model_bench.servo_lines(model_bench.CASES["hi"]) == ("sink",)
+    assert model_bench.servo_lines(model_bench.CASES["lo"]) == ("sinkb",)
+    assert model_bench.servo_lines(model_bench.CASES["near"]) == ("sinkb", "sinkn")
+    assert model_bench.servo_lines({"rng": 0, "nr": 1}) == ("sinkb", "sinkn")
+
+
+def test_share_admittance_against_the_gate_node():
+    # the gate as a fourth node, stamped element by element and then eliminated
+    g_m, r_g, c_g, c_gg, c_gd = 3e-3, 600.0, 120e-15, 40e-15, 13e-15
+    s = 2j * math.pi * np.array([1e6, 3e8, 2e9])
+    nodes = ("in", "o1", "vb11", "gate")
+    for point in s:
+        y = np.zeros((4, 4), dtype=complex)
+
+        def stamp(first, second, value):
+            i, j = nodes.index(first), nodes.index(second)
+            y[i, i] += value
+            y[j, j] += value
+            y[i, j] -= value
+            y[j, i] -= value
+
+        stamp("gate", "vb11", 1 / r_g)
+        stamp("gate", "o1", c_g * point)
+        stamp("gate", "in", c_gd * point)
+        y[3, 3] += c_gg * point
+        # the channel carries g_m (v_o1 - v_gate) from o1 into in
+        for row, sign in (("o1", 1), ("in", -1)):
+            y[nodes.index(row), nodes.index("o1")] += sign * g_m
+            y[nodes.index(row), nodes.index("gate")] -= sign * g_m
+        reduced = y[:3, :3] - np.outer(y[:3, 3], y[3, :3]) / y[3, 3]
+        entries = model.share_admittance(np.array([point]), g_m, r_g, c_g, c_gg, c_gd)
+        for (row, column), value in entries.items():
+            assert value[0] == pytest.approx(reduced[nodes.index(row), nodes.index(column)], rel=1e-9, abs=1e-15)
 
 
 def test_share_extraction_without_a_share_fails(tmp_path):
@@ -356,14 +460,24 @@ def test_noise_separates_devices_between_ports(tmp_path):
         "n_in.txt": parts["in"] + parts["m11"], "n_o1.txt": parts["o1"] + parts["m11"],
         "n_sum.txt": parts["in"] + parts["o1"], "n_g.txt": parts["g"] + parts["m10"],
         "n_vb11.txt": parts["vb11"] + parts["m10"], "n_gate.txt": parts["g"] + parts["vb11"],
-        "n_sink.txt": 6e-30, "n_inn.txt": 8e-26, "n_out.txt": 9e-16,
+        "n_sink.txt": 6e-30, "n_inn.txt": 8e-26, "n_out.txt": 9e-16, "n_nb.txt": 4e-26,
     }
     for name, power in spectra.items():
         _write_real(tmp_path / name, freq, {"onoise_spectrum": np.sqrt(power) * one})
+    # port currents per volt at nb, as the input deck writes them: currents into the sources
+    columns = {"i(vin)": 1e-6, "i(vo1)": 0.0, "i(vg)": -0.2e-3, "i(vvb11)": -1.3e-3, "i(vsink)": 0.0,
+               "i(vnb)": -(2.5e-6 + 1j * 1e-7)}
+    _write_complex(tmp_path / "y_nb.txt", freq, {name: value * one for name, value in columns.items()})
     found = model_bench.noise(tmp_path, tmp_path, tmp_path)
     for name, value in parts.items():
         np.testing.assert_allclose(found[name], value, rtol=1e-9, err_msg=name)
     np.testing.assert_allclose(found["postamp"], 9e-16, rtol=1e-9)
+
+    # the nb line's short-circuit current through its own admittance gives its voltage
+    np.testing.assert_allclose(found["nb"], 4e-26 / abs(2.5e-6 + 1j * 1e-7) ** 2, rtol=1e-9)
+    np.testing.assert_allclose(found["nb_g"], 0.2e-3, rtol=1e-9)
+    np.testing.assert_allclose(found["nb_vb11"], 1.3e-3, rtol=1e-9)
+    np.testing.assert_allclose(found["nb_in"], -1e-6, rtol=1e-9)
 
     # a sum larger than both ports together means the ports correlate the other way
     _write_real(tmp_path / "n_sum.txt", freq, {"onoise_spectrum": np.sqrt(20e-24) * one})
@@ -371,12 +485,12 @@ def test_noise_separates_devices_between_ports(tmp_path):
         model_bench.noise(tmp_path, tmp_path, tmp_path)
 
 
-def _held(tmp_path, vin=9.14e-9, vo1=0.0, vg=0.0, vvb11=0.0, sink=0.0, out=1.4346):
+def _held(tmp_path, vin=9.14e-9, vo1=0.0, vg=0.0, vvb11=0.0, line=0.0, vnb=0.0, sink=0.0, out=1.4346):
     (tmp_path / "input").mkdir(exist_ok=True)
     (tmp_path / "postamp").mkdir(exist_ok=True)
     (tmp_path / "servo").mkdir(exist_ok=True)
     (tmp_path / "input" / "held.txt").write_text(
-        f"i(vin) = {vin}\ni(vo1) = {vo1}\ni(vg) = {vg}\ni(vvb11) = {vvb11}\n")
+        f"i(vin) = {vin}\ni(vo1) = {vo1}\ni(vg) = {vg}\ni(vvb11) = {vvb11}\ni(vsink) = {line}\ni(vnb) = {vnb}\n")
     (tmp_path / "postamp" / "held.txt").write_text(f"v(out) = {out}\n")
     (tmp_path / "servo" / "held.txt").write_text(f"i(vsink) = {sink}\n")
     return {name: tmp_path / name for name in ("input", "postamp", "servo")}
@@ -387,6 +501,7 @@ def test_held_operating_point_is_checked(tmp_path):
     model_bench._check_held(_held(tmp_path), op, 0.0, 100e6)
     model_bench._check_held(_held(tmp_path, vin=9.14e-9 - 20e-6), op, 20e-6, 100e6)
     for change, message in ((dict(vo1=2e-6), "at o1"), (dict(vvb11=-1e-6), "at vb11"),
+                            (dict(line=0.5e-6), "at the servo's line"), (dict(vnb=0.2e-6), "at nb"),
                             (dict(vin=9.14e-9 + 20e-6), "at in"), (dict(sink=1e-6), "servo draws"),
                             (dict(out=1.40), "post-amplifier gives")):
         with pytest.raises(model_bench.BenchError, match=message):
@@ -404,16 +519,39 @@ class _Stub:
         return 2e-4
 
 
-def test_compare_takes_the_high_range(monkeypatch):
+TRANSISTORS = {"bw_hi_mhz": 400.0, "bw_lo_mhz": 600.0, "bw_near_mhz": 800.0, "zt_hi_dbohm": 65.0,
+               "zt_lo_dbohm": 54.0, "zt_near_dbohm": 42.0, "peak_hi_db": 0.4, "peak_lo_db": 0.0,
+               "peak_near_db": 0.0, "in_hi_narms": 115.0, "shift_hi_mv": 0.2, "shift_lo_mv": 0.2}
+
+
+@pytest.fixture
+def fixed_snr(monkeypatch):
     monkeypatch.setattr(model_bench.snr, "snr_db", lambda channel, seed: type(
         "Result", (), {"snr_db": 25.0, "peak": 4e-3, "rms": 2.3e-4, "rms_analytic": 2.3e-4})())
-    transistors = {"bw_hi_mhz": 400.0, "bw_lo_mhz": 600.0, "zt_hi_dbohm": 65.0, "zt_lo_dbohm": 54.0,
-                   "peak_hi_db": 0.4, "peak_lo_db": 0.0, "in_hi_narms": 115.0,
-                   "shift_hi_mv": 0.2, "shift_lo_mv": 0.2}
-    figures = dict(model_bench.compare({"hi": _Stub(440.0), "lo": _Stub(500.0), "hi_amb20": None}, transistors))
+    monkeypatch.setattr(model_bench.snr, "snr_full_db", lambda channel: type(
+        "Result", (), {"snr_db": 17.0})())
+
+
+def test_compare_takes_the_high_range(fixed_snr):
+    channels = {"hi": _Stub(440.0), "lo": _Stub(500.0), "near": _Stub(800.0), "hi_amb20": None}
+    figures = dict(model_bench.compare(channels, TRANSISTORS))
     assert figures["bw_err_pct"] == pytest.approx(10.0, rel=1e-9, abs=0)
-    figures = dict(model_bench.compare({"hi": _Stub(360.0), "lo": _Stub(700.0), "hi_amb20": None}, transistors))
+    channels = {"hi": _Stub(360.0), "lo": _Stub(700.0), "near": _Stub(800.0), "hi_amb20": None}
+    figures = dict(model_bench.compare(channels, TRANSISTORS))
     assert figures["bw_err_pct"] == pytest.approx(-10.0, rel=1e-9, abs=0)
+
+
+def test_compare_takes_the_near_range(fixed_snr):
+    channels = {"hi": _Stub(400.0), "lo": _Stub(600.0), "near": _Stub(1000.0), "hi_amb20": None}
+    figures = dict(model_bench.compare(channels, TRANSISTORS))
+    assert figures["bw_near_err_pct"] == pytest.approx(25.0, rel=1e-9, abs=0)
+    assert figures["bw_err_pct"] == pytest.approx(0.0, rel=0, abs=1e-9)
+    assert figures["bw_near_mhz"] == 1000.0
+    assert figures["bw_near_transistors_mhz"] == 800.0
+    assert figures["gain_near_transistors_dbohm"] == 42.0
+    channels["near"] = _Stub(600.0)
+    figures = dict(model_bench.compare(channels, TRANSISTORS))
+    assert figures["bw_near_err_pct"] == pytest.approx(-25.0, rel=1e-9, abs=0)
 
 
 def test_m10_noise_enters_between_vb11_and_g():
@@ -425,6 +563,21 @@ def test_m10_noise_enters_between_vb11_and_g():
     raw["noise"]["m10"] = _flat(1e-24)
     channel = model.channel_from_raw("hi", raw)
     assert channel.output_noise(np.array([1e6]))[0] == pytest.approx((0.9 * 20e3) ** 2 * 1e-24, rel=1e-3, abs=0)
+
+
+@pytest.mark.parametrize("vb11_gain, expected", [(0.0, 25e3), (0.2e-3, 30e3), (-0.2e-3, 20e3)])
+def test_nb_line_reaches_g_and_vb11_together(vb11_gain, expected):
+    # in held by a large g_m2; nb draws 0.2 mS per volt from g and vb11_gain from vb11, which
+    # sit behind M10's 20k and vb11's 5k: alone g sees 25k, drawn alike 30k, drawn opposite 20k
+    raw = _case(input__g_m2=1e3, input__g_vb11=1 / 5e3, input__c_vb11=1e-30, input__g_m10=1 / 20e3)
+    for name in model.NOISE_SOURCES:
+        raw["noise"][name] = _flat(0.0)
+    raw["noise"]["nb"] = _flat(1e-16)
+    raw["noise"]["nb_g"] = _flat(0.2e-3)
+    raw["noise"]["nb_vb11"] = _flat(vb11_gain)
+    channel = model.channel_from_raw("hi", raw)
+    density = channel.output_noise(np.array([1e6]))[0]
+    assert density == pytest.approx((0.9 * expected * 0.2e-3) ** 2 * 1e-16, rel=1e-3, abs=0)
 
 
 def test_postamp_poles():

@@ -225,15 +225,25 @@ onoise_total_rrng_thermal = 2.8e-08
 def test_ac_bench():
     values, notes = bench("ac", CASES / "ac")
     assert not notes
-    assert list(values) == ["zt_hi_dbohm", "bw_hi_mhz", "peak_hi_db", "zt_lo_dbohm", "bw_lo_mhz", "peak_lo_db"]
+    assert list(values) == [f"{figure}_{name}_{unit}" for name in ("hi", "lo", "near")
+                            for figure, unit in (("zt", "dbohm"), ("bw", "mhz"), ("peak", "db"))]
     for name, (gain, f0, q) in cases.AC.items():
         ref = abs(cases.second_order(np.array([1e6]), gain, f0, q)[0])
         assert values[f"zt_{name}_dbohm"] == pytest.approx(20 * math.log10(ref), abs=2e-4)
         assert values[f"bw_{name}_mhz"] == pytest.approx(second_order_bandwidth(gain, f0, q, ref) / 1e6, rel=2e-3)
-    peak = cases.AC["hi"][0] * 0.9 / math.sqrt(1 - 1 / (4 * 0.81))
-    ref = abs(cases.second_order(np.array([1e6]), *cases.AC["hi"])[0])
-    assert values["peak_hi_db"] == pytest.approx(20 * math.log10(peak / ref), abs=0.02)
+        if q > 1 / math.sqrt(2):
+            peak = gain * q / math.sqrt(1 - 1 / (4 * q * q))
+            assert values[f"peak_{name}_db"] == pytest.approx(20 * math.log10(peak / ref), abs=0.02)
+    assert values["zt_near_dbohm"] == pytest.approx(42.0, abs=1e-3)
+    assert values["peak_near_db"] > values["peak_hi_db"] + 0.5
     assert values["peak_lo_db"] == 0.0
+
+
+def test_ac_bench_without_near_range_fails(tmp_path):
+    folder = copy_case("ac", tmp_path)
+    (folder / "ac_near.txt").unlink()
+    with pytest.raises(PostError, match="ac_near.txt: file not found"):
+        post.run("ac", folder)
 
 
 @pytest.mark.parametrize("name, prefix, scale", [("loop", "fc", 1e6), ("servo", "fu", 1e3)])
@@ -247,6 +257,27 @@ def test_loop_benches(name, prefix, scale):
         margin = 180 - math.degrees(math.atan(crossover / p1) + math.atan(crossover / p2))
         assert values[f"pm_{rng}_deg"] == pytest.approx(margin, abs=0.2)
         assert values[f"{prefix}_{rng}_{unit}"] == pytest.approx(crossover / scale, rel=3e-3)
+    assert "pm_near_deg" in values and f"{prefix}_near_{unit}" in values
+
+
+@pytest.mark.parametrize("name", ["loop", "servo"])
+def test_loop_benches_without_near_range_fail(tmp_path, name):
+    folder = copy_case(name, tmp_path)
+    (folder / f"{name}_near.txt").unlink()
+    with pytest.raises(PostError, match=f"{name}_near.txt: file not found"):
+        post.run(name, folder)
+
+
+@pytest.mark.parametrize("name", ["loop", "servo"])
+def test_loop_benches_read_the_near_range_from_its_own_file(tmp_path, name):
+    # the near file holding the high range's loop must give the high range's figures
+    folder = copy_case(name, tmp_path)
+    (folder / f"{name}_near.txt").write_text((CASES / name / f"{name}_hi.txt").read_text())
+    values, _ = bench(name, folder)
+    assert values["pm_near_deg"] == values["pm_hi_deg"]
+    (folder / f"{name}_near.txt").write_text((BAD / "garbled.txt").read_text())
+    with pytest.raises(PostError, match=f"{name}_near.txt line 3"):
+        post.run(name, folder)
 
 
 def test_noise_bench():
@@ -255,6 +286,12 @@ def test_noise_bench():
     exact = white * math.sqrt(corner * (math.atan(150e6 / corner) - math.atan(1e6 / corner)))
     assert values["in_hi_narms"] == pytest.approx(exact * 1e9, rel=1e-3)
     assert [values[f"noise_top{rank}"] for rank in (1, 2, 3)] == [5.6e-9, 4.4e-9, 2.1e-9]
+    white, corner = cases.NOISE_OUT
+    band = white * math.sqrt(corner * (math.atan(150e6 / corner) - math.atan(1e6 / corner)))
+    full = white * math.sqrt(corner * (math.atan(10e9 / corner) - math.atan(1e3 / corner)))
+    assert values["out_band_mvrms"] == pytest.approx(band * 1e3, rel=1e-3)
+    assert values["out_full_mvrms"] == pytest.approx(full * 1e3, rel=1e-3)
+    assert values["out_full_mvrms"] > 1.3 * values["out_band_mvrms"]
     assert [notes[f"noise_top{rank}_name"] for rank in (1, 2, 3)] == [
         "m.xchan.xin.m11", "m.xchan.xin.m1", "m.xchan.xin.m2"]
 
@@ -281,27 +318,69 @@ def test_noise_bench_short_sweep_fails(tmp_path):
         post.run("noise", folder)
 
 
-def overload_recovery(start, zt_dbohm, band):
+def test_noise_bench_full_band_of_flicker_and_white(tmp_path):
+    # 1/f below 1 MHz, white above: the full band adds the flicker decades and the white tail
+    folder = copy_case("noise", tmp_path)
+    freq = cases.decade_grid(1e3, 1e10, 40)
+    output = 30e-9 * np.sqrt(np.maximum(1e6 / freq, 1.0))
+    cases.write_wrdata(folder / "noise.txt", "frequency", freq,
+                       [("inoise_spectrum", np.full(freq.size, 1e-12)), ("onoise_spectrum", output)])
+    values, _ = bench("noise", folder)
+    flicker = (30e-9) ** 2 * 1e6 * math.log(1e6 / 1e3)
+    # the bench prints six digits
+    assert values["in_hi_narms"] == pytest.approx(1e-12 * math.sqrt(149e6) * 1e9, rel=1e-5)
+    assert values["out_band_mvrms"] == pytest.approx(30e-9 * math.sqrt(149e6) * 1e3, rel=1e-5)
+    assert values["out_full_mvrms"] == pytest.approx(math.sqrt(flicker + (30e-9) ** 2 * (10e9 - 1e6)) * 1e3, rel=1e-5)
+
+
+def test_noise_bench_without_output_spectrum_fails(tmp_path):
+    folder = copy_case("noise", tmp_path)
+    freq = cases.decade_grid(1e3, 1e10, 20)
+    cases.write_wrdata(folder / "noise.txt", "frequency", freq, [("inoise_spectrum", np.full(freq.size, 1e-12))])
+    with pytest.raises(PostError, match="no vector onoise_spectrum"):
+        post.run("noise", folder)
+
+
+@pytest.mark.parametrize("start, stop", [(1e4, 10e9), (1e3, 5e9)])
+def test_noise_bench_sweep_short_of_the_full_band_fails(tmp_path, start, stop):
+    folder = copy_case("noise", tmp_path)
+    freq = cases.decade_grid(start, stop, 20)
+    flat = np.full(freq.size, 1e-12)
+    cases.write_wrdata(folder / "noise.txt", "frequency", freq,
+                       [("inoise_spectrum", flat), ("onoise_spectrum", flat)])
+    with pytest.raises(ValueError, match="outside the data"):
+        post.run("noise", folder)
+
+
+def overload_recovery(start, zt_dbohm, band, step=100e-6):
     fall = start + cases.PULSE_WIDTH
 
     def excursion(t):
         _, response = cases.rc_pulse(np.array([t]), start, cases.PULSE_WIDTH, cases.PULSE_EDGE, cases.PULSE_TAU)
-        return 10 ** (zt_dbohm / 20) * 100e-6 * response[0] - band
+        return 10 ** (zt_dbohm / 20) * step * response[0] - band
 
     return brentq(excursion, fall + 1e-9, fall + 30e-9) - (fall + cases.PULSE_EDGE / 2)
 
 
-def high_range_band(pulses):
-    steps = [10 ** (zt / 20) * step for _, step, kind, zt in pulses if kind == "hi" and step < 20e-6]
+def ordinary_band(pulses, kind, step):
+    steps = [10 ** (zt / 20) * current for _, current, which, zt in pulses if which == kind and current == step]
     return 0.1 * np.mean(steps)
+
+
+def high_range_band(pulses):
+    return ordinary_band(pulses, "hi", 5e-6)
 
 
 def test_pulse_bench():
     values, notes = bench("pulse", CASES / "pulse")
     assert not notes
+    assert list(values) == ["zt_hi_tr_dbohm", "zt_lo_tr_dbohm", "gain_err_db", "zt_near_tr_dbohm", "near_err_db",
+                            "overload_overshoot_pct", "overload_recovery_ns"]
     assert values["zt_hi_tr_dbohm"] == pytest.approx(66.7, abs=1e-3)
     assert values["zt_lo_tr_dbohm"] == pytest.approx(53.2, abs=1e-3)
     assert values["gain_err_db"] == pytest.approx(0.8, abs=1e-3)
+    assert values["zt_near_tr_dbohm"] == pytest.approx(41.6, abs=1e-3)
+    assert values["near_err_db"] == pytest.approx(0.4, abs=1e-3)
     assert values["overload_overshoot_pct"] < 1e-3
     exact = overload_recovery(140e-9, 66.0, high_range_band(cases.PULSES))
     assert values["overload_recovery_ns"] == pytest.approx(exact * 1e9, abs=0.01)
@@ -323,10 +402,39 @@ def test_pulse_bench_takes_the_slower_overload(tmp_path, slow):
     assert values["zt_hi_tr_dbohm"] == pytest.approx(66.7, abs=1e-3)
 
 
-def pulse_case(tmp_path, zt, range_edges=cases.RANGE_EDGES):
+def test_pulse_bench_recovery_stops_at_the_near_edge(tmp_path):
+    # the near change shifts out once the pin has switched, so the overload before it is judged up to the edge
+    pulses = list(cases.PULSES)
+    pulses[5] = (350e-9, 100e-6, "hi", 66.0)
+    time, out, current, level = cases.pulse_record(pulses)
+    out = out + 20e-3 * (time > cases.NEAR_EDGES[0] + 0.75 * cases.PULSE_EDGE)
+    cases.write_wrdata(tmp_path / "pulse.txt", "time", time,
+                       [("v(out)", out), ("i(vpd)", current), ("v(range)", level),
+                        ("v(near)", cases.pin_level(time, cases.NEAR_EDGES))])
+    values, _ = bench("pulse", tmp_path)
+    exact = overload_recovery(350e-9, 66.0, high_range_band(pulses))
+    assert values["overload_recovery_ns"] == pytest.approx(exact * 1e9, abs=0.01)
+    assert values["zt_near_tr_dbohm"] == pytest.approx(41.6, abs=1e-3)
+
+
+def test_pulse_bench_overload_in_near_range_uses_the_near_band(tmp_path):
+    pulses = list(cases.PULSES)
+    pulses[2] = (140e-9, 5e-6, "hi", 66.0)
+    pulses[7] = (500e-9, 300e-6, "near", 42.0)
+    folder = tmp_path / "pulse"
+    cases.write_pulse(folder, pulses)
+    values, _ = bench("pulse", folder)
+    band = ordinary_band(pulses, "near", 50e-6)
+    exact = overload_recovery(500e-9, 42.0, band, 300e-6)
+    assert abs(exact - overload_recovery(500e-9, 42.0, high_range_band(pulses), 300e-6)) > 0.1e-9
+    assert values["overload_recovery_ns"] == pytest.approx(exact * 1e9, abs=0.01)
+    assert values["zt_near_tr_dbohm"] == pytest.approx(42.3, abs=1e-3)
+
+
+def pulse_case(tmp_path, zt, range_edges=cases.RANGE_EDGES, near_edges=cases.NEAR_EDGES):
     pulses = [(start, step, kind, zt.get(index, value)) for index, (start, step, kind, value) in enumerate(cases.PULSES)]
     folder = tmp_path / "pulse"
-    cases.write_pulse(folder, pulses, range_edges)
+    cases.write_pulse(folder, pulses, range_edges, near_edges)
     return folder
 
 
@@ -337,6 +445,7 @@ def pulse_case(tmp_path, zt, range_edges=cases.RANGE_EDGES):
     ({3: 53.5, 4: 54.75}, 66.7, 54.75, 0.75),
     ({3: 54.75, 4: 53.5}, 66.7, 54.75, 0.75),
     ({3: 54.7, 4: 54.9}, 66.7, 54.9, 0.9),
+    ({6: 44.0, 7: 40.5}, 66.7, 53.2, 0.8),
 ])
 def test_pulse_bench_picks_the_farthest(tmp_path, zt, hi, lo, error):
     values, _ = bench("pulse", pulse_case(tmp_path, zt))
@@ -345,13 +454,34 @@ def test_pulse_bench_picks_the_farthest(tmp_path, zt, hi, lo, error):
     assert values["gain_err_db"] == pytest.approx(error, abs=1e-3)
 
 
+@pytest.mark.parametrize("zt, near", [
+    ({6: 42.5, 7: 41.8}, 42.5),
+    ({6: 41.8, 7: 42.5}, 42.5),
+    ({6: 41.3, 7: 42.6}, 41.3),
+    ({6: 42.6, 7: 41.3}, 41.3),
+])
+def test_pulse_bench_picks_the_farthest_near_pulse(tmp_path, zt, near):
+    values, _ = bench("pulse", pulse_case(tmp_path, zt))
+    assert values["zt_near_tr_dbohm"] == pytest.approx(near, abs=1e-3)
+    assert values["near_err_db"] == pytest.approx(abs(near - 42.0), abs=1e-3)
+    assert values["gain_err_db"] == pytest.approx(0.8, abs=1e-3)
+
+
+@pytest.mark.parametrize("range_edges", [[195e-9, 325e-9], [195e-9, 325e-9, 380e-9], cases.RANGE_EDGES])
+def test_pulse_bench_near_pin_selects_near_whatever_the_range_pin(tmp_path, range_edges):
+    values, _ = bench("pulse", pulse_case(tmp_path, {}, range_edges))
+    assert values["zt_near_tr_dbohm"] == pytest.approx(41.6, abs=1e-3)
+    assert values["zt_lo_tr_dbohm"] == pytest.approx(53.2, abs=1e-3)
+
+
 def test_pulse_bench_without_overload(tmp_path):
-    pulses = [pulse for pulse in cases.PULSES if pulse[1] < 20e-6]
+    pulses = [pulse for pulse in cases.PULSES if pulse[1] != 100e-6]
     folder = tmp_path / "pulse"
     cases.write_pulse(folder, pulses)
     values, _ = bench("pulse", folder)
     assert "overload_overshoot_pct" not in values and "overload_recovery_ns" not in values
     assert values["gain_err_db"] == pytest.approx(0.8, abs=1e-3)
+    assert values["near_err_db"] == pytest.approx(0.4, abs=1e-3)
 
 
 def test_pulse_bench_without_low_range_fails(tmp_path):
@@ -360,37 +490,192 @@ def test_pulse_bench_without_low_range_fails(tmp_path):
         post.run("pulse", folder)
 
 
-def test_pulse_bench_with_odd_step_fails(tmp_path):
+def test_pulse_bench_without_near_range_fails(tmp_path):
+    # without the near pin the 50 uA pulses are overloads of the high and low ranges
+    folder = pulse_case(tmp_path, {}, near_edges=[])
+    with pytest.raises(PostError, match="no 50 uA pulse in the near range"):
+        post.run("pulse", folder)
+
+
+def test_pulse_bench_without_near_pin_fails(tmp_path):
+    time, out, current, level = cases.pulse_record()
+    cases.write_wrdata(tmp_path / "pulse.txt", "time", time,
+                       [("v(out)", out), ("i(vpd)", current), ("v(range)", level)])
+    with pytest.raises(PostError, match=r"no vector v\(near\)"):
+        post.run("pulse", tmp_path)
+
+
+@pytest.mark.parametrize("index, step, message", [
+    (1, 12e-6, "steps 12 uA, neither 5 uA nor an overload in the hi range"),
+    (6, 5e-6, "steps 5 uA, neither 50 uA nor an overload in the near range"),
+    (7, 150e-6, "steps 150 uA, neither 50 uA nor an overload in the near range"),
+])
+def test_pulse_bench_with_odd_step_fails(tmp_path, index, step, message):
     pulses = list(cases.PULSES)
-    pulses[1] = (80e-9, 12e-6, "hi", 66.0)
+    pulses[index] = (pulses[index][0], step) + pulses[index][2:]
     folder = tmp_path / "pulse"
     cases.write_pulse(folder, pulses)
-    with pytest.raises(PostError, match="neither"):
+    with pytest.raises(PostError, match=message):
         post.run("pulse", folder)
 
 
-def test_pulse_bench_with_range_edge_in_pulse_fails(tmp_path):
-    folder = pulse_case(tmp_path, {}, range_edges=[(230e-9, "lo"), (325e-9, "hi")])
-    with pytest.raises(ValueError, match="range pin is not steady"):
+@pytest.mark.parametrize("range_edges, near_edges", [
+    ([230e-9, 325e-9, 470e-9], cases.NEAR_EDGES),
+    (cases.RANGE_EDGES, [400e-9, 440e-9]),
+])
+def test_pulse_bench_with_pin_edge_in_pulse_fails(tmp_path, range_edges, near_edges):
+    folder = pulse_case(tmp_path, {}, range_edges, near_edges)
+    with pytest.raises(ValueError, match="not steady"):
         post.run("pulse", folder)
+
+
+# near-range linearity
+
+def lin_case(tmp_path, points):
+    folder = tmp_path / "lin"
+    cases.write_lin(folder, points)
+    return folder
+
+
+def test_lin_bench():
+    values, notes = bench("lin", CASES / "lin")
+    assert not notes
+    assert list(values) == ["lin_near_ua", "lin_near_bound", "lin_near_moved_db"]
+    # 150 uA moved 0.7 dB and 200 uA 1.4 dB: 150 * (200 / 150) ** (0.3 / 0.7)
+    assert values["lin_near_ua"] == pytest.approx(169.684, abs=0.01)
+    assert values["lin_near_bound"] == 0.0
+    assert values["lin_near_moved_db"] == pytest.approx(3.6, abs=1e-3)
+
+
+def test_lin_bench_on_compression(tmp_path):
+    points = [(step, 84.0 - zt) for step, zt in cases.LIN]
+    values, _ = bench("lin", lin_case(tmp_path, points))
+    assert values["lin_near_ua"] == pytest.approx(169.684, abs=0.01)
+    assert values["lin_near_moved_db"] == pytest.approx(3.6, abs=1e-3)
+
+
+def test_lin_bench_takes_the_first_crossing(tmp_path):
+    # 25 uA moves 2 dB, 50 uA is back within 1 dB: 10 * (25 / 10) ** (1 / 2)
+    points = [(10e-6, 42.0), (25e-6, 44.0), (50e-6, 42.5), (100e-6, 45.0)]
+    values, _ = bench("lin", lin_case(tmp_path, points))
+    assert values["lin_near_ua"] == pytest.approx(10 * math.sqrt(2.5), abs=0.01)
+    assert values["lin_near_bound"] == 0.0
+
+
+def test_lin_bench_without_crossing_gives_the_largest_pulse(tmp_path):
+    points = [(step, 42.0 + 0.1 * number) for number, (step, _) in enumerate(cases.LIN)]
+    values, _ = bench("lin", lin_case(tmp_path, points))
+    assert values["lin_near_ua"] == pytest.approx(400.0, abs=0.01)
+    assert values["lin_near_bound"] == 1.0
+    assert values["lin_near_moved_db"] == pytest.approx(0.7, abs=1e-3)
+
+
+def test_lin_bench_with_two_pulses_fails(tmp_path):
+    with pytest.raises(PostError, match="2 pulses, at least 3"):
+        post.run("lin", lin_case(tmp_path, cases.LIN[:2]))
+
+
+def test_lin_bench_with_falling_amplitudes_fails(tmp_path):
+    points = list(cases.LIN)
+    points[3], points[4] = points[4], points[3]
+    with pytest.raises(PostError, match="do not rise"):
+        post.run("lin", lin_case(tmp_path, points))
+
+
+def test_lin_bench_with_missing_file_fails(tmp_path):
+    with pytest.raises(PostError, match="lin.txt: file not found"):
+        post.run("lin", tmp_path)
+
+
+# start-up
+
+def startup_figures(name, out_final, out_tau, in_final, in_tau):
+    return {f"settle_{name}_us": out_tau * math.log(out_final / 0.02) * 1e6,
+            f"settle_in_{name}_us": in_tau * math.log(in_final / 0.02) * 1e6,
+            f"in_{name}_v": in_final}
 
 
 def test_startup_bench():
     values, _ = bench("startup", CASES / "startup")
-    expected = {name: tau * math.log(final / 0.02) * 1e6 for name, (final, tau) in cases.STARTUP.items()}
-    assert values["settle_hi_us"] == pytest.approx(expected["hi"], abs=0.05)
-    assert values["settle_lo_us"] == pytest.approx(expected["lo"], abs=0.05)
-    assert values["settle_us"] == pytest.approx(max(expected.values()), abs=0.05)
-    assert expected["lo"] > expected["hi"]
+    expected = {}
+    for name, wave in cases.STARTUP.items():
+        expected.update(startup_figures(name, *wave))
+    assert list(values) == ["settle_us", "in_min_v", "iref_max_v"] + list(expected)
+    for name, value in expected.items():
+        assert values[name] == pytest.approx(value, abs=0.05 if name.startswith("settle") else 1e-5)
+    assert values["settle_us"] == values["settle_in_near_us"]
+    assert values["settle_in_near_us"] > values["settle_lo_us"] + 20
+    assert values["in_min_v"] == pytest.approx(0.8, abs=1e-5)
+    assert values["iref_max_v"] == pytest.approx(1.1, abs=1e-5)
 
 
-def test_startup_bench_with_slower_high_range(tmp_path):
+@pytest.mark.parametrize("high", ["hi", "lo", "near"])
+def test_startup_bench_takes_the_highest_iref(tmp_path, high):
+    for name, wave in cases.STARTUP.items():
+        cases.write_startup(tmp_path, name, *wave, iref_peak=1.6 if name == high else 0.75)
+    values, _ = bench("startup", tmp_path)
+    assert values["iref_max_v"] == pytest.approx(1.6, abs=1e-5)
+
+
+def test_startup_bench_without_iref_fails(tmp_path):
     folder = copy_case("startup", tmp_path)
-    (folder / "startup_hi.txt").write_text((CASES / "startup" / "startup_lo.txt").read_text())
-    (folder / "startup_lo.txt").write_text((CASES / "startup" / "startup_hi.txt").read_text())
-    values, _ = bench("startup", folder)
-    assert values["settle_us"] == values["settle_hi_us"]
-    assert values["settle_hi_us"] > values["settle_lo_us"] + 30
+    time = np.linspace(0, cases.STARTUP_STOP, 801)
+    cases.write_wrdata(folder / "startup_hi.txt", "time", time,
+                       [("v(out)", cases.startup_wave(time, 1.5, 10e-6)), ("v(in)", cases.startup_wave(time, 0.9, 5e-6))])
+    with pytest.raises(PostError, match=r"startup_hi.txt: no vector v\(iref\)"):
+        post.run("startup", folder)
+
+
+@pytest.mark.parametrize("name, vector", [("hi", "out"), ("near", "out"), ("hi", "in"), ("lo", "in")])
+def test_startup_bench_takes_the_slowest(tmp_path, name, vector):
+    waves = dict(cases.STARTUP)
+    out_final, out_tau, in_final, in_tau = waves[name]
+    if vector == "out":
+        waves[name] = (out_final, 35e-6, in_final, in_tau)
+    else:
+        waves[name] = (out_final, out_tau, in_final, 35e-6)
+    for other, wave in waves.items():
+        cases.write_startup(tmp_path, other, *wave)
+    values, _ = bench("startup", tmp_path)
+    figure = f"settle_{name}_us" if vector == "out" else f"settle_in_{name}_us"
+    assert values["settle_us"] == values[figure]
+    assert values["settle_us"] == pytest.approx(startup_figures(name, *waves[name])[figure], abs=0.05)
+
+
+@pytest.mark.parametrize("low", ["hi", "lo", "near"])
+def test_startup_bench_reports_the_lowest_input_level(tmp_path, low):
+    # a latched input stage leaves in low; judging it is the limit's task, so the figures still come out
+    for name, (out_final, out_tau, in_final, in_tau) in cases.STARTUP.items():
+        cases.write_startup(tmp_path, name, out_final, out_tau, 0.12 if name == low else in_final, in_tau)
+    values, _ = bench("startup", tmp_path)
+    assert values["in_min_v"] == pytest.approx(0.12, abs=1e-5)
+    assert values[f"in_{low}_v"] == values["in_min_v"]
+    assert sum(values[f"in_{name}_v"] < 0.5 for name in cases.STARTUP) == 1
+
+
+def test_startup_bench_without_input_node_fails(tmp_path):
+    folder = copy_case("startup", tmp_path)
+    time = np.linspace(0, cases.STARTUP_STOP, 801)
+    cases.write_wrdata(folder / "startup_lo.txt", "time", time, [("v(out)", cases.startup_wave(time, 1.4, 20e-6))])
+    with pytest.raises(PostError, match=r"startup_lo.txt: no vector v\(in\)"):
+        post.run("startup", folder)
+
+
+def test_startup_bench_without_near_run_fails(tmp_path):
+    folder = copy_case("startup", tmp_path)
+    (folder / "startup_near.txt").unlink()
+    with pytest.raises(PostError, match="startup_near.txt: file not found"):
+        post.run("startup", folder)
+
+
+def test_startup_bench_with_input_still_ringing_fails(tmp_path):
+    folder = copy_case("startup", tmp_path)
+    time = np.linspace(0, cases.STARTUP_STOP, 801)
+    ring = cases.startup_wave(time, 0.9, 5e-6) + 0.05 * np.sin(2 * np.pi * 100e3 * time)
+    cases.write_wrdata(folder / "startup_hi.txt", "time", time,
+                       [("v(out)", cases.startup_wave(time, 1.5, 10e-6)), ("v(in)", ring)])
+    with pytest.raises(ValueError, match="does not settle"):
+        post.run("startup", folder)
 
 
 # command line

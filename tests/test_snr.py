@@ -320,3 +320,72 @@ def test_snr_of_a_louder_channel_is_lower():
 def test_snr_rejects_garbled_input(channel, seed, match):
     with pytest.raises(ValueError, match=match):
         snr.snr_db(channel, seed)
+
+
+# signal to noise without a band filter
+
+class Grid:
+    def __init__(self, freq):
+        self.freq = freq
+
+
+class Full(Channel):
+    def __init__(self, grid=(1e5, 1e10), **keywords):
+        super().__init__(**keywords)
+        self.noise = Grid(np.logspace(math.log10(grid[0]), math.log10(grid[1]), 401))
+
+
+def trapezoid_through_pole(time, amplitude, start, resistance, pole):
+    # the trapezoid as four ramps, each through the pole
+    tau = 1 / (2 * math.pi * pole)
+    edge, width = snr.PULSE_EDGE, snr.PULSE_WIDTH
+
+    def ramp(x):
+        x = np.maximum(x, 0.0)
+        return x - tau * (1 - np.exp(-x / tau))
+
+    x = time - start
+    return resistance * amplitude / edge * (ramp(x) - ramp(x - edge) - ramp(x - width) + ramp(x - width - edge))
+
+
+@pytest.mark.parametrize("resistance, pole", [(2e3, 300e6), (500.0, 800e6)])
+def test_full_snr_of_a_single_pole_channel(resistance, pole):
+    white, ambient_a = 1e-16, 20e-6
+    result = snr.snr_full_db(Full(resistance=resistance, pole=pole, white=white, ambient_a=ambient_a))
+
+    shot = 2 * 1.602176634e-19 * ambient_a * resistance ** 2
+    exact_rms = math.sqrt(white * (1e10 - 1e5) + pole_power(shot, pole, 1e5, 1e10))
+    assert result.rms == pytest.approx(exact_rms, rel=1e-4)
+    assert (result.low, result.high) == pytest.approx((1e5, 1e10), rel=1e-12)
+
+    time = snr.SNR_START + np.arange(0, 20e-9, 0.001e-9)
+    exact_peak = float(np.max(trapezoid_through_pole(time, 2e-6, snr.SNR_START, resistance, pole)))
+    # the sampled trapezoid, read as a band-limited record, rings a little at its corners
+    assert result.peak == pytest.approx(exact_peak, rel=4e-3)
+    assert result.snr_db == pytest.approx(20 * math.log10(exact_peak / exact_rms), abs=0.04)
+
+
+def test_full_snr_lies_below_the_banded_one():
+    channel = Full()
+    full, banded = snr.snr_full_db(channel), snr.snr_db(channel, 1)
+    assert full.rms > 5 * banded.rms_analytic
+    assert full.snr_db < banded.snr_db - 10
+
+
+@pytest.mark.parametrize("channel, match", [
+    (Full(grid=(1e5, 5e9)), "short of 1e\\+10 Hz"),
+    (Channel(), "no noise grid"),
+    (Full(name="hi"), "hi_amb20"),
+    (Full(white=0.0, ambient_a=0.0), "no noise"),
+    (Broken(noise=lambda freq: np.full(freq.shape, np.nan)), "no noise grid"),
+])
+def test_full_snr_rejects_garbled_input(channel, match):
+    with pytest.raises(ValueError, match=match):
+        snr.snr_full_db(channel)
+
+
+def test_full_snr_rejects_a_grid_that_falls():
+    channel = Full()
+    channel.noise.freq = channel.noise.freq[::-1]
+    with pytest.raises(ValueError, match="does not rise"):
+        snr.snr_full_db(channel)

@@ -6,9 +6,9 @@ AGOR model, channel operating point
 vdd vdd 0 {vdd}
 vbench vb 0 {vdd}
 xiref iref vb 0 bench_iref
-vrng rs 0 dc {rng*vdd}
+vrng rs 0 pwl(0 {rng*vdd} 1 {rng*vdd})
 rrng rs range 1k
-vnear ns 0 pwl(0 0 1 0)
+vnear ns 0 pwl(0 {nr*vdd} 1 {nr*vdd})
 rnear ns near 1k
 iamb 0 in dc {ambient}
 cpd in 0 200f
@@ -20,6 +20,6 @@ cload out 0 100f
 set num_threads=1
 set numdgt=12
 op
-print v(in) v(xdut.xcore.o1) v(xdut.xcore.g) v(xdut.sink) v(xdut.xcore.vb11) v(xdut.xcore.pb) v(xdut.xcore.nb) v(xdut.xcore.ibs) v(xdut.xcore.o1ref) v(xdut.xcore.vshare) v(out) > op.txt
+print v(in) v(xdut.xcore.o1) v(xdut.xcore.g) v(xdut.ota) v(xdut.xcore.sink) v(xdut.xcore.sinkb) v(xdut.xcore.sinkn) v(xdut.xcore.vb11) v(xdut.xcore.pb) v(xdut.xcore.pbs) v(xdut.xcore.nb) v(xdut.xcore.ibs) v(xdut.xcore.o1ref) v(xdut.xcore.vshare) v(out) > op.txt
 .endc
 .end

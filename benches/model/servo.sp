@@ -1,13 +1,21 @@
-AGOR model, servo with its inputs and sink held
+AGOR model, servo with its inputs and output held
 .include "case.sp"
 .include "op.sp"
 
 vdd vdd 0 {vdd}
 vinp inp 0 dc {v_o1ref}
 vinn inn 0 dc {v_o1} ac 0
-vsink sink 0 dc {v_sink} ac 0
+vsink ota 0 dc {v_ota} ac 0
 vibs ibs 0 dc {v_ibs}
-xservo inp inn sink ibs vdd 0 agor_servo
+xservo inp inn ota ota sink sinkb sinkn selh sell seln ibs vdd 0 agor_servo
+
+* range decode as agor_input gives it
+vselh selh 0 dc {vdd*(1-rng)*(1-nr)}
+vsell sell 0 dc {vdd*(1-(1-rng)*(1-nr))}
+vseln seln 0 dc {vdd*nr}
+
+* lines the servo does not drive rest where the channel left them, held in lines.sp
+.include "lines.sp"
 
 * port currents as voltages for .noise
 hsink nsink 0 vsink 1

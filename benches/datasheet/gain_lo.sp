@@ -1,0 +1,26 @@
+AGOR low-range transimpedance
+.include "$ROOT/cells/agor_channel.spice"
+.include "$ROOT/benches/parts.spice"
+
+vdd vdd 0 {vdd}
+vbench vb 0 {vdd}
+xiref iref vb 0 bench_iref
+vrng rs 0 pwl(0 {vdd} 1 {vdd})
+rrng rs range 1k
+vnear ns 0 pwl(0 0 1 0)
+rnear ns near 1k
+ipd 0 in dc 0 ac 1
+cpd in 0 200f
+rpd in 0 100meg
+xdut in out range near iref vdd 0 agor_channel
+cload out 0 100f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+ac dec 40 1e5 1e10
+wrdata gain_lo.txt v(out)
+.endc
+.end

@@ -1,0 +1,31 @@
+AGOR DC level of in, the photodiode's bias, both ranges
+.include "$ROOT/cells/agor_channel.spice"
+.include "$ROOT/benches/parts.spice"
+
+.param rng=0 nr=0
+vdd vdd 0 {vdd}
+vbench vb 0 {vdd}
+xiref iref vb 0 bench_iref
+vrng rs 0 pwl(0 {rng*vdd} 1 {rng*vdd})
+rrng rs range 1k
+vnear ns 0 pwl(0 {nr*vdd} 1 {nr*vdd})
+rnear ns near 1k
+iamb 0 in dc 20u
+cpd in 0 200f
+rpd in 0 100meg
+xdut in out range near iref vdd 0 agor_channel
+cload out 0 100f
+
+* levels from a transient, since a failed operating point would pass unseen
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1n 3u 0 5n
+wrdata in_dc_hi.txt v(in) v(out)
+alterparam rng=1
+reset
+tran 1n 3u 0 5n
+wrdata in_dc_lo.txt v(in) v(out)
+.endc
+.end

@@ -1,0 +1,34 @@
+AGOR output impedance, both ranges
+.include "$ROOT/cells/agor_channel.spice"
+.include "$ROOT/benches/parts.spice"
+
+.param rng=0 nr=0
+vdd vdd 0 {vdd}
+vbench vb 0 {vdd}
+xiref iref vb 0 bench_iref
+vrng rs 0 pwl(0 {rng*vdd} 1 {rng*vdd})
+rrng rs range 1k
+vnear ns 0 pwl(0 {nr*vdd} 1 {nr*vdd})
+rnear ns near 1k
+cpd in 0 200f
+rpd in 0 100meg
+xdut in out range near iref vdd 0 agor_channel
+cload out 0 100f
+* a unit AC current into out; the load stays on, so the figure is the follower's own
+* impedance in parallel with 100 fF
+iout 0 out dc 0 ac 1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+ac dec 40 1e5 1e10
+wrdata zout_hi.txt v(out)
+alterparam rng=1
+reset
+op
+ac dec 40 1e5 1e10
+wrdata zout_lo.txt v(out)
+.endc
+.end

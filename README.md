@@ -3,7 +3,10 @@
 AGOR is the receive channel of a pulsed-light proximity and time-of-flight sensor in SKY130.
 A photodiode current drives a common-source input stage whose local feedback is an active
 inductor: M11 feeds o1 back to the input, and its gate reaches the bias vb11 through the diode
-resistance of M10, so Z_f = (R_G C_G s + 1)/(g_m11 + C_G s) with R_f = 1/g_m11 at DC.
+resistance of M10, so Z_f = (R_G C_G s + 1)/(g_m11 + C_G s) with R_f = 1/g_m11 at DC.  The
+technique and this expression are those of "A Common-Source Input Stage-Based Transimpedance
+Amplifier for Fiber Optical Systems" (Rafidain Journal of Science, 2025), section "Input stage
+analysis and derivation".
 A post-amplifier and a PMOS source follower drive the 100 fF input of the next stage, a slow
 gm-C servo removes ambient photocurrent, and the range pin selects 66 dBohm (high range, pin
 low) or 54 dBohm (low range, pin high) by switching in 2.5 more units of M11 with their share of
@@ -63,6 +66,17 @@ samples mismatch.
 | startup | <= 200 us | 38.42 | 47.53 at ss_hot | transistors, extracted core |
 | model_bw | >= -15 and <= 15 % | 4.502 | 4.71 at ff_hot | model, from block runs on the extracted core |
 | model_snr | >= 20 dB | 24.93 | 24.49 at ff_hot | model, from block runs on the extracted core |
+
+gain_hi, bw_hi and bw_lo are judged at the five corners.  The same run samples them over 30
+mismatch seeds at each corner in the own rows below, and the worst samples lie beyond the corners:
+
+| figure | five corners | 150 mismatch samples | row |
+|---|---|---|---|
+| gain_hi (dBohm) | 63.99 to 66.96 | 62.65 (ff_cold sample 13) to 68.26, 10 samples outside 63.5 to 68.5 | gain_hi_mismatch |
+| bw_hi (MHz) | 402.6 (ss_hot) and up | 375.8 (ss_hot sample 25) and up | bw_hi_mismatch |
+| bw_lo (MHz) | 452.4 (ss_hot) and up | 393.2 (ss_hot sample 13) and up | bw_lo_mismatch |
+
+model_snr is the specification's stretch row: it is printed and gates nothing.
 
 The project's own rows in the same run:
 

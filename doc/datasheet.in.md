@@ -3,16 +3,24 @@
 AGOR is the receive channel of a pulsed-light proximity and time-of-flight sensor in SKY130.
 It turns the current of an external photodiode into a voltage for the next stage, with
 66 dBohm of transimpedance in the high range (far targets) and 54 dBohm in the low range (near
-targets), more than 400 MHz of bandwidth with 200 fF of photodiode capacitance (extracted
-core, specification rows below), and a slow
-servo that removes ambient photocurrent at the input.  It runs from one 1.8 V supply and a
-10 uA reference current and contains no logic.
+targets), and a slow servo that removes ambient photocurrent at the input.  It runs from one
+1.8 V supply and a 10 uA reference current and contains no logic.
+
+In the sign-off run of 2026-12-22 on the extracted core, the high range reads 63.99 dBohm to
+66.96 dBohm and at least 402.6 MHz of bandwidth with 200 fF of photodiode capacitance at the
+five corners.  Over 30 mismatch samples at each corner the same run reads 62.65 dBohm to
+68.26 dBohm, with 10 of 150 samples outside the 63.5 dBohm to 68.5 dBohm window, and at least
+375.8 MHz.  The tables below give every row with its corners and samples.
 
 The input stage is a common-source NMOS (M2) whose local feedback is an active inductor: the
 PMOS M11 feeds o1 back to the input, and its gate reaches the bias vb11 through the diode
 resistance R_G of M10, so that the feedback impedance is
 
     Z_f = (R_G C_G s + 1) / (g_m11 + C_G s),   R_f = 1/g_m11 at DC.
+
+The technique and this expression are those of "A Common-Source Input Stage-Based
+Transimpedance Amplifier for Fiber Optical Systems" (Rafidain Journal of Science, 2025),
+section "Input stage analysis and derivation".
 
 A post-amplifier (common-source M5 with a diode load and a share source) and a PMOS source
 follower drive the 100 fF input of the next stage.  The range pin adds 2.5 units of M11 with
@@ -45,6 +53,21 @@ the ambient light.
 | vdd | supply | 1.71 V to 1.89 V |
 | vss | supply | ground |
 
+## Absolute maximum ratings
+
+| parameter | min | max | unit |
+|---|---|---|---|
+| supply vdd against vss | | 1.95 | V |
+| any other pin | vss | vdd | V |
+| temperature | -40 | 100 | C |
+
+The kit as installed holds no table of device voltage limits.  The ratings are the widest
+conditions at which it characterizes its 1.8 V devices, read from the operating conditions of
+the Liberty libraries sky130_fd_sc_hd__ff_n40C_1v95 and sky130_fd_sc_hd__ff_100C_1v95, whose
+cells are built from the kit's 1.8 V devices.  Beyond the supply rails the drain and well
+junctions of the channel's devices conduct.  The channel itself is simulated only over the
+operating conditions below.
+
 ## Operating conditions
 
 | parameter | min | typ | max | unit |
@@ -69,6 +92,11 @@ drawn yet, are simulated from their schematics with estimated route loads.
 
 <!-- table: specification -->
 
+gain_hi, bw_hi and bw_lo are judged at the five corners.  The own rows gain_hi_mismatch,
+bw_hi_mismatch and bw_lo_mismatch below judge the same figures over every mismatch sample, and
+their extremes lie beyond the corners.  model_snr is the specification's stretch row: it is
+printed and gates nothing.
+
 ### Own rows
 
 These rows guard failure modes that the specification's rows do not reach.
@@ -78,7 +106,11 @@ These rows guard failure modes that the specification's rows do not reach.
 ### Further characteristics
 
 These figures come from the datasheet decks (benches/datasheet/), run at the five corners by
-`make datasheet-runs` outside CI.
+`make datasheet-runs` outside CI.  A row that reads "to be filled from runs" belongs to a deck
+that has not yet been run at the five corners.  The ambient sweep ends at 100 uA, so a reading
+there is a lower bound and reads "at least 100".  Overload recovery is given twice: the fast
+part ends within 2 mV of the level before the pulse, and the servo's tail then takes the
+output to within 1 mV.
 
 <!-- table: further -->
 
@@ -102,7 +134,8 @@ ambient decks run by the same command on the same netlists.  The SNR row puts a 
 (5 ns wide at half height, 1 ns edges) on 20 uA of ambient through the model in the high
 range.  Signal and seeded noise pass the same filter, an ideal band-pass from 1 MHz to 150 MHz
 applied by FFT, and the noise includes the shot noise of the ambient current.  The SNR is the
-filtered pulse's peak over the rms of the filtered noise record.
+filtered pulse's peak over the rms of the filtered noise record.  model_snr, the
+specification's row on this figure, is a stretch row and gates nothing.
 
 <!-- table: model -->
 
@@ -121,7 +154,9 @@ Transimpedance in both ranges at the five corners (ac deck, extracted core, `mak
 
 ![Input-referred noise density](ds_noise.png)
 
-Input-referred noise density in both ranges at tt (noise deck, extracted core).
+Input-referred noise density at tt, extracted core: the high range from the noise deck of
+signoff/agor.toml, the low range from the noise_lo deck.  The high-range densities in the table
+above come from the noise_lo deck's own high-range sweep.
 
 ![Pulse response](ds_pulse.png)
 
@@ -133,7 +168,9 @@ Output through a change of range and back, 20 uA of ambient, at tt (range deck, 
 
 ![Overload recovery](ds_overload.png)
 
-Recovery from a 100 uA, 20 ns pulse in both ranges at tt (overload deck, extracted core).
+Recovery from a 100 uA, 20 ns pulse in both ranges at tt (overload deck, extracted core).  The
+output comes within 2 mV first, and the servo's tail then takes it within 1 mV (both times in
+the table above).
 
 ![Start-up](ds_startup.png)
 
