@@ -429,6 +429,22 @@ def _startup(folder):
         levels.append(level)
         figures += [(f"settle_{name}_us", out_time * 1e6), (f"settle_in_{name}_us", in_time * 1e6),
                     (f"in_{name}_v", level)]
+
+    # a start in the near range leaves sink unset unless the power-up hold has set it
+    data = read_wrdata(folder / "startup_change.txt")
+    time, out = data.scale, data.real("v(out)")
+    near = data.real("v(near)")
+    falls = np.nonzero((near[:-1] > 0.5 * near.max()) & (near[1:] <= 0.5 * near.max()))[0]
+    if near.max() < 1.0 or falls.size != 1:
+        raise PostError("startup_change.txt: the near pin must fall once")
+    change = float(time[falls[0] + 1])
+    reference = change + RANGE_REFERENCE_S
+    if reference > time[-1]:
+        raise PostError("startup_change.txt: the record ends less than 50 us after the change")
+    inside = (time >= change) & (time <= reference)
+    final = float(np.interp(reference, time, out))
+    settle = measure.settling_time(time[inside], out[inside], RANGE_BAND_V, start=change, final=final)
+    figures.append(("change_settle_us", settle * 1e6))
     return [("settle_us", max(settles) * 1e6), ("in_min_v", min(levels)), ("iref_max_v", max(irefs))] + figures
 
 

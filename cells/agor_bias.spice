@@ -1,4 +1,4 @@
-.subckt agor_bias iref vb11 g o1ref vshare pb pbs nb ibs inr fbr vdd vss
+.subckt agor_bias iref vb11 g o1ref vshare pb pbs nb ibs inr fbr en vdd vss
 
 * reference, wide-swing cascode
 xmn0c iref ncas n0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode of the nb unit
@@ -56,4 +56,18 @@ xrsh ar vshare vss sky130_fd_pr__res_high_po w=0.35 l=380
 xcsh vshare vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xrvr o1r o1ref vss sky130_fd_pr__res_high_po w=0.35 l=95 $ 100k
 xcvr o1ref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* power-up hold
+* Two stacked 0.42/20 um pb copies charge about 1.4 pF, so en rises about 70 us after the
+* supply and the channel runs in the high range until then.
+xpoc1 vss por vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpoc2 vss por vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpoc3 vss por vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpoc4 vss por vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpop1 dpo pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpop2 por pb dpo vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpi1p porb por vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpi1n porb por vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpi2p en porb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpi2n en porb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends agor_bias

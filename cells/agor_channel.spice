@@ -1,9 +1,9 @@
 .subckt agor_core in fb inr fbr out range near iref ota otai vdd vss
-xinput in fb o1 range near sink sinkb sinkn rngb rng nr vb11 g pb pbs nb vdd vss agor_input
+xinput in fb o1 range near en sink sinkb sinkn rngb rng nr vb11 g pb pbs nb vdd vss agor_input
 xpostamp o1 out vshare pb vdd vss agor_postamp
 * the servo holds o1 at the replica's o1, so the post-amplifier's offset stays out of I11
 xservo o1ref o1 ota otai sink sinkb sinkn rngb rng nr ibs vdd vss agor_servo
-xbias iref vb11 g o1ref vshare pb pbs nb ibs inr fbr vdd vss agor_bias
+xbias iref vb11 g o1ref vshare pb pbs nb ibs inr fbr en vdd vss agor_bias
 
 * routes between blocks, estimated; the wiring inside the drawn blocks comes from extraction
 cw_in in vss 10f $ in from the photodiode to agor_input, about 50 um

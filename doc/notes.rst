@@ -299,3 +299,111 @@ Model tests that passed any small value
    extraction step.  15 of the 21 mutations were rerun against them by a scratch script and
    every one failed.  The repository keeps neither the script nor its list, so which 15 were
    rerun is not recorded, and at least one of the 16 that had passed was not rerun.
+
+Range settling held by the servo's memory (review finding RV1)
+   With 20 uA of ambient the return from the low range to the high range missed 5 us in half
+   of 12 mismatch seeds at tt.  The first explanation, M9b against M1b, did not hold: in a
+   scratch operating-point run at tt in the low range, 3 uA forced into o1 moved sink by
+   1.8 mV, and 3 uA forced into in moved it by 14.3 mV.  A current at o1 goes to M2, and only
+   the difference between the share's feedback current I11b and its sink I1b is stored by the
+   servo, which then releases it at the return, at the high range's 2 kOhm.  I11b follows the
+   threshold of M11b against M10b, so no sizing of the sinks balances it by construction.
+   The fix gives each range its own servo state.  sink (M1) is steered in the high range only
+   and held on its 5 pF otherwise, sinkb in the low and near ranges, sinkn in the near range,
+   each through a transmission gate from the servo's amplifier.  While a share is off its M9
+   feeds its M1 through one switch and the M1 is diode-connected onto its own sink, a copier,
+   so the share enters with its sink at its source's current and the current flows once.  A
+   return to the high range now finds M1 where it was left (0.03 us to 0.05 us at tt on the
+   schematic, range bench), and what the servo must take out at a change into a lower range
+   is seen at that range's lower transimpedance.
+
+Changes into the near range settling in 6 us
+   The first copier cut left -6.3 mV on out after a change into the near range, decaying with
+   about 2.9 us (range bench at tt, schematic).  M9n and M9b were sized at their on-state
+   currents, but the copiers copy them with their drains at the copier's level, 15 uA and
+   6 uA above what M11n and M11b carry.  M9n went from 28 to 26 fingers, M9b from 10 to 9,
+   and sinkb and sinkn from 2.5 pF to 1.25 pF each.
+
+Near range broken in half of the mismatch samples
+   In the first near-range cut, zt_near read 7 dBohm to 55 dBohm over 30 seeds at tt (ac
+   bench, schematic).  I11n is set by o1 - gn, so it follows the replica's spread of I11
+   sevenfold, and in the worst seeds M11n and M11b took 110 uA more than M9n and M9b gave,
+   which left M2 with 7 uA.  M9e adds 100 uA at o1 in the near range only, and M2 keeps
+   at least 40 uA in every seed.
+
+Near range latched with in at o1
+   With M9e in place, the operating point of the near range came out with in at o1 (1.38 V),
+   every sink off and M2 carrying all of M9's current (tt, the ac bench's operating point).
+   No device then carries current into in, so in floats at o1, and M2 with its drain at its
+   gate sits at 1.38 V, above o1ref, so the servo turns the sinks off further.  A sensor PMOS
+   with its gate on g and its source on in now feeds sinkn once in rises about 0.9 V above g.
+   A first sensor drove a three-transistor pull-up through an inverter, and the operating
+   point at ss_cold then failed to converge in every bench; the single device converges.
+
+Start-up guard tripping in normal operation
+   The first low-in guard had a 0.42/1 um sensor, which left lowin at 0.38 V with in at
+   0.68 V and pulled the sinks down in a near-range seed at tt.  The sensor is now 1/0.5 um
+   and trips near 0.4 V at tt.
+
+Overload clamp (review finding RV4), three attempts, unmet
+   The clamp row holds in - o1 to 0.5 V during a 1 mA, 20 ns pulse in the high range.  The
+   landed channel reads 0.69 V at tt (clamp bench, schematic).  The peak comes in the first
+   nanosecond, while in charges at about 5 V/ns and M2 pulls o1 down to 0.96 V, so a clamp
+   must carry most of the 1 mA at 0.45 V from a standing start.
+   1. A PMOS Mc (80/0.3 um, body on vdd) from in to o1, its gate one 0.15 um diode drop
+      below o1, so that the threshold difference between 0.3 um and 0.15 um keeps it off in
+      normal operation: 0.692 V.  Its gate followed in through its overlap.
+   2. The same with 0.85 pF on the gate: 0.677 V.
+   3. Mc at 160/0.3 um with the capacitor: 0.666 V, with Mc carrying 120 uA at the peak
+      against 640 uA in M11.
+   A device that carries 1 mA at 0.45 V while staying below 1 uA in normal operation needs a
+   gate that follows o1 within a nanosecond without following in, which none of the three
+   did.  The clamp cost 0.15 dB of high-range peaking and 50 MHz of bandwidth on the
+   schematic, so it was taken out.  The row stays in signoff/pending with its figure, and the
+   collector ring round the o1 well is drawn.
+
+Near-range linearity, four attempts, unmet
+   lin_near is the pulse at which the near range's pulse gain has moved 1 dB from a 10 uA
+   pulse's, at least 100 uA (lin bench, schematic).
+   1. Seven units of M11 in the near share at 240 uA, with M9e at 100 uA: 101 uA at tt and
+      82 uA at ss_cold.  M2 carried 200 uA, in sat at 1.08 V, and a 150 uA pulse, which M2
+      takes at o1, lifted in to o1.
+   2. M9e at 50 uA: 64 uA at tt.  The gain now rose 1.5 dB at 100 uA, since the feedback
+      devices carry 357 uA in all and their g_m falls with the pulse.
+   3. The near share at 450 uA (M11n 80/0.2 um at the density of M10n, 28/0.2 um), M9e at
+      100 uA, and a second M2 (M2n) whose gate joins in through a transmission gate in the
+      near range only, so in stays near its level in the other ranges: 103 uA at tt, 102 uA
+      at ss_cold, 104 uA at ff_cold and 96 uA at ss_hot.
+   4. The share at 520 uA (M11n 72/0.2 um, M10n 20/0.2 um): 115 uA at tt and 114 uA at
+      ff_cold but still 96 uA at ss_hot, with gain_near down to 39.17 dBohm at ff_cold.  M2n
+      at twice the width gave 97.7 uA at ss_hot.
+   At ss_hot the gain rises about 1 dB per 100 uA in every variant, so the share's current no
+   longer sets the limit there.  Attempt 3 is built, and the row stays in signoff/pending with
+   its figure.
+
+High-range gain over mismatch, attempt 4, unmet
+   gain_hi_mismatch misses because I11 follows the threshold mismatch of M11 against the
+   replica's M11r.  On the schematic of this change at ff_cold (ac bench, 30 seeds) it reads
+   63.08 dBohm to 65.72 dBohm, 4 samples outside.  The attempt spent the bandwidth margin on
+   area: M11 at 32/0.4 um and M11r at 40/0.4 um, four times the area at the same W/L.  C_G
+   grew fourfold, the gate network's pole fell below the loop's crossover, and no sample's
+   high-range response fell 3 dB below midband within 10 GHz.  With M10 at 16/0.4 um as well,
+   to bring R_G C_G back, 3 samples were outside (worst 63.37 dBohm) and the nominal peak_hi
+   read 4.1 dB.  Neither was kept, and the row stays in signoff/pending.
+
+Sink left unset after a start in another range
+   sink holds its level outside the high range, so after a power-up in the low or near range
+   it was still at 0 V when the range first changed to the high range.  The servo then slewed
+   it with its 0.4 uA of tail, and out came within 1 mV 22 us after the change (a scratch
+   run at tt, schematic).  agor_bias now holds en low for about 50 us after the supply rises
+   (a 1.4 pF gate capacitor charged by two stacked 0.42/20 um pb copies), and the decode
+   keeps the high range until en rises, so the servo sets sink first.  The same run then
+   reads 0.3 mV 0.1 us after the change.  The start-up bench now runs this case (own row
+   range_after_powerup).
+
+Bench figures lost between analyses
+   The start-up deck measured the highest level of iref after each of its transients, but a
+   new transient opens a new plot and the earlier results were gone, so the deck stopped.
+   The deck now writes v(iref) with each run and the post script takes the highest level.
+   The operating-point deck probed v(xdut.sink), which moved inside agor_core when the servo
+   gained its steering, and stopped the same way.

@@ -600,21 +600,47 @@ def test_startup_bench():
     expected = {}
     for name, wave in cases.STARTUP.items():
         expected.update(startup_figures(name, *wave))
-    assert list(values) == ["settle_us", "in_min_v", "iref_max_v"] + list(expected)
+    assert list(values) == ["settle_us", "in_min_v", "iref_max_v"] + list(expected) + ["change_settle_us"]
     for name, value in expected.items():
         assert values[name] == pytest.approx(value, abs=0.05 if name.startswith("settle") else 1e-5)
     assert values["settle_us"] == values["settle_in_near_us"]
     assert values["settle_in_near_us"] > values["settle_lo_us"] + 20
     assert values["in_min_v"] == pytest.approx(0.8, abs=1e-5)
     assert values["iref_max_v"] == pytest.approx(1.1, abs=1e-5)
+    step, tau = cases.STARTUP_CHANGE
+    # the grid's 50 ns samples put the crossing up to one step late
+    assert values["change_settle_us"] == pytest.approx(tau * math.log(step / 1e-3) * 1e6, abs=0.06)
 
 
 @pytest.mark.parametrize("high", ["hi", "lo", "near"])
 def test_startup_bench_takes_the_highest_iref(tmp_path, high):
     for name, wave in cases.STARTUP.items():
         cases.write_startup(tmp_path, name, *wave, iref_peak=1.6 if name == high else 0.75)
+    cases.write_startup_change(tmp_path, *cases.STARTUP_CHANGE)
     values, _ = bench("startup", tmp_path)
     assert values["iref_max_v"] == pytest.approx(1.6, abs=1e-5)
+
+
+@pytest.mark.parametrize("tau", [0.5e-6, 3e-6])
+def test_startup_bench_change_after_start(tmp_path, tau):
+    folder = copy_case("startup", tmp_path)
+    cases.write_startup_change(folder, 10e-3, tau)
+    values, _ = bench("startup", folder)
+    assert values["change_settle_us"] == pytest.approx(tau * math.log(10) * 1e6, abs=0.06)
+
+
+def test_startup_bench_change_record_too_short_fails(tmp_path):
+    folder = copy_case("startup", tmp_path)
+    cases.write_startup_change(folder, 4e-3, 1e-6, stop=190e-6)
+    with pytest.raises(PostError, match="less than 50 us"):
+        post.run("startup", folder)
+
+
+def test_startup_bench_without_change_record_fails(tmp_path):
+    folder = copy_case("startup", tmp_path)
+    (folder / "startup_change.txt").unlink()
+    with pytest.raises(PostError, match="startup_change.txt: file not found"):
+        post.run("startup", folder)
 
 
 def test_startup_bench_without_iref_fails(tmp_path):
@@ -636,6 +662,7 @@ def test_startup_bench_takes_the_slowest(tmp_path, name, vector):
         waves[name] = (out_final, out_tau, in_final, 35e-6)
     for other, wave in waves.items():
         cases.write_startup(tmp_path, other, *wave)
+    cases.write_startup_change(tmp_path, *cases.STARTUP_CHANGE)
     values, _ = bench("startup", tmp_path)
     figure = f"settle_{name}_us" if vector == "out" else f"settle_in_{name}_us"
     assert values["settle_us"] == values[figure]
@@ -647,6 +674,7 @@ def test_startup_bench_reports_the_lowest_input_level(tmp_path, low):
     # a latched input stage leaves in low; judging it is the limit's task, so the figures still come out
     for name, (out_final, out_tau, in_final, in_tau) in cases.STARTUP.items():
         cases.write_startup(tmp_path, name, out_final, out_tau, 0.12 if name == low else in_final, in_tau)
+    cases.write_startup_change(tmp_path, *cases.STARTUP_CHANGE)
     values, _ = bench("startup", tmp_path)
     assert values["in_min_v"] == pytest.approx(0.12, abs=1e-5)
     assert values[f"in_{low}_v"] == values["in_min_v"]

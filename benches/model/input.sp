@@ -16,8 +16,8 @@ vibs ibs 0 dc {v_ibs}
 * The noise of nb reaches g and vb11 together, which would spoil the split of M10's noise
 * between them.  nb is held, and the model takes its noise as a source of its own.
 vnb nb 0 dc {v_nb} ac 0
-xinput in in o1 range near sink sinkb sinkn rngb rng nr vb11 g pb pbs nb vdd 0 agor_input
-xbias iref vb11 g o1ref vshare pb pbs nb ibs inr inr vdd 0 agor_bias
+xinput in in o1 range near en sink sinkb sinkn rngb rng nr vb11 g pb pbs nb vdd 0 agor_input
+xbias iref vb11 g o1ref vshare pb pbs nb ibs inr inr en vdd 0 agor_bias
 
 * servo's line
 * The servo drives sink in the high range, sinkb in the low range and sinkb with sinkn in the

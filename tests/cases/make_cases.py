@@ -225,6 +225,19 @@ def write_startup(folder, name, out_final, out_tau, in_final, in_tau, iref_peak=
                   ("v(iref)", iref_wave(time, peak))])
 
 
+# a start in the near range, then the change to the high range: out's step and time constant
+STARTUP_CHANGE = (4e-3, 1e-6)
+STARTUP_CHANGE_AT = 150e-6
+
+
+def write_startup_change(folder, step, tau, stop=210e-6):
+    time = np.linspace(0, stop, 4201)
+    after = np.clip(time - STARTUP_CHANGE_AT, 0, None)
+    out = 1.4 + np.where(time >= STARTUP_CHANGE_AT, step * np.exp(-after / tau), 0.0)
+    near = np.where(time < STARTUP_CHANGE_AT, 1.8, 0.0)
+    write_wrdata(Path(folder) / "startup_change.txt", "time", time, [("v(out)", out), ("v(near)", near)])
+
+
 def write_cases(root=HERE):
     root = Path(root)
     freq = decade_grid(1e5, 1e10, 50)
@@ -248,6 +261,7 @@ def write_cases(root=HERE):
 
     for name, wave in STARTUP.items():
         write_startup(root / "startup", name, *wave)
+    write_startup_change(root / "startup", *STARTUP_CHANGE)
 
     write_range(root / "range")
     write_lin(root / "lin")
