@@ -53,7 +53,7 @@ picture: layout
 # A run that crashes fails the target, but only after doc/crossings.rst is written.
 CROSSINGS_CONFIG = crossings/agor.toml
 CROSSINGS_CORNERS = ss_cold_hv ff_hot_lv ss_hot_hv_rlow ff_cold_lv_rhigh sf_cold_lv fs_cold_lv
-CROSSINGS_BENCHES = op ac loop servo startup
+CROSSINGS_BENCHES = op ac loop servo startup range
 CROSSINGS_RUNS = build/crossings
 CROSSINGS_DOC = doc/crossings.rst
 

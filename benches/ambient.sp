@@ -19,33 +19,27 @@ cload out 0 100f
 
 .control
 set num_threads=1
-dc iamb 0 50u 10u
+dc iamb 0 40u 20u
 meas dc hi0 find v(out) at=0
 meas dc hi20 find v(out) at=20u
 meas dc hi40 find v(out) at=40u
-meas dc hi50 find v(out) at=50u
 let shift_hi = 1000*(hi20 - hi0)
 let shift_hi40 = 1000*(hi40 - hi0)
-let shift_hi50 = 1000*(hi50 - hi0)
 echo "shift_hi_mv = $&shift_hi"
 echo "shift_hi_40u_mv = $&shift_hi40"
-echo "shift_hi_50u_mv = $&shift_hi50"
 alterparam rng=1
 reset
-dc iamb 0 50u 10u
+dc iamb 0 40u 20u
 meas dc lo0 find v(out) at=0
 meas dc lo20 find v(out) at=20u
 meas dc lo40 find v(out) at=40u
-meas dc lo50 find v(out) at=50u
 let shift_lo = 1000*(lo20 - lo0)
 let shift_lo40 = 1000*(lo40 - lo0)
-let shift_lo50 = 1000*(lo50 - lo0)
 echo "shift_lo_mv = $&shift_lo"
 echo "shift_lo_40u_mv = $&shift_lo40"
-echo "shift_lo_50u_mv = $&shift_lo50"
 alterparam nr=1
 reset
-dc iamb 0 50u 10u
+dc iamb 0 40u 20u
 meas dc near0 find v(out) at=0
 meas dc near20 find v(out) at=20u
 meas dc near40 find v(out) at=40u

@@ -29,7 +29,7 @@ cload out 0 100f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.05n 5.7u 0 0.1n
+tran 0.1n 5.7u 0 0.25n
 wrdata lin.txt v(out) i(vpd)
 .endc
 .end

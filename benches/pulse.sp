@@ -27,7 +27,7 @@ cload out 0 100f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.05n 7.5u 0 0.1n
+tran 0.1n 7.5u 0 0.25n
 wrdata pulse.txt v(out) i(vpd) v(range) v(near)
 .endc
 .end

@@ -7,24 +7,39 @@ resistance of M10, so Z_f = (R_G C_G s + 1)/(g_m11 + C_G s) with R_f = 1/g_m11 a
 technique and this expression are those of "A Common-Source Input Stage-Based Transimpedance
 Amplifier for Fiber Optical Systems" (Rafidain Journal of Science, 2025), section "Input stage
 analysis and derivation".
-A post-amplifier and a PMOS source follower drive the 100 fF input of the next stage, a slow
-gm-C servo removes ambient photocurrent, and the range pin selects 66 dBohm (high range, pin
-low) or 54 dBohm (low range, pin high) by switching in 2.5 more units of M11 with their share of
-bias current.  The shares keep their gates on the filtered bias lines and have their drains
-switched, and in the high range their currents are steered into dummy loads at the levels of
-the nodes they feed, so a range change disturbs neither the lines nor vb11.  vb11 comes from a
-shunt reference whose drop above the input level is a poly ratio times an NMOS gate voltage.
-The channel runs from one supply of 1.71 V to 1.89 V over -20 C to 85 C on nfet_01v8,
+A post-amplifier and a PMOS source follower drive the 100 fF input of the next stage, and a slow
+gm-C servo removes ambient photocurrent.  Two pins select the range:
+
+| range | pins | transimpedance | feedback |
+|---|---|---|---|
+| high | range low, near low | 66 dBohm | M11 |
+| low | range high, near low | 54 dBohm | M11 and the low share M11b, 2.5 units of M11 |
+| near | near high, range ignored | 42 dBohm | M11, M11b and the near share M11n at 450 uA |
+
+Each share brings its own gate network, a source M9 at o1 and a sink M1 at in.  The shares keep
+their gates on the filtered bias lines and have their drains switched.  The low share's gate is
+parked at o1 and the near share's at vdd, in a well on vb11, so the parked near share puts its
+capacitance on AC grounds and none across M2.  While a share is off its M9 feeds its M1 through
+one switch with that M1 diode-connected onto its own held sink, so the sink is a current copier
+and the share's current flows once.  The servo integrates on sink (M1) in the high range only
+and holds it in the other ranges, on sinkb in the low and near ranges, and on sinkn in the near
+range, so a return to the high range finds M1 where it was left.  The near range adds M9e and
+a second M2 (M2n), whose gate joins in through a transmission gate there only, because I11n
+follows the spread of I11 sevenfold.  A power-up hold keeps the high range for about 50 us after
+the supply rises, and two guards on in keep the input stage out of latched states: one pulls
+the sinks down while in is below about 0.4 V, one feeds sinkn once in rises to o1.  vb11 comes
+from a shunt reference whose drop above the input level is a poly ratio times an NMOS gate
+voltage.  The channel runs from one supply of 1.71 V to 1.89 V over -20 C to 85 C on nfet_01v8,
 pfet_01v8, cap_mim_m3_1 and the kit's poly resistors, and has no logic.
 
 ```
-                      range
-                        |
- photodiode             v
+                      range near
+                        |    |
+ photodiode             v    v
  iph || 200 fF --in--> agor_input --o1--> agor_postamp --out--> 100 fF
                        ^  ^  ^   \                ^
-                  sink |  |  |    o1              | vshare, pb
-                       |  |  vb11, pb, nb         |
+   sink, sinkb, sinkn  |  |  |    o1              | vshare, pb
+                       |  |  vb11, pb, pbs, nb, en
                   agor_servo <-- o1ref -- agor_bias <-- iref (10 uA)
                        (holds o1 at the replica's o1)
 ```
@@ -200,11 +215,11 @@ the schematic (doc/headroom.rst); the least is M12's 71 mV at sf, 1.71 V, -20 C.
 
 | cell | contents | ports |
 |---|---|---|
-| agor_input | M2, M9, M11 with M10 and M12, M1, the range share (M11b, M10b, M12b, M9b, M1b, M13b) with its drain switches and dummy loads (M9d, M1d, M10d), and the range buffer | in fb o1 range sink vb11 g pb nb vdd vss |
+| agor_input | M2, M9, M11 with M10 and M12, M1; the low share (M11b, M10b, M12b, M9b, copier M1b, M13b, dummy M10d); the near share (M11n and M10n in a vb11 well, M12n, M13n, M9n, copier M1n, M9e with its dummy, M2n); the drain, copier and gate switches; the range decode; the start-up guards | in fb o1 range near en sink sinkb sinkn rngb rng nr vb11 g pb pbs nb vdd vss |
 | agor_postamp | M5, diode M6 with share source M6s (k = 3.5), follower M8 in its own well, source M7 | o1 out vshare pb vdd vss |
-| agor_servo | folded NMOS-input OTA in weak inversion, C_I = 5 pF of MIM | inp inn sink ibs vdd vss |
-| agor_bias | cascoded reference mirrors from iref, filtered lines, the vb11 shunt reference, half-scale replica of the input stage and of the post-amplifier's gain stage | iref vb11 g o1ref vshare pb nb ibs inr fbr vdd vss |
-| agor_channel | wiring only (agor_core keeps fb, the replica's fb and the servo's output apart for the loop benches) | in out range iref vdd vss |
+| agor_servo | folded NMOS-input OTA in weak inversion, range steering through transmission gates to sink (5 pF of MIM), sinkb and sinkn (1.25 pF each) | inp inn ota otai sink sinkb sinkn selh sell seln ibs vdd vss |
+| agor_bias | cascoded reference mirrors from iref, filtered lines pb, pbs and nb, the vb11 shunt reference, half-scale replica of the input stage and of the post-amplifier's gain stage, the power-up hold | iref vb11 g o1ref vshare pb pbs nb ibs inr fbr en vdd vss |
+| agor_channel | wiring only (agor_core keeps fb, the replica's fb and the servo's amplifier output apart for the loop benches) | in out range near iref vdd vss |
 
 ## Set-up and use
 
@@ -241,7 +256,7 @@ CI, each writing the file named beside it:
 | path | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and agor_channel.spice |
-| benches/ | ngspice testbenches: ac, loop, noise, ambient, supply, servo, pulse, startup, range, op, the block benches input and postamp, and headroom (schematic only); benches/model/, the block decks of the model bench; benches/datasheet/, the datasheet decks |
+| benches/ | ngspice testbenches: ac, loop, noise, ambient, supply, servo, pulse, startup, range, lin, clamp, op, the block benches input and postamp, and headroom (schematic only); parts.spice, the bench reference (a PMOS mirror on the bench supply); benches/model/, the block decks of the model bench; benches/datasheet/, the datasheet decks |
 | layout/ | core.py, the klayout.db script of the drawn core, and picture.py |
 | agor/ | measure.py (midband, bandwidth, peaking, phase margin, pulse height, settling, noise integral), post.py (the benches' post scripts), table.py, results.py, plots.py, crossings.py, headroom.py; model.py (the small-signal model), model_bench.py (its command bench), snr.py and pulsetrain.py (seeded noise, pulses and the band filter), model_plots.py; datasheet.py (the datasheet generator), datasheet_runs.py, datasheet_post.py and datasheet_plots.py |
 | signoff/ | agor.toml, agor_input.toml, agor_postamp.toml, the copies of the locked limits, pending |

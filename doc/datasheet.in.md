@@ -2,8 +2,9 @@
 
 AGOR is the receive channel of a pulsed-light proximity and time-of-flight sensor in SKY130.
 It turns the current of an external photodiode into a voltage for the next stage, with
-66 dBohm of transimpedance in the high range (far targets) and 54 dBohm in the low range (near
-targets), and a slow servo that removes ambient photocurrent at the input.  It runs from one
+66 dBohm of transimpedance in the high range (far targets), 54 dBohm in the low range and
+42 dBohm in the near range (close targets and cover-glass returns), and a slow servo that
+removes ambient photocurrent at the input.  It runs from one
 1.8 V supply and a 10 uA reference current and contains no logic.
 
 In the sign-off run of 2026-12-22 on the extracted core, the high range reads 63.99 dBohm to
@@ -24,20 +25,22 @@ section "Input stage analysis and derivation".
 
 A post-amplifier (common-source M5 with a diode load and a share source) and a PMOS source
 follower drive the 100 fF input of the next stage.  The range pin adds 2.5 units of M11 with
-their share of bias current.  A gm-C servo compares o1 with the level of a replica input
-stage and sinks the ambient photocurrent through M1, so the output's DC level does not follow
-the ambient light.
+their share of bias current, and the near pin adds a further share at 450 uA.  A gm-C servo
+compares o1 with the level of a replica input stage and sinks the ambient photocurrent, so
+the output's DC level does not follow the ambient light.  It integrates on a sink of its own in
+each range and holds the high range's sink while another range is selected, so a return to the
+high range finds the output where it was.
 
 ## Block diagram
 
 ```
-                      range
-                        |
- photodiode             v
+                      range near
+                        |    |
+ photodiode             v    v
  iph || C_pd --in--> agor_input --o1--> agor_postamp --out--> next stage (100 fF)
                     ^  ^  ^                  ^
-               sink |  |  vb11, pb, nb       | vshare, pb
-                    |  |                     |
+   sink, sinkb,     |  |  vb11, pb, pbs,     | vshare, pb
+   sinkn            |  |  nb, en             |
                agor_servo <-- o1ref -- agor_bias <-- iref (10 uA)
                 (holds o1 at the replica's o1)
 ```
@@ -49,6 +52,7 @@ the ambient light.
 | in | input | photodiode current into the channel: the photodiode's anode, its cathode at a clean supply above in |
 | out | output | voltage output, rising with the photocurrent, for a capacitive load of 100 fF |
 | range | input | CMOS level: low selects the high range (66 dBohm), high the low range (54 dBohm) |
+| near | input | CMOS level: high selects the near range (42 dBohm) whatever range is |
 | iref | input | 10 uA reference current into the channel, from a source tied to vdd |
 | vdd | supply | 1.71 V to 1.89 V |
 | vss | supply | ground |
@@ -210,11 +214,16 @@ the transistors.
 The high range gives the lower input-referred noise and suits far targets, whose pulses are
 small.  Its pulse gain is not constant with amplitude: a pulse takes its current from M11, whose
 g_m falls, so the gain rises by 1 dB at the input pulse given in the table above, well before the
-output clips.  Change to the low range before pulses reach the high
-range's 1 dB point.  A change of range moves no bias line and no reference, and the output
-settles to within 1 mV in at most range_settle (own rows).  The servo then trims the small
-offset between the share and its dummy loads.  A comparator behind the channel should ignore
-the output for that time after each change.
+output clips.  Change to the low range before pulses reach the high range's 1 dB point, and to
+the near range before they reach the low range's.  The near range holds its pulse gain within
+1 dB up to the figure of lin_near (own rows).
+
+A change of range or near moves no bias line and no reference, and the output settles to
+within 1 mV of its level 50 us later in at most range_settle (own rows).  A return to the high
+range is the quickest, because the servo's sink for that range has been held.  A comparator
+behind the channel should ignore the output for that time after each change.  For about 50 us
+after the supply rises the channel stays in the high range whatever the pins say, so that the
+servo sets the high range's sink first.
 
 ### Supply
 
