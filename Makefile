@@ -40,16 +40,18 @@ pending:
 plots:
 	$(PYTHON) -m agor.plots
 
-# GDS of the drawn blocks in build/gds; PYTHON_EXE needs the klayout module
+# GDS of the drawn blocks in build/gds, one script each; PYTHON_EXE needs the klayout module
 .PHONY: layout picture
 layout:
-	$(PYTHON_EXE) layout/core.py
+	$(PYTHON_EXE) layout/input.py
+	$(PYTHON_EXE) layout/postamp.py
 
 # doc/layout.png, drawn from the GDS that make layout writes
 picture: layout
 	$(PYTHON_EXE) layout/picture.py doc/layout.png
 
-# corners outside the specification, run by hand and never in CI, each run in its own folder.
+# corners outside the specification, run by hand and never in CI, each corner in its own folder
+# and all corners at once.
 # A run that crashes fails the target, but only after doc/crossings.rst is written.
 CROSSINGS_CONFIG = crossings/agor.toml
 CROSSINGS_CORNERS = ss_cold_hv ff_hot_lv ss_hot_hv_rlow ff_cold_lv_rhigh sf_cold_lv fs_cold_lv
@@ -60,15 +62,14 @@ CROSSINGS_DOC = doc/crossings.rst
 crossings: deps
 	rm -rf $(CROSSINGS_RUNS)
 	@for corner in $(CROSSINGS_CORNERS); do \
-	  mkdir -p $(CROSSINGS_RUNS)/$$corner; \
-	  for bench in $(CROSSINGS_BENCHES); do \
-	    echo "crossings: $$bench at $$corner"; \
-	    $(SIGNOFF) sim $(CROSSINGS_CONFIG) $$bench --corner $$corner --out $(CROSSINGS_RUNS)/$$corner/$$bench \
-	      > $(CROSSINGS_RUNS)/$$corner/$$bench.log 2>&1; \
-	    echo $$? > $(CROSSINGS_RUNS)/$$corner/$$bench.status; \
-	    grep '^row ' $(CROSSINGS_RUNS)/$$corner/$$bench.log || true; \
-	  done; \
-	done
+	  ( mkdir -p $(CROSSINGS_RUNS)/$$corner; \
+	    for bench in $(CROSSINGS_BENCHES); do \
+	      $(SIGNOFF) sim $(CROSSINGS_CONFIG) $$bench --corner $$corner --out $(CROSSINGS_RUNS)/$$corner/$$bench \
+	        > $(CROSSINGS_RUNS)/$$corner/$$bench.log 2>&1; \
+	      echo $$? > $(CROSSINGS_RUNS)/$$corner/$$bench.status; \
+	      echo "crossings: $$bench at $$corner, status $$(cat $(CROSSINGS_RUNS)/$$corner/$$bench.status)"; \
+	    done ) & \
+	done; wait
 	$(PYTHON) -m agor.crossings --config $(CROSSINGS_CONFIG) --runs $(CROSSINGS_RUNS) \
 	  --corners "$(CROSSINGS_CORNERS)" --benches "$(CROSSINGS_BENCHES)" --output $(CROSSINGS_DOC)
 

@@ -4,8 +4,11 @@ Design review
 The plan was reviewed twice before any design work (findings 1 to 11, then cases S1 and S2),
 the first cut was reviewed once more at its corners and at the crossings outside them
 (findings R1 to R5), and the small-signal model with its bench was reviewed once by a reviewer
-who had not written it (findings M1 to M7).  Findings M8 and M9 came from the datasheet runs.  The table gives each failing case as it was found, its severity, the
-fix as built, and the run that covers it with its result.
+who had not written it (findings M1 to M7).  Findings M8 and M9 came from the datasheet runs.
+The plan of the second phase was reviewed before design work (findings P1 to P5), and the drawn
+channel was reviewed once more at its corners, crossings and mismatch samples (findings RV1,
+RV3, RV4 and RV5).  The table gives each failing case
+as it was found, its severity, the fix as built, and the run that covers it with its result.
 
 "signoff run" is ``signoff run signoff/agor.toml`` over the five corners, as CI runs it, on
 the extracted agor_input and agor_postamp with agor_servo and agor_bias on their schematics.
@@ -253,3 +256,73 @@ of the first cut, on the schematic with estimated wire loads, kept for what it s
        input at which the gain has moved 1 dB in each range, and the application note says to
        change to the low range above it.
      - swing deck at the five corners (doc/datasheet_runs.csv).  Recorded.
+   * - P1
+     - The near share's capacitance sits across M2: seven units parked like the low share (gate
+       at o1, drain on in) put peak_hi at 1.41 dB to 1.55 dB at the five corners.
+     - high
+     - M11n and M10n sit in an n-well on vb11, and M11n's gate is parked at vdd through xsgn0
+       while xsgn1 separates it from M10n, which keeps its current.  The parked share's gate,
+       drain and well capacitances go to vdd and vb11, both AC grounds.
+     - PEAK_P1
+   * - P2
+     - The near range can start up latched: in at 0.257 V, M2 off, sink railed (ff_cold), while
+       out still settles.
+     - high
+     - Two guards on in.  Below about 0.4 V a sensor (xgsn) pulls every sink down.  Once in
+       rises about 0.9 V above g, which happens only when in floats at o1 with every sink off
+       (a second latched state that the near range's larger M9 currents made possible), a
+       sensor PMOS (xghp) feeds sinkn.  The start-up bench runs every range and judges in as
+       well as out (own row startup_in).
+     - STARTUP_P2
+   * - P4
+     - The near share's standby current breaks the supply budget: 2.09 mA for the channel in
+       the low range with the share steered into dummies.
+     - medium
+     - While a share is off its M9 feeds its M1 through one switch, with that M1 diode-connected
+       onto its held sink, so the current flows once.  The low share's dummies M9d and M1d are
+       gone as well.
+     - IDD_P4
+   * - P5
+     - A return from the near range puts 365 mV to 462 mV on out and leaves it above 1 mV for
+       6.4 us to 7.3 us, because the servo stores the M9n - M1n difference.
+     - medium
+     - M1n is a current copier of M9n, so the two are equal at the change by construction.  The
+       servo stores what the share's feedback current M11n differs from them (see RV1).
+     - RANGE_P5
+   * - RV1
+     - The range change misses range_settle with mismatch: at 20 uA of ambient 6 of 12 seeds at
+       tt miss 5 us (worst 11.1 us); at fs, 1.71 V, -20 C out steps 4.1 mV and takes 14 us to
+       come within 1 mV; the bench judged against the end of a 20 us window.
+     - high
+     - A scratch run showed that the servo stores the share's feedback current less its sink
+       (3 uA into in moved sink by 14.3 mV, into o1 by 1.8 mV), and M11b's current follows its
+       threshold against M10b, so no sizing balances it.  The servo now integrates on a sink of
+       its own in each range (sink, sinkb, sinkn) through transmission gates and holds sink
+       outside the high range; the shares' sinks are copiers of their M9, set while the share
+       is off.  A power-up hold (en) keeps the high range for about 50 us after the supply, so
+       sink is set before another range holds it.  The range bench covers every change of
+       range and near, each judged against out 50 us later, with 8 mismatch samples at tt and
+       ff_hot (own row range_settle_mismatch), and make crossings runs it.
+     - RANGE_RV1
+   * - RV3
+     - The noise figure hides most of the output noise: 0.225 mV rms at out from 1 to 150 MHz
+       against 0.567 mV over the full band (tt).
+     - medium
+     - The noise bench sweeps 1 kHz to 10 GHz and prints out_band_mvrms and out_full_mvrms
+       beside in_hi_narms.  The model bench prints the SNR of a 2 uA, 5 ns pulse in the band
+       (snr_db) and unfiltered (snr_full_db).  The band limit belongs to the comparator.
+     - NOISE_RV3
+   * - RV4
+     - Overload forward-biases M11's drain into its well: in - o1 reaches 0.69 V at 100 uA (tt).
+     - medium
+     - Three clamp attempts (design notes) reached 0.666 V at best: the peak comes in the first
+       nanosecond, while in charges at 5 V/ns and M2 pulls o1 down.  None was kept.  The o1
+       well is drawn alone inside a p-tap collector ring.  Own row clamp.
+     - CLAMP_RV4
+   * - RV5
+     - The benches put 50 V on iref: an ideal 10 uA source lifts it to 50.75 V at ss_cold during
+       the supply ramp.
+     - low
+     - Every bench feeds iref through bench_iref (benches/parts.spice), a PMOS mirror on the
+       bench supply behind a sink that loses its current below 0.1 V.
+     - IREF_RV5

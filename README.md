@@ -257,7 +257,7 @@ CI, each writing the file named beside it:
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and agor_channel.spice |
 | benches/ | ngspice testbenches: ac, loop, noise, ambient, supply, servo, pulse, startup, range, lin, clamp, op, the block benches input and postamp, and headroom (schematic only); parts.spice, the bench reference (a PMOS mirror on the bench supply); benches/model/, the block decks of the model bench; benches/datasheet/, the datasheet decks |
-| layout/ | core.py, the klayout.db script of the drawn core, and picture.py |
+| layout/ | input.py and postamp.py, the klayout.db scripts of the drawn blocks, devices.py, their shared rows, rings and cell reader, and picture.py |
 | agor/ | measure.py (midband, bandwidth, peaking, phase margin, pulse height, settling, noise integral), post.py (the benches' post scripts), table.py, results.py, plots.py, crossings.py, headroom.py; model.py (the small-signal model), model_bench.py (its command bench), snr.py and pulsetrain.py (seeded noise, pulses and the band filter), model_plots.py; datasheet.py (the datasheet generator), datasheet_runs.py, datasheet_post.py and datasheet_plots.py |
 | signoff/ | agor.toml, agor_input.toml, agor_postamp.toml, the copies of the locked limits, pending |
 | crossings/ | agor.toml, the corners outside the specification, used by hand only |

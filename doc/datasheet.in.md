@@ -192,7 +192,7 @@ extracted core).
 
 ![Layout](layout.png)
 
-agor_input (left) and agor_postamp (right), drawn by layout/core.py.
+agor_input (left) and agor_postamp (right), drawn by layout/input.py and layout/postamp.py.
 
 ## Application notes
 
@@ -245,8 +245,8 @@ of tens of nanoseconds lie far above the cut-off and pass unchanged.
 
 | block | drawn | area |
 |---|---|---|
-| agor_input | yes, layout/core.py | 1657 um^2 (36.0 x 46.0 um) |
-| agor_postamp | yes, layout/core.py | 300 um^2 |
+| agor_input | yes, layout/input.py | 1657 um^2 (36.0 x 46.0 um) |
+| agor_postamp | yes, layout/postamp.py | 300 um^2 |
 | agor_servo | not yet | 2450 um^2 of MIM capacitor in the schematic |
 | agor_bias | not yet | 25 737 um^2 of MIM capacitor in the schematic |
 
