@@ -4,7 +4,8 @@ from pathlib import Path
 
 from agor.table import netlist_label, rows
 
-# prints the README's results table from a whole signoff run; the rows of the locked limits only
+# prints the README's results tables from a whole signoff run: the locked rows, or with --own
+# the configuration's own rows
 
 
 def source(spec, netlist):
@@ -25,10 +26,13 @@ def limit_text(spec):
 
 def main(argv=None):
     args = sys.argv[1:] if argv is None else argv
+    own = "--own" in args
+    args = [arg for arg in args if arg != "--own"]
     run = Path(args[0] if args else "build/signoff/agor")
     limits_path = Path(args[1] if len(args) > 1 else "signoff/agor.limits.toml")
-    label = netlist_label(args[2] if len(args) > 2 else "signoff/agor.toml")
-    specs = tomllib.loads(limits_path.read_text())["spec"]
+    config_path = Path(args[2] if len(args) > 2 else "signoff/agor.toml")
+    label = netlist_label(config_path)
+    specs = tomllib.loads((config_path if own else limits_path).read_text())["spec"]
 
     found = {}
     for row in rows([run]):

@@ -407,3 +407,16 @@ Bench figures lost between analyses
    The deck now writes v(iref) with each run and the post script takes the highest level.
    The operating-point deck probed v(xdut.sink), which moved inside agor_core when the servo
    gained its steering, and stopped the same way.
+
+Low-range bandwidth over mismatch under 300 MHz
+   With the near share in place the low range's bandwidth at ss_hot fell from 452 MHz to
+   333 MHz on the extracted core (ac bench, signoff sim), and over 30 seeds one sample read
+   297.5 MHz against the own row's 300 MHz.  The parked near share adds its source junction and
+   gate overlap to o1, and M2n's transmission gate and the guards add junctions to in.
+   1. M11n at 56/0.2 um (14 fingers) with M10n at 20/0.2 um, the same current at a higher
+      density: 341.5 MHz nominal, but 296.96 MHz in the worst of 30 seeds, 2 outside.
+   2. M2n's transmission gate at 2 um instead of 4 um: 337.7 MHz nominal, 299.65 MHz in the
+      worst seed.
+   Neither cleared the row, both cost elsewhere (the near range's gain at 1.89 V and its
+   bandwidth at ss_cold), and the cell keeps its sizes.  bw_lo_mismatch stays in
+   signoff/pending with its figure.
