@@ -96,9 +96,13 @@ PULSE_TRAIN_PARAMS = $(foreach corner,$(PULSE_TRAIN_CORNERS),$(MODEL_RUNS)/$(cor
 
 .PHONY: model-runs pulse-train
 model-runs: deps layout
-	@for corner in $(PULSE_TRAIN_CORNERS); do \
-	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out $(MODEL_RUNS)/$$corner || exit 1; \
-	done
+	@mkdir -p $(MODEL_RUNS); status=0; pids=""; \
+	for corner in $(PULSE_TRAIN_CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out $(MODEL_RUNS)/$$corner > $(MODEL_RUNS)/$$corner.log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	cat $(MODEL_RUNS)/*.log; exit $$status
 
 pulse-train: model-runs
 	$(PYTHON) -m agor.pulsetrain $(foreach params,$(PULSE_TRAIN_PARAMS),--params $(params)) --output doc/pulse_train.rst
@@ -112,8 +116,8 @@ model-plots:
 datasheet:
 	$(PYTHON) -m agor.datasheet --run build/signoff/agor --models $(MODEL_RUNS) --output doc/datasheet.md
 
-# datasheet figures and curves at the specification's corners, run by hand and never in CI, each run
-# in its own folder. A run that fails fails the target, but only after the table is written.
+# datasheet figures and curves at the specification's corners, run by hand and never in CI, each
+# corner in its own folder and all corners at once. A run that fails fails the target, but only after the table is written.
 DATASHEET_CONFIG = datasheet/agor.toml
 DATASHEET_CORNERS = tt ss_cold ss_hot ff_cold ff_hot
 DATASHEET_BENCHES = psrr lowcut swing overload noise_lo supply supply_hi ambient_max in_dc thresholds gain_lo delay zout glitch
@@ -124,14 +128,14 @@ DATASHEET_RUNS = build/datasheet
 datasheet-runs: deps
 	rm -rf $(DATASHEET_RUNS)
 	@for corner in $(DATASHEET_CORNERS); do \
-	  mkdir -p $(DATASHEET_RUNS)/$$corner; \
-	  for bench in $(DATASHEET_BENCHES) $(DATASHEET_CURVES); do \
-	    echo "datasheet: $$bench at $$corner"; \
-	    $(SIGNOFF) sim $(DATASHEET_CONFIG) $$bench --corner $$corner --samples 0 --out $(DATASHEET_RUNS)/$$corner/$$bench \
-	      > $(DATASHEET_RUNS)/$$corner/$$bench.log 2>&1; \
-	    echo $$? > $(DATASHEET_RUNS)/$$corner/$$bench.status; \
-	  done; \
-	done
+	  ( mkdir -p $(DATASHEET_RUNS)/$$corner; \
+	    for bench in $(DATASHEET_BENCHES) $(DATASHEET_CURVES); do \
+	      $(SIGNOFF) sim $(DATASHEET_CONFIG) $$bench --corner $$corner --samples 0 --out $(DATASHEET_RUNS)/$$corner/$$bench \
+	        > $(DATASHEET_RUNS)/$$corner/$$bench.log 2>&1; \
+	      echo $$? > $(DATASHEET_RUNS)/$$corner/$$bench.status; \
+	      echo "datasheet: $$bench at $$corner, status $$(cat $(DATASHEET_RUNS)/$$corner/$$bench.status)"; \
+	    done ) & \
+	done; wait
 	$(PYTHON) -m agor.datasheet_runs --runs $(DATASHEET_RUNS) --corners "$(DATASHEET_CORNERS)" \
 	  --benches "$(DATASHEET_BENCHES)" --curves "$(DATASHEET_CURVES)" --output doc/datasheet_runs.csv
 

@@ -91,14 +91,24 @@ class InputStage:
     c_gn: float       # F, near share's C_G
     c_gng: float      # F, gn to ground
     c_gnd: float      # F, gn to in
+    g_m2n: float      # S, M2n, zero outside the near range
+    r_2n: float       # ohm, M2n's gate switch from in
+    c_2n: float       # F, M2n's gate to ground, with what else hangs on in behind a switch
+    r_o1n: float      # ohm, switches from o1 to M9n's and M9e's drains
+    c_o1n: float      # F, behind them, zero outside the near range
 
     def check(self, group):
         _positive(group, self, "g_m2", "g_m11", "g_m10", "g_m1", "c_in", "c_o1", "c_vb11")
         _not_negative(group, self, "g_ds11", "g_o1", "g_in", "g_g", "g_vb11", "c_g", "c_g_o1",
-                      "c_sink", *SHARE_PARAMETERS)
+                      "c_sink", *SHARE_PARAMETERS, *SWITCHED_PARAMETERS)
         for g_m, r_g, *_ in SHARES.values():
             if getattr(self, g_m) > 0 and getattr(self, r_g) <= 0:
                 raise ModelError(f"{group}.{r_g} must be positive with a share, got {getattr(self, r_g):g}")
+        if self.g_m2n > 0 and (self.r_2n <= 0 or self.c_2n <= 0):
+            raise ModelError(f"{group}.r_2n and c_2n must be positive with M2n, "
+                             f"got {self.r_2n:g} and {self.c_2n:g}")
+        if self.c_o1n > 0 and self.r_o1n <= 0:
+            raise ModelError(f"{group}.r_o1n must be positive with c_o1n, got {self.r_o1n:g}")
 
     @property
     def r_g(self):
@@ -113,10 +123,14 @@ class InputStage:
         return share_admittance(s, *(getattr(self, key) for key in SHARES[name]))
 
     def shares(self, s):
+        # the feedback shares and the near range's switched nodes
         total = {key: np.zeros_like(s) for key in SHARE_ENTRIES}
         for name in SHARES:
             for key, value in self.share(s, name).items():
                 total[key] = total[key] + value
+        switched = switched_admittance(s, *(getattr(self, name) for name in SWITCHED_PARAMETERS))
+        for key, value in switched.items():
+            total[key] = total[key] + value
         return total
 
 
@@ -129,6 +143,23 @@ SHARES = {
 SHARE_PARAMETERS = SHARES["low"] + SHARES["near"]
 SHARE_NODES = ("in", "o1", "vb11")
 SHARE_ENTRIES = tuple((row, column) for row in SHARE_NODES for column in SHARE_NODES)
+
+
+# what the near range hangs on in and o1 behind switches: M2n by its g_m, its gate switch's
+# resistance from in and its gate's capacitance, and the current sources' drains at o1
+SWITCHED_PARAMETERS = ("g_m2n", "r_2n", "c_2n", "r_o1n", "c_o1n")
+
+
+def switched_admittance(s, g_m2n, r_2n, c_2n, r_o1n, c_o1n):
+    # each node behind its switch eliminated: in charges M2n's gate, which o1 follows by g_m2n
+    entries = {key: np.zeros_like(s) for key in SHARE_ENTRIES}
+    if g_m2n > 0:
+        follow = 1 / (1 + r_2n * c_2n * s)
+        entries["in", "in"] = c_2n * s * follow
+        entries["o1", "in"] = g_m2n * follow
+    if c_o1n > 0:
+        entries["o1", "o1"] = c_o1n * s / (1 + r_o1n * c_o1n * s)
+    return entries
 
 
 def share_admittance(s, g_m, r_g, c_g, c_gg, c_gd):

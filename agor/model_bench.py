@@ -35,6 +35,8 @@ SNR_SEED = 1
 HELD_TOLERANCE_A = 0.1e-6
 # node a's pole must show at least this much phase at POLE_HZ to be read
 NODE_A_LEAST_RAD = 0.01
+# M2n's gate pole must fit its entry this much better than no pole to be read
+GATE_POLE_LEAST = 0.5
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -68,7 +70,8 @@ class BenchError(RuntimeError):
     pass
 
 
-INPUT_NAMES = tuple(item.name for item in fields(model.InputStage) if item.name not in model.SHARE_PARAMETERS)
+BRANCH_PARAMETERS = model.SHARE_PARAMETERS + model.SWITCHED_PARAMETERS
+INPUT_NAMES = tuple(item.name for item in fields(model.InputStage) if item.name not in BRANCH_PARAMETERS)
 PORTS = ("in", "o1", "g", "vb11")
 
 
@@ -199,10 +202,103 @@ def share_parameters(on, off, name="low"):
     return dict(zip(model.SHARES[name], (g_drain, 1 / a, c_g, max(c_gg, 0.0), max(c_gd, 0.0))))
 
 
+def switched_parameters(on, off, share):
+    # what the near range adds once the near share is taken out.  M2n's gate follows in through
+    # a switch whose pole, at ss_cold far below the band, is fitted to the whole entry from in
+    # to o1 beside a plain C_gd; its gate's capacitance and the drains behind o1's switches are
+    # what their poles add to the real parts at in and at o1.
+    freq, added = _added(on, off, share, ("o1", "in"))
+    g_m = added[_slow(freq)].real
+    if g_m <= 0:
+        raise BenchError(f"the near range adds {g_m:g} S from in to o1: no M2n")
+    inside = _band(freq, SWITCH_BAND_HZ)
+    tau = _follower_pole(freq[inside], added[inside], g_m)
+
+    freq, added = _added(on, off, share, ("in", "in"))
+    inside = _band(freq, SWITCH_BAND_HZ)
+    _, c_2n = _series_rc(freq[inside], added.real[inside] - added[_slow(freq)].real, [tau])
+    if c_2n <= 0:
+        raise BenchError(f"M2n's gate gives {c_2n:g} F at in")
+
+    freq, added = _added(on, off, share, ("o1", "o1"))
+    inside = _band(freq, SWITCH_BAND_HZ)
+    tau_o1, c_o1n = _series_rc(freq[inside], added.real[inside] - added[_slow(freq)].real, RC_TAUS)
+    if c_o1n <= 0:
+        raise BenchError(f"o1's switched drains give {c_o1n:g} F")
+    return {"g_m2n": g_m, "r_2n": tau / c_2n, "c_2n": c_2n, "r_o1n": tau_o1 / c_o1n, "c_o1n": c_o1n}
+
+
+# the band runs past the poles of the switched nodes, the loop's crossover lies inside it
+SWITCH_BAND_HZ = (10e6, 3e9)
+RC_TAUS = np.logspace(-12, -8, 801)
+
+
+def _slow(freq):
+    k = int(np.argmin(np.abs(freq - CONDUCTANCE_HZ)))
+    if abs(freq[k] / CONDUCTANCE_HZ - 1) > 0.01:
+        raise BenchError(f"no point near {CONDUCTANCE_HZ:g} Hz")
+    return k
+
+
+def _band(freq, band):
+    inside = (freq >= band[0] * 0.999) & (freq <= band[1] * 1.001)
+    if np.count_nonzero(inside) < 8:
+        raise BenchError(f"fewer than 8 points from {band[0]:g} to {band[1]:g} Hz")
+    return inside
+
+
+def _added(on, off, share, key):
+    # what a range adds at one entry over frequency, with its share taken out
+    row, column = key
+    on_data = read_wrdata(on / f"y_{column}.txt")
+    off_data = read_wrdata(off / f"y_{column}.txt")
+    if on_data.scale.size != off_data.scale.size or not np.allclose(on_data.scale, off_data.scale, rtol=1e-9):
+        raise BenchError(f"{on} and {off} are on other frequency grids")
+    freq = on_data.scale
+    added = -(on_data.complex(f"i(v{row})") - off_data.complex(f"i(v{row})"))
+    stage = model.InputStage(**{**{name: 0.0 for name in INPUT_NAMES + BRANCH_PARAMETERS}, **share})
+    return freq, added - stage.shares(2j * math.pi * freq)[key]
+
+
+def _follower_pole(freq, added, g_m):
+    # least squares of g_m / (1 + tau s) - C s on the entry, C linear for each tau
+    s = 2j * math.pi * freq
+    errors = []
+    for tau in RC_TAUS:
+        rest = added - g_m / (1 + tau * s)
+        rest = np.concatenate([rest.real, rest.imag])
+        shape = np.concatenate([-s.real, -s.imag])[:, None]
+        solution = np.linalg.lstsq(shape, rest, rcond=None)[0]
+        errors.append(float(np.sum((rest - shape @ solution) ** 2)))
+    k = int(np.argmin(errors))
+    # the pole must show against M2n's g_m, as no pole at all would fit as well
+    if k in (0, RC_TAUS.size - 1) or errors[k] > (1 - GATE_POLE_LEAST) * errors[0]:
+        raise BenchError(f"M2n's entry from in to o1 shows no gate pole between "
+                         f"{1 / (2 * math.pi * RC_TAUS[-1]):g} and {1 / (2 * math.pi * RC_TAUS[0]):g} Hz")
+    return float(RC_TAUS[k])
+
+
+def _series_rc(freq, rise, taus):
+    # least squares of g + c w^2 tau / (1 + w^2 tau^2) on a rise of the real part, g and c
+    # linear for each tau; g takes what the share leaves in the real part
+    omega = 2 * math.pi * freq
+    errors, values = [], []
+    for tau in taus:
+        shape = np.stack([np.ones_like(omega), omega ** 2 * tau / (1 + (omega * tau) ** 2)], axis=1)
+        solution = np.linalg.lstsq(shape, rise, rcond=None)[0]
+        errors.append(float(np.sum((rise - shape @ solution) ** 2)))
+        values.append(float(solution[1]))
+    k = int(np.argmin(errors))
+    if len(taus) > 1 and k in (0, len(taus) - 1):
+        raise BenchError(f"a switched node's pole lies outside {1 / (2 * math.pi * taus[-1]):g} "
+                         f"to {1 / (2 * math.pi * taus[0]):g} Hz")
+    return float(taus[k]), values[k]
+
+
 def _held_matrix(folder, hz, shares):
     freq, y = input_matrix(folder, hz)
     if shares:
-        parameters = {name: 0.0 for name in model.SHARE_PARAMETERS}
+        parameters = {name: 0.0 for name in BRANCH_PARAMETERS}
         parameters.update(shares)
         stage = model.InputStage(**{name: 0.0 for name in INPUT_NAMES}, **parameters)
         for key, value in stage.shares(np.array([2j * math.pi * freq])).items():
@@ -246,7 +342,7 @@ def input_stage(folder, shares=None):
         "c_g_in": charge("g", "in"),
         "c_g_vb11": charge("g", "vb11"),
         "c_vb11_g": charge("vb11", "g"),
-        **{name: 0.0 for name in model.SHARE_PARAMETERS},
+        **{name: 0.0 for name in BRANCH_PARAMETERS},
         **(shares or {}),
     }
 
@@ -417,6 +513,7 @@ def block_runs(runner, root, temp):
     # range adds to the low range, whose share stays on
     low = share_parameters(folders["lo"]["input"], folders["hi"]["input"], "low")
     near = share_parameters(folders["near"]["input"], folders["lo"]["input"], "near")
+    near.update(switched_parameters(folders["near"]["input"], folders["lo"]["input"], near))
     cases = {}
     for case, setting in CASES.items():
         runs = folders[case]

@@ -50,7 +50,7 @@ xsgn0 gn nr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 xs9n o1 nrb d9n vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
 xs9e o1 nrb d9e vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xs9ed dump9e nrb d9e vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs2gn in nr g2n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ M2n's gate joins in in the near range only, so in carries no more than a switch's drain elsewhere; 4 um keeps its pole above 1 GHz at ss_cold
+xs2gn in nr g2n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ M2n's gate joins in in the near range only, so in carries no more than a switch's drain elsewhere; in sits near mid-rail there, and 4 um rather than 1 um took bw_near at ss_cold from 319 MHz to 432 MHz on the schematic
 xs2gp in nrb g2n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs2gd g2n nrb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs1n in nrd d1n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3

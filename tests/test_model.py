@@ -24,6 +24,7 @@ def _case(**changes):
             "c_in_o1": 0.0, "c_o1_in": 0.0, "c_o1_g": 0.0, "c_g_o1": 0.0, "c_in_g": 0.0, "c_g_in": 0.0,
             "c_g_vb11": 0.0, "c_vb11_g": 0.0, "g_m11b": 0.0, "r_gb": 0.0, "c_gb": 0.0, "c_gbg": 0.0,
             "c_gbd": 0.0, "g_m11n": 0.0, "r_gn": 0.0, "c_gn": 0.0, "c_gng": 0.0, "c_gnd": 0.0,
+            "g_m2n": 0.0, "r_2n": 0.0, "c_2n": 0.0, "r_o1n": 0.0, "c_o1n": 0.0,
         },
         "postamp": {"a0": -0.9, "f_a": 1e18, "g_out": 1e6, "c_out": 0.0, "c_o1": 20e-15},
         "servo": {"g_s": 1e-15, "f_s": 1e6, "g_sink": 0.0, "c_i": 5e-12, "r_in": 2e5, "c_in": 1e-21},
@@ -134,6 +135,57 @@ def test_shares_add_to_m11_in_the_loop():
     np.testing.assert_allclose(only_near.transimpedance(freq), 0.9 / conductance, rtol=1e-4)
 
 
+def test_m2n_adds_to_m2_in_the_loop():
+    # with its switch shorted M2n is a second M2 whose gate loads in: the two-pole loop on
+    # g_m2 + g_m2n and c_in + c_2n
+    channel = _channel(input__g_m2=0.3e-3, input__g_m2n=0.3e-3, input__r_2n=1e-6, input__c_2n=40e-15)
+    freq = np.logspace(6, 10, 41)
+    s = 2j * math.pi * freq
+    c_in = 150e-15 + 40e-15 + 200e-15 + 10e-15
+    c_o1 = 60e-15 + 20e-15 + 5e-15 + 1e-21
+    expected = -0.9 * -0.6e-3 / (s * s * c_in * c_o1 + s * c_in * 0.45e-3 + 0.45e-3 * 0.6e-3)
+    np.testing.assert_allclose(channel.transimpedance(freq), expected, rtol=1e-6)
+
+    # behind their switches M2n's gate lags in and the drains at o1 fade above 1/(R C)
+    channel = _channel(input__g_m2=0.3e-3, input__g_m2n=0.3e-3, input__r_2n=3e3, input__c_2n=40e-15,
+                       input__r_o1n=300.0, input__c_o1n=200e-15)
+    g_2 = 0.3e-3 + 0.3e-3 / (1 + 3e3 * 40e-15 * s)
+    y_in = (c_in - 40e-15) * s + 40e-15 * s / (1 + 3e3 * 40e-15 * s)
+    y_o1 = c_o1 * s + 200e-15 * s / (1 + 300 * 200e-15 * s)
+    expected = 0.9 * g_2 / (y_in * (0.45e-3 + y_o1) + 0.45e-3 * g_2)
+    np.testing.assert_allclose(channel.transimpedance(freq), expected, rtol=1e-6)
+
+
+def test_switched_admittance_against_the_hidden_nodes():
+    # M2n's gate and the drains behind o1's switches as nodes of their own, then eliminated
+    g_m, r_2n, c_2n, r_o1n, c_o1n = 0.6e-3, 3e3, 25e-15, 300.0, 200e-15
+    nodes = ("in", "o1", "vb11", "gate", "drain")
+    for point in 2j * math.pi * np.array([1e6, 5e8, 3e9]):
+        y = np.zeros((5, 5), dtype=complex)
+
+        def stamp(first, second, value):
+            i, j = nodes.index(first), nodes.index(second)
+            y[i, i] += value
+            y[j, j] += value
+            y[i, j] -= value
+            y[j, i] -= value
+
+        stamp("in", "gate", 1 / r_2n)
+        y[3, 3] += c_2n * point
+        stamp("o1", "drain", 1 / r_o1n)
+        y[4, 4] += c_o1n * point
+        y[2, 2] += 1.0
+        # M2n's drain current leaves o1 by g_m times its gate
+        y[nodes.index("o1"), nodes.index("gate")] += g_m
+        inner, outer = [3, 4], [0, 1, 2]
+        reduced = (y[np.ix_(outer, outer)]
+                   - y[np.ix_(outer, inner)] @ np.linalg.solve(y[np.ix_(inner, inner)], y[np.ix_(inner, outer)]))
+        reduced[2, 2] -= 1.0
+        entries = model.switched_admittance(np.array([point]), g_m, r_2n, c_2n, r_o1n, c_o1n)
+        for (row, column), value in entries.items():
+            assert value[0] == pytest.approx(reduced[nodes.index(row), nodes.index(column)], rel=1e-9, abs=1e-15)
+
+
 def test_gate_network_lifts_the_response():
     # R_G above 1/g_m11 makes M11 look inductive, so the same stage peaks more with C_G than without
     flat = _channel().figures()["peak_db"]
@@ -178,6 +230,10 @@ def test_m11_noise_enters_between_o1_and_in():
     (lambda raw: raw["input"].update(g_m11b=1e-3, r_gb=0.0), "r_gb must be positive"),
     (lambda raw: raw["input"].update(g_m11n=1e-3, r_gn=0.0), "r_gn must be positive"),
     (lambda raw: raw["input"].update(c_gn=-1e-15), "must not be negative"),
+    (lambda raw: raw["input"].update(g_m2n=0.6e-3, r_2n=0.0, c_2n=25e-15), "r_2n and c_2n must be positive"),
+    (lambda raw: raw["input"].update(g_m2n=0.6e-3, r_2n=3e3, c_2n=0.0), "r_2n and c_2n must be positive"),
+    (lambda raw: raw["input"].update(c_o1n=200e-15), "r_o1n must be positive"),
+    (lambda raw: raw["input"].update(c_o1n=-1e-15), "must not be negative"),
     (lambda raw: raw["input"].update(c_gain=1.0), "unknown parameters"),
     (lambda raw: raw["postamp"].update(f_a=0.0), "must be positive"),
     (lambda raw: raw.pop("servo"), "lacks servo"),
@@ -224,7 +280,7 @@ def _write_complex(path, freq, vectors):
     path.write_text("\n".join(rows) + "\n")
 
 
-def _held_stage(folder, stage, *shares, parked=()):
+def _held_stage(folder, stage, *shares, parked=(), switched=None):
     # port currents of an element-level stage, written as the input deck writes them
     freq = np.logspace(5, 10, 101)
     s = 2j * math.pi * freq
@@ -265,6 +321,12 @@ def _held_stage(folder, stage, *shares, parked=()):
             y["o1", "o1"] = y["o1", "o1"] + c_gd * s
         else:
             y["o1", "o1"] = y["o1", "o1"] + c_g * s
+    if switched:
+        # M2n's gate follows in through its switch, o1's drains sit behind theirs
+        gate = 1 / (1 + switched["r_2n"] * switched["c_2n"] * s)
+        y["in", "in"] = y["in", "in"] + (1 - gate) / switched["r_2n"]
+        y["o1", "in"] = y["o1", "in"] + switched["g_m2n"] * gate
+        y["o1", "o1"] = y["o1", "o1"] + 1 / (switched["r_o1n"] + 1 / (switched["c_o1n"] * s))
     ports = ("in", "o1", "g", "vb11", "sink")
     for column in ports:
         vectors = {f"i(v{row})": -y.get((row, column), 0 * s) for row in ports}
@@ -321,6 +383,43 @@ def test_near_share_extraction_known_answer(tmp_path):
     # the shares leave residues near a nS beside their mS
     for name, value in {**STAGE, **LOW_SHARE}.items():
         assert stage[name] == pytest.approx(value, rel=1e-3, abs=1e-8 if name.startswith("g_") else 0), name
+
+
+SWITCHED = {"g_m2n": 0.65e-3, "r_2n": 3.6e3, "c_2n": 25e-15, "r_o1n": 300.0, "c_o1n": 190e-15}
+
+
+def test_switched_extraction_known_answer(tmp_path):
+    # M2n and o1's switched drains are read against the low range with the near share out
+    low, near = tmp_path / "lo", tmp_path / "near"
+    low.mkdir()
+    near.mkdir()
+    _held_stage(low, STAGE, LOW_SHARE, parked=[(NEAR_SHARE, "vdd")])
+    _held_stage(near, STAGE, LOW_SHARE, NEAR_SHARE, switched=SWITCHED)
+    share = model_bench.share_parameters(near, low, "near")
+    found = model_bench.switched_parameters(near, low, share)
+    assert sorted(found) == sorted(SWITCHED)
+    assert found["g_m2n"] == pytest.approx(SWITCHED["g_m2n"], rel=1e-6, abs=0)
+    # the time constants are read on a grid of about 1 % steps
+    for name in ("r_2n", "c_2n", "r_o1n", "c_o1n"):
+        assert found[name] == pytest.approx(SWITCHED[name], rel=0.02, abs=0), name
+    stage = model_bench.input_stage(near, {**LOW_SHARE, **share, **found})
+    for name in ("g_m2", "c_in", "c_o1", "c_o1_in", "g_o1"):
+        assert stage[name] == pytest.approx(STAGE[name], rel=0.01, abs=1e-7 if name.startswith("g_") else 0), name
+
+
+def test_switched_extraction_without_m2n_fails(tmp_path):
+    low, near = tmp_path / "lo", tmp_path / "near"
+    low.mkdir()
+    near.mkdir()
+    _held_stage(low, STAGE, LOW_SHARE, parked=[(NEAR_SHARE, "vdd")])
+    _held_stage(near, STAGE, LOW_SHARE, NEAR_SHARE)
+    share = model_bench.share_parameters(near, low, "near")
+    with pytest.raises(model_bench.BenchError, match="no M2n"):
+        model_bench.switched_parameters(near, low, share)
+    # M2n with no pole on its gate
+    _held_stage(near, STAGE, LOW_SHARE, NEAR_SHARE, switched={**SWITCHED, "r_2n": 1e-6})
+    with pytest.raises(model_bench.BenchError, match="no gate pole"):
+        model_bench.switched_parameters(near, low, share)
 
 
 def test_line_sources_drive_the_servo_line():

@@ -128,14 +128,17 @@ return the servo puts back the small share imbalance it had taken out, which tak
 ## Model
 
 agor/model.py is the channel's small-signal model: the nodal equations of in, o1, g and vb11
-(and the share's gate in the low range) with M2's and M11's transconductances, M10's diode
+(and the shares' gates in the low and near ranges) with M2's and M11's transconductances, M10's diode
 between vb11 and g, the output conductances and the charge terms of each node, the
 post-amplifier's gain with the poles of node a and of the follower into 100 fF, and the
 servo's integrator.  Its parameters have names and units and no fitted factor.  The model
 bench (`python3 -m agor.model_bench`, bench `model` in signoff/agor.toml) reads them at each
 corner from port-level runs of the blocks on the same netlists (benches/model/): the input
 stage and its bias with in, o1, g and vb11 held at the closed loop's operating point, the
-post-amplifier with o1 held, and the servo with its inputs and sink held.  Noise enters as the
+post-amplifier with o1 held, and the servo with its inputs and the sinks of the range held.
+The near share is read from what the near range adds to the low range's held stage, with its
+gate parked at vdd in the other ranges, and the nb line's noise enters each node through its
+admittance to nb.  Noise enters as the
 short-circuit noise currents of the held ports, and each device that sits between two held
 ports (M11, M10) as the part of their noise that cancels in the sum.  The same command runs the
 ac, noise and ambient decks on the same netlists and prints both sides.
@@ -175,30 +178,33 @@ deck reads 62.85 dBohm and 62.42 dBohm.
 
 ![agor_input (left) and agor_postamp (right)](doc/layout.png)
 
-agor_input (36.0 x 46.0 um, 1657 um^2) and agor_postamp (300 um^2) are drawn by one klayout.db
-script, `layout/core.py`, which reads the devices and their sizes from the cells and places and
-routes them by coordinates.  `make layout` writes build/gds/, and `make picture` draws the plot
-above from it.  Each drawn block has its own configuration of kind analog
-(signoff/agor_input.toml, signoff/agor_postamp.toml): zero DRC errors in the kit's KLayout deck
-and in Magic's full rules, an LVS match in netgen, and its own row on the extracted netlist at
-the five corners.  In the runs of `signoff run` on both configurations on 2026-12-21, on the
-extracted netlists:
+agor_input (69.3 x 118.8 um, 8227 um^2) and agor_postamp (15.2 x 19.8 um, 300 um^2) are drawn
+by one klayout.db script each, `layout/input.py` and `layout/postamp.py`, which share the device
+rows, guard rings and cell reader of `layout/devices.py`.  The scripts read the devices and
+their sizes from the cells and place them by coordinates.  agor_postamp is routed by hand.
+agor_input's rows sit in bands with routing channels between them, and every net that enters a
+channel gets its own metal3 lane there, in a fixed order (nets from below, from both sides, from
+above), reached from its pins on metal2 or metal4; a net that spans several channels runs on a
+metal4 spine in a corridor left of the rings.  The lanes are assigned by rule, with no search,
+and o1, the M9 and M13n joins and vb11's jumpers are drawn directly.  `make layout` writes
+build/gds/, and `make picture` draws the plot above from it.  Each drawn block has its own
+configuration of kind analog (signoff/agor_input.toml, signoff/agor_postamp.toml): zero DRC
+errors in the kit's KLayout deck and in Magic's full rules, an LVS match in netgen, and its own
+row on the extracted netlist at the five corners.
 
-| block | DRC (KLayout, Magic) | LVS | wiring | row, five corners |
-|---|---|---|---|---|
-| agor_input | 0, 0 | 28 devices and 11 ports match | 343 fF | input_bw_hi 445 MHz (ss_hot) to 616 MHz (ff_cold), at least 150 |
-| agor_postamp | 0, 0 | 18 devices and 6 ports match | 97 fF | postamp_bw 650 MHz (ss_hot) to 939 MHz (ff_cold), at least 150 |
+LAYOUT_TABLE
 
 | block | matching as drawn |
 |---|---|
-| agor_input | M11 among the units of M11b with dummies in one n-well on o1, with a guard ring; M10, M10b and M10d in the vb11 well beside it; M9, M9b and M13b centred on one point in the vdd well; M1 and M1b in one diffusion; M2, M1 and M1b inside a substrate ring |
+| agor_input | M11 among the units of M11b with dummies in one n-well on o1, alone inside a p-tap collector ring; M10, M10b and M10d in the vb11 well beside it; M11n and M10n in a second n-well on vb11; M9 and M13b mirrored between the two halves of M9b; M1b and M1n side by side with their gates on one side; M2n in M2's row |
 | agor_postamp | the 4 M6 units at positions 1, 5, 8 and 12 of the 14 units shared with M6s, so k is a count of equal units with a common centre; M5's units side by side; M8 in its own n-well on out inside a substrate ring |
 
 The wiring inside the drawn blocks comes from extraction.  The channel keeps estimated loads
 only for the routes between blocks (in from the photodiode, o1 between the two drawn cells,
-sink and vb11 from the undrawn blocks), each with its reason in cells/agor_channel.spice.
-The extracted o1 carries about 40 fF, so high-range peaking reads 0.76 dB to 0.84 dB against
-0.26 dB to 0.31 dB on the schematic.
+the three sinks and vb11 from the undrawn blocks), each with its reason in
+cells/agor_channel.spice.  The extracted o1 carries about 59 fF (a scratch extraction of the
+drawn block), most of it from the parked near share and the o1 well, so high-range peaking
+reads PEAK_EXTRACTED on the extracted core.
 
 ## Corners and crossings
 
