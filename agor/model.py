@@ -12,6 +12,7 @@ CHARGE = 1.602176634e-19
 MIDBAND_HZ = 1e6
 NOISE_BAND_HZ = (1e6, 150e6)
 CASES = ("hi", "lo", "near", "hi_amb20")
+OPTIONAL_CASES = ("near",)
 
 
 class ModelError(ValueError):
@@ -454,7 +455,8 @@ def load(path):
         raise ModelError(f"{path} is not JSON: {error}") from None
     if not isinstance(raw, dict) or not isinstance(raw.get("cases"), dict):
         raise ModelError(f"{path} has no cases")
-    missing = [name for name in CASES if name not in raw["cases"]]
+    # the near range is left out where its operating point was lost
+    missing = [name for name in CASES if name not in raw["cases"] and name not in OPTIONAL_CASES]
     if missing:
         raise ModelError(f"{path} lacks the cases {', '.join(missing)}")
-    return {name: channel_from_raw(name, raw["cases"][name]) for name in CASES}
+    return {name: channel_from_raw(name, raw["cases"][name]) for name in CASES if name in raw["cases"]}

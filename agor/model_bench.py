@@ -512,10 +512,18 @@ def block_runs(runner, root, temp):
     # the low share is what the low range adds to the high range, the near share what the near
     # range adds to the low range, whose share stays on
     low = share_parameters(folders["lo"]["input"], folders["hi"]["input"], "low")
-    near = share_parameters(folders["near"]["input"], folders["lo"]["input"], "near")
-    near.update(switched_parameters(folders["near"]["input"], folders["lo"]["input"], near))
+    try:
+        near = share_parameters(folders["near"]["input"], folders["lo"]["input"], "near")
+        near.update(switched_parameters(folders["near"]["input"], folders["lo"]["input"], near))
+    except BenchError as error:
+        # a near range that has left its operating point has no small-signal model; the high
+        # and low ranges still have theirs, and the bench says which range it leaves out
+        print(f"near_status: not modelled, {error}")
+        near = None
     cases = {}
     for case, setting in CASES.items():
+        if setting["nr"] and near is None:
+            continue
         runs = folders[case]
         shares = {**(low if setting["rng"] or setting["nr"] else {}), **(near if setting["nr"] else {})}
         route_sink = sum(to_ground(channel_file, "c", line) for line in servo_lines(setting))
@@ -568,19 +576,15 @@ def transistor_runs(runner):
 
 
 def compare(channels, transistors):
-    hi, lo, near = (channels[name].figures() for name in ("hi", "lo", "near"))
+    hi, lo = (channels[name].figures() for name in ("hi", "lo"))
     figures = [
         ("bw_err_pct", 100 * (hi["bw_mhz"] / transistors["bw_hi_mhz"] - 1)),
-        ("bw_near_err_pct", 100 * (near["bw_mhz"] / transistors["bw_near_mhz"] - 1)),
         ("bw_hi_mhz", hi["bw_mhz"]), ("bw_hi_transistors_mhz", transistors["bw_hi_mhz"]),
         ("bw_lo_mhz", lo["bw_mhz"]), ("bw_lo_transistors_mhz", transistors["bw_lo_mhz"]),
-        ("bw_near_mhz", near["bw_mhz"]), ("bw_near_transistors_mhz", transistors["bw_near_mhz"]),
         ("gain_hi_dbohm", hi["gain_dbohm"]), ("gain_hi_transistors_dbohm", transistors["zt_hi_dbohm"]),
         ("gain_lo_dbohm", lo["gain_dbohm"]), ("gain_lo_transistors_dbohm", transistors["zt_lo_dbohm"]),
-        ("gain_near_dbohm", near["gain_dbohm"]), ("gain_near_transistors_dbohm", transistors["zt_near_dbohm"]),
         ("peak_hi_db", hi["peak_db"]), ("peak_hi_transistors_db", transistors["peak_hi_db"]),
         ("peak_lo_db", lo["peak_db"]), ("peak_lo_transistors_db", transistors["peak_lo_db"]),
-        ("peak_near_db", near["peak_db"]), ("peak_near_transistors_db", transistors["peak_near_db"]),
         ("noise_hi_na", hi["noise_na"]), ("noise_hi_transistors_na", transistors["in_hi_narms"]),
         ("noise_lo_na", lo["noise_na"]),
         ("shift_hi_mv", 1e3 * channels["hi"].ambient_shift()),
@@ -588,6 +592,14 @@ def compare(channels, transistors):
         ("shift_lo_mv", 1e3 * channels["lo"].ambient_shift()),
         ("shift_lo_transistors_mv", transistors["shift_lo_mv"]),
     ]
+    if "near" in channels:
+        near = channels["near"].figures()
+        figures += [
+            ("bw_near_err_pct", 100 * (near["bw_mhz"] / transistors["bw_near_mhz"] - 1)),
+            ("bw_near_mhz", near["bw_mhz"]), ("bw_near_transistors_mhz", transistors["bw_near_mhz"]),
+            ("gain_near_dbohm", near["gain_dbohm"]), ("gain_near_transistors_dbohm", transistors["zt_near_dbohm"]),
+            ("peak_near_db", near["peak_db"]), ("peak_near_transistors_db", transistors["peak_near_db"]),
+        ]
 
     # a 2 uA pulse on 20 uA of ambient against seeded noise of the model's density
     pulse = snr.snr_db(channels["hi_amb20"], SNR_SEED)

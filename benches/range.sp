@@ -20,7 +20,7 @@ cload out 0 100f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5n 360u 0 50n
+tran 2n 360u 0 20n
 wrdata range.txt v(out) v(range) v(near)
 .endc
 .end

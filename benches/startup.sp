@@ -33,7 +33,7 @@ tran 20n 400u 0 50n uic
 wrdata startup_near.txt v(out) v(in) v(iref)
 alterparam back=0
 reset
-tran 20n 210u 0 20n uic
+tran 10n 210u 0 20n uic
 wrdata startup_change.txt v(out) v(near)
 .endc
 .end

@@ -30,19 +30,19 @@ xsbn d9b rngb d1b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xsbp d9b rng d1b vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsdb sinkb rngb d1b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copier's diode switch
 
-* near share, M11n at 450 uA
+* near share, M11n at 400 uA
 * M11n and M10n sit in a well on vb11 and M11n's gate is parked at vdd, so the parked share
 * puts its capacitance on AC grounds and none across M2.  M10n keeps its current while the
 * share is off, so only the gate moves at a change.
-xm11n fb gn o1 vb11 sky130_fd_pr__pfet_01v8 w=80 l=0.2 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.4 $ 450 uA, well into inversion, so a 100 uA pulse moves g_m11n less than 1 dB
+xm11n fb gn o1 vb11 sky130_fd_pr__pfet_01v8 w=72 l=0.2 nf=18 ad=10.44 as=11.6 pd=77.2 ps=85.8 $ 400 uA, well into inversion, so a 100 uA pulse moves g_m11n little
 xm10n d10n d10n vb11 vb11 sky130_fd_pr__pfet_01v8 w=28 l=0.2 nf=7 ad=4.64 as=4.64 pd=34.3 ps=34.3 $ M11n's density
 xm12n d10n nb vss vss sky130_fd_pr__nfet_01v8 w=84 l=1.5 nf=14 ad=12.18 as=13.05 pd=102.1 ps=110.2
 xm13n vb11 pb vdd vdd sky130_fd_pr__pfet_01v8 w=136 l=0.5 nf=17 ad=19.72 as=21.0 pd=151.0 ps=160.3 $ feeds M10n, so vb11 carries the same load in every range
-xm9n d9n pbs vdd vdd sky130_fd_pr__pfet_01v8 w=364.8 l=0.5 nf=48 ad=52.9 as=55.1 pd=378.7 ps=394.5 $ 46 pb units, M11n's current with its drain at the copier's level
+xm9n d9n pbs vdd vdd sky130_fd_pr__pfet_01v8 w=326.8 l=0.5 nf=43 ad=47.4 as=48.5 pd=339.3 ps=355.1 $ 41 pb units, M11n's current with its drain at the copier's level
 xm9e d9e pbs vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=13.9 as=16.2 pd=95.8 ps=111.5 $ 12 pb units for M2 in the near range, since I11n follows the spread of I11 sevenfold
 xm2n o1 g2n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ a second M2, so in stays below o1 with M9e's current and a 100 uA pulse
 xm9ed dump9e dump9e vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes M9e's current near o1's level while the near range is off
-xm1n d1n sinkn vss vss sky130_fd_pr__nfet_01v8 w=84 l=1 nf=15 ad=12.2 as=12.2 pd=88.4 ps=88.4 $ copier at M1b's density, so sinkb and sinkn sit at one level
+xm1n d1n sinkn vss vss sky130_fd_pr__nfet_01v8 w=75 l=1 nf=15 ad=10.9 as=10.9 pd=79.0 ps=79.0 $ copier at M1b's density, so sinkb and sinkn sit at one level
 
 * near share switches
 xsgn1 d10n nr gn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.2k in series with R_Gn

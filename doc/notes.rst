@@ -420,3 +420,29 @@ Low-range bandwidth over mismatch under 300 MHz
    Neither cleared the row, both cost elsewhere (the near range's gain at 1.89 V and its
    bandwidth at ss_cold), and the cell keeps its sizes.  bw_lo_mismatch stays in
    signoff/pending with its figure.
+
+Near-range pulse gain at ff_cold
+   With M11n at 80/0.2 um the near range's 50 uA pulse read 39.24 dBohm at ff_cold, 2.76 dB
+   under 42 dBohm against main_near's 2.5 dB (CI run on the extracted core); the pulse reads
+   about 0.9 dB under the AC midband in the near range at every corner.  M11n went to 72/0.2 um,
+   which takes its current to about 400 uA and its g_m down with it, and M9n to 43 fingers and
+   M1n to 75 um to follow.  The same pulse then read 40.06 dBohm at ff_cold (signoff sim, extracted
+   core, M9n not yet resized), and lin_near at ss_hot fell from 94.7 uA to 90.5 uA.
+
+Range bench with coarse time steps
+   To shorten CI the range deck's largest time step went from 10 ns to 50 ns, and every return
+   to the high range then read 0.7 us to 3.9 us where it had read 0.02 us: at 50 ns the
+   switching at a change left a charge error on the held sink (range bench at tt, schematic;
+   10 ns gave 0.020 us and 0.021 us for the two returns, 20 ns the same).  The deck now uses
+   20 ns, and the start-up deck's run with a change of range uses 20 ns as well.
+
+Planted faults after the near range
+   In the first CI run with the near range, neither planted circuit fault was caught.  The
+   vb11 shunt fault moved gain_hi by -1.5 dB to +2.0 dB but kept it inside its window, because
+   the near share's gate network and its feed M13n now hang on vb11 too.  It stays configured
+   and is listed as a miss in signoff/pending, and a slip in the new share, M9n drawn with M9b's
+   nine fingers, takes gain_near to 19.9 dBohm at tt (signoff sim, extracted core).  The replica
+   fault made the model bench stop at ss_cold and ff_cold, because the near range had lost its
+   operating point under it and its share could not be read.  The bench now says so in a
+   near_status line and models the high and low ranges, and model_gain_hi reads 63.17 dBohm at
+   ss_cold under the fault (signoff sim of a patched copy, extracted core).

@@ -265,6 +265,18 @@ def test_load_needs_every_case(tmp_path):
     assert sorted(model.load(path)) == sorted(model.CASES)
 
 
+def test_load_without_the_near_range(tmp_path):
+    # the near range alone may be left out, where its operating point was lost
+    path = tmp_path / "model.json"
+    cases = {name: _case() for name in model.CASES if name != "near"}
+    path.write_text(json.dumps({"corner": "tt", "cases": cases}))
+    assert sorted(model.load(path)) == sorted(cases)
+    del cases["lo"]
+    path.write_text(json.dumps({"corner": "tt", "cases": cases}))
+    with pytest.raises(model.ModelError, match="lacks the cases lo"):
+        model.load(path)
+
+
 def test_noise_outside_its_grid_fails():
     with pytest.raises(model.ModelError, match="outside"):
         _channel().output_noise(np.array([1e3]))
@@ -651,6 +663,13 @@ def test_compare_takes_the_near_range(fixed_snr):
     channels["near"] = _Stub(600.0)
     figures = dict(model_bench.compare(channels, TRANSISTORS))
     assert figures["bw_near_err_pct"] == pytest.approx(-25.0, rel=1e-9, abs=0)
+
+
+def test_compare_without_the_near_range(fixed_snr):
+    channels = {"hi": _Stub(440.0), "lo": _Stub(600.0), "hi_amb20": None}
+    figures = dict(model_bench.compare(channels, TRANSISTORS))
+    assert figures["bw_err_pct"] == pytest.approx(10.0, rel=1e-9, abs=0)
+    assert not any("near" in name for name in figures)
 
 
 def test_m10_noise_enters_between_vb11_and_g():

@@ -14,7 +14,7 @@ gm-C servo removes ambient photocurrent.  Two pins select the range:
 |---|---|---|---|
 | high | range low, near low | 66 dBohm | M11 |
 | low | range high, near low | 54 dBohm | M11 and the low share M11b, 2.5 units of M11 |
-| near | near high, range ignored | 42 dBohm | M11, M11b and the near share M11n at 450 uA |
+| near | near high, range ignored | 42 dBohm | M11, M11b and the near share M11n at 400 uA |
 
 Each share brings its own gate network, a source M9 at o1 and a sink M1 at in.  The shares keep
 their gates on the filtered bias lines and have their drains switched.  The low share's gate is

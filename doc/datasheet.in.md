@@ -25,7 +25,7 @@ section "Input stage analysis and derivation".
 
 A post-amplifier (common-source M5 with a diode load and a share source) and a PMOS source
 follower drive the 100 fF input of the next stage.  The range pin adds 2.5 units of M11 with
-their share of bias current, and the near pin adds a further share at 450 uA.  A gm-C servo
+their share of bias current, and the near pin adds a further share at 400 uA.  A gm-C servo
 compares o1 with the level of a replica input stage and sinks the ambient photocurrent, so
 the output's DC level does not follow the ambient light.  It integrates on a sink of its own in
 each range and holds the high range's sink while another range is selected, so a return to the
