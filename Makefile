@@ -51,25 +51,26 @@ picture: layout
 	$(PYTHON_EXE) layout/picture.py doc/layout.png
 
 # corners outside the specification, run by hand and never in CI, each corner in its own folder
-# and all corners at once.
+# and CROSSINGS_AT_ONCE corners at a time: signoff sim runs a bench's mismatch samples on every
+# core, and six corners of the range bench at once (48 runs of about 0.47 GB) outgrow 24 GB.
 # A run that crashes fails the target, but only after doc/crossings.rst is written.
 CROSSINGS_CONFIG = crossings/agor.toml
 CROSSINGS_CORNERS = ss_cold_hv ff_hot_lv ss_hot_hv_rlow ff_cold_lv_rhigh sf_cold_lv fs_cold_lv
 CROSSINGS_BENCHES = op ac loop servo startup range
 CROSSINGS_RUNS = build/crossings
 CROSSINGS_DOC = doc/crossings.rst
+CROSSINGS_AT_ONCE = 3
 
 crossings: deps
 	rm -rf $(CROSSINGS_RUNS)
-	@for corner in $(CROSSINGS_CORNERS); do \
-	  ( mkdir -p $(CROSSINGS_RUNS)/$$corner; \
-	    for bench in $(CROSSINGS_BENCHES); do \
-	      $(SIGNOFF) sim $(CROSSINGS_CONFIG) $$bench --corner $$corner --out $(CROSSINGS_RUNS)/$$corner/$$bench \
-	        > $(CROSSINGS_RUNS)/$$corner/$$bench.log 2>&1; \
-	      echo $$? > $(CROSSINGS_RUNS)/$$corner/$$bench.status; \
-	      echo "crossings: $$bench at $$corner, status $$(cat $(CROSSINGS_RUNS)/$$corner/$$bench.status)"; \
-	    done ) & \
-	done; wait
+	@printf '%s\n' $(CROSSINGS_CORNERS) | xargs -P $(CROSSINGS_AT_ONCE) -I CORNER sh -c '\
+	  mkdir -p $(CROSSINGS_RUNS)/CORNER; \
+	  for bench in $(CROSSINGS_BENCHES); do \
+	    $(SIGNOFF) sim $(CROSSINGS_CONFIG) $$bench --corner CORNER --out $(CROSSINGS_RUNS)/CORNER/$$bench \
+	      > $(CROSSINGS_RUNS)/CORNER/$$bench.log 2>&1; \
+	    echo $$? > $(CROSSINGS_RUNS)/CORNER/$$bench.status; \
+	    echo "crossings: $$bench at CORNER, status $$(cat $(CROSSINGS_RUNS)/CORNER/$$bench.status)"; \
+	  done'
 	$(PYTHON) -m agor.crossings --config $(CROSSINGS_CONFIG) --runs $(CROSSINGS_RUNS) \
 	  --corners "$(CROSSINGS_CORNERS)" --benches "$(CROSSINGS_BENCHES)" --output $(CROSSINGS_DOC)
 

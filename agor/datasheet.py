@@ -70,9 +70,12 @@ UNRUN = "to be filled from runs"
 MODEL_FIGURES = (
     ("bw_hi", "high-range bandwidth", "MHz"),
     ("bw_lo", "low-range bandwidth", "MHz"),
+    ("bw_near", "near-range bandwidth", "MHz"),
     ("gain_hi", "high-range transimpedance", "dBohm"),
     ("gain_lo", "low-range transimpedance", "dBohm"),
+    ("gain_near", "near-range transimpedance", "dBohm"),
     ("peak_hi", "high-range peaking", "dB"),
+    ("peak_near", "near-range peaking", "dB"),
     ("noise_hi", "high-range noise, 1 to 150 MHz", "nA rms"),
     ("shift_hi", "output shift, 0 to 20 uA of ambient, high range", "mV"),
 )
@@ -171,8 +174,10 @@ def model_table(models):
                 raise DatasheetError(f"model run at {corner} printed no {name} or its transistor figure")
             cells.append(f"{number(own)} / {number(theirs)}")
         body.append([parameter, unit] + cells)
-    for name, parameter, unit in (("bw_err_pct", "model_bw: bandwidth error of the model", "%"),
-                                  ("snr_db", "model_snr (stretch row, gates nothing): 2 uA, 5 ns pulse on 20 uA of ambient", "dB")):
+    for name, parameter, unit in (("bw_err_pct", "model_bw: bandwidth error of the model, high range", "%"),
+                                  ("bw_near_err_pct", "bandwidth error of the model, near range", "%"),
+                                  ("snr_db", "model_snr (stretch row, gates nothing): 2 uA, 5 ns pulse on 20 uA of ambient, 1 to 150 MHz", "dB"),
+                                  ("snr_full_db", "the same pulse's SNR at out, unfiltered", "dB")):
         cells = []
         for corner in CORNERS:
             if name not in figures[corner]:

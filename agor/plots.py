@@ -17,7 +17,7 @@ NETLIST = "extracted core"
 
 def ac_plot(folder, target):
     fig, axis = plt.subplots(figsize=(5.5, 3.4), dpi=100)
-    for name, label in (("hi", "high range"), ("lo", "low range")):
+    for name, label in (("hi", "high range"), ("lo", "low range"), ("near", "near range")):
         data = read_wrdata(Path(folder) / f"ac_{name}.txt")
         axis.semilogx(data.scale, 20 * np.log10(np.abs(data.complex("v(out)"))), label=label)
     axis.set_xlim(1e5, 1e10)
@@ -41,6 +41,7 @@ def pulse_plot(folder, target):
     top.set_title(f"AGOR at tt, {NETLIST}, pulse bench")
     bottom.plot(time * 1e6, data.real("i(vpd)") * 1e6, linewidth=0.8, label="photodiode pulse (uA)")
     bottom.plot(time * 1e6, data.real("v(range)") * 10, linewidth=0.8, label="range pin (V x 10)")
+    bottom.plot(time * 1e6, data.real("v(near)") * 20, linewidth=0.8, label="near pin (V x 20)")
     bottom.set_xlabel("time (us)")
     bottom.legend(fontsize=8)
     for axis in (top, bottom):
@@ -50,23 +51,28 @@ def pulse_plot(folder, target):
     plt.close(fig)
 
 
+# the range bench's changes: time in us and what they go between
+RANGE_CHANGES = ((10.0, "high to low"), (60.0, "low to near"), (110.0, "near to low"),
+                 (160.0, "low to high"), (210.0, "high to near"), (310.0, "near to high"))
+
+
 def range_plot(folder, target):
-    # both changes of the range bench overlaid, each against the level it settles to
+    # the changes of the range bench overlaid, each against out 50 us after it
     data = read_wrdata(Path(folder) / "range.txt")
     time = data.scale * 1e6
     out = data.real("v(out)")
     fig, axis = plt.subplots(figsize=(5.5, 3.4), dpi=100)
-    for change, stop, label in ((2.0, 22.0, "to the low range"), (22.0, 42.0, "back to the high range")):
-        inside = (time >= change - 0.5) & (time <= change + 10.0)
-        settled = np.mean(out[(time > stop - 0.4) & (time <= stop)])
+    for change, label in RANGE_CHANGES:
+        inside = (time >= change - 0.5) & (time <= change + 8.0)
+        settled = np.interp(change + 49.9, time, out)
         axis.plot(time[inside] - change, 1e3 * (out[inside] - settled), linewidth=0.8, label=label)
     axis.axhspan(-1, 1, color="grey", alpha=0.2, label="1 mV band")
     axis.set_ylim(-8, 8)
-    axis.set_xlabel("time from the range change (us)")
-    axis.set_ylabel("out - settled level (mV)")
-    axis.set_title(f"AGOR at tt, {NETLIST}, range bench")
+    axis.set_xlabel("time from the change (us)")
+    axis.set_ylabel("out - level 50 us later (mV)")
+    axis.set_title(f"AGOR at tt, {NETLIST}, range bench, 20 uA ambient")
     axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
+    axis.legend(fontsize=7, ncol=2)
     fig.tight_layout()
     fig.savefig(target)
     plt.close(fig)

@@ -52,7 +52,12 @@ def main(argv=None):
 
         where, value, netlist = max(runs, key=excess)
         netlist = label or netlist
-        shown = f"{typical[0]:.4g}" if typical else "(samples only)"
+        if typical:
+            shown = f"{typical[0]:.4g}"
+        elif any("vdd=" in where for where, _, _ in runs):
+            shown = "(supply ends only)"
+        else:
+            shown = "(samples only)"
         print(f"| {spec['name']} | {limit_text(spec)} | {shown} | {value:.4g} at {where} | {source(spec, netlist)} |")
 
 

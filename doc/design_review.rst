@@ -110,10 +110,11 @@ of the first cut, on the schematic with estimated wire loads, kept for what it s
        four units; k = 3.5 keeps M5 saturated; the servo's PMOS units run in strong
        inversion.  Own rows o1_offset, gain_hi_mismatch, bw_hi_mismatch and
        bw_lo_mismatch run 30 samples at every corner.
-     - signoff run: o1_offset within 5.6 mV (limit 15 mV), bw_hi_mismatch at least
-       376 MHz, bw_lo_mismatch at least 393 MHz: met.  gain_hi_mismatch spans 62.65 to
-       68.26 dBohm, 10 of 150 samples outside, after the attempts in the design notes:
-       listed in signoff/pending.
+     - signoff run of 2026-12-22 (17:25 UTC, with the near range, extracted core):
+       o1_offset within 5.3 mV (limit 15 mV) and bw_hi_mismatch at least 298.0 MHz, met.
+       bw_lo_mismatch at least 291.3 MHz (1 of 150 samples under 300 MHz) and
+       gain_hi_mismatch 62.92 to 68.40 dBohm (7 of 150 samples outside), after the attempts
+       in the design notes: listed in signoff/pending.
    * - S2
      - The replica input stage is a loop without the photodiode, near oscillation.
      - high
@@ -207,10 +208,14 @@ of the first cut, on the schematic with estimated wire loads, kept for what it s
        servo's low-frequency response, M10's and M11's noise paths, the post-amplifier's
        poles, and each extraction step (input stage, share, post-amplifier, servo, noise,
        held operating point, comparison); no absolute tolerance on small quantities.
-     - pytest tests/test_model.py (38 cases).  15 of the 21 mutations were rerun by a
-       scratch script against the new tests and every one failed.  The repository keeps
-       neither the script nor its list, so which 15 is not recorded, and at least one of the
-       16 that had passed was not rerun.  Partly rerun.
+     - The first 21 mutations were made by a scratch script that was not kept.  Their
+       successor, tests/mutations/model_mutations.py, applies 25 single mutations to a copy of
+       the model and its extraction and runs pytest on tests/test_model.py, test_snr.py and
+       test_pulsetrain.py.  Its first run on 2026-12-22 caught 15 of 25; known-answer tests for
+       the other 10 were added (nodal stamps at DC, route loads, R_G, the servo's input RC,
+       M11's noise with a conductance at in, the resistor's, the post-amplifier's and the shot
+       noise, log-log interpolation, a share's g_m beside its g_ds), and the second run caught
+       25 of 25 (doc/model_mutations.rst, generated).  Passed.
    * - M4
      - The servo's held operating point was written but never read.
      - low
@@ -227,8 +232,9 @@ of the first cut, on the schematic with estimated wire loads, kept for what it s
        ff_cold.
      - low
      - The patch's text says 1.6 dB.  The row is judged at every corner, and it fails at
-       ss_cold and ff_cold (62.87 dBohm and 62.43 dBohm in the model, 62.85 dBohm and
-       62.42 dBohm on the ac deck, in the fault run of the signoff run of 2026-12-22).
+       ss_cold and ff_cold (63.17 dBohm and 62.53 dBohm in the model, 63.15 dBohm and
+       62.51 dBohm on the ac deck, in the fault run of the signoff run of 2026-12-22 with the
+       near range).
      - signoff run: faults check.  Passed.
    * - M7
      - ``make datasheet`` needs runs and plots that were not yet in the repository.
@@ -263,7 +269,8 @@ of the first cut, on the schematic with estimated wire loads, kept for what it s
      - M11n and M10n sit in an n-well on vb11, and M11n's gate is parked at vdd through xsgn0
        while xsgn1 separates it from M10n, which keeps its current.  The parked share's gate,
        drain and well capacitances go to vdd and vb11, both AC grounds.
-     - PEAK_P1
+     - ac bench at the five corners (signoff run of signoff/agor.toml on 2026-12-22 (17:25 UTC), extracted core): peak_hi 0.92 dB (ff_cold) to 1.03 dB
+       (ff_hot), every locked high-range row met with the share drawn.  Passed.
    * - P2
      - The near range can start up latched: in at 0.257 V, M2 off, sink railed (ff_cold), while
        out still settles.
@@ -273,7 +280,10 @@ of the first cut, on the schematic with estimated wire loads, kept for what it s
        (a second latched state that the near range's larger M9 currents made possible), a
        sensor PMOS (xghp) feeds sinkn.  The start-up bench runs every range and judges in as
        well as out (own row startup_in).
-     - STARTUP_P2
+     - startup bench, every range, at the five corners (signoff run of signoff/agor.toml on 2026-12-22 (17:25 UTC), extracted core): startup 40.8 us
+       (ss_cold) to 73.1 us (ff_hot) against 200 us; startup_in 0.871 V (ff_hot) to 0.928 V
+       (ss_cold) against at least 0.5 V; range_after_powerup 2.57 us (tt) to 4.24 us (ff_cold).
+       Passed.
    * - P4
      - The near share's standby current breaks the supply budget: 2.09 mA for the channel in
        the low range with the share steered into dummies.
@@ -281,14 +291,18 @@ of the first cut, on the schematic with estimated wire loads, kept for what it s
      - While a share is off its M9 feeds its M1 through one switch, with that M1 diode-connected
        onto its held sink, so the current flows once.  The low share's dummies M9d and M1d are
        gone as well.
-     - IDD_P4
+     - supply bench (signoff run of signoff/agor.toml on 2026-12-22 (17:25 UTC), extracted core): idd_lo 1.982 mA at tt against 2.5 mA and the aim of
+       2.1 mA; idd_near 1.914 mA (ss_hot) to 2.151 mA (ff_cold).  Passed.
    * - P5
      - A return from the near range puts 365 mV to 462 mV on out and leaves it above 1 mV for
        6.4 us to 7.3 us, because the servo stores the M9n - M1n difference.
      - medium
      - M1n is a current copier of M9n, so the two are equal at the change by construction.  The
        servo stores what the share's feedback current M11n differs from them (see RV1).
-     - RANGE_P5
+     - range bench at the five corners and 8 mismatch samples each at tt and ff_hot
+       (signoff run of signoff/agor.toml on 2026-12-22 (17:25 UTC), extracted core): the returns from the near range (near to low, near to high) put 57 mV to 80 mV
+       on out and come within 1 mV of the level 50 us later in 0.75 us to 4.45 us, worst
+       4.45 us at ff_cold (near to high).  Passed.
    * - RV1
      - The range change misses range_settle with mismatch: at 20 uA of ambient 6 of 12 seeds at
        tt miss 5 us (worst 11.1 us); at fs, 1.71 V, -20 C out steps 4.1 mV and takes 14 us to
@@ -311,18 +325,23 @@ of the first cut, on the schematic with estimated wire loads, kept for what it s
      - The noise bench sweeps 1 kHz to 10 GHz and prints out_band_mvrms and out_full_mvrms
        beside in_hi_narms.  The model bench prints the SNR of a 2 uA, 5 ns pulse in the band
        (snr_db) and unfiltered (snr_full_db).  The band limit belongs to the comparator.
-     - NOISE_RV3
+     - noise bench at the five corners (signoff run of signoff/agor.toml on 2026-12-22 (17:25 UTC), extracted core): out 0.194 mV (ff_cold) to 0.286 mV
+       (ss_hot) rms from 1 MHz to 150 MHz, 0.490 mV (ff_cold) to 0.591 mV (ss_hot) rms over the
+       full band, in_hi 115.0 nA to 127.4 nA; model bench (make model-runs, 2026-12-22): snr_db
+       24.3 dB to 25.2 dB, snr_full_db 17.2 dB to 18.5 dB.  Printed.
    * - RV4
      - Overload forward-biases M11's drain into its well: in - o1 reaches 0.69 V at 100 uA (tt).
      - medium
      - Three clamp attempts (design notes) reached 0.666 V at best: the peak comes in the first
        nanosecond, while in charges at 5 V/ns and M2 pulls o1 down.  None was kept.  The o1
        well is drawn alone inside a p-tap collector ring.  Own row clamp.
-     - CLAMP_RV4
+     - clamp bench at the five corners (signoff run of signoff/agor.toml on 2026-12-22 (17:25 UTC), extracted core): 0.645 V (ss_hot) to 0.705 V
+       (ff_cold) against at most 0.5 V.  Unmet, in signoff/pending.
    * - RV5
      - The benches put 50 V on iref: an ideal 10 uA source lifts it to 50.75 V at ss_cold during
        the supply ramp.
      - low
      - Every bench feeds iref through bench_iref (benches/parts.spice), a PMOS mirror on the
        bench supply behind a sink that loses its current below 0.1 V.
-     - IREF_RV5
+     - startup bench at the five corners (signoff run of signoff/agor.toml on 2026-12-22 (17:25 UTC), extracted core): iref_max 1.164 V (ff_hot) to
+       1.322 V (ff_cold), under the 1.89 V supply (own row iref_max).  Passed.

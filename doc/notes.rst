@@ -217,6 +217,12 @@ Peaking of the drawn input stage
    buses were narrowed to 0.6 um and the drain strips of M9 and M11 carry metal1 only under
    their buses.  On the whole channel the extracted core reads 0.76 dB to 0.84 dB of
    high-range peaking at the five corners, against 0.26 dB to 0.31 dB on the schematic.
+   The near share and the second drawing in routing lanes added the share's sources and the
+   lanes' crossings to o1 (58 fF of wiring in Magic's extraction, local run of
+   signoff/agor_input.toml on 2026-12-22).  The signoff run of signoff/agor.toml on 2026-12-22
+   reads 0.92 dB (ff_cold) to 1.03 dB (ff_hot) on the extracted core, against 0.45 dB to
+   0.54 dB on the schematic (ac bench by signoff sim at tt, ff_cold and ff_hot, no mismatch,
+   same day); peak_hi's limit is 1.5 dB, so the drawing was kept.
 
 Switch gate shorted to o1
    In the first drawing Sg's gate strip touched its own gate strap, which shorted the park
@@ -236,8 +242,9 @@ Gain spread over mismatch after the repairs
    signoff, I11 spread from 28.9 uA to 40.9 uA while the replica's I11r stayed within 10 %,
    so the threshold mismatch between M11 and M11r, and the servo's offset on top of it,
    carries most of it.  M11 sets C_G and the loop's poles, so it cannot grow without a new
-   loop design, and the five corners alone span 63.99 dBohm to 66.96 dBohm of the 5 dB window
-   (sign-off run of 2026-12-22, extracted core).
+   loop design.  With the near range in place the sign-off run of 2026-12-22 (17:25 UTC,
+   extracted core) reads 7 of 150 samples outside, the worst 62.92 dBohm at ff_cold, and the
+   five corners alone span 64.09 dBohm (ff_cold) to 66.89 dBohm (ss_hot) of the 5 dB window.
    gain_hi_mismatch stays in signoff/pending.
 
 Model's gate network read where vb11 still moves

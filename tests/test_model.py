@@ -709,3 +709,145 @@ def test_postamp_poles():
     assert gain[1] == pytest.approx(expected, rel=1e-6, abs=0)
     expected = -0.9 / (1 + 1j * follower_hz / 5e9) / (1 + 1j)
     assert gain[2] == pytest.approx(expected, rel=1e-6, abs=0)
+
+
+# known answers from hand stamps and physics
+
+def _alone(name, density, **changes):
+    raw = _case(**changes)
+    for source in model.NOISE_SOURCES:
+        raw["noise"][source] = _flat(0.0)
+    raw["noise"][name] = _flat(density)
+    return model.channel_from_raw("hi", raw)
+
+
+def _out_per_current(channel, freq, injected):
+    # out for unit currents injected at nodes, from the nodal equations solved point by point
+    s = 2j * math.pi * np.asarray(freq, dtype=float)
+    y = channel.admittance(s)
+    current = np.zeros(len(model.NODES), dtype=complex)
+    for node, value in injected.items():
+        current[model.NODES.index(node)] = value
+    o1 = np.array([np.linalg.solve(matrix, current)[model.NODES.index("o1")] for matrix in y])
+
+    # the post-amplifier of _case is a flat -0.9
+    return -0.9 * o1
+
+
+def test_admittance_at_dc_from_element_stamps():
+    values = {"g_m2": 0.6e-3, "g_m11": 0.45e-3, "g_ds11": 30e-6, "g_o1": 25e-6, "g_in": 2e-6,
+              "g_m10": 0.27e-3, "g_g": 3e-6, "g_vb11": 0.66e-3, "g_m1": 0.17e-3}
+    channel = _channel(**{f"input__{name}": value for name, value in values.items()},
+                       servo__g_s=4e-6, servo__g_sink=1e-8, bench__r_pd=1e6)
+    nodes = model.NODES
+    expected = np.zeros((5, 5))
+
+    def conductance(first, second, value):
+        for node in (first, second):
+            if node is not None:
+                expected[nodes.index(node), nodes.index(node)] += value
+        if first is not None and second is not None:
+            expected[nodes.index(first), nodes.index(second)] -= value
+            expected[nodes.index(second), nodes.index(first)] -= value
+
+    def transconductance(leaving, entering, control, value):
+        for node, sign in ((leaving, 1), (entering, -1)):
+            if node is not None:
+                expected[nodes.index(node), nodes.index(control)] += sign * value
+
+    conductance("in", None, values["g_in"] + 1 / 1e6)
+    conductance("o1", None, values["g_o1"])
+    conductance("g", None, values["g_g"])
+    conductance("vb11", None, values["g_vb11"])
+    conductance("sink", None, 1e-8)
+    conductance("in", "o1", values["g_ds11"])
+    conductance("g", "vb11", values["g_m10"])
+    # M11's g_m (v_g - v_o1) from its drain at in to its source at o1
+    transconductance("in", "o1", "g", values["g_m11"])
+    transconductance("o1", "in", "o1", values["g_m11"])
+    transconductance("o1", None, "in", values["g_m2"])
+    transconductance("in", None, "sink", values["g_m1"])
+    transconductance("sink", None, "o1", 4e-6)
+
+    y = channel.admittance(np.array([0j]))[0]
+    np.testing.assert_allclose(y.real, expected, rtol=1e-12, atol=1e-18)
+    np.testing.assert_allclose(y.imag, 0, atol=1e-18)
+
+
+def test_routes_add_to_their_nodes():
+    routes = {"in": 11e-15, "o1": 7e-15, "sink": 90e-15, "vb11": 3e-12}
+    s = 2j * math.pi * np.array([1e6, 1e9])
+    bare = _channel(**{f"bench__c_route_{node}": 0.0 for node in routes}).admittance(s)
+    routed = _channel(**{f"bench__c_route_{node}": value for node, value in routes.items()}).admittance(s)
+    expected = np.zeros_like(bare)
+    for node, value in routes.items():
+        expected[:, model.NODES.index(node), model.NODES.index(node)] = value * s
+    np.testing.assert_allclose(routed - bare, expected, rtol=1e-12, atol=1e-18)
+
+
+def test_r_g_is_m10_beside_the_gate_conductance():
+    # 20k of M10 against 20k from g to ground
+    stage = _channel(input__g_m10=1 / 20e3, input__g_g=1 / 20e3, input__c_g_o1=20e-15).input
+    assert stage.r_g == pytest.approx(10e3, rel=1e-12, abs=0)
+    high = abs(stage.active_inductor(np.array([2j * math.pi * 1e15]))[0])
+    assert high == pytest.approx(10e3, rel=1e-3, abs=0)
+
+
+def test_servo_input_is_a_series_rc():
+    r_in, c_in = 2e5, 33e-15
+    servo = _channel(servo__r_in=r_in, servo__c_in=c_in).servo
+    corner = 1 / (2 * math.pi * r_in * c_in)
+    s = 2j * math.pi * np.array([corner / 1e4, corner, corner * 1e4])
+    np.testing.assert_allclose(servo.load(s), 1 / (r_in + 1 / (c_in * s)), rtol=1e-12)
+    assert servo.load(s[:1])[0] == pytest.approx(c_in * s[0], rel=1e-3)
+    assert servo.load(s[2:])[0] == pytest.approx(1 / r_in, rel=1e-3)
+
+
+def test_m11_noise_from_the_nodal_equations():
+    # the channel's noise leaves o1 and enters in.  With in purely capacitive the transfers from
+    # in and from o1 are in quadrature and a sum reads like a difference, so in gets a conductance.
+    channel = _alone("m11", 1e-24, input__g_in=50e-6, input__g_ds11=20e-6)
+    freq = np.array([1e7, 1e8, 3e8, 1e9])
+    transfer = _out_per_current(channel, freq, {"in": 1, "o1": -1})
+    np.testing.assert_allclose(channel.output_noise(freq), np.abs(transfer) ** 2 * 1e-24, rtol=1e-9)
+
+
+def test_photodiode_resistor_noise_is_thermal():
+    channel = _alone("in", 0.0, bench__r_pd=1e6, bench__temp=27.0)
+    freq = np.array([1e6, 1e7, 1e8])
+    np.testing.assert_allclose(channel.input_noise(freq), 4 * 1.380649e-23 * 300.15 / 1e6, rtol=1e-6)
+
+
+def test_postamp_noise_reaches_out_as_itself():
+    channel = _alone("postamp", 1e-16)
+    np.testing.assert_allclose(channel.output_noise(np.array([1e6, 1e8, 1e9])), 1e-16, rtol=1e-6)
+
+
+def test_shot_noise_of_the_ambient_current():
+    channel = _channel(bench__ambient=20e-6)
+    assert channel.shot_noise() == pytest.approx(2 * 1.602176634e-19 * 20e-6, rel=1e-12, abs=0)
+
+
+def test_power_law_density_between_grid_points():
+    raw = _case()
+    raw["noise"]["postamp"] = (1e-10 / FREQ).tolist()
+    raw["noise"]["m11"] = (1e-40 * FREQ ** 2).tolist()
+    noise = model.channel_from_raw("hi", raw).noise
+    freq = np.array([1.7e5, 2.3e6, 4.1e7, 6.5e9])
+    np.testing.assert_allclose(noise.at("postamp", freq), 1e-10 / freq, rtol=1e-9)
+    np.testing.assert_allclose(noise.at("m11", freq), 1e-40 * freq ** 2, rtol=1e-9)
+
+
+def test_share_extraction_keeps_g_m_apart_from_g_ds(tmp_path):
+    # a share's own g_ds between in and o1 stamped like M11's: its C_G, R_G and gate load
+    # come out as without it, and the drain entry carries g_m + g_ds
+    high, low = tmp_path / "hi", tmp_path / "lo"
+    high.mkdir()
+    low.mkdir()
+    g_ds = 0.2e-3
+    _held_stage(high, STAGE, parked=[(LOW_SHARE, "o1")])
+    _held_stage(low, {**STAGE, "g_ds11": STAGE["g_ds11"] + g_ds}, LOW_SHARE)
+    found = model_bench.share_parameters(low, high)
+    assert found["g_m11b"] == pytest.approx(LOW_SHARE["g_m11b"] + g_ds, rel=1e-3, abs=0)
+    for name in ("r_gb", "c_gb", "c_gbg", "c_gbd"):
+        assert found[name] == pytest.approx(LOW_SHARE[name], rel=1e-3, abs=0), name

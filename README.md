@@ -51,68 +51,90 @@ records.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/agor.toml` on 2026-12-22 over the
-five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot), and the table was
-printed from it by `python3 -m agor.results`.  "extracted core" means that agor_input and
-agor_postamp are simulated from their extracted layouts (Magic, capacitance only) with
-agor_servo and agor_bias on their schematics; signoff's own table calls such a run
-"schematic", since two blocks are not drawn.  The model rows are figures of the small-signal
-model, whose parameters the model bench reads from block runs on the same netlists at the same
-corner.  The worst column gives the worst corner, or the worst mismatch sample where a row
-samples mismatch.
+Every figure below comes from one whole run of `signoff run signoff/agor.toml` on 2026-12-22
+(17:25 UTC, on the circuits, benches and layout of this commit) over the five corners of the
+specification (tt, ss_cold, ss_hot, ff_cold, ff_hot), and the tables were printed from it by
+`python3 -m agor.results` (the second with `--own`).  The run of `.ci/run` on a fresh clone of
+the commit before, with the same circuits and layout, gave the same figures.  "extracted core"
+means that agor_input and agor_postamp are simulated from their extracted layouts (Magic,
+capacitance only) with agor_servo and agor_bias on their schematics; signoff's own table calls
+such a run "schematic", since two blocks are not drawn.  The model rows are figures of the
+small-signal model, whose parameters the model bench reads from block runs on the same
+netlists at the same corner.  The worst column gives the worst corner, or the worst mismatch
+sample where a row samples mismatch.
 
 | row | limit | tt | worst | from |
 |---|---|---|---|---|
-| gain_hi | >= 63.5 and <= 68.5 dBohm | 65.61 | 63.99 at ff_cold | transistors, extracted core |
-| bw_hi | >= 150 MHz | 476.9 | 402.6 at ss_hot | transistors, extracted core |
-| bw_lo | >= 300 MHz | 521.7 | 452.4 at ss_hot | transistors, extracted core |
-| peak_hi | <= 1.5 dB | 0.7916 | 0.8365 at ff_hot | transistors, extracted core |
-| peak_lo | <= 1.5 dB | 0.02949 | 0.05433 at ss_hot | transistors, extracted core |
-| noise_hi | <= 150 nA rms | 118.9 | 125.2 at ff_hot | transistors, extracted core |
-| shift_hi | >= -20 and <= 20 mV | (samples only) | 1.273 at ss_hot sample 24 | transistors, extracted core |
-| shift_lo | >= -20 and <= 20 mV | (samples only) | 0.333 at ss_hot sample 25 | transistors, extracted core |
-| idd_lo | <= 2.5 mA | 1.426 | 1.426 at tt | transistors, extracted core |
-| tia_pm_hi | >= 45 deg | 54.02 | 53.67 at ff_hot | transistors, extracted core |
-| tia_pm_lo | >= 45 deg | 68.99 | 68.15 at ss_hot | transistors, extracted core |
-| servo_pm_hi | >= 60 deg | 89.68 | 89.62 at ff_cold | transistors, extracted core |
-| servo_pm_lo | >= 60 deg | 91.27 | 91.27 at tt | transistors, extracted core |
-| main_tt | <= 1 dB | 0.1731 | 0.1731 at tt | transistors, extracted core |
-| main | <= 2.5 dB | 0.1731 | 1.85 at ff_cold | transistors, extracted core |
-| startup | <= 200 us | 38.42 | 47.53 at ss_hot | transistors, extracted core |
-| model_bw | >= -15 and <= 15 % | 4.502 | 4.71 at ff_hot | model, from block runs on the extracted core |
-| model_snr | >= 20 dB | 24.93 | 24.49 at ff_hot | model, from block runs on the extracted core |
+| gain_hi | >= 63.5 and <= 68.5 dBohm | 65.63 | 64.09 at ff_cold | transistors, extracted core |
+| bw_hi | >= 150 MHz | 371.8 | 313.2 at ss_hot | transistors, extracted core |
+| bw_lo | >= 300 MHz | 389.5 | 336 at ss_hot | transistors, extracted core |
+| peak_hi | <= 1.5 dB | 0.9691 | 1.033 at ff_hot | transistors, extracted core |
+| peak_lo | <= 1.5 dB | 0.1361 | 0.1965 at ff_cold | transistors, extracted core |
+| noise_hi | <= 150 nA rms | 120.9 | 127.4 at ff_hot | transistors, extracted core |
+| shift_hi | >= -20 and <= 20 mV | (samples only) | 0.318 at ss_hot sample 21 | transistors, extracted core |
+| shift_lo | >= -20 and <= 20 mV | (samples only) | 0.063 at ss_hot sample 21 | transistors, extracted core |
+| idd_lo | <= 2.5 mA | 1.982 | 1.982 at tt | transistors, extracted core |
+| tia_pm_hi | >= 45 deg | 54.03 | 53.61 at ff_hot | transistors, extracted core |
+| tia_pm_lo | >= 45 deg | 70.13 | 69.46 at ss_hot | transistors, extracted core |
+| servo_pm_hi | >= 60 deg | 89.67 | 89.62 at ff_cold | transistors, extracted core |
+| servo_pm_lo | >= 60 deg | 86.81 | 86.67 at ff_hot | transistors, extracted core |
+| main_tt | <= 1 dB | 0.2171 | 0.2171 at tt | transistors, extracted core |
+| main | <= 2.5 dB | 0.2171 | 1.929 at ff_cold | transistors, extracted core |
+| startup | <= 200 us | 54.45 | 73.14 at ff_hot | transistors, extracted core |
+| model_bw | >= -15 and <= 15 % | 3.583 | 3.614 at ff_cold | model, from block runs on the extracted core |
+| model_snr | >= 20 dB | 24.75 | 24.31 at ff_hot | model, from block runs on the extracted core |
 
 gain_hi, bw_hi and bw_lo are judged at the five corners.  The same run samples them over 30
 mismatch seeds at each corner in the own rows below, and the worst samples lie beyond the corners:
 
 | figure | five corners | 150 mismatch samples | row |
 |---|---|---|---|
-| gain_hi (dBohm) | 63.99 to 66.96 | 62.65 (ff_cold sample 13) to 68.26, 10 samples outside 63.5 to 68.5 | gain_hi_mismatch |
-| bw_hi (MHz) | 402.6 (ss_hot) and up | 375.8 (ss_hot sample 25) and up | bw_hi_mismatch |
-| bw_lo (MHz) | 452.4 (ss_hot) and up | 393.2 (ss_hot sample 13) and up | bw_lo_mismatch |
+| gain_hi (dBohm) | 64.09 (ff_cold) to 66.89 (ss_hot) | 62.92 (ff_cold sample 10) to 68.40 (ss_hot sample 29), 7 samples outside 63.5 to 68.5 | gain_hi_mismatch |
+| bw_hi (MHz) | 313.2 (ss_hot) and up | 298.0 (ss_hot sample 29) and up | bw_hi_mismatch |
+| bw_lo (MHz) | 336.0 (ss_hot) and up | 291.3 (ss_hot sample 15) and up, 1 sample under 300 | bw_lo_mismatch |
 
 model_snr is the specification's stretch row: it is printed and gates nothing.
 
 The project's own rows in the same run:
 
-| row | limit | worst, corner |
-|---|---|---|
-| range_settle | <= 5 us | 3.96 at ff_hot |
-| replica_pm | >= 45 deg | 85.6 at ss_hot |
-| o1_offset | within 15 mV | 5.6 at ss_hot sample 14 |
-| shift_hi_40u, shift_lo_40u | within 20 mV | 0.61 at ss_hot sample 25 |
-| gain_hi_vdd | 63.5 to 68.5 dBohm at 1.71 V and 1.89 V | 63.70 at ff_cold, 1.71 V |
-| main_vdd | <= 2.5 dB at 1.71 V and 1.89 V, ss_hot and ff_cold | 2.05 at ff_cold, 1.71 V |
-| bw_hi_mismatch | >= 150 MHz | 376 at ss_hot sample 25 |
-| bw_lo_mismatch | >= 300 MHz | 393 at ss_hot sample 13 |
-| model_gain_hi | 63.5 to 68.5 dBohm, the model's gain_hi | 64.00 at ff_cold (model) |
-| gain_hi_mismatch | 63.5 to 68.5 dBohm | 62.65 at ff_cold sample 13, missed (signoff/pending) |
+| row | limit | tt | worst | from |
+|---|---|---|---|---|
+| replica_pm | >= 45 deg | 86.15 | 85.51 at ss_hot | transistors, extracted core |
+| range_settle | <= 5 us | 3.418 | 4.449 at ff_cold | transistors, extracted core |
+| range_settle_mismatch | <= 5 us | (samples only) | 3.612 at ff_hot sample 8 | transistors, extracted core |
+| gain_lo | >= 51.5 and <= 56.5 dBohm | 54.07 | 52.26 at ff_cold | transistors, extracted core |
+| gain_near | >= 39.5 and <= 44.5 dBohm | 42.61 | 43.56 at ss_hot | transistors, extracted core |
+| bw_near | >= 300 MHz | 665.2 | 383.9 at ss_cold | transistors, extracted core |
+| peak_near | <= 1.5 dB | 0.02729 | 0.04247 at ff_cold | transistors, extracted core |
+| tia_pm_near | >= 45 deg | 63.87 | 63.87 at tt | transistors, extracted core |
+| servo_pm_near | >= 60 deg | 88.4 | 88.26 at ss_cold | transistors, extracted core |
+| shift_near | >= -20 and <= 20 mV | (samples only) | 0.015 at ss_hot sample 21 | transistors, extracted core |
+| main_near | <= 2.5 dB | 0.1753 | 1.809 at ff_cold | transistors, extracted core |
+| idd_near | <= 2.5 mA | 2.057 | 2.151 at ff_cold | transistors, extracted core |
+| lin_near | >= 100 uA | 95.89 | 88.21 at ss_hot | transistors, extracted core |
+| clamp | <= 0.5 V | 0.6809 | 0.7053 at ff_cold | transistors, extracted core |
+| range_after_powerup | <= 5 us | 2.566 | 4.239 at ff_cold | transistors, extracted core |
+| iref_max | <= 1.89 V | 1.273 | 1.322 at ff_cold | transistors, extracted core |
+| startup_in | >= 0.5 V | 0.8997 | 0.8713 at ff_hot | transistors, extracted core |
+| shift_hi_40u | >= -20 and <= 20 mV | (samples only) | 0.592 at ss_hot sample 21 | transistors, extracted core |
+| shift_lo_40u | >= -20 and <= 20 mV | (samples only) | 0.122 at ss_hot sample 21 | transistors, extracted core |
+| gain_hi_vdd | >= 63.5 and <= 68.5 dBohm | (supply ends only) | 63.84 at ff_cold vdd=1.71 | transistors, extracted core |
+| main_vdd | <= 2.5 dB | (supply ends only) | 2.086 at ff_cold vdd=1.71 | transistors, extracted core |
+| model_gain_hi | >= 63.5 and <= 68.5 dBohm | 65.65 | 64.1 at ff_cold | model, from block runs on the extracted core |
+| o1_offset | >= -15 and <= 15 mV | (samples only) | -5.283 at ss_hot sample 24 | transistors, extracted core |
+| gain_hi_mismatch | >= 63.5 and <= 68.5 dBohm | (samples only) | 62.92 at ff_cold sample 10 | transistors, extracted core |
+| bw_hi_mismatch | >= 150 MHz | (samples only) | 298 at ss_hot sample 29 | transistors, extracted core |
+| bw_lo_mismatch | >= 300 MHz | (samples only) | 291.3 at ss_hot sample 15 | transistors, extracted core |
 
 Every locked row is met at every corner, on the extracted core or in the model fed from it.
-gain_hi_mismatch misses in 10 of 150 samples, because I11 follows the threshold mismatch of
-M11 against the replica's M11r; it stays in `signoff/pending` with its figure.  The
-datasheet, doc/datasheet.md, gives every row with its minimum, typical and maximum, the
-figures a user needs beyond them, and the curves.
+Four own rows miss and stay in `signoff/pending` with their figures and reasons: gain_hi_mismatch
+(I11 follows the threshold mismatch of M11 against the replica's M11r), clamp (no clamp that
+holds in - o1 to 0.5 V in the first nanosecond of a 1 mA pulse was found), lin_near (the near
+range's pulse gain rises about 1 dB per 100 uA at ss_hot) and bw_lo_mismatch (one sample of 150
+at 291 MHz, since the parked near share loads o1 and in).  The planted vb11 fault no longer takes
+gain_hi out of its window and is listed there too.  The datasheet, doc/datasheet.md, gives
+every row with its minimum, typical and maximum, the figures a user needs beyond them, and the
+curves.
 
 ![AC transimpedance at tt](doc/ac_tt.png)
 
@@ -121,9 +143,11 @@ figures a user needs beyond them, and the curves.
 ![Range changes at tt](doc/range_tt.png)
 
 The three plots were drawn by `make plots` (`python3 -m agor.plots`) from the tt runs of
-`make`, on the extracted core.  A range change reaches neither the bias lines nor vb11: going
-to the low range the output is within 1 mV of its new level in tens of nanoseconds, and on the
-return the servo puts back the small share imbalance it had taken out, which takes up to 4 us.
+`make`, on the extracted core.  A change of range or near reaches neither the bias lines nor
+vb11.  A change into the low or near range leaves the servo the difference between the share's
+feedback current and the current its copier took from the share's source, and it takes that
+out in 1 us to 4.5 us; a return to the high range finds sink where it was held and settles in
+tens of nanoseconds.
 
 ## Model
 
@@ -143,25 +167,34 @@ short-circuit noise currents of the held ports, and each device that sits betwee
 ports (M11, M10) as the part of their noise that cancels in the sum.  The same command runs the
 ac, noise and ambient decks on the same netlists and prints both sides.
 
-In `make model-runs` on 2026-12-22 (model / transistors, extracted core):
+In `make model-runs` on 2026-12-22 (18:00 UTC, the working tree of this commit; model / transistors,
+extracted core):
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| high-range bandwidth (MHz) | 498 / 477 | 537 / 516 | 421 / 403 | 584 / 559 | 461 / 440 |
-| bw_err_pct (%) | 4.5 | 4.1 | 4.5 | 4.4 | 4.7 |
-| low-range bandwidth (MHz) | 542 / 522 | 590 / 567 | 465 / 452 | 598 / 572 | 487 / 469 |
-| high-range gain (dBohm) | 65.62 / 65.61 | 64.56 / 64.55 | 66.98 / 66.96 | 64.00 / 63.99 | 66.13 / 66.12 |
-| high-range peaking (dB) | 0.82 / 0.79 | 0.85 / 0.81 | 0.76 / 0.79 | 0.81 / 0.76 | 0.86 / 0.84 |
-| high-range noise (nA rms) | 119.3 / 118.9 | 114.5 / 114.2 | 122.3 / 122.0 | 118.3 / 117.9 | 125.5 / 125.2 |
-| output shift, 20 uA ambient, high range (mV) | 0.245 / 0.222 | 0.225 / 0.202 | 0.296 / 0.269 | 0.200 / 0.180 | 0.256 / 0.232 |
-| snr_db, model only (dB) | 24.9 | 25.3 | 24.7 | 25.0 | 24.5 |
+| high-range bandwidth (MHz) | 385 / 372 | 415 / 401 | 324 / 313 | 452 / 436 | 357 / 345 |
+| bw_err_pct, high range (%) | 3.6 | 3.4 | 3.4 | 3.6 | 3.5 |
+| low-range bandwidth (MHz) | 398 / 390 | 430 / 418 | 341 / 336 | 443 / 431 | 367 / 359 |
+| near-range bandwidth (MHz) | 677 / 665 | 375 / 384 | 512 / 517 | 664 / 644 | 528 / 522 |
+| bw_near_err_pct (%) | 1.7 | -2.2 | -1.0 | 3.2 | 1.3 |
+| high-range gain (dBohm) | 65.65 / 65.63 | 64.85 / 64.84 | 66.92 / 66.89 | 64.10 / 64.09 | 66.09 / 66.06 |
+| low-range gain (dBohm) | 54.09 / 54.07 | 53.42 / 53.42 | 55.51 / 55.48 | 52.29 / 52.26 | 54.39 / 54.33 |
+| near-range gain (dBohm) | 42.72 / 42.61 | 41.99 / 41.93 | 43.67 / 43.56 | 41.08 / 40.88 | 42.95 / 42.70 |
+| high-range peaking (dB) | 0.94 / 0.97 | 0.94 / 0.95 | 0.89 / 0.97 | 0.91 / 0.92 | 1.00 / 1.03 |
+| near-range peaking (dB) | 0.026 / 0.027 | 0.017 / 0.011 | 0.012 / 0.013 | 0.043 / 0.042 | 0.031 / 0.032 |
+| high-range noise (nA rms) | 121.7 / 120.9 | 115.9 / 115.0 | 125.3 / 124.7 | 120.1 / 119.2 | 128.1 / 127.4 |
+| output shift, 20 uA ambient, high range (mV) | 0.247 / 0.222 | 0.239 / 0.209 | 0.295 / 0.267 | 0.203 / 0.183 | 0.254 / 0.230 |
+| snr_db, 1 MHz to 150 MHz, model only (dB) | 24.8 | 25.2 | 24.5 | 24.9 | 24.3 |
+| snr_full_db, unfiltered, model only (dB) | 17.9 | 18.0 | 18.5 | 17.2 | 17.8 |
 
-The model's bandwidth reads 4 % to 5 % high in the high range and 3 % to 5 % high in the low
-range, because the branches behind the range switches lose more at high frequency than
-constant conductances and capacitances can hold (doc/notes.rst).  snr_db puts a 2 uA pulse
-(5 ns wide at half height, 1 ns edges) on 20 uA of ambient through the model in the high range
-and compares the peak with the rms of seeded noise of the model's density, with the ambient's
-shot noise, both through an ideal band-pass from 1 MHz to 150 MHz applied by FFT.
+The model's bandwidth reads 3 % to 4 % high in the high and low ranges, because the branches
+behind the range switches lose more at high frequency than constant conductances and
+capacitances can hold (doc/notes.rst), and within -2.2 % to +3.2 % of the transistors in the
+near range.  snr_db puts a 2 uA pulse (5 ns wide at half height, 1 ns edges) on 20 uA of
+ambient through the model in the high range and compares the peak with the rms of seeded noise
+of the model's density, with the ambient's shot noise, both through an ideal band-pass from
+1 MHz to 150 MHz applied by FFT; snr_full_db compares the same peak with the same noise
+unfiltered, as a comparator without its own band limit would see it.
 `make pulse-train` runs trains of 2000 pulses from the noise floor up through each range with
 seeded noise at the five corners and records their height spread and SNR in
 doc/pulse_train.rst.  The model is linear and carries no compression or overload.
@@ -169,8 +202,8 @@ doc/pulse_train.rst.  The model is linear and carries no compression or overload
 The planted model fault (tests/faults/replica_m11r_at_m11_width.patch) draws the replica's
 M11r at M11's width, so the servo forces 40 uA into M11 instead of 32 uA.  The model's gain
 falls by 1.6 dB to 1.8 dB with the transistors', and in the fault run of signoff's faults check
-own row model_gain_hi fails at ss_cold (62.87 dBohm) and ff_cold (62.43 dBohm), where the ac
-deck reads 62.85 dBohm and 62.42 dBohm.
+own row model_gain_hi fails at ss_cold (63.17 dBohm) and ff_cold (62.53 dBohm), where the ac
+deck reads 63.15 dBohm and 62.51 dBohm (signoff run of 2026-12-22, 17:25 UTC).
 
 ![Model against transistors at tt](doc/model_ac_tt.png)
 
@@ -192,7 +225,17 @@ configuration of kind analog (signoff/agor_input.toml, signoff/agor_postamp.toml
 errors in the kit's KLayout deck and in Magic's full rules, an LVS match in netgen, and its own
 row on the extracted netlist at the five corners.
 
-LAYOUT_TABLE
+In the local `signoff run` of signoff/agor_input.toml and signoff/agor_postamp.toml on
+2026-12-22 (17:50 UTC, the working tree of this commit), each block's own row on its extracted
+netlist at the five corners:
+
+| block | area | DRC (KLayout deck and Magic) | LVS (netgen) | own row on the extraction |
+|---|---|---|---|---|
+| agor_input | 69.3 x 118.8 um, 8226.9 um^2 | no violation | 70 devices and 19 ports match | input_bw_hi 333.8 MHz (ss_hot) to 464.3 MHz (ff_cold), at least 150 MHz |
+| agor_postamp | 15.2 x 19.8 um, 300.1 um^2 | no violation | 18 devices and 6 ports match | postamp_bw 644.2 MHz (ss_hot) to 928.5 MHz (ff_cold), at least 150 MHz |
+
+Magic extracts 1214 fF of wiring capacitance in agor_input and 97 fF in agor_postamp
+(capacitance only, no resistors).
 
 | block | matching as drawn |
 |---|---|
@@ -202,18 +245,23 @@ LAYOUT_TABLE
 The wiring inside the drawn blocks comes from extraction.  The channel keeps estimated loads
 only for the routes between blocks (in from the photodiode, o1 between the two drawn cells,
 the three sinks and vb11 from the undrawn blocks), each with its reason in
-cells/agor_channel.spice.  The extracted o1 carries about 59 fF (a scratch extraction of the
-drawn block), most of it from the parked near share and the o1 well, so high-range peaking
-reads PEAK_EXTRACTED on the extracted core.
+cells/agor_channel.spice.  The extracted o1 carries 58 fF of wiring capacitance (Magic's extraction in the
+run of signoff/agor_input.toml above), on top of the devices' own, and high-range peaking
+reads 0.92 dB (ff_cold) to 1.03 dB (ff_hot) on the extracted core, against the limit of 1.5 dB
+(signoff run of signoff/agor.toml on 2026-12-22).
 
 ## Corners and crossings
 
 CI judges the five corners of the specification.  The crossings outside them (slow and cold at
 1.89 V, fast and hot at 1.71 V, slow and hot at 1.89 V with low passives, fast and cold at
-1.71 V with high passives, sf and fs cold at 1.71 V) were run by hand with `make crossings`,
-which runs the op, ac, loop, servo and startup benches there; the table is in
-doc/crossings.rst.  Every row is met at every crossing except gain_hi_mismatch, which misses in
-some samples at the cold fast and skewed crossings as it does at ff_cold.  `make headroom`
+1.71 V with high passives, sf and fs cold at 1.71 V) were run by hand with `make crossings` on
+2026-12-22, which runs the op, ac, loop, servo, startup and range benches there on the extracted
+core; the table is in doc/crossings.rst.  156 of its 162 entries are met.  gain_hi_mismatch
+misses at four crossings (62.63 dBohm at ff_cold_lv_rhigh with 8 of 30 samples outside, 63.05
+at fs_cold_lv, 63.12 at sf_cold_lv, 68.68 at ss_hot_hv_rlow), bw_lo_mismatch reads 298.9 MHz in
+one sample at ss_hot_hv_rlow, and range_settle_mismatch reads 5.40 us in 2 of 8 samples at
+ss_hot_hv_rlow, where the changes into the near range are the slow ones.  All three stand in
+signoff/pending.  `make headroom`
 records the margin above vdsat of the bias-critical devices at every corner and crossing from
 the schematic (doc/headroom.rst); the least is M12's 71 mV at sf, 1.71 V, -20 C.
 
@@ -247,7 +295,7 @@ CI, each writing the file named beside it:
 
 | target | what it runs | writes |
 |---|---|---|
-| make crossings | op, ac, loop, servo and startup at the crossings | doc/crossings.rst |
+| make crossings | op, ac, loop, servo, startup and range at the crossings | doc/crossings.rst |
 | make headroom | margins above vdsat on the schematic | doc/headroom.rst |
 | make plots, make picture | the tt runs of `make`, the GDS | doc/ac_tt.png, pulse_tt.png, range_tt.png, layout.png |
 | make model-runs | the model bench at the five corners | build/model/ |

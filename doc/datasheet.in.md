@@ -7,11 +7,11 @@ It turns the current of an external photodiode into a voltage for the next stage
 removes ambient photocurrent at the input.  It runs from one
 1.8 V supply and a 10 uA reference current and contains no logic.
 
-In the sign-off run of 2026-12-22 on the extracted core, the high range reads 63.99 dBohm to
-66.96 dBohm and at least 402.6 MHz of bandwidth with 200 fF of photodiode capacitance at the
-five corners.  Over 30 mismatch samples at each corner the same run reads 62.65 dBohm to
-68.26 dBohm, with 10 of 150 samples outside the 63.5 dBohm to 68.5 dBohm window, and at least
-375.8 MHz.  The tables below give every row with its corners and samples.
+In the sign-off run of 2026-12-22 on the extracted core, the high range reads 64.09 dBohm
+(ff_cold) to 66.89 dBohm (ss_hot) and at least 313.2 MHz (ss_hot) of bandwidth with 200 fF of
+photodiode capacitance at the five corners.  Over 30 mismatch samples at each corner the same
+run reads 62.92 dBohm to 68.40 dBohm, with 7 of 150 samples outside the 63.5 dBohm to 68.5 dBohm
+window, and at least 298.0 MHz.  The tables below give every row with its corners and samples.
 
 The input stage is a common-source NMOS (M2) whose local feedback is an active inductor: the
 PMOS M11 feeds o1 back to the input, and its gate reaches the bias vb11 through the diode
@@ -121,7 +121,7 @@ output to within 1 mV.
 ### Model
 
 agor/model.py is the channel's small-signal model.  The input stage is written as the nodal
-equations of in, o1, g and vb11 (and the share's gate gb in the low range), with M2's and M11's
+equations of in, o1, g and vb11 (and the shares' gates in the low and near ranges), with M2's and M11's
 transconductances, the output conductances, M10's diode between vb11 and g, C_G and the other
 charge terms of the nodes, and vb11 with the shunt reference's conductance and 15 pF.  The
 post-amplifier is its low-frequency gain with the pole of node a and the follower's pole into
@@ -143,12 +143,14 @@ specification's row on this figure, is a stretch row and gates nothing.
 
 <!-- table: model -->
 
-The model's bandwidth lies 4 % to 5 % above the transistors' in the high range and 3 % to
-5 % above them in the low range.  The difference comes from the branches behind the range
-switches (M9b's drain switch, M11b's parked gate), whose losses grow with frequency and which
-the model's constant conductances and capacitances do not hold.  Gain, peaking and noise agree
-to within 0.05 dB, 0.06 dB and 0.4 % in the high range.  The model has no large-signal
-behaviour, so it says nothing about compression or overload.
+The model's bandwidth lies 3 % to 4 % above the transistors' in the high and low ranges and
+within -2.2 % to +3.2 % of them in the near range.  The difference comes from the branches
+behind the range switches (the shares' drain switches and parked gates), whose losses grow with
+frequency and which the model's constant conductances and capacitances do not hold.  Gain,
+peaking and noise agree to within 0.03 dB, 0.08 dB and 0.8 % in the high range, and the near
+range's gain to within 0.25 dB.  The unfiltered SNR row compares the same pulse's peak with the
+noise over the whole band, as a comparator without its own band limit would see it.  The model has no
+large-signal behaviour, so it says nothing about compression or overload.
 
 ## Typical curves
 
@@ -219,10 +221,26 @@ the near range before they reach the low range's.  The near range holds its puls
 1 dB up to the figure of lin_near (own rows).
 
 A change of range or near moves no bias line and no reference, and the output settles to
-within 1 mV of its level 50 us later in at most range_settle (own rows).  A return to the high
-range is the quickest, because the servo's sink for that range has been held.  A comparator
-behind the channel should ignore the output for that time after each change.  For about 50 us
-after the supply rises the channel stays in the high range whatever the pins say, so that the
+within 1 mV of its level 50 us later in at most range_settle (own rows).  A return from the low
+range to the high range is the quickest, because the servo's sink for the high range has been
+held.  A comparator
+behind the channel should ignore the output for that time after each change.  The range bench
+of the sign-off run of 2026-12-22 (extracted core, 20 uA of ambient, the five corners and 8
+mismatch samples each at tt and ff_hot) gives for each change:
+
+| change | largest excursion of out (mV) | settling to within 1 mV (us) |
+|---|---|---|
+| high to low | 92.4 to 117.7 | 0.59 to 1.66 |
+| low to near | 70.8 to 93.8 | 0.78 to 3.51 |
+| near to low | 56.8 to 73.0 | 0.75 to 4.40 |
+| low to high | 25.4 to 43.8 | 0.04 to 0.47 |
+| high to near | 111.6 to 155.6 | 0.33 to 3.98 |
+| near to near (range pin rises) | 0.4 to 0.8 | 0 (never leaves 1 mV) |
+| near to high | 63.4 to 79.8 | 2.52 to 4.45 |
+
+The returns from the near range take longest, because the servo then removes what the near
+share's feedback current differs from the current its copier held.  For about 50 us after the
+supply rises the channel stays in the high range whatever the pins say, so that the
 servo sets the high range's sink first.
 
 ### Supply
@@ -245,14 +263,14 @@ of tens of nanoseconds lie far above the cut-off and pass unchanged.
 
 | block | drawn | area |
 |---|---|---|
-| agor_input | yes, layout/input.py | 1657 um^2 (36.0 x 46.0 um) |
+| agor_input | yes, layout/input.py | 8227 um^2 (69.3 x 118.8 um) |
 | agor_postamp | yes, layout/postamp.py | 300 um^2 |
 | agor_servo | not yet | 2450 um^2 of MIM capacitor in the schematic |
 | agor_bias | not yet | 25 737 um^2 of MIM capacitor in the schematic |
 
 The drawn areas are the cells' bounding boxes from `make layout`.  The MIM areas are the sums
 of the capacitors' w times l in cells/agor_servo.spice and cells/agor_bias.spice, so the
-whole core takes at least 30 144 um^2, before the two undrawn blocks' devices and routing.
+whole core takes at least 36 714 um^2, before the two undrawn blocks' devices and routing.
 The capacitors lie on metal 3 and can cover devices below them.
 
 ## Sources
