@@ -110,7 +110,7 @@ of the first cut, on the schematic with estimated wire loads, kept for what it s
        four units; k = 3.5 keeps M5 saturated; the servo's PMOS units run in strong
        inversion.  Own rows o1_offset, gain_hi_mismatch, bw_hi_mismatch and
        bw_lo_mismatch run 30 samples at every corner.
-     - signoff run of 2026-12-22 (17:25 UTC, with the near range, extracted core):
+     - signoff run of 2026-12-22 (18:57 UTC, with the near range, extracted core):
        o1_offset within 5.3 mV (limit 15 mV) and bw_hi_mismatch at least 298.0 MHz, met.
        bw_lo_mismatch at least 291.3 MHz (1 of 150 samples under 300 MHz) and
        gain_hi_mismatch 62.92 to 68.40 dBohm (7 of 150 samples outside), after the attempts
@@ -269,7 +269,7 @@ of the first cut, on the schematic with estimated wire loads, kept for what it s
      - M11n and M10n sit in an n-well on vb11, and M11n's gate is parked at vdd through xsgn0
        while xsgn1 separates it from M10n, which keeps its current.  The parked share's gate,
        drain and well capacitances go to vdd and vb11, both AC grounds.
-     - ac bench at the five corners (signoff run of signoff/agor.toml on 2026-12-22 (17:25 UTC), extracted core): peak_hi 0.92 dB (ff_cold) to 1.03 dB
+     - ac bench at the five corners (signoff run of signoff/agor.toml on 2026-12-22 at 18:57 UTC, extracted core): peak_hi 0.92 dB (ff_cold) to 1.03 dB
        (ff_hot), every locked high-range row met with the share drawn.  Passed.
    * - P2
      - The near range can start up latched: in at 0.257 V, M2 off, sink railed (ff_cold), while
@@ -280,9 +280,9 @@ of the first cut, on the schematic with estimated wire loads, kept for what it s
        (a second latched state that the near range's larger M9 currents made possible), a
        sensor PMOS (xghp) feeds sinkn.  The start-up bench runs every range and judges in as
        well as out (own row startup_in).
-     - startup bench, every range, at the five corners (signoff run of signoff/agor.toml on 2026-12-22 (17:25 UTC), extracted core): startup 40.8 us
-       (ss_cold) to 73.1 us (ff_hot) against 200 us; startup_in 0.871 V (ff_hot) to 0.928 V
-       (ss_cold) against at least 0.5 V; range_after_powerup 2.57 us (tt) to 4.24 us (ff_cold).
+     - startup bench, every range, at the five corners (signoff run of signoff/agor.toml on 2026-12-22 at 18:57 UTC, extracted core): startup 40.5 us
+       (ss_cold) to 72.7 us (ff_hot) against 200 us; startup_in 0.871 V (ff_hot) to 0.928 V
+       (ss_cold) against at least 0.5 V; range_after_powerup 1.01 us (ss_hot) to 4.23 us (ff_cold).
        Passed.
    * - P4
      - The near share's standby current breaks the supply budget: 2.09 mA for the channel in
@@ -291,7 +291,7 @@ of the first cut, on the schematic with estimated wire loads, kept for what it s
      - While a share is off its M9 feeds its M1 through one switch, with that M1 diode-connected
        onto its held sink, so the current flows once.  The low share's dummies M9d and M1d are
        gone as well.
-     - supply bench (signoff run of signoff/agor.toml on 2026-12-22 (17:25 UTC), extracted core): idd_lo 1.982 mA at tt against 2.5 mA and the aim of
+     - supply bench (signoff run of signoff/agor.toml on 2026-12-22 at 18:57 UTC, extracted core): idd_lo 1.982 mA at tt against 2.5 mA and the aim of
        2.1 mA; idd_near 1.914 mA (ss_hot) to 2.151 mA (ff_cold).  Passed.
    * - P5
      - A return from the near range puts 365 mV to 462 mV on out and leaves it above 1 mV for
@@ -300,8 +300,8 @@ of the first cut, on the schematic with estimated wire loads, kept for what it s
      - M1n is a current copier of M9n, so the two are equal at the change by construction.  The
        servo stores what the share's feedback current M11n differs from them (see RV1).
      - range bench at the five corners and 8 mismatch samples each at tt and ff_hot
-       (signoff run of signoff/agor.toml on 2026-12-22 (17:25 UTC), extracted core): the returns from the near range (near to low, near to high) put 57 mV to 80 mV
-       on out and come within 1 mV of the level 50 us later in 0.75 us to 4.45 us, worst
+       (signoff run of signoff/agor.toml on 2026-12-22 at 18:57 UTC, extracted core): the returns from the near range (near to low, near to high) put 57 mV to 80 mV
+       on out and come within 1 mV of the level 50 us later in 0.76 us to 4.45 us, worst
        4.45 us at ff_cold (near to high).  Passed.
    * - RV1
      - The range change misses range_settle with mismatch: at 20 uA of ambient 6 of 12 seeds at
@@ -325,7 +325,7 @@ of the first cut, on the schematic with estimated wire loads, kept for what it s
      - The noise bench sweeps 1 kHz to 10 GHz and prints out_band_mvrms and out_full_mvrms
        beside in_hi_narms.  The model bench prints the SNR of a 2 uA, 5 ns pulse in the band
        (snr_db) and unfiltered (snr_full_db).  The band limit belongs to the comparator.
-     - noise bench at the five corners (signoff run of signoff/agor.toml on 2026-12-22 (17:25 UTC), extracted core): out 0.194 mV (ff_cold) to 0.286 mV
+     - noise bench at the five corners (signoff run of signoff/agor.toml on 2026-12-22 at 18:57 UTC, extracted core): out 0.194 mV (ff_cold) to 0.286 mV
        (ss_hot) rms from 1 MHz to 150 MHz, 0.490 mV (ff_cold) to 0.591 mV (ss_hot) rms over the
        full band, in_hi 115.0 nA to 127.4 nA; model bench (make model-runs, 2026-12-22): snr_db
        24.3 dB to 25.2 dB, snr_full_db 17.2 dB to 18.5 dB.  Printed.
@@ -335,7 +335,7 @@ of the first cut, on the schematic with estimated wire loads, kept for what it s
      - Three clamp attempts (design notes) reached 0.666 V at best: the peak comes in the first
        nanosecond, while in charges at 5 V/ns and M2 pulls o1 down.  None was kept.  The o1
        well is drawn alone inside a p-tap collector ring.  Own row clamp.
-     - clamp bench at the five corners (signoff run of signoff/agor.toml on 2026-12-22 (17:25 UTC), extracted core): 0.645 V (ss_hot) to 0.705 V
+     - clamp bench at the five corners (signoff run of signoff/agor.toml on 2026-12-22 at 18:57 UTC, extracted core): 0.645 V (ss_hot) to 0.705 V
        (ff_cold) against at most 0.5 V.  Unmet, in signoff/pending.
    * - RV5
      - The benches put 50 V on iref: an ideal 10 uA source lifts it to 50.75 V at ss_cold during
@@ -343,5 +343,5 @@ of the first cut, on the schematic with estimated wire loads, kept for what it s
      - low
      - Every bench feeds iref through bench_iref (benches/parts.spice), a PMOS mirror on the
        bench supply behind a sink that loses its current below 0.1 V.
-     - startup bench at the five corners (signoff run of signoff/agor.toml on 2026-12-22 (17:25 UTC), extracted core): iref_max 1.164 V (ff_hot) to
-       1.322 V (ff_cold), under the 1.89 V supply (own row iref_max).  Passed.
+     - startup bench at the five corners (signoff run of signoff/agor.toml on 2026-12-22 at 18:57 UTC, extracted core): iref_max 1.161 V (ff_hot) to
+       1.362 V (ff_cold), under the 1.89 V supply (own row iref_max).  Passed.

@@ -242,7 +242,7 @@ Gain spread over mismatch after the repairs
    signoff, I11 spread from 28.9 uA to 40.9 uA while the replica's I11r stayed within 10 %,
    so the threshold mismatch between M11 and M11r, and the servo's offset on top of it,
    carries most of it.  M11 sets C_G and the loop's poles, so it cannot grow without a new
-   loop design.  With the near range in place the sign-off run of 2026-12-22 (17:25 UTC,
+   loop design.  With the near range in place the sign-off run of 2026-12-22 (18:57 UTC,
    extracted core) reads 7 of 150 samples outside, the worst 62.92 dBohm at ff_cold, and the
    five corners alone span 64.09 dBohm (ff_cold) to 66.89 dBohm (ss_hot) of the 5 dB window.
    gain_hi_mismatch stays in signoff/pending.
@@ -385,8 +385,10 @@ Near-range linearity, four attempts, unmet
       ff_cold but still 96 uA at ss_hot, with gain_near down to 39.17 dBohm at ff_cold.  M2n
       at twice the width gave 97.7 uA at ss_hot.
    At ss_hot the gain rises about 1 dB per 100 uA in every variant, so the share's current no
-   longer sets the limit there.  Attempt 3 is built, and the row stays in signoff/pending with
-   its figure.
+   longer sets the limit there.  Attempt 3 is built, with M11n later taken to 72/0.2 um and
+   about 400 uA for main_near (next notes).  The sign-off run of 2026-12-22 at 18:57 UTC reads
+   88.4 uA at ss_hot and 88.4 uA to 99.7 uA at the five corners on the extracted core, and the
+   row stays in signoff/pending with its figure.
 
 High-range gain over mismatch, attempt 4, unmet
    gain_hi_mismatch misses because I11 follows the threshold mismatch of M11 against the
@@ -416,17 +418,29 @@ Bench figures lost between analyses
    gained its steering, and stopped the same way.
 
 Low-range bandwidth over mismatch under 300 MHz
-   With the near share in place the low range's bandwidth at ss_hot fell from 452 MHz to
-   333 MHz on the extracted core (ac bench, signoff sim), and over 30 seeds one sample read
-   297.5 MHz against the own row's 300 MHz.  The parked near share adds its source junction and
-   gate overlap to o1, and M2n's transmission gate and the guards add junctions to in.
+   With the near share in place the low range's bandwidth at ss_hot fell from 452 MHz to 333
+   MHz on the extracted core (ac bench, signoff sim), and over 30 seeds one sample read 297.5
+   MHz against the own row's 300 MHz.  The parked near share adds its source junction to o1 and
+   its drain junction and gate-drain overlap to in, and M2n's transmission gate and the guards
+   add junctions to in.  The sign-off run of 2026-12-22 reads 291.3 MHz in the worst of 150
+   samples (ss_hot sample 15).
    1. M11n at 56/0.2 um (14 fingers) with M10n at 20/0.2 um, the same current at a higher
       density: 341.5 MHz nominal, but 296.96 MHz in the worst of 30 seeds, 2 outside.
    2. M2n's transmission gate at 2 um instead of 4 um: 337.7 MHz nominal, 299.65 MHz in the
       worst seed.
-   Neither cleared the row, both cost elsewhere (the near range's gain at 1.89 V and its
-   bandwidth at ss_cold), and the cell keeps its sizes.  bw_lo_mismatch stays in
-   signoff/pending with its figure.
+   3. M11n's drain behind a switch to in, closed in the near range only (signoff sim of the ac
+      bench on the schematic, 2026-12-22).  Taking M11n's drain off in alone raised bw_lo at
+      ss_hot from 373.6 MHz to 424.8 MHz (ac bench, schematic, no mismatch), so its drain
+      junction and overlap are the largest part of the load.  But o1 - in is only about 0.42 V
+      and M11n carries 400 uA, so the switch's drop takes it out of saturation: with a 10 um
+      NMOS switch gain_near read 55.7 dBohm at ss_hot, and with a transmission gate of 10 um
+      each 47.97 dBohm at ss_cold and 45.98 dBohm at ss_hot, against at most 44.5 dBohm, while
+      bw_lo at ss_hot read 413.4 MHz and 406.9 MHz.  A switch wide enough to hold M11n in
+      saturation brings back a junction of M11n's size.
+   None cleared the row without breaking another, and the cell keeps its sizes.  Within this
+   form of the near share (biased and parked in every range, its drain on in) the row is out of
+   reach; taking the share's bias down outside the near range would change how the near range
+   is entered.  bw_lo_mismatch stays in signoff/pending with its figure.
 
 Near-range pulse gain at ff_cold
    With M11n at 80/0.2 um the near range's 50 uA pulse read 39.24 dBohm at ff_cold, 2.76 dB
@@ -453,3 +467,22 @@ Planted faults after the near range
    operating point under it and its share could not be read.  The bench now says so in a
    near_status line and models the high and low ranges, and model_gain_hi reads 63.17 dBohm at
    ss_cold under the fault (signoff sim of a patched copy, extracted core).
+
+Changes into the near range over 5 us at a crossing
+   make crossings with the range bench (2026-12-22, extracted core) read range_settle_mismatch
+   5.40 us at ss, 1.89 V, 85 C with low passives, 2 of 8 samples over 5 us, both in the
+   changes into the near range (low to near 5.10 us, high to near 5.40 us).  In the near range
+   the servo integrates on sinkb and sinkn together, 2.5 pF behind M1b and M1n, and its loop
+   there is first order with 88 deg of margin, so it was slower than it needed to be.  sinkn's
+   capacitor went from 1.25 pF to 0.58 pF.  The same crossing then read 3.71 us in its worst
+   sample (signoff sim of the range bench, 8 samples), servo_pm_near 88.2 deg at ss_cold and
+   main_near 1.73 dB at ff_cold (signoff sim, no mismatch).  At ff_cold the quicker servo now
+   overshoots into a slower tail, and the changes into the near range read 3.96 us and 4.58 us
+   where they had read 1.05 us and 3.98 us (sign-off run of 2026-12-22 at 18:57 UTC).  Probes
+   in a scratch copy of the range deck (ff_cold, no mismatch) show the tail's source: at the
+   change vb11 falls by 4.4 mV and g, the replica's o1ref and so o1 follow, recovering with
+   about 4 us.  M11n's gate swings by about 0.9 V when it leaves or reaches its park at vdd, and
+   its gate-to-well capacitance lies on vb11.  The same kick, of the other sign, sets the 2.5 us
+   to 4.45 us of the returns from the near range.  It is left as it is here, since range_settle
+   holds at every corner and crossing; a charge of the opposite sign on vb11 at the change, or a
+   quicker vb11 reference, would take it out.

@@ -52,10 +52,9 @@ records.
 ## Results
 
 Every figure below comes from one whole run of `signoff run signoff/agor.toml` on 2026-12-22
-(17:25 UTC, on the circuits, benches and layout of this commit) over the five corners of the
+(18:57 UTC, on the circuits, benches and layout of this commit) over the five corners of the
 specification (tt, ss_cold, ss_hot, ff_cold, ff_hot), and the tables were printed from it by
-`python3 -m agor.results` (the second with `--own`).  The run of `.ci/run` on a fresh clone of
-the commit before, with the same circuits and layout, gave the same figures.  "extracted core"
+`python3 -m agor.results` (the second with `--own`).  "extracted core"
 means that agor_input and agor_postamp are simulated from their extracted layouts (Magic,
 capacitance only) with agor_servo and agor_bias on their schematics; signoff's own table calls
 such a run "schematic", since two blocks are not drawn.  The model rows are figures of the
@@ -68,7 +67,7 @@ sample where a row samples mismatch.
 | gain_hi | >= 63.5 and <= 68.5 dBohm | 65.63 | 64.09 at ff_cold | transistors, extracted core |
 | bw_hi | >= 150 MHz | 371.8 | 313.2 at ss_hot | transistors, extracted core |
 | bw_lo | >= 300 MHz | 389.5 | 336 at ss_hot | transistors, extracted core |
-| peak_hi | <= 1.5 dB | 0.9691 | 1.033 at ff_hot | transistors, extracted core |
+| peak_hi | <= 1.5 dB | 0.9692 | 1.033 at ff_hot | transistors, extracted core |
 | peak_lo | <= 1.5 dB | 0.1361 | 0.1965 at ff_cold | transistors, extracted core |
 | noise_hi | <= 150 nA rms | 120.9 | 127.4 at ff_hot | transistors, extracted core |
 | shift_hi | >= -20 and <= 20 mV | (samples only) | 0.318 at ss_hot sample 21 | transistors, extracted core |
@@ -79,9 +78,9 @@ sample where a row samples mismatch.
 | servo_pm_hi | >= 60 deg | 89.67 | 89.62 at ff_cold | transistors, extracted core |
 | servo_pm_lo | >= 60 deg | 86.81 | 86.67 at ff_hot | transistors, extracted core |
 | main_tt | <= 1 dB | 0.2171 | 0.2171 at tt | transistors, extracted core |
-| main | <= 2.5 dB | 0.2171 | 1.929 at ff_cold | transistors, extracted core |
-| startup | <= 200 us | 54.45 | 73.14 at ff_hot | transistors, extracted core |
-| model_bw | >= -15 and <= 15 % | 3.583 | 3.614 at ff_cold | model, from block runs on the extracted core |
+| main | <= 2.5 dB | 0.2171 | 1.928 at ff_cold | transistors, extracted core |
+| startup | <= 200 us | 54.07 | 72.72 at ff_hot | transistors, extracted core |
+| model_bw | >= -15 and <= 15 % | 3.584 | 3.615 at ff_cold | model, from block runs on the extracted core |
 | model_snr | >= 20 dB | 24.75 | 24.31 at ff_hot | model, from block runs on the extracted core |
 
 gain_hi, bw_hi and bw_lo are judged at the five corners.  The same run samples them over 30
@@ -100,21 +99,21 @@ The project's own rows in the same run:
 | row | limit | tt | worst | from |
 |---|---|---|---|---|
 | replica_pm | >= 45 deg | 86.15 | 85.51 at ss_hot | transistors, extracted core |
-| range_settle | <= 5 us | 3.418 | 4.449 at ff_cold | transistors, extracted core |
-| range_settle_mismatch | <= 5 us | (samples only) | 3.612 at ff_hot sample 8 | transistors, extracted core |
+| range_settle | <= 5 us | 3.418 | 4.584 at ff_cold | transistors, extracted core |
+| range_settle_mismatch | <= 5 us | (samples only) | 3.518 at tt sample 8 | transistors, extracted core |
 | gain_lo | >= 51.5 and <= 56.5 dBohm | 54.07 | 52.26 at ff_cold | transistors, extracted core |
 | gain_near | >= 39.5 and <= 44.5 dBohm | 42.61 | 43.56 at ss_hot | transistors, extracted core |
-| bw_near | >= 300 MHz | 665.2 | 383.9 at ss_cold | transistors, extracted core |
-| peak_near | <= 1.5 dB | 0.02729 | 0.04247 at ff_cold | transistors, extracted core |
-| tia_pm_near | >= 45 deg | 63.87 | 63.87 at tt | transistors, extracted core |
-| servo_pm_near | >= 60 deg | 88.4 | 88.26 at ss_cold | transistors, extracted core |
+| bw_near | >= 300 MHz | 662.8 | 383.4 at ss_cold | transistors, extracted core |
+| peak_near | <= 1.5 dB | 0.04995 | 0.0759 at ff_cold | transistors, extracted core |
+| tia_pm_near | >= 45 deg | 64.45 | 64.45 at tt | transistors, extracted core |
+| servo_pm_near | >= 60 deg | 87.97 | 87.81 at ff_cold | transistors, extracted core |
 | shift_near | >= -20 and <= 20 mV | (samples only) | 0.015 at ss_hot sample 21 | transistors, extracted core |
-| main_near | <= 2.5 dB | 0.1753 | 1.809 at ff_cold | transistors, extracted core |
+| main_near | <= 2.5 dB | 0.07799 | 1.733 at ff_cold | transistors, extracted core |
 | idd_near | <= 2.5 mA | 2.057 | 2.151 at ff_cold | transistors, extracted core |
-| lin_near | >= 100 uA | 95.89 | 88.21 at ss_hot | transistors, extracted core |
+| lin_near | >= 100 uA | 96 | 88.43 at ss_hot | transistors, extracted core |
 | clamp | <= 0.5 V | 0.6809 | 0.7053 at ff_cold | transistors, extracted core |
-| range_after_powerup | <= 5 us | 2.566 | 4.239 at ff_cold | transistors, extracted core |
-| iref_max | <= 1.89 V | 1.273 | 1.322 at ff_cold | transistors, extracted core |
+| range_after_powerup | <= 5 us | 2.57 | 4.233 at ff_cold | transistors, extracted core |
+| iref_max | <= 1.89 V | 1.272 | 1.362 at ff_cold | transistors, extracted core |
 | startup_in | >= 0.5 V | 0.8997 | 0.8713 at ff_hot | transistors, extracted core |
 | shift_hi_40u | >= -20 and <= 20 mV | (samples only) | 0.592 at ss_hot sample 21 | transistors, extracted core |
 | shift_lo_40u | >= -20 and <= 20 mV | (samples only) | 0.122 at ss_hot sample 21 | transistors, extracted core |
@@ -143,11 +142,12 @@ curves.
 ![Range changes at tt](doc/range_tt.png)
 
 The three plots were drawn by `make plots` (`python3 -m agor.plots`) from the tt runs of
-`make`, on the extracted core.  A change of range or near reaches neither the bias lines nor
-vb11.  A change into the low or near range leaves the servo the difference between the share's
-feedback current and the current its copier took from the share's source, and it takes that
-out in 1 us to 4.5 us; a return to the high range finds sink where it was held and settles in
-tens of nanoseconds.
+`make`, on the extracted core.  A change into the low range leaves the servo the difference between the
+share's feedback current and the current its copier took from the share's source, and it takes
+that out in 0.6 us to 1.7 us.  A change into or out of the near range also kicks vb11 by about
+4 mV through the near share's gate-to-well capacitance, and out follows the replica's
+reference back within 4.6 us (design notes).  A return from the low to the high range finds
+sink where it was held and settles within 0.5 us.
 
 ## Model
 
@@ -167,21 +167,21 @@ short-circuit noise currents of the held ports, and each device that sits betwee
 ports (M11, M10) as the part of their noise that cancels in the sum.  The same command runs the
 ac, noise and ambient decks on the same netlists and prints both sides.
 
-In `make model-runs` on 2026-12-22 (18:00 UTC, the working tree of this commit; model / transistors,
+In `make model-runs` on 2026-12-22 (19:25 UTC, on the circuits of this commit; model / transistors,
 extracted core):
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | high-range bandwidth (MHz) | 385 / 372 | 415 / 401 | 324 / 313 | 452 / 436 | 357 / 345 |
 | bw_err_pct, high range (%) | 3.6 | 3.4 | 3.4 | 3.6 | 3.5 |
-| low-range bandwidth (MHz) | 398 / 390 | 430 / 418 | 341 / 336 | 443 / 431 | 367 / 359 |
-| near-range bandwidth (MHz) | 677 / 665 | 375 / 384 | 512 / 517 | 664 / 644 | 528 / 522 |
-| bw_near_err_pct (%) | 1.7 | -2.2 | -1.0 | 3.2 | 1.3 |
+| low-range bandwidth (MHz) | 398 / 389 | 430 / 418 | 341 / 336 | 443 / 431 | 367 / 359 |
+| near-range bandwidth (MHz) | 674 / 663 | 373 / 383 | 510 / 515 | 662 / 638 | 526 / 516 |
+| bw_near_err_pct (%) | 1.7 | -2.8 | -1.1 | 3.9 | 2.0 |
 | high-range gain (dBohm) | 65.65 / 65.63 | 64.85 / 64.84 | 66.92 / 66.89 | 64.10 / 64.09 | 66.09 / 66.06 |
 | low-range gain (dBohm) | 54.09 / 54.07 | 53.42 / 53.42 | 55.51 / 55.48 | 52.29 / 52.26 | 54.39 / 54.33 |
-| near-range gain (dBohm) | 42.72 / 42.61 | 41.99 / 41.93 | 43.67 / 43.56 | 41.08 / 40.88 | 42.95 / 42.70 |
+| near-range gain (dBohm) | 42.74 / 42.61 | 42.03 / 41.90 | 43.70 / 43.56 | 41.10 / 40.85 | 42.97 / 42.66 |
 | high-range peaking (dB) | 0.94 / 0.97 | 0.94 / 0.95 | 0.89 / 0.97 | 0.91 / 0.92 | 1.00 / 1.03 |
-| near-range peaking (dB) | 0.026 / 0.027 | 0.017 / 0.011 | 0.012 / 0.013 | 0.043 / 0.042 | 0.031 / 0.032 |
+| near-range peaking (dB) | 0.049 / 0.050 | 0.033 / 0.039 | 0.025 / 0.026 | 0.078 / 0.076 | 0.057 / 0.056 |
 | high-range noise (nA rms) | 121.7 / 120.9 | 115.9 / 115.0 | 125.3 / 124.7 | 120.1 / 119.2 | 128.1 / 127.4 |
 | output shift, 20 uA ambient, high range (mV) | 0.247 / 0.222 | 0.239 / 0.209 | 0.295 / 0.267 | 0.203 / 0.183 | 0.254 / 0.230 |
 | snr_db, 1 MHz to 150 MHz, model only (dB) | 24.8 | 25.2 | 24.5 | 24.9 | 24.3 |
@@ -189,7 +189,7 @@ extracted core):
 
 The model's bandwidth reads 3 % to 4 % high in the high and low ranges, because the branches
 behind the range switches lose more at high frequency than constant conductances and
-capacitances can hold (doc/notes.rst), and within -2.2 % to +3.2 % of the transistors in the
+capacitances can hold (doc/notes.rst), and within -2.8 % to +3.9 % of the transistors in the
 near range.  snr_db puts a 2 uA pulse (5 ns wide at half height, 1 ns edges) on 20 uA of
 ambient through the model in the high range and compares the peak with the rms of seeded noise
 of the model's density, with the ambient's shot noise, both through an ideal band-pass from
@@ -203,7 +203,7 @@ The planted model fault (tests/faults/replica_m11r_at_m11_width.patch) draws the
 M11r at M11's width, so the servo forces 40 uA into M11 instead of 32 uA.  The model's gain
 falls by 1.6 dB to 1.8 dB with the transistors', and in the fault run of signoff's faults check
 own row model_gain_hi fails at ss_cold (63.17 dBohm) and ff_cold (62.53 dBohm), where the ac
-deck reads 63.15 dBohm and 62.51 dBohm (signoff run of 2026-12-22, 17:25 UTC).
+deck reads 63.15 dBohm and 62.51 dBohm (signoff run of 2026-12-22, 18:57 UTC).
 
 ![Model against transistors at tt](doc/model_ac_tt.png)
 
@@ -261,9 +261,11 @@ misses at four crossings (62.63 dBohm at ff_cold_lv_rhigh with 8 of 30 samples o
 at fs_cold_lv, 63.12 at sf_cold_lv, 68.68 at ss_hot_hv_rlow), bw_lo_mismatch reads 298.9 MHz in
 one sample at ss_hot_hv_rlow, and range_settle_mismatch reads 5.40 us in 2 of 8 samples at
 ss_hot_hv_rlow, where the changes into the near range are the slow ones.  All three stand in
-signoff/pending.  `make headroom`
-records the margin above vdsat of the bias-critical devices at every corner and crossing from
-the schematic (doc/headroom.rst); the least is M12's 71 mV at sf, 1.71 V, -20 C.
+signoff/pending.
+
+`make headroom` records the margin above vdsat of the bias-critical devices at every corner and crossing from
+the schematic (doc/headroom.rst, run on 2026-12-22); the least are the servo's fold sources
+with 72 mV at fs, 1.71 V, -20 C and M12 with 78 mV at sf, 1.71 V, -20 C.
 
 ## Blocks
 
@@ -271,7 +273,7 @@ the schematic (doc/headroom.rst); the least is M12's 71 mV at sf, 1.71 V, -20 C.
 |---|---|---|
 | agor_input | M2, M9, M11 with M10 and M12, M1; the low share (M11b, M10b, M12b, M9b, copier M1b, M13b, dummy M10d); the near share (M11n and M10n in a vb11 well, M12n, M13n, M9n, copier M1n, M9e with its dummy, M2n); the drain, copier and gate switches; the range decode; the start-up guards | in fb o1 range near en sink sinkb sinkn rngb rng nr vb11 g pb pbs nb vdd vss |
 | agor_postamp | M5, diode M6 with share source M6s (k = 3.5), follower M8 in its own well, source M7 | o1 out vshare pb vdd vss |
-| agor_servo | folded NMOS-input OTA in weak inversion, range steering through transmission gates to sink (5 pF of MIM), sinkb and sinkn (1.25 pF each) | inp inn ota otai sink sinkb sinkn selh sell seln ibs vdd vss |
+| agor_servo | folded NMOS-input OTA in weak inversion, range steering through transmission gates to sink (5 pF of MIM), sinkb (1.25 pF) and sinkn (0.58 pF) | inp inn ota otai sink sinkb sinkn selh sell seln ibs vdd vss |
 | agor_bias | cascoded reference mirrors from iref, filtered lines pb, pbs and nb, the vb11 shunt reference, half-scale replica of the input stage and of the post-amplifier's gain stage, the power-up hold | iref vb11 g o1ref vshare pb pbs nb ibs inr fbr en vdd vss |
 | agor_channel | wiring only (agor_core keeps fb, the replica's fb and the servo's amplifier output apart for the loop benches) | in out range near iref vdd vss |
 

@@ -7,7 +7,7 @@ It turns the current of an external photodiode into a voltage for the next stage
 removes ambient photocurrent at the input.  It runs from one
 1.8 V supply and a 10 uA reference current and contains no logic.
 
-In the sign-off run of 2026-12-22 on the extracted core, the high range reads 64.09 dBohm
+In the sign-off run of 2026-12-22 at 18:57 UTC on the extracted core, the high range reads 64.09 dBohm
 (ff_cold) to 66.89 dBohm (ss_hot) and at least 313.2 MHz (ss_hot) of bandwidth with 200 fF of
 photodiode capacitance at the five corners.  Over 30 mismatch samples at each corner the same
 run reads 62.92 dBohm to 68.40 dBohm, with 7 of 150 samples outside the 63.5 dBohm to 68.5 dBohm
@@ -144,11 +144,11 @@ specification's row on this figure, is a stretch row and gates nothing.
 <!-- table: model -->
 
 The model's bandwidth lies 3 % to 4 % above the transistors' in the high and low ranges and
-within -2.2 % to +3.2 % of them in the near range.  The difference comes from the branches
+within -2.8 % to +3.9 % of them in the near range.  The difference comes from the branches
 behind the range switches (the shares' drain switches and parked gates), whose losses grow with
 frequency and which the model's constant conductances and capacitances do not hold.  Gain,
 peaking and noise agree to within 0.03 dB, 0.08 dB and 0.8 % in the high range, and the near
-range's gain to within 0.25 dB.  The unfiltered SNR row compares the same pulse's peak with the
+range's gain to within 0.31 dB.  The unfiltered SNR row compares the same pulse's peak with the
 noise over the whole band, as a comparator without its own band limit would see it.  The model has no
 large-signal behaviour, so it says nothing about compression or overload.
 
@@ -220,26 +220,27 @@ output clips.  Change to the low range before pulses reach the high range's 1 dB
 the near range before they reach the low range's.  The near range holds its pulse gain within
 1 dB up to the figure of lin_near (own rows).
 
-A change of range or near moves no bias line and no reference, and the output settles to
+A change of range or near switches only the shares' drains and gates, and the output settles to
 within 1 mV of its level 50 us later in at most range_settle (own rows).  A return from the low
 range to the high range is the quickest, because the servo's sink for the high range has been
 held.  A comparator
 behind the channel should ignore the output for that time after each change.  The range bench
-of the sign-off run of 2026-12-22 (extracted core, 20 uA of ambient, the five corners and 8
+of the sign-off run of 2026-12-22 at 18:57 UTC (extracted core, 20 uA of ambient, the five corners and 8
 mismatch samples each at tt and ff_hot) gives for each change:
 
 | change | largest excursion of out (mV) | settling to within 1 mV (us) |
 |---|---|---|
-| high to low | 92.4 to 117.7 | 0.59 to 1.66 |
-| low to near | 70.8 to 93.8 | 0.78 to 3.51 |
-| near to low | 56.8 to 73.0 | 0.75 to 4.40 |
+| high to low | 92.3 to 117.7 | 0.59 to 1.66 |
+| low to near | 70.8 to 93.7 | 0.90 to 3.96 |
+| near to low | 56.8 to 72.9 | 0.76 to 4.40 |
 | low to high | 25.4 to 43.8 | 0.04 to 0.47 |
-| high to near | 111.6 to 155.6 | 0.33 to 3.98 |
+| high to near | 111.3 to 156.1 | 1.01 to 4.58 |
 | near to near (range pin rises) | 0.4 to 0.8 | 0 (never leaves 1 mV) |
-| near to high | 63.4 to 79.8 | 2.52 to 4.45 |
+| near to high | 63.4 to 79.5 | 2.52 to 4.45 |
 
-The returns from the near range take longest, because the servo then removes what the near
-share's feedback current differs from the current its copier held.  For about 50 us after the
+The changes into and out of the near range take longest.  The near share's gate swings by
+about 0.9 V at each of them, its gate-to-well capacitance kicks vb11 by a few millivolts, and
+the replica's reference, which the servo follows, recovers with vb11 in about 4 us.  For about 50 us after the
 supply rises the channel stays in the high range whatever the pins say, so that the
 servo sets the high range's sink first.
 
@@ -265,12 +266,12 @@ of tens of nanoseconds lie far above the cut-off and pass unchanged.
 |---|---|---|
 | agor_input | yes, layout/input.py | 8227 um^2 (69.3 x 118.8 um) |
 | agor_postamp | yes, layout/postamp.py | 300 um^2 |
-| agor_servo | not yet | 2450 um^2 of MIM capacitor in the schematic |
-| agor_bias | not yet | 25 737 um^2 of MIM capacitor in the schematic |
+| agor_servo | not yet | 3364 um^2 of MIM capacitor in the schematic |
+| agor_bias | not yet | 30 637 um^2 of MIM capacitor in the schematic |
 
 The drawn areas are the cells' bounding boxes from `make layout`.  The MIM areas are the sums
 of the capacitors' w times l in cells/agor_servo.spice and cells/agor_bias.spice, so the
-whole core takes at least 36 714 um^2, before the two undrawn blocks' devices and routing.
+whole core takes at least 42 528 um^2, before the two undrawn blocks' devices and routing.
 The capacitors lie on metal 3 and can cover devices below them.
 
 ## Sources
