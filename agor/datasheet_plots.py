@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from agor.datasheet_post import RECOVERY_BAND_V
+from agor.datasheet_post import RECOVERY_BANDS_V
 from agor.datasheet_runs import read_run
 from agor.post import PostError, read_wrdata
 
@@ -140,8 +140,8 @@ def overload_plot(runs, target, corner="tt"):
         base = np.interp(start - 2e-9, time, out)
         inside = time >= start - 50e-9
         axis.plot((time[inside] - end) * 1e6, (out[inside] - base) * 1e3, linewidth=0.9, label=label)
-    band = RECOVERY_BAND_V * 1e3
-    axis.axhspan(-band, band, color="grey", alpha=0.15, label=f"{band:g} mV band")
+    for band, _ in RECOVERY_BANDS_V:
+        axis.axhspan(-band * 1e3, band * 1e3, color="grey", alpha=0.12, label=f"{band * 1e3:g} mV band")
     axis.set_ylim(-4, 4)
     axis.set_xlim(-0.1, 3)
     axis.set_xlabel("time from the pulse's end (us)")

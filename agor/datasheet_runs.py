@@ -14,7 +14,7 @@ FIGURES = {
                  ("recovery_2mv_lo_ns", "ns"), ("recovery_1mv_lo_ns", "ns")),
     "noise_lo": (("noise_lo_na", "nA rms"), ("density_lo_10m_pa", "pA/rtHz"), ("density_lo_100m_pa", "pA/rtHz"),
                  ("density_hi_10m_pa", "pA/rtHz"), ("density_hi_100m_pa", "pA/rtHz")),
-    "supply": (("idd_lo_ma", "mA"), ("idd", "A")),
+    "supply": (("idd_lo_ma", "mA"), ("idd", "A"), ("idd_near_ma", "mA"), ("iddn", "A")),
     "supply_hi": (("idd_hi_ma", "mA"),),
     "ambient_max": (("ambient_max_hi_ua", "uA"), ("ambient_max_lo_ua", "uA")),
     "in_dc": (("in_dc_hi_v", "V"), ("in_dc_lo_v", "V")),

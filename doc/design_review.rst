@@ -316,8 +316,15 @@ of the first cut, on the schematic with estimated wire loads, kept for what it s
        is off.  A power-up hold (en) keeps the high range for about 50 us after the supply, so
        sink is set before another range holds it.  The range bench covers every change of
        range and near, each judged against out 50 us later, with 8 mismatch samples at tt and
-       ff_hot (own row range_settle_mismatch), and make crossings runs it.
-     - RANGE_RV1
+       ff_hot (own row range_settle_mismatch), and make crossings runs it.  sinkn's capacitor
+       went from 1.25 pF to 0.58 pF after the crossing at ss, 1.89 V, 85 C read 5.40 us.
+     - range bench at the five corners with 8 mismatch samples each at tt and ff_hot
+       (signoff run of signoff/agor.toml on 2026-12-22 at 18:57 UTC, extracted core):
+       range_settle 2.87 us (ff_hot) to 4.58 us (ff_cold), range_settle_mismatch at most
+       3.52 us (tt sample 8).  make crossings of 2026-12-22 on the same circuit, 8 samples at
+       each of the six crossings: at most 4.27 us (ss, 1.89 V, -20 C), and 3.71 us at ss,
+       1.89 V, 85 C with low passives, where 0.58 pF on sinkn replaced the
+       5.40 us read with 1.25 pF; fs at 1.71 V, -20 C reads 3.74 us.  Passed.
    * - RV3
      - The noise figure hides most of the output noise: 0.225 mV rms at out from 1 to 150 MHz
        against 0.567 mV over the full band (tt).

@@ -486,3 +486,12 @@ Changes into the near range over 5 us at a crossing
    to 4.45 us of the returns from the near range.  It is left as it is here, since range_settle
    holds at every corner and crossing; a charge of the opposite sign on vb11 at the change, or a
    quicker vb11 reference, would take it out.
+
+Hand runs stopped by memory and by new figures
+   make crossings ran all six corners at once, and signoff sim runs a bench's mismatch samples
+   on every core, so the range bench put 48 runs of about 0.47 GB on the machine's 24 GB.  The
+   kernel stopped 9 ngspice runs (range samples and datasheet decks), which the reports list as
+   runs with no value.  make crossings now takes three corners at a time, and the stopped runs
+   were made again.  make datasheet-runs then failed on the supply deck's idd_near_ma and iddn,
+   which the near range had added and the table's reader did not know; they were given their
+   units, and the datasheet's overload plot took both recovery bands from the post script.

@@ -256,16 +256,14 @@ CI judges the five corners of the specification.  The crossings outside them (sl
 1.89 V, fast and hot at 1.71 V, slow and hot at 1.89 V with low passives, fast and cold at
 1.71 V with high passives, sf and fs cold at 1.71 V) were run by hand with `make crossings` on
 2026-12-22, which runs the op, ac, loop, servo, startup and range benches there on the extracted
-core; the table is in doc/crossings.rst.  156 of its 162 entries are met.  gain_hi_mismatch
+core; the table is in doc/crossings.rst.  157 of its 162 entries are met.  gain_hi_mismatch
 misses at four crossings (62.63 dBohm at ff_cold_lv_rhigh with 8 of 30 samples outside, 63.05
-at fs_cold_lv, 63.12 at sf_cold_lv, 68.68 at ss_hot_hv_rlow), bw_lo_mismatch reads 298.9 MHz in
-one sample at ss_hot_hv_rlow, and range_settle_mismatch reads 5.40 us in 2 of 8 samples at
-ss_hot_hv_rlow, where the changes into the near range are the slow ones.  All three stand in
-signoff/pending.
+at fs_cold_lv, 63.12 at sf_cold_lv, 68.68 at ss_hot_hv_rlow) and bw_lo_mismatch reads
+298.8 MHz in one sample at ss_hot_hv_rlow; both stand in signoff/pending.
 
-`make headroom` records the margin above vdsat of the bias-critical devices at every corner and crossing from
-the schematic (doc/headroom.rst, run on 2026-12-22); the least are the servo's fold sources
-with 72 mV at fs, 1.71 V, -20 C and M12 with 78 mV at sf, 1.71 V, -20 C.
+`make headroom` records the margin above vdsat of the bias-critical devices at every corner and
+crossing from the schematic (doc/headroom.rst, run on 2026-12-22); the least are the servo's
+fold sources with 72 mV at fs, 1.71 V, -20 C and M12 with 78 mV at sf, 1.71 V, -20 C.
 
 ## Blocks
 

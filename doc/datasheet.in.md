@@ -206,8 +206,8 @@ The channel is specified with 200 fF at in.  The input node's own capacitance an
 photodiode's set the loop's dominant pole, so a larger photodiode costs bandwidth while the
 loop stays damped.  The curve above comes from the model at the five corners, with only the
 photodiode capacitance changed (`make model-runs`, then `make model-plots`, which also prints
-the crossings).  In the model the high range keeps 150 MHz up to 650 fF and the low range
-300 MHz up to 310 fF at the worst corner (ss_hot).  The model reads a few percent above the
+the crossings).  In the model the high range keeps 150 MHz up to 610 fF and the low range
+300 MHz up to 230 fF at the worst corner (ss_hot, `make model-runs` of 2026-12-22).  The model reads a few percent above the
 transistors at 200 fF, so treat these as upper bounds and simulate the chosen photodiode on
 the transistors.
 

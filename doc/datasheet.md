@@ -3,11 +3,16 @@
 
 AGOR is the receive channel of a pulsed-light proximity and time-of-flight sensor in SKY130.
 It turns the current of an external photodiode into a voltage for the next stage, with
-66 dBohm of transimpedance in the high range (far targets) and 54 dBohm in the low range (near
-targets), more than 400 MHz of bandwidth with 200 fF of photodiode capacitance (extracted
-core, specification rows below), and a slow
-servo that removes ambient photocurrent at the input.  It runs from one 1.8 V supply and a
-10 uA reference current and contains no logic.
+66 dBohm of transimpedance in the high range (far targets), 54 dBohm in the low range and
+42 dBohm in the near range (close targets and cover-glass returns), and a slow servo that
+removes ambient photocurrent at the input.  It runs from one
+1.8 V supply and a 10 uA reference current and contains no logic.
+
+In the sign-off run of 2026-12-22 at 18:57 UTC on the extracted core, the high range reads 64.09 dBohm
+(ff_cold) to 66.89 dBohm (ss_hot) and at least 313.2 MHz (ss_hot) of bandwidth with 200 fF of
+photodiode capacitance at the five corners.  Over 30 mismatch samples at each corner the same
+run reads 62.92 dBohm to 68.40 dBohm, with 7 of 150 samples outside the 63.5 dBohm to 68.5 dBohm
+window, and at least 298.0 MHz.  The tables below give every row with its corners and samples.
 
 The input stage is a common-source NMOS (M2) whose local feedback is an active inductor: the
 PMOS M11 feeds o1 back to the input, and its gate reaches the bias vb11 through the diode
@@ -15,22 +20,28 @@ resistance R_G of M10, so that the feedback impedance is
 
     Z_f = (R_G C_G s + 1) / (g_m11 + C_G s),   R_f = 1/g_m11 at DC.
 
+The technique and this expression are those of "A Common-Source Input Stage-Based
+Transimpedance Amplifier for Fiber Optical Systems" (Rafidain Journal of Science, 2025),
+section "Input stage analysis and derivation".
+
 A post-amplifier (common-source M5 with a diode load and a share source) and a PMOS source
 follower drive the 100 fF input of the next stage.  The range pin adds 2.5 units of M11 with
-their share of bias current.  A gm-C servo compares o1 with the level of a replica input
-stage and sinks the ambient photocurrent through M1, so the output's DC level does not follow
-the ambient light.
+their share of bias current, and the near pin adds a further share at 400 uA.  A gm-C servo
+compares o1 with the level of a replica input stage and sinks the ambient photocurrent, so
+the output's DC level does not follow the ambient light.  It integrates on a sink of its own in
+each range and holds the high range's sink while another range is selected, so a return to the
+high range finds the output where it was.
 
 ## Block diagram
 
 ```
-                      range
-                        |
- photodiode             v
+                      range near
+                        |    |
+ photodiode             v    v
  iph || C_pd --in--> agor_input --o1--> agor_postamp --out--> next stage (100 fF)
                     ^  ^  ^                  ^
-               sink |  |  vb11, pb, nb       | vshare, pb
-                    |  |                     |
+   sink, sinkb,     |  |  vb11, pb, pbs,     | vshare, pb
+   sinkn            |  |  nb, en             |
                agor_servo <-- o1ref -- agor_bias <-- iref (10 uA)
                 (holds o1 at the replica's o1)
 ```
@@ -42,9 +53,25 @@ the ambient light.
 | in | input | photodiode current into the channel: the photodiode's anode, its cathode at a clean supply above in |
 | out | output | voltage output, rising with the photocurrent, for a capacitive load of 100 fF |
 | range | input | CMOS level: low selects the high range (66 dBohm), high the low range (54 dBohm) |
+| near | input | CMOS level: high selects the near range (42 dBohm) whatever range is |
 | iref | input | 10 uA reference current into the channel, from a source tied to vdd |
 | vdd | supply | 1.71 V to 1.89 V |
 | vss | supply | ground |
+
+## Absolute maximum ratings
+
+| parameter | min | max | unit |
+|---|---|---|---|
+| supply vdd against vss | | 1.95 | V |
+| any other pin | vss | vdd | V |
+| temperature | -40 | 100 | C |
+
+The kit as installed holds no table of device voltage limits.  The ratings are the widest
+conditions at which it characterizes its 1.8 V devices, read from the operating conditions of
+the Liberty libraries sky130_fd_sc_hd__ff_n40C_1v95 and sky130_fd_sc_hd__ff_100C_1v95, whose
+cells are built from the kit's 1.8 V devices.  Beyond the supply rails the drain and well
+junctions of the channel's devices conduct.  The channel itself is simulated only over the
+operating conditions below.
 
 ## Operating conditions
 
@@ -70,24 +97,29 @@ drawn yet, are simulated from their schematics with estimated route loads.
 
 | row | parameter | min | typ | max | unit | limit | netlist | run |
 |---|---|---|---|---|---|---|---|---|
-| gain_hi | high-range midband transimpedance at the follower output, 66 dBohm nominal | 63.99 | 65.61 | 66.96 | dBohm | at least 63.5, at most 68.5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| bw_hi | high-range -3 dB bandwidth with the 200 fF photodiode | 402.6 | 476.9 | 559.1 | MHz | at least 150 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| bw_lo | low-range -3 dB bandwidth with the 200 fF photodiode | 452.4 | 521.7 | 572 | MHz | at least 300 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| peak_hi | high-range peaking above midband | 0.7577 | 0.7916 | 0.8365 | dB | at most 1.5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| peak_lo | low-range peaking above midband | 0.0104 | 0.02949 | 0.05433 | dB | at most 1.5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| noise_hi | input-referred noise current from .noise, integrated from 1 to 150 MHz, high range | 114.2 | 118.9 | 125.2 | nA rms | at most 150 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| shift_hi | DC output shift between 0 and 20 uA of ambient photocurrent, high range, untrimmed, every mismatch sample | 0.161 | 0.233 (median of tt samples) | 1.273 | mV | at least -20, at most 20 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| shift_lo | DC output shift between 0 and 20 uA of ambient photocurrent, low range, untrimmed, every mismatch sample | 0.139 | 0.2255 (median of tt samples) | 0.333 | mV | at least -20, at most 20 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| idd_lo | total supply current in the low range, taken from a transient | 1.426 | 1.426 | 1.426 | mA | at most 2.5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| tia_pm_hi | phase margin of the input stage's local feedback loop, high range, broken between M11's drain and the input node | 53.67 | 54.02 | 54.4 | deg | at least 45 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| tia_pm_lo | phase margin of the input stage's local feedback loop, low range, broken between M11's drain and the input node | 68.15 | 68.99 | 71.17 | deg | at least 45 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| servo_pm_hi | phase margin of the ambient-light servo loop, high range | 89.62 | 89.68 | 89.73 | deg | at least 60 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| servo_pm_lo | phase margin of the ambient-light servo loop, low range | 91.27 | 91.27 | 91.3 | deg | at least 60 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| main_tt | whole channel in transient: worst pulse-transimpedance error against 66 and 54 dBohm, both ranges, range pin through real edges | 0.1731 | 0.1731 | 0.1731 | dB | at most 1 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| main | whole channel in transient: worst pulse-transimpedance error against 66 and 54 dBohm, both ranges, range pin through real edges | 0.1731 | 0.1731 | 1.85 | dB | at most 2.5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| startup | from the supply ramp until the servo holds the output within 20 mV of its final level, the slower of the two ranges | 30.51 | 38.42 | 47.53 | us | at most 200 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| model_bw | high-range bandwidth of the small-signal model against the transistors at the same corner | 4.088 | 4.502 | 4.71 | % | at least -15, at most 15 | model, extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| model_snr | model, high range: peak output of a 2 uA, 5 ns pulse over rms output noise in the same band | 24.49 | 24.93 | 25.26 | dB | at least 20 | model, extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| gain_hi | high-range midband transimpedance at the follower output, 66 dBohm nominal | 64.09 | 65.63 | 66.89 | dBohm | at least 63.5, at most 68.5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| bw_hi | high-range -3 dB bandwidth with the 200 fF photodiode | 313.2 | 371.8 | 436.4 | MHz | at least 150 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| bw_lo | low-range -3 dB bandwidth with the 200 fF photodiode | 336 | 389.5 | 431.1 | MHz | at least 300 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| peak_hi | high-range peaking above midband | 0.9186 | 0.9692 | 1.033 | dB | at most 1.5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| peak_lo | low-range peaking above midband | 0.08472 | 0.1361 | 0.1965 | dB | at most 1.5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| noise_hi | input-referred noise current from .noise, integrated from 1 to 150 MHz, high range | 115 | 120.9 | 127.4 | nA rms | at most 150 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| shift_hi | DC output shift between 0 and 20 uA of ambient photocurrent, high range, untrimmed, every mismatch sample | 0.155 | 0.2225 (median of tt samples) | 0.318 | mV | at least -20, at most 20 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| shift_lo | DC output shift between 0 and 20 uA of ambient photocurrent, low range, untrimmed, every mismatch sample | 0.033 | 0.045 (median of tt samples) | 0.063 | mV | at least -20, at most 20 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| idd_lo | total supply current in the low range, taken from a transient | 1.982 | 1.982 | 1.982 | mA | at most 2.5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| tia_pm_hi | phase margin of the input stage's local feedback loop, high range, broken between M11's drain and the input node | 53.61 | 54.03 | 54.45 | deg | at least 45 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| tia_pm_lo | phase margin of the input stage's local feedback loop, low range, broken between M11's drain and the input node | 69.46 | 70.13 | 71.83 | deg | at least 45 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| servo_pm_hi | phase margin of the ambient-light servo loop, high range | 89.62 | 89.67 | 89.72 | deg | at least 60 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| servo_pm_lo | phase margin of the ambient-light servo loop, low range | 86.67 | 86.81 | 86.91 | deg | at least 60 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| main_tt | whole channel in transient: worst pulse-transimpedance error against 66 and 54 dBohm, both ranges, range pin through real edges | 0.2171 | 0.2171 | 0.2171 | dB | at most 1 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| main | whole channel in transient: worst pulse-transimpedance error against 66 and 54 dBohm, both ranges, range pin through real edges | 0.2171 | 0.2171 | 1.928 | dB | at most 2.5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| startup | from the supply ramp until the servo holds the output within 20 mV of its final level, the slower of the two ranges | 40.5 | 54.07 | 72.72 | us | at most 200 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| model_bw | high-range bandwidth of the small-signal model against the transistors at the same corner | 3.388 | 3.584 | 3.615 | % | at least -15, at most 15 | model, extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| model_snr | model, high range: peak output of a 2 uA, 5 ns pulse over rms output noise in the same band | 24.31 | 24.75 | 25.16 | dB | at least 20 | model, extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+
+gain_hi, bw_hi and bw_lo are judged at the five corners.  The own rows gain_hi_mismatch,
+bw_hi_mismatch and bw_lo_mismatch below judge the same figures over every mismatch sample, and
+their extremes lie beyond the corners.  model_snr is the specification's stretch row: it is
+printed and gates nothing.
 
 ### Own rows
 
@@ -95,53 +127,93 @@ These rows guard failure modes that the specification's rows do not reach.
 
 | row | parameter | min | typ | max | unit | limit | netlist | run |
 |---|---|---|---|---|---|---|---|---|
-| replica_pm | phase margin of the replica input stage's loop inside the bias block, which sets vref and vshare | 85.56 | 86.16 | 86.71 | deg | at least 45 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| range_settle | from each range change until out stays within 1 mV of its settled level, 20 uA of ambient; 1 mV is a tenth of a 5 uA high-range pulse, and a comparator behind the channel must see a steady output a few microseconds after a change | 0.02312 | 1.979 | 3.961 | us | at most 5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| shift_hi_40u | DC output shift between 0 and 40 uA of ambient, high range, every mismatch sample; twice the specification's ambient, where the servo's output stage runs out of headroom first | 0.297 | 0.4305 (median of tt samples) | 0.603 | mV | at least -20, at most 20 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| shift_lo_40u | DC output shift between 0 and 40 uA of ambient, low range, every mismatch sample | 0.266 | 0.42 (median of tt samples) | 0.613 | mV | at least -20, at most 20 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| gain_hi_vdd | gain_hi at both ends of the supply at every corner, which takes in slow and hot at 1.89 V with low resistors and fast and cold at 1.71 V with high ones | 63.7 |  | 67.39 | dBohm | at least 63.5, at most 68.5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| main_vdd | main at both ends of the supply at the slow hot and fast cold corners; slow and hot at 1.89 V with low resistors once read 2.58 dB | 1.608 |  | 2.048 | dB | at most 2.5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| model_gain_hi | high-range midband transimpedance of the small-signal model, held to gain_hi's limits, so a cell slip that the model's parameters carry fails here | 64 | 65.62 | 66.98 | dBohm | at least 63.5, at most 68.5 | model, extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| o1_offset | o1 against the replica's o1 in the high range, every mismatch sample; 15 mV moves I11 by about 7 uA | -5.197 | -0.3511 (median of tt samples) | 5.599 | mV | at least -15, at most 15 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| gain_hi_mismatch | high-range midband transimpedance, every mismatch sample, since the replica's mismatch moves I11 | 62.65 | 65.5 (median of tt samples) | 68.26 | dBohm | at least 63.5, at most 68.5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| bw_hi_mismatch | high-range bandwidth, every mismatch sample | 375.8 | 470.3 (median of tt samples) | 596.7 | MHz | at least 150 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| bw_lo_mismatch | low-range bandwidth, every mismatch sample, since a share error takes current from M2 | 393.2 | 526.8 (median of tt samples) | 656.5 | MHz | at least 300 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| replica_pm | phase margin of the replica input stage's loop inside the bias block, which sets vref and vshare | 85.51 | 86.15 | 86.71 | deg | at least 45 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| range_settle | from each change of range or near until out stays within 1 mV of its level 50 us after the change, 20 uA of ambient; 1 mV is a tenth of a 5 uA high-range pulse, and a comparator behind the channel must see a steady output a few microseconds after a change | 2.516 | 3.418 | 4.584 | us | at most 5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| range_settle_mismatch | range_settle over mismatch samples, since the shares' current errors set what the servo must take out at each change | 2.821 | 3.409 (median of tt samples) | 3.518 | us | at most 5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| gain_lo | low-range midband transimpedance, 54 dBohm nominal | 52.26 | 54.07 | 55.48 | dBohm | at least 51.5, at most 56.5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| gain_near | near-range midband transimpedance, 42 dBohm nominal | 40.85 | 42.61 | 43.56 | dBohm | at least 39.5, at most 44.5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| bw_near | near-range -3 dB bandwidth with the 200 fF photodiode | 383.4 | 662.8 | 662.8 | MHz | at least 300 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| peak_near | near-range peaking above midband | 0.02572 | 0.04995 | 0.0759 | dB | at most 1.5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| tia_pm_near | phase margin of the input stage's loop in the near range, Tian's method at fb | 64.45 | 64.45 | 74.37 | deg | at least 45 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| servo_pm_near | phase margin of the servo loop in the near range | 87.81 | 87.97 | 88.25 | deg | at least 60 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| shift_near | DC output shift between 0 and 20 uA of ambient, near range, every mismatch sample | 0.008 | 0.011 (median of tt samples) | 0.015 | mV | at least -20, at most 20 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| main_near | pulse-transimpedance error of the near range against 42 dBohm, a 50 uA pulse after a change into the near range | 0.07799 | 0.07799 | 1.733 | dB | at most 2.5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| idd_near | total supply current in the near range, from a transient | 1.914 | 2.057 | 2.151 | mA | at most 2.5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| lin_near | input pulse at which the near range's pulse gain has moved 1 dB from a 10 uA pulse's, 20 uA of ambient; where no pulse up to 400 uA moves it 1 dB the figure is 400 uA, a lower bound | 88.43 | 96 | 99.69 | uA | at least 100 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| clamp | in - o1 during a 1 mA, 20 ns pulse in the high range, 20 uA of ambient; above about 0.5 V M11's drain forward-biases into its well | 0.645 | 0.6809 | 0.7053 | V | at most 0.5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| range_after_powerup | a start in the near range, then a change to the high range at 150 us, 0 uA of ambient: out within 1 mV of its level 50 us after the change; sink holds its level outside the high range, so it must have been set by the power-up hold | 1.014 | 2.57 | 4.233 | us | at most 5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| iref_max | highest level of iref during the start-up runs, which feed it from a PMOS mirror on the bench supply; an ideal current source once lifted it to 50 V before the reference conducted | 1.161 | 1.272 | 1.362 | V | at most 1.89 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| startup_in | level of in at the end of the start-up run, lowest of the three ranges; a latched input stage leaves in near 0.26 V while out may still settle | 0.8713 | 0.8997 | 0.928 | V | at least 0.5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| shift_hi_40u | DC output shift between 0 and 40 uA of ambient, high range, every mismatch sample; twice the specification's ambient, where the servo's output stage runs out of headroom first | 0.287 | 0.4125 (median of tt samples) | 0.592 | mV | at least -20, at most 20 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| shift_lo_40u | DC output shift between 0 and 40 uA of ambient, low range, every mismatch sample | 0.063 | 0.0865 (median of tt samples) | 0.122 | mV | at least -20, at most 20 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| gain_hi_vdd | gain_hi at both ends of the supply at every corner, which takes in slow and hot at 1.89 V with low resistors and fast and cold at 1.71 V with high ones | 63.84 |  | 67.31 | dBohm | at least 63.5, at most 68.5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| main_vdd | main at both ends of the supply at the slow hot and fast cold corners; slow and hot at 1.89 V with low resistors once read 2.58 dB | 1.556 |  | 2.086 | dB | at most 2.5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| model_gain_hi | high-range midband transimpedance of the small-signal model, held to gain_hi's limits, so a cell slip that the model's parameters carry fails here | 64.1 | 65.65 | 66.92 | dBohm | at least 63.5, at most 68.5 | model, extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| o1_offset | o1 against the replica's o1 in the high range, every mismatch sample; 15 mV moves I11 by about 7 uA | -5.283 | -1.67 (median of tt samples) | 2.437 | mV | at least -15, at most 15 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| gain_hi_mismatch | high-range midband transimpedance, every mismatch sample, since the replica's mismatch moves I11 | 62.92 | 65.69 (median of tt samples) | 68.4 | dBohm | at least 63.5, at most 68.5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| bw_hi_mismatch | high-range bandwidth, every mismatch sample | 298 | 368.8 (median of tt samples) | 463.3 | MHz | at least 150 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| bw_lo_mismatch | low-range bandwidth, every mismatch sample, since a share error takes current from M2 | 291.3 | 383.3 (median of tt samples) | 526.5 | MHz | at least 300 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
 
 ### Further characteristics
 
 These figures come from the datasheet decks (benches/datasheet/), run at the five corners by
-`make datasheet-runs` outside CI.
+`make datasheet-runs` outside CI.  A row that reads "to be filled from runs" belongs to a deck
+that has not yet been run at the five corners.  The ambient sweep ends at 100 uA, so a reading
+there is a lower bound and reads "at least 100".  Overload recovery is given twice: the fast
+part ends within 2 mV of the level before the pulse, and the servo's tail then takes the
+output to within 1 mV.
 
 | parameter | min | typ | max | unit | netlist | run |
 |---|---|---|---|---|---|---|
-| input-referred noise density at 10 MHz, high range | 11.34 | 11.63 | 12 | pA/rtHz | extracted core | make datasheet-runs, noise_lo deck, 2026-12-22 |
-| input-referred noise density at 100 MHz, high range | 8.512 | 8.97 | 9.575 | pA/rtHz | extracted core | make datasheet-runs, noise_lo deck, 2026-12-22 |
-| input-referred noise, 1 MHz to 150 MHz, low range | 337.4 | 350.2 | 373.3 | nA rms | extracted core | make datasheet-runs, noise_lo deck, 2026-12-22 |
-| input-referred noise density at 10 MHz, low range | 36.45 | 37.41 | 39.25 | pA/rtHz | extracted core | make datasheet-runs, noise_lo deck, 2026-12-22 |
-| input-referred noise density at 100 MHz, low range | 23.6 | 24.84 | 27.09 | pA/rtHz | extracted core | make datasheet-runs, noise_lo deck, 2026-12-22 |
-| supply current, high range | 1.391 | 1.513 | 1.636 | mA | extracted core | make datasheet-runs, supply_hi deck, 2026-12-22 |
-| output DC level, high range, 20 uA of ambient | 1.357 | 1.435 | 1.484 | V | extracted core | make datasheet-runs, swing deck, 2026-12-22 |
-| output DC level, low range, 20 uA of ambient | 1.357 | 1.435 | 1.484 | V | extracted core | make datasheet-runs, swing deck, 2026-12-22 |
-| supply current, low range | 1.308 | 1.426 | 1.545 | mA | extracted core | make datasheet-runs, supply deck, 2026-12-22 |
-| input pulse at which the pulse gain has moved 1 dB, high range | 8.338 | 9.112 | 9.926 | uA | extracted core | make datasheet-runs, swing deck, 2026-12-22 |
-| input pulse at which the pulse gain has moved 1 dB, low range | 24.41 | 26.25 | 28.05 | uA | extracted core | make datasheet-runs, swing deck, 2026-12-22 |
-| largest output pulse, high range | 321.1 | 376.3 | 473.4 | mV | extracted core | make datasheet-runs, swing deck, 2026-12-22 |
-| largest output pulse, low range | 313.2 | 367.5 | 456.2 | mV | extracted core | make datasheet-runs, swing deck, 2026-12-22 |
-| recovery to within 2 mV after a 100 uA, 20 ns overload, high range | 5.225 | 5.9 | 12.04 | ns | extracted core | make datasheet-runs, overload deck, 2026-12-22 |
-| recovery to within 2 mV after a 100 uA, 20 ns overload, low range | 0.9029 | 1.592 | 2.062 | ns | extracted core | make datasheet-runs, overload deck, 2026-12-22 |
-| supply to output gain at 1 MHz, high range | -2.198 | -1.776 | -1.776 | dB | extracted core | make datasheet-runs, psrr deck, 2026-12-22 |
-| supply to output gain at 100 MHz, high range | -1.631 | -1.265 | -1.189 | dB | extracted core | make datasheet-runs, psrr deck, 2026-12-22 |
-| supply to output gain at 1 MHz, low range | -2.273 | -1.84 | -1.84 | dB | extracted core | make datasheet-runs, psrr deck, 2026-12-22 |
-| supply to output gain at 100 MHz, low range | -1.76 | -1.393 | -1.358 | dB | extracted core | make datasheet-runs, psrr deck, 2026-12-22 |
-| servo's low cut-off, high range | 42.53 | 49.11 | 56.63 | kHz | extracted core | make datasheet-runs, lowcut deck, 2026-12-22 |
-| servo's low cut-off, low range | 11.52 | 13.01 | 14.53 | kHz | extracted core | make datasheet-runs, lowcut deck, 2026-12-22 |
-| ambient with the output still within 20 mV, high range (the sweep ends there) | 100 | 100 | 100 | uA | extracted core | make datasheet-runs, ambient_max deck, 2026-12-22 |
-| ambient with the output still within 20 mV, low range (the sweep ends there) | 100 | 100 | 100 | uA | extracted core | make datasheet-runs, ambient_max deck, 2026-12-22 |
+| low-range midband transimpedance at 1 MHz (gain_lo) | 52.26 | 54.06 | 55.48 | dBohm | extracted core | make datasheet-runs, gain_lo deck, 2026-12-22 |
+| input-referred noise density at 10 MHz, high range (high-range sweep of the noise_lo deck) | 11.61 | 12.05 | 12.44 | pA/rtHz | extracted core | make datasheet-runs, noise_lo deck, 2026-12-22 |
+| input-referred noise density at 100 MHz, high range (high-range sweep of the noise_lo deck) | 8.563 | 9.082 | 9.701 | pA/rtHz | extracted core | make datasheet-runs, noise_lo deck, 2026-12-22 |
+| input-referred noise, 1 MHz to 150 MHz, low range | 345.7 | 365.5 | 391.8 | nA rms | extracted core | make datasheet-runs, noise_lo deck, 2026-12-22 |
+| input-referred noise density at 10 MHz, low range | 38.15 | 39.98 | 41.79 | pA/rtHz | extracted core | make datasheet-runs, noise_lo deck, 2026-12-22 |
+| input-referred noise density at 100 MHz, low range | 23.64 | 25.17 | 27.58 | pA/rtHz | extracted core | make datasheet-runs, noise_lo deck, 2026-12-22 |
+| supply current, high range | 1.859 | 1.986 | 2.107 | mA | extracted core | make datasheet-runs, supply_hi deck, 2026-12-22 |
+| supply current, low range | 1.855 | 1.982 | 2.102 | mA | extracted core | make datasheet-runs, supply deck, 2026-12-22 |
+| DC level of in, the photodiode's bias, high range, 20 uA of ambient | 0.8813 | 0.9123 | 0.9426 | V | extracted core | make datasheet-runs, in_dc deck, 2026-12-22 |
+| DC level of in, the photodiode's bias, low range, 20 uA of ambient | 0.8717 | 0.9001 | 0.9282 | V | extracted core | make datasheet-runs, in_dc deck, 2026-12-22 |
+| output DC level, high range, 20 uA of ambient | 1.352 | 1.432 | 1.486 | V | extracted core | make datasheet-runs, swing deck, 2026-12-22 |
+| output DC level, low range, 20 uA of ambient | 1.351 | 1.432 | 1.486 | V | extracted core | make datasheet-runs, swing deck, 2026-12-22 |
+| output impedance at 1 MHz, high range, with the 100 fF load | 909.6 | 1084 | 1277 | Ohm | extracted core | make datasheet-runs, zout deck, 2026-12-22 |
+| output impedance at 100 MHz, high range, with the 100 fF load | 902.9 | 1073 | 1260 | Ohm | extracted core | make datasheet-runs, zout deck, 2026-12-22 |
+| output impedance at 1 MHz, low range, with the 100 fF load | 909.4 | 1083 | 1276 | Ohm | extracted core | make datasheet-runs, zout deck, 2026-12-22 |
+| output impedance at 100 MHz, low range, with the 100 fF load | 902.8 | 1073 | 1260 | Ohm | extracted core | make datasheet-runs, zout deck, 2026-12-22 |
+| group delay at 10 MHz, high range | 0.7293 | 0.839 | 0.9839 | ns | extracted core | make datasheet-runs, delay deck, 2026-12-22 |
+| group delay at 100 MHz, high range | 0.7383 | 0.9056 | 1.14 | ns | extracted core | make datasheet-runs, delay deck, 2026-12-22 |
+| group delay at 10 MHz, low range | 0.8586 | 0.9729 | 1.073 | ns | extracted core | make datasheet-runs, delay deck, 2026-12-22 |
+| group delay at 100 MHz, low range | 0.6766 | 0.7705 | 0.9074 | ns | extracted core | make datasheet-runs, delay deck, 2026-12-22 |
+| rise time, 10 % to 90 %, of a 2 uA step, high range | 0.7787 | 0.9153 | 1.088 | ns | extracted core | make datasheet-runs, delay deck, 2026-12-22 |
+| rise time, 10 % to 90 %, of a 2 uA step, low range | 0.749 | 0.835 | 0.9715 | ns | extracted core | make datasheet-runs, delay deck, 2026-12-22 |
+| input pulse at which the pulse gain has moved 1 dB, high range | 8.236 | 9.005 | 9.793 | uA | extracted core | make datasheet-runs, swing deck, 2026-12-22 |
+| input pulse at which the pulse gain has moved 1 dB, low range | 26.35 | 28.23 | 29.87 | uA | extracted core | make datasheet-runs, swing deck, 2026-12-22 |
+| largest output pulse, high range | 316.8 | 379 | 483 | mV | extracted core | make datasheet-runs, swing deck, 2026-12-22 |
+| largest output pulse, low range | 315.7 | 377.4 | 478.1 | mV | extracted core | make datasheet-runs, swing deck, 2026-12-22 |
+| recovery to within 2 mV after a 100 uA, 20 ns overload, high range | 8.223 | 9.071 | 12.1 | ns | extracted core | make datasheet-runs, overload deck, 2026-12-22 |
+| recovery to within 1 mV after a 100 uA, 20 ns overload, high range | 8.919 | 226.1 | 392.2 | ns | extracted core | make datasheet-runs, overload deck, 2026-12-22 |
+| recovery to within 2 mV after a 100 uA, 20 ns overload, low range | 1.814 | 194.4 | 255.5 | ns | extracted core | make datasheet-runs, overload deck, 2026-12-22 |
+| recovery to within 1 mV after a 100 uA, 20 ns overload, low range | 498.2 | 605.4 | 706.6 | ns | extracted core | make datasheet-runs, overload deck, 2026-12-22 |
+| supply to output gain at 1 MHz, high range | -2.718 | -2.377 | -2.377 | dB | extracted core | make datasheet-runs, psrr deck, 2026-12-22 |
+| supply to output gain at 100 MHz, high range | -1.596 | -1.258 | -1.19 | dB | extracted core | make datasheet-runs, psrr deck, 2026-12-22 |
+| supply to output gain at 1 MHz, low range | -2.762 | -2.393 | -2.393 | dB | extracted core | make datasheet-runs, psrr deck, 2026-12-22 |
+| supply to output gain at 100 MHz, low range | -1.747 | -1.449 | -1.443 | dB | extracted core | make datasheet-runs, psrr deck, 2026-12-22 |
+| servo's low cut-off, high range | 41.97 | 48.45 | 55.84 | kHz | extracted core | make datasheet-runs, lowcut deck, 2026-12-22 |
+| servo's low cut-off, low range | 205.7 | 233.6 | 261.7 | kHz | extracted core | make datasheet-runs, lowcut deck, 2026-12-22 |
+| ambient with the output still within 20 mV, high range | at least 100 |  |  | uA | extracted core | make datasheet-runs, ambient_max deck, 2026-12-22 |
+| ambient with the output still within 20 mV, low range | at least 100 |  |  | uA | extracted core | make datasheet-runs, ambient_max deck, 2026-12-22 |
+| range pin threshold, rising | 0.8363 | 0.913 | 1.003 | V | extracted core | make datasheet-runs, thresholds deck, 2026-12-22 |
+| range pin threshold, falling | 0.8038 | 0.9009 | 0.9959 | V | extracted core | make datasheet-runs, thresholds deck, 2026-12-22 |
+| near pin threshold, rising | 0.8003 | 0.8493 | 0.9063 | V | extracted core | make datasheet-runs, thresholds deck, 2026-12-22 |
+| near pin threshold, falling | 0.7747 | 0.8399 | 0.9011 | V | extracted core | make datasheet-runs, thresholds deck, 2026-12-22 |
+| largest output excursion, signed, in the 1 us after a change to the low range | 81.61 | 97.99 | 111.7 | mV | extracted core | make datasheet-runs, glitch deck, 2026-12-22 |
+| largest output excursion, signed, in the 1 us after a change to the high range | 27.09 | 32.9 | 37.86 | mV | extracted core | make datasheet-runs, glitch deck, 2026-12-22 |
 
 ### Model
 
 agor/model.py is the channel's small-signal model.  The input stage is written as the nodal
-equations of in, o1, g and vb11 (and the share's gate gb in the low range), with M2's and M11's
+equations of in, o1, g and vb11 (and the shares' gates in the low and near ranges), with M2's and M11's
 transconductances, the output conductances, M10's diode between vb11 and g, C_G and the other
 charge terms of the nodes, and vb11 with the shunt reference's conductance and 15 pF.  The
 post-amplifier is its low-frequency gain with the pole of node a and the follower's pole into
@@ -158,28 +230,36 @@ ambient decks run by the same command on the same netlists.  The SNR row puts a 
 (5 ns wide at half height, 1 ns edges) on 20 uA of ambient through the model in the high
 range.  Signal and seeded noise pass the same filter, an ideal band-pass from 1 MHz to 150 MHz
 applied by FFT, and the noise includes the shot noise of the ambient current.  The SNR is the
-filtered pulse's peak over the rms of the filtered noise record.
+filtered pulse's peak over the rms of the filtered noise record.  model_snr, the
+specification's row on this figure, is a stretch row and gates nothing.
 
 From `make model-runs` on 2026-12-22, model bench on the extracted core.
 
 | figure | unit | tt model / transistors | ss_cold model / transistors | ss_hot model / transistors | ff_cold model / transistors | ff_hot model / transistors |
 |---|---|---|---|---|---|---|
-| high-range bandwidth | MHz | 498.4 / 476.9 | 536.9 / 515.8 | 420.6 / 402.6 | 583.6 / 559.1 | 460.9 / 440.1 |
-| low-range bandwidth | MHz | 541.6 / 521.7 | 590.3 / 567.2 | 464.6 / 452.4 | 598 / 572 | 487.2 / 469.4 |
-| high-range transimpedance | dBohm | 65.62 / 65.61 | 64.56 / 64.55 | 66.98 / 66.96 | 64 / 63.99 | 66.13 / 66.12 |
-| low-range transimpedance | dBohm | 53.94 / 53.92 | 52.99 / 52.96 | 55.4 / 55.35 | 52.14 / 52.13 | 54.32 / 54.32 |
-| high-range peaking | dB | 0.8163 / 0.7916 | 0.8451 / 0.808 | 0.76 / 0.7894 | 0.8135 / 0.7577 | 0.8558 / 0.8365 |
-| high-range noise, 1 to 150 MHz | nA rms | 119.3 / 118.9 | 114.5 / 114.2 | 122.3 / 122 | 118.3 / 117.9 | 125.5 / 125.2 |
-| output shift, 0 to 20 uA of ambient, high range | mV | 0.2453 / 0.222 | 0.2251 / 0.202 | 0.2964 / 0.269 | 0.2002 / 0.18 | 0.2559 / 0.232 |
-| model_bw: bandwidth error of the model | % | 4.502 | 4.088 | 4.488 | 4.389 | 4.71 |
-| model_snr: 2 uA, 5 ns pulse on 20 uA of ambient | dB | 24.93 | 25.26 | 24.7 | 25 | 24.49 |
+| high-range bandwidth | MHz | 385.1 / 371.8 | 414.5 / 401 | 324 / 313.2 | 452.2 / 436.4 | 357 / 344.9 |
+| low-range bandwidth | MHz | 398.2 / 389.5 | 430.2 / 417.8 | 341 / 336 | 443 / 431.1 | 366.5 / 359.2 |
+| near-range bandwidth | MHz | 674.4 / 662.8 | 372.9 / 383.4 | 509.9 / 515.4 | 662.4 / 637.8 | 526.3 / 515.9 |
+| high-range transimpedance | dBohm | 65.65 / 65.63 | 64.85 / 64.84 | 66.92 / 66.89 | 64.1 / 64.09 | 66.09 / 66.06 |
+| low-range transimpedance | dBohm | 54.09 / 54.07 | 53.42 / 53.42 | 55.51 / 55.48 | 52.29 / 52.26 | 54.39 / 54.33 |
+| near-range transimpedance | dBohm | 42.74 / 42.61 | 42.03 / 41.9 | 43.7 / 43.56 | 41.1 / 40.85 | 42.97 / 42.66 |
+| high-range peaking | dB | 0.9391 / 0.9692 | 0.9374 / 0.9466 | 0.8947 / 0.9711 | 0.9147 / 0.9186 | 0.9952 / 1.033 |
+| near-range peaking | dB | 0.04861 / 0.04995 | 0.03342 / 0.03896 | 0.02459 / 0.02572 | 0.0777 / 0.0759 | 0.05731 / 0.05554 |
+| high-range noise, 1 to 150 MHz | nA rms | 121.7 / 120.9 | 115.9 / 115 | 125.3 / 124.7 | 120.1 / 119.2 | 128.1 / 127.4 |
+| output shift, 0 to 20 uA of ambient, high range | mV | 0.2466 / 0.222 | 0.2386 / 0.209 | 0.2945 / 0.267 | 0.2031 / 0.183 | 0.2536 / 0.23 |
+| model_bw: bandwidth error of the model, high range | % | 3.584 | 3.388 | 3.439 | 3.615 | 3.527 |
+| bandwidth error of the model, near range | % | 1.748 | -2.753 | -1.061 | 3.853 | 2.027 |
+| model_snr (stretch row, gates nothing): 2 uA, 5 ns pulse on 20 uA of ambient, 1 to 150 MHz | dB | 24.75 | 25.16 | 24.49 | 24.87 | 24.31 |
+| the same pulse's SNR at out, unfiltered | dB | 17.94 | 17.97 | 18.47 | 17.23 | 17.83 |
 
-The model's bandwidth lies 4 % to 5 % above the transistors' in the high range and 3 % to
-5 % above them in the low range.  The difference comes from the branches behind the range
-switches (M9b's drain switch, M11b's parked gate), whose losses grow with frequency and which
-the model's constant conductances and capacitances do not hold.  Gain, peaking and noise agree
-to within 0.05 dB, 0.06 dB and 0.4 % in the high range.  The model has no large-signal
-behaviour, so it says nothing about compression or overload.
+The model's bandwidth lies 3 % to 4 % above the transistors' in the high and low ranges and
+within -2.8 % to +3.9 % of them in the near range.  The difference comes from the branches
+behind the range switches (the shares' drain switches and parked gates), whose losses grow with
+frequency and which the model's constant conductances and capacitances do not hold.  Gain,
+peaking and noise agree to within 0.03 dB, 0.08 dB and 0.8 % in the high range, and the near
+range's gain to within 0.31 dB.  The unfiltered SNR row compares the same pulse's peak with the
+noise over the whole band, as a comparator without its own band limit would see it.  The model has no
+large-signal behaviour, so it says nothing about compression or overload.
 
 ## Typical curves
 
@@ -189,7 +269,9 @@ Transimpedance in both ranges at the five corners (ac deck, extracted core, `mak
 
 ![Input-referred noise density](ds_noise.png)
 
-Input-referred noise density in both ranges at tt (noise deck, extracted core).
+Input-referred noise density at tt, extracted core: the high range from the noise deck of
+signoff/agor.toml, the low range from the noise_lo deck.  The high-range densities in the table
+above come from the noise_lo deck's own high-range sweep.
 
 ![Pulse response](ds_pulse.png)
 
@@ -201,7 +283,9 @@ Output through a change of range and back, 20 uA of ambient, at tt (range deck, 
 
 ![Overload recovery](ds_overload.png)
 
-Recovery from a 100 uA, 20 ns pulse in both ranges at tt (overload deck, extracted core).
+Recovery from a 100 uA, 20 ns pulse in both ranges at tt (overload deck, extracted core).  The
+output comes within 2 mV first, and the servo's tail then takes it within 1 mV (both times in
+the table above).
 
 ![Start-up](ds_startup.png)
 
@@ -219,7 +303,7 @@ extracted core).
 
 ![Layout](layout.png)
 
-agor_input (left) and agor_postamp (right), drawn by layout/core.py.
+agor_input (left) and agor_postamp (right), drawn by layout/input.py and layout/postamp.py.
 
 ## Application notes
 
@@ -231,8 +315,8 @@ The channel is specified with 200 fF at in.  The input node's own capacitance an
 photodiode's set the loop's dominant pole, so a larger photodiode costs bandwidth while the
 loop stays damped.  The curve above comes from the model at the five corners, with only the
 photodiode capacitance changed (`make model-runs`, then `make model-plots`, which also prints
-the crossings).  In the model the high range keeps 150 MHz up to 650 fF and the low range
-300 MHz up to 310 fF at the worst corner (ss_hot).  The model reads a few percent above the
+the crossings).  In the model the high range keeps 150 MHz up to 610 fF and the low range
+300 MHz up to 230 fF at the worst corner (ss_hot, `make model-runs` of 2026-12-22).  The model reads a few percent above the
 transistors at 200 fF, so treat these as upper bounds and simulate the chosen photodiode on
 the transistors.
 
@@ -241,11 +325,33 @@ the transistors.
 The high range gives the lower input-referred noise and suits far targets, whose pulses are
 small.  Its pulse gain is not constant with amplitude: a pulse takes its current from M11, whose
 g_m falls, so the gain rises by 1 dB at the input pulse given in the table above, well before the
-output clips.  Change to the low range before pulses reach the high
-range's 1 dB point.  A change of range moves no bias line and no reference, and the output
-settles to within 1 mV in at most range_settle (own rows).  The servo then trims the small
-offset between the share and its dummy loads.  A comparator behind the channel should ignore
-the output for that time after each change.
+output clips.  Change to the low range before pulses reach the high range's 1 dB point, and to
+the near range before they reach the low range's.  The near range holds its pulse gain within
+1 dB up to the figure of lin_near (own rows).
+
+A change of range or near switches only the shares' drains and gates, and the output settles to
+within 1 mV of its level 50 us later in at most range_settle (own rows).  A return from the low
+range to the high range is the quickest, because the servo's sink for the high range has been
+held.  A comparator
+behind the channel should ignore the output for that time after each change.  The range bench
+of the sign-off run of 2026-12-22 at 18:57 UTC (extracted core, 20 uA of ambient, the five corners and 8
+mismatch samples each at tt and ff_hot) gives for each change:
+
+| change | largest excursion of out (mV) | settling to within 1 mV (us) |
+|---|---|---|
+| high to low | 92.3 to 117.7 | 0.59 to 1.66 |
+| low to near | 70.8 to 93.7 | 0.90 to 3.96 |
+| near to low | 56.8 to 72.9 | 0.76 to 4.40 |
+| low to high | 25.4 to 43.8 | 0.04 to 0.47 |
+| high to near | 111.3 to 156.1 | 1.01 to 4.58 |
+| near to near (range pin rises) | 0.4 to 0.8 | 0 (never leaves 1 mV) |
+| near to high | 63.4 to 79.5 | 2.52 to 4.45 |
+
+The changes into and out of the near range take longest.  The near share's gate swings by
+about 0.9 V at each of them, its gate-to-well capacitance kicks vb11 by a few millivolts, and
+the replica's reference, which the servo follows, recovers with vb11 in about 4 us.  For about 50 us after the
+supply rises the channel stays in the high range whatever the pins say, so that the
+servo sets the high range's sink first.
 
 ### Supply
 
@@ -267,14 +373,14 @@ of tens of nanoseconds lie far above the cut-off and pass unchanged.
 
 | block | drawn | area |
 |---|---|---|
-| agor_input | yes, layout/core.py | 1657 um^2 (36.0 x 46.0 um) |
-| agor_postamp | yes, layout/core.py | 300 um^2 |
-| agor_servo | not yet | 2450 um^2 of MIM capacitor in the schematic |
-| agor_bias | not yet | 25 737 um^2 of MIM capacitor in the schematic |
+| agor_input | yes, layout/input.py | 8227 um^2 (69.3 x 118.8 um) |
+| agor_postamp | yes, layout/postamp.py | 300 um^2 |
+| agor_servo | not yet | 3364 um^2 of MIM capacitor in the schematic |
+| agor_bias | not yet | 30 637 um^2 of MIM capacitor in the schematic |
 
 The drawn areas are the cells' bounding boxes from `make layout`.  The MIM areas are the sums
 of the capacitors' w times l in cells/agor_servo.spice and cells/agor_bias.spice, so the
-whole core takes at least 30 144 um^2, before the two undrawn blocks' devices and routing.
+whole core takes at least 42 528 um^2, before the two undrawn blocks' devices and routing.
 The capacitors lie on metal 3 and can cover devices below them.
 
 ## Sources
