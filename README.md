@@ -304,6 +304,7 @@ CI, each writing the file named beside it:
 | make datasheet-runs | the datasheet decks and the curve benches at the five corners | doc/datasheet_runs.csv |
 | make datasheet-plots | the datasheet runs | doc/ds_*.png |
 | make datasheet | the recorded runs above and a whole signoff run | doc/datasheet.md |
+| python3 tests/mutations/model_mutations.py --output doc/model_mutations.rst | single mutations of the model against its tests | doc/model_mutations.rst |
 
 ## Repository
 
@@ -316,5 +317,5 @@ CI, each writing the file named beside it:
 | signoff/ | agor.toml, agor_input.toml, agor_postamp.toml, the copies of the locked limits, pending |
 | crossings/ | agor.toml, the corners outside the specification, used by hand only |
 | datasheet/ | agor.toml, the datasheet decks as benches, used by hand only |
-| tests/ | pytest; tests/cases/ (own inputs and their generator), tests/faults/ (planted faults) |
-| doc/ | datasheet.md (generated from datasheet.in.md), design_review.rst, notes.rst, crossings.rst, headroom.rst, pulse_train.rst and datasheet_runs.csv (generated), the plots |
+| tests/ | pytest; tests/cases/ (own inputs and their generator), tests/faults/ (planted faults), tests/mutations/ (single mutations of the model against its tests, run by hand, doc/model_mutations.rst) |
+| doc/ | datasheet.md (generated from datasheet.in.md), design_review.rst, notes.rst, crossings.rst, headroom.rst, pulse_train.rst, model_mutations.rst and datasheet_runs.csv (generated), the plots |
