@@ -189,6 +189,40 @@ def model_table(models):
     return caption + "\n\n" + markdown(header, body)
 
 
+RANGE_NAMES = {"hi": "high", "lo": "low", "near": "near"}
+RANGE_FIGURE = re.compile(r"(settle|glitch)_(\d+)_(hi|lo|near)_(hi|lo|near)_(us|mv)")
+
+
+def range_table(run, stamp):
+    # each change of the range bench over the corners and samples of the sign-off run
+    logs = sorted((Path(run) / "spec" / "range").glob("*/post.log"))
+    if not logs:
+        raise DatasheetError(f"no range bench in {run}")
+    changes = {}
+    for log in logs:
+        for name, value in read_log_figures(log).items():
+            match = RANGE_FIGURE.fullmatch(name)
+            if match:
+                kind, number, before, after, _ = match.groups()
+                key = (int(number), before, after)
+                changes.setdefault(key, {"settle": [], "glitch": []})[kind].append(value)
+    if not changes:
+        raise DatasheetError(f"the range bench in {run} printed no change")
+    body = []
+    for (number, before, after), found in sorted(changes.items()):
+        if len(found["settle"]) != len(logs) or len(found["glitch"]) != len(logs):
+            raise DatasheetError(f"change {number} of the range bench is missing from some runs in {run}")
+        settle = f"{min(found['settle']):.2f} to {max(found['settle']):.2f}"
+        if max(found["settle"]) == 0:
+            settle = "0 (never leaves 1 mV)"
+        body.append([f"{RANGE_NAMES[before]} to {RANGE_NAMES[after]}",
+                     f"{min(found['glitch']):.1f} to {max(found['glitch']):.1f}", settle])
+    caption = (f"From the range bench of the {stamp}, extracted core, {len(logs)} runs "
+               "(the five corners and their mismatch samples).")
+    header = ["change", "largest excursion of out (mV)", "settling to within 1 mV (us)"]
+    return caption + "\n\n" + markdown(header, body)
+
+
 def bounded(entries, end):
     # a reading at the end of the sweep only says that the figure lies there or beyond
     values = [value for _, value, _, _ in entries]
@@ -251,6 +285,7 @@ def build(args):
         "specification": spec_table(limits, found, label, stamp),
         "own": spec_table(own, found, label, stamp),
         "model": model_table(args.models),
+        "range": range_table(run, stamp),
         "further": user_table(args.user),
     }
 

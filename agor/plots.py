@@ -7,7 +7,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from agor.post import read_wrdata
+from agor.post import range_changes, read_wrdata
 
 # draws the README's curves from the tt runs of `make` (signoff sim at tt)
 
@@ -51,21 +51,21 @@ def pulse_plot(folder, target):
     plt.close(fig)
 
 
-# the range bench's changes: time in us and what they go between
-RANGE_CHANGES = ((10.0, "high to low"), (60.0, "low to near"), (110.0, "near to low"),
-                 (160.0, "low to high"), (210.0, "high to near"), (310.0, "near to high"))
+RANGE_NAMES = {"hi": "high", "lo": "low", "near": "near"}
 
 
 def range_plot(folder, target):
-    # the changes of the range bench overlaid, each against out 50 us after it
+    # the changes of the range bench overlaid, each against out at the time its settling is judged
     data = read_wrdata(Path(folder) / "range.txt")
-    time = data.scale * 1e6
+    time = data.scale
     out = data.real("v(out)")
     fig, axis = plt.subplots(figsize=(5.5, 3.4), dpi=100)
-    for change, label in RANGE_CHANGES:
-        inside = (time >= change - 0.5) & (time <= change + 8.0)
-        settled = np.interp(change + 49.9, time, out)
-        axis.plot(time[inside] - change, 1e3 * (out[inside] - settled), linewidth=0.8, label=label)
+    for start, reference, name in range_changes(time, [data.real("v(range)"), data.real("v(near)")]):
+        _, before, after = name.split("_")
+        inside = (time >= start - 0.5e-6) & (time <= start + 8e-6)
+        settled = np.interp(reference, time, out)
+        label = f"{RANGE_NAMES[before]} to {RANGE_NAMES[after]}"
+        axis.plot((time[inside] - start) * 1e6, 1e3 * (out[inside] - settled), linewidth=0.8, label=label)
     axis.axhspan(-1, 1, color="grey", alpha=0.2, label="1 mV band")
     axis.set_ylim(-8, 8)
     axis.set_xlabel("time from the change (us)")

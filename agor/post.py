@@ -369,13 +369,9 @@ def _state(range_high, near_high):
     return "near" if near_high else ("lo" if range_high else "hi")
 
 
-def _range(folder):
-    data = read_wrdata(folder / "range.txt")
-    time = data.scale
-    out = data.real("v(out)")
-    pins = [data.real("v(range)"), data.real("v(near)")]
-
-    # a change is any crossing of either pin; each is judged against out 50 us after it
+def range_changes(time, pins):
+    # a change is any crossing of either pin, judged against out 50 us after it; returns each
+    # change's start, its reference time and its name (number, range before, range after)
     changes = []
     for level in pins:
         if level.max() - level.min() < 1.0:
@@ -385,7 +381,7 @@ def _range(folder):
     changes = sorted(set(changes))
     if not changes:
         raise PostError("range.txt: no change of range or near")
-    figures = []
+    found = []
     for number, start in enumerate(changes, 1):
         reference = start + RANGE_REFERENCE_S
         stop = changes[number] if number < len(changes) else time[-1]
@@ -396,7 +392,16 @@ def _range(folder):
             reference = min(reference, float(time[time < stop][-1]))
         before = [float(np.interp(start - 1e-7, time, level)) > 0.9 for level in pins]
         after = [float(np.interp(start + 1e-7, time, level)) > 0.9 for level in pins]
-        name = f"{number}_{_state(*before)}_{_state(*after)}"
+        found.append((start, reference, f"{number}_{_state(*before)}_{_state(*after)}"))
+    return found
+
+
+def _range(folder):
+    data = read_wrdata(folder / "range.txt")
+    time = data.scale
+    out = data.real("v(out)")
+    figures = []
+    for start, reference, name in range_changes(time, [data.real("v(range)"), data.real("v(near)")]):
         final = float(np.interp(reference, time, out))
         inside = (time >= start) & (time <= reference)
         settle = measure.settling_time(time[inside], out[inside], RANGE_BAND_V, start=start, final=final)

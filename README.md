@@ -131,7 +131,9 @@ Four own rows miss and stay in `signoff/pending` with their figures and reasons:
 holds in - o1 to 0.5 V in the first nanosecond of a 1 mA pulse was found), lin_near (the near
 range's pulse gain rises about 1 dB per 100 uA at ss_hot) and bw_lo_mismatch (one sample of 150
 at 291 MHz, since the parked near share loads o1 and in).  The planted vb11 fault no longer takes
-gain_hi out of its window and is listed there too.  The datasheet, doc/datasheet.md, gives
+gain_hi out of its window and is listed there too.  signoff/pending also lists what is not built
+yet: the pulse-timing comparator, the ground-referred output and the layouts of agor_servo
+and agor_bias.  The datasheet, doc/datasheet.md, gives
 every row with its minimum, typical and maximum, the figures a user needs beyond them, and the
 curves.
 

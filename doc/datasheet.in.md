@@ -224,25 +224,18 @@ A change of range or near switches only the shares' drains and gates, and the ou
 within 1 mV of its level 50 us later in at most range_settle (own rows).  A return from the low
 range to the high range is the quickest, because the servo's sink for the high range has been
 held.  A comparator
-behind the channel should ignore the output for that time after each change.  The range bench
-of the sign-off run of 2026-12-22 at 18:57 UTC (extracted core, 20 uA of ambient, the five corners and 8
-mismatch samples each at tt and ff_hot) gives for each change:
+behind the channel should ignore the output for that time after each change.  Each change of
+the range bench (20 uA of ambient) gives the following, where near to near is a change of the
+range pin while near is high:
 
-| change | largest excursion of out (mV) | settling to within 1 mV (us) |
-|---|---|---|
-| high to low | 92.3 to 117.7 | 0.59 to 1.66 |
-| low to near | 70.8 to 93.7 | 0.90 to 3.96 |
-| near to low | 56.8 to 72.9 | 0.76 to 4.40 |
-| low to high | 25.4 to 43.8 | 0.04 to 0.47 |
-| high to near | 111.3 to 156.1 | 1.01 to 4.58 |
-| near to near (range pin rises) | 0.4 to 0.8 | 0 (never leaves 1 mV) |
-| near to high | 63.4 to 79.5 | 2.52 to 4.45 |
+<!-- table: range -->
 
 The changes into and out of the near range take longest.  The near share's gate swings by
 about 0.9 V at each of them, its gate-to-well capacitance kicks vb11 by a few millivolts, and
-the replica's reference, which the servo follows, recovers with vb11 in about 4 us.  For about 50 us after the
-supply rises the channel stays in the high range whatever the pins say, so that the
-servo sets the high range's sink first.
+the replica's reference, which the servo follows, recovers with vb11 in about 4 us.
+
+For about 50 us after the supply rises the channel stays in the high range whatever the pins
+say, so that the servo sets the high range's sink first.
 
 ### Supply
 
