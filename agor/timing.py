@@ -73,7 +73,7 @@ class Decision:
         self.comparator = comparator
         self.name = getattr(channel, "name", None)
         self.ambient_a = snr.ambient(channel)
-        self.noise = channel.noise
+        self.noise = getattr(channel, "noise", None)
 
     def transimpedance(self, freq):
         return snr.transimpedance(self.channel, freq) * self.comparator.response(freq)

@@ -105,9 +105,15 @@ def fake_load(path):
             for case in ("hi", "lo", "hi_amb20")}
 
 
-def write_params(folder, name, corner):
+COMPARATOR = {"f_c": 2.5e8, "f_p": 5e8, "tau_b": 2e-6, "v_th": 3e-3, "v_hys": 1.5e-3, "t_d": 1e-9, "e_n": 0.0}
+
+
+def write_params(folder, name, corner, comparator=COMPARATOR):
     path = folder / f"{name}.json"
-    path.write_text(json.dumps({} if corner is None else {"corner": corner}))
+    raw = {} if corner is None else {"corner": corner}
+    if comparator is not None:
+        raw["comparator"] = comparator
+    path.write_text(json.dumps(raw))
     return path
 
 
@@ -116,6 +122,9 @@ def small_cases(monkeypatch):
     real = pulsetrain.run_case
     monkeypatch.setattr(pulsetrain, "run_case",
                         lambda channel, overload: real(channel, overload, pulses=200, levels=4, count=2**19))
+    walk = pulsetrain.run_walk
+    monkeypatch.setattr(pulsetrain, "run_walk",
+                        lambda channel, comparator: walk(channel, comparator, pulses=10, count=2**20))
 
 
 def test_command_writes_the_tables(tmp_path, small_cases):
@@ -126,9 +135,10 @@ def test_command_writes_the_tables(tmp_path, small_cases):
     text = output.read_text()
     assert f"python3 -m agor.pulsetrain --params {params} --overload-lo 60 --output {output}" in text
     assert "60 uA in the low range" in text and "20 uA in the high range" in text
-    assert text.count("   * - amplitude (uA)") == 3
     assert "no overload behaviour" in text
-    assert "None of the 3 runs failed." in text
+    assert "None of the 4 runs failed." in text
+    assert text.count("   * - amplitude (uA)") == 4
+    assert "after the correction by time over threshold" in text
 
 
 def test_command_records_failures(tmp_path, small_cases):
@@ -142,8 +152,17 @@ def test_command_records_failures(tmp_path, small_cases):
         argv += ["--params", str(path)]
     assert pulsetrain.main(argv, load=fake_load) == 1
     text = output.read_text()
-    assert "3 of 6 runs failed" in text
+    assert "3 of 7 runs failed" in text
     assert "names no corner" in text and "is not a number" in text and "cannot read" in text
+
+
+def test_command_records_a_missing_comparator(tmp_path, small_cases):
+    params = write_params(tmp_path, "tt", "tt", comparator=None)
+    output = tmp_path / "pulse_train.rst"
+    assert pulsetrain.main(["--params", str(params), "--output", str(output)], load=fake_load) == 1
+    text = output.read_text()
+    assert "walk at tt" in text and "has no comparator parameters" in text
+    assert "1 of 4 runs failed" in text
 
 
 def test_command_rejects_a_negative_overload(tmp_path):
