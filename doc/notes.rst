@@ -495,3 +495,45 @@ Hand runs stopped by memory and by new figures
    were made again.  make datasheet-runs then failed on the supply deck's idd_near_ma and iddn,
    which the near range had added and the table's reader did not know; they were given their
    units, and the datasheet's overload plot took both recovery bands from the post script.
+
+Ground-referred post-amplifier, not built
+   The plan refers node a to ground: an NMOS diode takes 1/k of M5's current, a cascoded
+   PMOS share source supplies the rest, and a quarter-scale replica in agor_bias sets vshare.
+   It was sized in a scratch copy of the cells (operating points at the five corners, kit
+   models through the sign-off start-up file) and was not landed, for three reasons.
+   1. out sits at V_GS6 + V_SG8, and both drops rise from ff_hot to ss_cold.  For M8 at
+      0.7 uA/um and a at 0.68 V (tt), out read 1.54 V at ss_cold (M7 left with 0.16 V) and
+      1.02 V at ff_hot.  A diode-connected pfet_01v8 at L = 0.15 um spreads 0.33 V to 0.40 V
+      between those corners at any density from 0.1 uA/um to 10 uA/um (0.39 V at the
+      densities that leave out near 1.3 V at tt), and an nfet_01v8 diode near 0.65 V adds at
+      least 0.08 V, so out cannot stay within 1.1 V to 1.5 V.
+      M8's well on a fixed 1.34 V instead of on out took 0.08 V off the spread, not enough.
+   2. With M5's gate at o1 (1.34 V), M5 runs at g_m/I near 2.3 /V, so a gain near 0.9 needs
+      the diode's g_m/I near 2.5 k.  a at 0.68 V then puts the diode in weak inversion
+      (k near 7.5 at tt), where g_m/I goes as 1/T: gm5/gm6 read 1.21 at ss_cold and 0.72 at
+      ff_hot, 4.6 dB of spread in the post-amplifier alone.  A denser diode (k near 3.5,
+      21 uA/um) narrowed the spread to 2 dB but lifted a to 0.83 V at tt and out to 1.66 V at
+      ss_cold.
+   3. The replica's M5r must see a's drain voltage, since every error in the share current
+      reaches the diode k + 1 times.  This took an NMOS cascode from a diode stack and a
+      resistor level shift under the replica's PMOS diode, and still left k between about 5
+      (ff_hot) and 11 (ss_cold).
+   Meeting the out window and the gain rows together needs another form: for example a
+   PMOS-referred level at M8's gate taken from a ground-referred rail, or a second follower
+   that cancels V_SG8.  The psrr rows stay in signoff/pending with the figures of the
+   drawn circuit.
+
+vb11 reference with a gain stage, not kept
+   o1 follows the supply at -20.5 dB below 10 kHz and -17 dB near 200 kHz, all of it through
+   vb11: with vb11 held by an ideal source o1 reads -51 dB to -54 dB up to 10 MHz.  The PMOS sources on vb11 (xmch,
+   M13b, M13n) present 47 uS at tt against the shunt's 0.43 mS.  The shunt was split into a
+   sense device at M2's density (2/0.4 um, 42 uA from a PMOS source on vb11) and a PMOS shunt
+   (4/0.15 um) on the sense device's drain.  vb11's impedance fell from 1.96 kOhm to about
+   0.2 kOhm, and o1 read about -39 dB at 1 kHz and -33 dB at worst near 200 kHz.  The sense device now ran
+   at a fixed current and 0.5 V of V_DS, where the old shunt's current (77 uA at ss_cold,
+   109 uA at ff_hot) had held its V_GS nearly flat, so vb11 rose 41 mV at ss_cold and fell
+   46 mV at ff_hot.  gain_hi fell from 64.75 dBohm to 64.20 dBohm at ss_cold, and on 30
+   mismatch samples at ss_cold (ac bench, schematic) 3 fell below 63.5 dBohm (worst
+   63.03 dBohm), where none had before (worst 63.72 dBohm).  Denser sense devices with the
+   divider retrimmed moved the spread to the process corners instead.  The change was
+   reverted, and the reference is kept as drawn until its level can be held at every corner.
