@@ -51,6 +51,24 @@ def pulse_plot(folder, target):
     plt.close(fig)
 
 
+def psrr_plot(folder, target):
+    fig, axis = plt.subplots(figsize=(5.5, 3.4), dpi=100)
+    for name, label in (("hi", "high range"), ("lo", "low range"), ("near", "near range")):
+        data = read_wrdata(Path(folder) / f"psrr_{name}.txt")
+        axis.semilogx(data.scale, 20 * np.log10(np.abs(data.complex("v(out)"))), label=label)
+    axis.axhline(-30, color="grey", linestyle="--", linewidth=0.8, label="limit to 10 MHz")
+    axis.plot([1e8], [-20], marker="v", color="grey", linestyle="none", label="limit at 100 MHz")
+    axis.set_xlim(1e3, 1e9)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("out per volt of supply (dB)")
+    axis.set_title(f"AGOR at tt, {NETLIST}, psrr bench")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(target)
+    plt.close(fig)
+
+
 RANGE_NAMES = {"hi": "high", "lo": "low", "near": "near"}
 
 
@@ -84,6 +102,7 @@ def main(argv=None):
     ac_plot(build / "agor.sim.ac/spec/ac/tt", "doc/ac_tt.png")
     pulse_plot(build / "agor.sim.pulse/spec/pulse/tt", "doc/pulse_tt.png")
     range_plot(build / "agor.sim.range/spec/range/tt", "doc/range_tt.png")
+    psrr_plot(build / "agor.sim.psrr/spec/psrr/tt", "doc/psrr_tt.png")
 
 
 if __name__ == "__main__":

@@ -18,6 +18,8 @@ cload out 0 100f
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save out
 
 * meas would print its own "name = value" line, so it writes to meas.log instead.  A failed
@@ -44,6 +46,7 @@ while k < 3
   end
   op
   ac dec 40 1e3 1e9
+  wrdata psrr_{$tag}.txt v(out)
   let psrr_lf = 1e99
   let psrr_hf = 1e99
   meas ac psrr_lf max vdb(out) from=1e3 to=1e7 >> meas.log
