@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from agor import model, post, snr
+from agor import measure, model, post, snr, timing
 from agor.post import read_wrdata
 
 # one case a set of block runs at one operating point
@@ -374,6 +374,71 @@ def postamp(folder, c_load):
     }
 
 
+def _first_crossing(time, values, level, rising, after=0.0):
+    keep = time >= after
+    found = measure._crossings(time[keep], values[keep], level, rising)
+    if found.size == 0:
+        raise BenchError(f"no {'rising' if rising else 'falling'} crossing of {level:g} after {after:g} s")
+    return float(found[0])
+
+
+def _two_pole_crossing(step, level, f_c, f_p):
+    # time at which a step through the two poles reaches level
+    a, b = 2 * math.pi * f_c, 2 * math.pi * f_p
+    time = np.linspace(0, 20 / min(a, b), 200001)
+    if abs(a - b) < 1e-6 * a:
+        rise = 1 - (1 + a * time) * np.exp(-a * time)
+    else:
+        rise = 1 - (b * np.exp(-a * time) - a * np.exp(-b * time)) / (b - a)
+    index = int(np.argmax(step * rise >= level))
+    if step * rise[index] < level:
+        raise BenchError(f"a {step * 1e3:g} mV step never reaches {level * 1e3:g} mV through the poles")
+    return float(time[index])
+
+
+COMPARATOR_MID_HZ = 1e6
+COMPARATOR_LOW_HZ = 10.0
+COMPARATOR_NOISE_HZ = 10e6
+COMPARATOR_STEP_V = 20e-3
+COMPARATOR_STEP_S = 1e-6
+
+
+def comparator(folder, vdd):
+    ac = read_wrdata(folder / "ac.txt")
+    freq = ac.scale
+    inp, base, decision = (ac.complex(name) for name in ("inp", "base", "decision"))
+    try:
+        f_c = measure.bandwidth_3db(freq, inp, abs(inp[np.argmin(np.abs(freq - COMPARATOR_MID_HZ))]),
+                                    COMPARATOR_MID_HZ)
+        f_b = measure.bandwidth_3db(freq, base, abs(base[0]), COMPARATOR_LOW_HZ)
+        stage = decision / (inp - base)
+        f_p = measure.bandwidth_3db(freq, stage, abs(stage[np.argmin(np.abs(freq - COMPARATOR_MID_HZ))]),
+                                    COMPARATOR_MID_HZ)
+    except ValueError as error:
+        raise BenchError(f"comparator: {error}") from None
+
+    noise = read_wrdata(folder / "noise.txt")
+    k = int(np.argmin(np.abs(noise.scale - COMPARATOR_NOISE_HZ)))
+    e_n = noise.real("inoise_spectrum")[k] ** 2
+
+    rest = read_print(folder / "held.txt", ["rest"])["rest"]
+    ramp = read_wrdata(folder / "ramp.txt")
+    time, difference, stop = ramp.scale, ramp.real("difference"), ramp.real("v(stop)")
+    rise = _first_crossing(time, stop, vdd / 2, True)
+    fall = _first_crossing(time, stop, vdd / 2, False, after=rise)
+    at_rise = float(np.interp(rise, time, difference))
+    at_fall = float(np.interp(fall, time, difference))
+
+    step = read_wrdata(folder / "step.txt")
+    edge = _first_crossing(step.scale, step.real("v(stops)"), vdd / 2, True, after=COMPARATOR_STEP_S)
+    v_th = at_rise - rest
+    t_d = edge - COMPARATOR_STEP_S - _two_pole_crossing(COMPARATOR_STEP_V, v_th, f_c, f_p)
+    if not t_d > 0:
+        raise BenchError(f"comparator: stop follows the step {t_d * 1e12:.1f} ps ahead of its poles")
+    return {"f_c": f_c, "f_p": f_p, "tau_b": 1 / (2 * math.pi * f_b), "v_th": v_th,
+            "v_hys": at_rise - at_fall, "t_d": t_d, "e_n": e_n}
+
+
 def servo(folder):
     inn = read_wrdata(folder / "y_inn.txt")
     _, g_low = _at(inn, "i(vsink)", SERVO_LOW_HZ)
@@ -479,7 +544,7 @@ def line_sources(setting, deck):
     return "".join(line + "\n" for line in lines)
 
 
-def block_runs(runner, root, temp):
+def block_runs(runner, root, temp, vdd):
     channel_file = root / "cells" / "agor_channel.spice"
     ac_bench = root / "benches" / "ac.sp"
     bench = {
@@ -508,6 +573,10 @@ def block_runs(runner, root, temp):
             params = {"case.sp": case_sp, "op.sp": op_sp, "lines.sp": line_sources(setting, deck)}
             folders[case][deck], _ = runner.run(f"benches/model/{deck}.sp", f"{case}/{deck}", params, outputs)
         _check_held(folders[case], op, setting["ambient"], bench["r_pd"])
+        if case == timing.DETECT_CASE:
+            folders["comparator"], _ = runner.run("benches/model/comparator.sp", "comparator",
+                                                  {"case.sp": case_sp, "op.sp": op_sp},
+                                                  ["held.txt", "ac.txt", "noise.txt", "ramp.txt", "step.txt"])
 
     # the low share is what the low range adds to the high range, the near share what the near
     # range adds to the low range, whose share stays on
@@ -534,7 +603,7 @@ def block_runs(runner, root, temp):
             "bench": {**bench, "c_route_sink": route_sink, "ambient": setting["ambient"]},
             "noise": noise(runs["input"], runs["postamp"], runs["servo"]),
         }
-    return cases
+    return cases, comparator(folders["comparator"], vdd)
 
 
 def _check_held(runs, op, ambient, r_pd):
@@ -575,7 +644,7 @@ def transistor_runs(runner):
     return figures
 
 
-def compare(channels, transistors):
+def compare(channels, transistors, decision=None):
     hi, lo = (channels[name].figures() for name in ("hi", "lo"))
     figures = [
         ("bw_err_pct", 100 * (hi["bw_mhz"] / transistors["bw_hi_mhz"] - 1)),
@@ -612,6 +681,23 @@ def compare(channels, transistors):
 
     # the same pulse with no band filter, as a comparator behind out would see it
     figures.append(("snr_full_db", snr.snr_full_db(channels["hi_amb20"]).snr_db))
+
+    # the comparator's decision at the 3 mV code: edges from noise alone, and the 2 uA pulse
+    if decision is not None:
+        rate, rms, zero_rate = timing.false_rate(channels[timing.DETECT_CASE], decision)
+        detect, peak, _ = timing.detect_probability(channels[timing.DETECT_CASE], decision)
+        figures += [
+            ("false_rate_hz", rate),
+            ("decision_rms_mv", 1e3 * rms),
+            ("decision_zero_rate_mhz", zero_rate / 1e6),
+            ("detect_2ua", detect),
+            ("detect_peak_mv", 1e3 * peak),
+            ("cmp_threshold_mv", 1e3 * decision.v_th),
+            ("cmp_hysteresis_mv", 1e3 * decision.v_hys),
+            ("cmp_band_mhz", decision.f_c / 1e6),
+            ("cmp_stage_mhz", decision.f_p / 1e6),
+            ("cmp_delay_ns", 1e9 * decision.t_d),
+        ]
     return figures
 
 
@@ -622,7 +708,7 @@ def main(argv=None):
     parser.parse_args(argv)
     try:
         env = {name: os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
-                                                   "SIGNOFF_TEMP", "SIGNOFF_CORNER")}
+                                                   "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_CORNER")}
     except KeyError as error:
         print(f"model: {error.args[0]} is not set; run through signoff", file=sys.stderr)
         return 1
@@ -631,12 +717,12 @@ def main(argv=None):
     folder = Path(env["SIGNOFF_DIR"])
     try:
         runner = Runner(root, folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
-        cases = block_runs(runner, root, float(env["SIGNOFF_TEMP"]))
-        params = {"corner": env["SIGNOFF_CORNER"], "cases": cases}
+        cases, decision = block_runs(runner, root, float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_VDD"]))
+        params = {"corner": env["SIGNOFF_CORNER"], "cases": cases, "comparator": decision}
         (folder / "model.json").write_text(json.dumps(params, indent=1))
         channels = model.load(folder / "model.json")
         transistors = transistor_runs(runner)
-        figures = compare(channels, transistors)
+        figures = compare(channels, transistors, timing.comparator_from_raw(decision))
     except (BenchError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
