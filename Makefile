@@ -1,4 +1,4 @@
-BENCHES = ac loop noise ambient supply servo pulse startup range model
+BENCHES = ac loop noise ambient supply servo pulse startup range cmp cmpstep cmpoffset cmpidd model
 CONFIG = signoff/agor.toml
 PYTHON ?= python3
 SIGNOFF ?= signoff

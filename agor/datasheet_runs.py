@@ -28,7 +28,7 @@ FIGURES = {
     "glitch": (("glitch_to_lo_mv", "mV"), ("glitch_to_hi_mv", "mV")),
 }
 EXTRACTED = "extracted core"
-UNDRAWN = {"agor_servo", "agor_bias"}
+UNDRAWN = {"agor_servo", "agor_bias", "agor_comparator"}
 DRAWN = {"agor_input", "agor_postamp"}
 SCHEMATIC_OF = re.compile(r"Schematic of ([\w, ]+?); runs in ")
 ROW_MISSED = re.compile(r"row (\S+), missed")
@@ -51,7 +51,7 @@ class Run:
 
 
 def netlist_of(text):
-    # signoff names the blocks it took from their schematics; agor_servo and agor_bias are not drawn
+    # signoff names the blocks it took from their schematics; agor_servo, agor_bias and agor_comparator are not drawn
     match = SCHEMATIC_OF.search(text)
     if match is None:
         return EXTRACTED

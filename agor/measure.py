@@ -299,6 +299,18 @@ def _stimulus_edges(time, stimulus, detect):
     return edges
 
 
+def pulse_times(time, stimulus, detect=0.01):
+    # half-height rise and fall of each pulse; detect is a fraction of the largest pulse
+    time = _scale(time, "time")
+    stimulus = _trace(time, stimulus, "stimulus", real=True)
+    return [(float(rise), float(fall), float(reach), float(drop))
+            for _, rise, reach, drop, fall, _ in _stimulus_edges(time, stimulus, detect)]
+
+
+def crossings(time, y, level, rising):
+    return _crossings(np.asarray(time, dtype=float), np.asarray(y, dtype=float), level, rising)
+
+
 def _drift_line(time, v, start, stop):
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 3:

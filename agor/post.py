@@ -401,14 +401,169 @@ def _range(folder):
     time = data.scale
     out = data.real("v(out)")
     figures = []
-    for start, reference, name in range_changes(time, [data.real("v(range)"), data.real("v(near)")]):
+    changes = range_changes(time, [data.real("v(range)"), data.real("v(near)")])
+    for start, reference, name in changes:
         final = float(np.interp(reference, time, out))
         inside = (time >= start) & (time <= reference)
         settle = measure.settling_time(time[inside], out[inside], RANGE_BAND_V, start=start, final=final)
         glitch = float(np.max(np.abs(out[inside] - final)))
         figures += [(f"settle_{name}_us", settle * 1e6), (f"glitch_{name}_mv", glitch * 1e3)]
     settles = [value for key, value in figures if key.startswith("settle_")]
-    return [("settle_us", max(settles))] + figures
+    return [("settle_us", max(settles))] + figures + _stop_after_changes(data, changes)
+
+
+RANGE_STOP_GUARD_S = 10e-9
+
+
+def _stop_after_changes(data, changes):
+    # the last stop edge, either way, from each change until the next; none counts as 0;
+    # a change's window opens a little before its pin edge is recorded
+    time, stop = data.scale, data.real("v(stop)")
+    if np.max(stop) - np.min(stop) < 1.0:
+        return [("stop_after_change_us", 0.0)]
+    half = 0.5 * (float(np.max(stop)) + float(np.min(stop)))
+    edges = np.sort(np.concatenate((measure.crossings(time, stop, half, True),
+                                    measure.crossings(time, stop, half, False))))
+    opens = [start - RANGE_STOP_GUARD_S for start, _, _ in changes] + [float(time[-1])]
+    figures = []
+    for (start, _, name), first, end in zip(changes, opens, opens[1:]):
+        inside = edges[(edges > first) & (edges <= end)]
+        figures.append((f"stop_{name}_us", float(inside[-1] - start) * 1e6 if inside.size else 0.0))
+    return [("stop_after_change_us", max(value for _, value in figures))] + figures
+
+
+CMP_DELAY_A = 10e-6
+CMP_JITTER_A = 5e-6
+CMP_SWEEP_COUNT = 8
+CMP_AMPLITUDE_TOLERANCE = 0.05
+CMP_DETECT = 0.002
+CMP_WINDOW_S = 500e-9
+CMP_SLOPE_SPAN_S = 20e-12
+
+
+def _noise_total(path):
+    for line in _read_text(Path(path)).splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0].lower() == "onoise_total" and fields[1] == "=":
+            value = _number(fields[2])
+            if value is not None and math.isfinite(value) and value > 0:
+                return value
+    raise PostError(f"{Path(path).name}: no onoise_total")
+
+
+def _stop_edges(time, stop, start, stop_time):
+    inside = (time >= start) & (time <= stop_time)
+    t, level = time[inside], stop[inside]
+    half = 0.5 * float(np.max(stop))
+    return measure.crossings(t, level, half, True), measure.crossings(t, level, half, False)
+
+
+def _cmp(folder):
+    data = read_wrdata(folder / "cmp.txt")
+    time, stop = data.scale, data.real("v(stop)")
+    stimulus = np.abs(data.real("i(vpd)"))
+    decision = data.real("decision")
+    if np.max(stop) < 1.0:
+        raise PostError("cmp.txt: stop never rises")
+
+    pulses = []
+    for rise, fall, reach, drop in measure.pulse_times(time, stimulus, CMP_DETECT):
+        top = (time >= reach) & (time <= drop)
+        amplitude = float(np.median(stimulus[top])) if top.any() else float(np.max(stimulus))
+        rises, falls = _stop_edges(time, stop, rise - 1e-9, rise + CMP_WINDOW_S)
+        first = rises[0] if rises.size else None
+        after = falls[falls > first] if first is not None else falls
+        pulses.append({"start": rise, "amplitude": amplitude, "rise": first,
+                       "fall": after[0] if after.size else None, "rises": rises.size})
+
+    def near(target):
+        found = [pulse for pulse in pulses if abs(pulse["amplitude"] / target - 1) < CMP_AMPLITUDE_TOLERANCE]
+        if len(found) != 1:
+            raise PostError(f"cmp.txt: {len(found)} pulses of {target * 1e6:g} uA, one is expected")
+        return found[0]
+
+    timed, jittered = near(CMP_DELAY_A), near(CMP_JITTER_A)
+    sweep = [pulse for pulse in pulses if pulse is not timed and pulse is not jittered]
+    if len(sweep) != CMP_SWEEP_COUNT:
+        raise PostError(f"cmp.txt: {len(sweep)} sweep pulses, {CMP_SWEEP_COUNT} are expected")
+    if any(later["amplitude"] <= earlier["amplitude"] for earlier, later in zip(sweep, sweep[1:])):
+        raise PostError("cmp.txt: sweep amplitudes do not rise")
+
+    figures = []
+    if timed["rise"] is not None:
+        figures.append(("delay_ns", (timed["rise"] - timed["start"]) * 1e9))
+
+    # walk and time over threshold need a stop pulse from every amplitude of the sweep
+    if all(pulse["rise"] is not None and pulse["fall"] is not None for pulse in sweep):
+        delays = np.array([pulse["rise"] - pulse["start"] for pulse in sweep])
+        widths = np.array([pulse["fall"] - pulse["rise"] for pulse in sweep])
+        figures.append(("walk_ns", float(np.ptp(delays)) * 1e9))
+        figures.append(("tot_steps", float(np.count_nonzero(np.diff(widths) <= 0))))
+        for pulse, delay, width in zip(sweep, delays, widths):
+            label = f"{pulse['amplitude'] * 1e6:.3g}".replace(".", "p")
+            figures += [(f"delay_{label}u_ns", delay * 1e9), (f"tot_{label}u_ns", width * 1e9)]
+        figures.append(("extra_stops", float(sum(pulse["rises"] - 1 for pulse in sweep))))
+
+    # rms noise at the decision node over its slope where it crosses zero in the 5 uA pulse
+    window = (time >= jittered["start"] - 1e-9) & (time <= jittered["start"] + 20e-9)
+    zero = measure.crossings(time[window], decision[window], 0.0, True)
+    if zero.size:
+        at = float(zero[0])
+        span = CMP_SLOPE_SPAN_S
+        slope = (np.interp(at + span, time, decision) - np.interp(at - span, time, decision)) / (2 * span)
+        if slope > 0:
+            noise = _noise_total(folder / "cmp_noise.txt")
+            figures += [("jitter_ps", noise / slope * 1e12), ("decision_noise_mvrms", noise * 1e3),
+                        ("decision_slope_mv_per_ns", slope * 1e-6)]
+    return figures
+
+
+CMP_THR_PINS = 5
+CMP_ZERO_CODE = 8
+CMP_REST_S = 0.25e-6
+
+
+def _thresholds(path):
+    # q above the baseline at the first stop rise of each code, after the rest before the ramp;
+    # q is out less the fixed drop of the baseline's sink, so q - base is out above its own
+    # low-pass; the code is read from the thr pins
+    data = read_wrdata(path)
+    time, stop = data.scale, data.real("v(stop)")
+    across = data.real("v(xdut.xcmp.q)") - data.real("v(xdut.xcmp.base)")
+    pins = [data.real(f"v(thr{bit})") for bit in range(CMP_THR_PINS)]
+    high = 0.5 * max(float(np.max(pin)) for pin in pins)
+    codes = sum((pin > high).astype(int) << bit for bit, pin in enumerate(pins))
+    changes = np.concatenate(([0], np.nonzero(np.diff(codes))[0] + 1, [time.size]))
+    found = {}
+    for first, last in zip(changes[:-1], changes[1:]):
+        code = int(codes[first])
+        t, level = time[first:last], stop[first:last]
+        rises = measure.crossings(t, level, 0.5 * float(np.max(stop)), True)
+        rises = rises[rises > time[first] + CMP_REST_S]
+        if code in found:
+            raise PostError(f"{path.name}: code {code} appears twice")
+        found[code] = float(np.interp(rises[0], time, across)) if rises.size else None
+    return found
+
+
+def _cmpstep(folder):
+    found = _thresholds(folder / "cmpstep.txt")
+    figures = []
+    for code in sorted(found):
+        if found[code] is not None:
+            figures.append((f"thr_{code}_mv", found[code] * 1e3))
+    for code in range(1, 2 ** CMP_THR_PINS):
+        below, above = found.get(code - 1), found.get(code)
+        if below is not None and above is not None:
+            figures.append(("step_mv", (above - below) * 1e3))
+    return figures
+
+
+def _cmpoffset(folder):
+    found = _thresholds(folder / "cmpoffset.txt")
+    if found.get(CMP_ZERO_CODE) is None:
+        return []
+    return [("offset_mv", found[CMP_ZERO_CODE] * 1e3)]
 
 
 STARTUP_FIRST_SAMPLE_S = 1e-7
@@ -464,6 +619,9 @@ BENCHES = {
     "startup": _startup,
     "range": _range,
     "lin": _lin,
+    "cmp": _cmp,
+    "cmpstep": _cmpstep,
+    "cmpoffset": _cmpoffset,
 }
 
 

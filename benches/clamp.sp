@@ -14,7 +14,9 @@ ipd 0 pd pwl(0 0 1u 0 1.001u 1m 1.02u 1m 1.021u 0)
 vpd pd in 0
 cpd in 0 200f
 rpd in 0 100meg
-xdut in out range near iref vdd 0 agor_channel
+xdut in out stop thr0 thr1 thr2 thr3 thr4 range near iref vdd 0 agor_channel
+xthr thr0 thr1 thr2 thr3 thr4 vdd 0 bench_thr
+cstop stop 0 20f
 cload out 0 100f
 
 .control

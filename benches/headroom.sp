@@ -13,7 +13,9 @@ ipd 0 in dc 0
 iamb 0 in dc 40u
 cpd in 0 200f
 rpd in 0 100meg
-xdut in out range near iref vdd 0 agor_channel
+xdut in out stop thr0 thr1 thr2 thr3 thr4 range near iref vdd 0 agor_channel
+xthr thr0 thr1 thr2 thr3 thr4 vdd 0 bench_thr
+cstop stop 0 20f
 cload out 0 100f
 
 * device probes do not survive extraction, so this deck runs with --schematic

@@ -3,6 +3,7 @@ AGOR input stage, photodiode current to o1, high range
 .include "$ROOT/cells/agor_postamp.spice"
 .include "$ROOT/cells/agor_servo.spice"
 .include "$ROOT/cells/agor_bias.spice"
+.include "$ROOT/cells/agor_comparator.spice"
 .include "$ROOT/benches/parts.spice"
 
 vdd vdd 0 {vdd}
@@ -15,7 +16,9 @@ rnear ns near 1k
 ipd 0 in dc 0 ac 1
 cpd in 0 200f
 rpd in 0 100meg
-xdut in out range near iref vdd 0 agor_channel
+xdut in out stop thr0 thr1 thr2 thr3 thr4 range near iref vdd 0 agor_channel
+xthr thr0 thr1 thr2 thr3 thr4 vdd 0 bench_thr
+cstop stop 0 20f
 cload out 0 100f
 
 .control

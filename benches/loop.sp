@@ -12,7 +12,7 @@ vnear ns 0 pwl(0 {nr*vdd} 1 {nr*vdd})
 rnear ns near 1k
 cpd in 0 200f
 rpd in 0 100meg
-xdut in fb inr fbr out range near iref ota otai vdd 0 agor_core
+xdut in fb inr fbr out range near iref ota otai nb pb vdd 0 agor_core
 
 * the servo closes at dc and is held still above it, so these breaks see the input stage alone
 lservo ota otai 1e6

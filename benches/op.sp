@@ -13,7 +13,9 @@ rnear ns near 1k
 ipd 0 in dc 0
 cpd in 0 200f
 rpd in 0 100meg
-xdut in out range near iref vdd 0 agor_channel
+xdut in out stop thr0 thr1 thr2 thr3 thr4 range near iref vdd 0 agor_channel
+xthr thr0 thr1 thr2 thr3 thr4 vdd 0 bench_thr
+cstop stop 0 20f
 cload out 0 100f
 
 .control
@@ -47,8 +49,8 @@ while k < 3
   let node_vb11 = v(xdut.xcore.vb11)
   let node_o1ref = v(xdut.xcore.o1ref)
   let node_vshare = v(xdut.xcore.vshare)
-  let node_pb = v(xdut.xcore.pb)
-  let node_nb = v(xdut.xcore.nb)
+  let node_pb = v(xdut.pb)
+  let node_nb = v(xdut.nb)
   let node_o1r = v(xdut.xcore.xbias.o1r)
   let node_inr = v(xdut.inr)
   let node_ar = v(xdut.xcore.xbias.ar)

@@ -13,7 +13,7 @@ rnear ns near 1k
 cpd in 0 200f
 rpd in 0 100meg
 ipd 0 in dc 0
-xdut in in inr inr out range near iref ota otai vdd 0 agor_core
+xdut in in inr inr out range near iref ota otai nb pb vdd 0 agor_core
 cload out 0 100f
 
 * break between the servo's amplifier and its range steering

@@ -1,4 +1,4 @@
-.subckt agor_core in fb inr fbr out range near iref ota otai vdd vss
+.subckt agor_core in fb inr fbr out range near iref ota otai nb pb vdd vss
 xinput in fb o1 range near en sink sinkb sinkn rngb rng nr vb11 g pb pbs nb vdd vss agor_input
 xpostamp o1 out vshare pb vdd vss agor_postamp
 * the servo holds o1 at the replica's o1, so the post-amplifier's offset stays out of I11
@@ -14,6 +14,8 @@ cw_sinkn sinkn vss 5f
 cw_vb11 vb11 vss 5f $ vb11 from the bias block
 .ends agor_core
 
-.subckt agor_channel in out range near iref vdd vss
-xcore in in inr inr out range near iref ota ota vdd vss agor_core
+.subckt agor_channel in out stop thr0 thr1 thr2 thr3 thr4 range near iref vdd vss
+xcore in in inr inr out range near iref ota ota nb pb vdd vss agor_core
+xcmp out stop thr0 thr1 thr2 thr3 thr4 nb pb vdd vss agor_comparator
+cw_out out vss 5f $ out to the comparator, about 25 um
 .ends agor_channel

@@ -68,13 +68,29 @@ def changed(number, step, tau, changes=cases.RANGE_CHANGES):
 
 def test_range_bench():
     values = figures(post.run("range", CASES / "range"))
-    assert list(values) == ["settle_us"] + [f"{kind}_{name}_{unit}" for name in NAMES
-                                            for kind, unit in (("settle", "us"), ("glitch", "mv"))]
+    assert list(values) == (["settle_us"] + [f"{kind}_{name}_{unit}" for name in NAMES
+                                             for kind, unit in (("settle", "us"), ("glitch", "mv"))]
+                            + ["stop_after_change_us"] + [f"stop_{name}_us" for name in NAMES])
     for name, (_, _, _, step, tau) in zip(NAMES, cases.RANGE_CHANGES):
         assert values[f"settle_{name}_us"] == pytest.approx(expected(step, tau), rel=2e-3)
         assert values[f"glitch_{name}_mv"] == pytest.approx(abs(step) * 1e3, abs=1e-5)
     assert values["settle_us"] == values["settle_7_near_hi_us"]
     assert values["settle_7_near_hi_us"] > values["settle_2_lo_near_us"] + 1
+
+
+def test_range_bench_times_the_last_stop_edge_after_each_change():
+    values = figures(post.run("range", CASES / "range"))
+    for name, (_, _, _, step, tau) in zip(NAMES, cases.RANGE_CHANGES):
+        held = tau * math.log(step / cases.RANGE_STOP_THRESHOLD) if step > cases.RANGE_STOP_THRESHOLD else 0.0
+        assert values[f"stop_{name}_us"] == pytest.approx(held * 1e6, abs=0.03)
+    assert values["stop_after_change_us"] == values["stop_5_hi_near_us"]
+
+
+def test_range_bench_without_stop_edges_is_zero(tmp_path):
+    changes = [change[:3] + (-abs(change[3]), change[4]) for change in cases.RANGE_CHANGES]
+    cases.write_range(tmp_path, changes)
+    values = figures(post.run("range", tmp_path))
+    assert values["stop_after_change_us"] == 0.0
 
 
 @pytest.mark.parametrize("slow", [0, 3])

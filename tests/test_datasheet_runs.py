@@ -4,7 +4,7 @@ import pytest
 
 from agor import datasheet, datasheet_runs
 
-EXTRACTED_TAIL = "Not a sign-off. Schematic of agor_servo, agor_bias; runs in build/datasheet/tt/{bench}/spec\n"
+EXTRACTED_TAIL = "Not a sign-off. Schematic of agor_servo, agor_bias, agor_comparator; runs in build/datasheet/tt/{bench}/spec\n"
 
 
 def record(runs, corner, bench, text, code=0, tail=EXTRACTED_TAIL):
@@ -41,7 +41,7 @@ def test_figures_of_one_run(tmp_path):
 
 
 def test_schematic_run_is_named():
-    tail = "Not a sign-off. Schematic of agor_input, agor_postamp, agor_servo, agor_bias; runs in x\n"
+    tail = "Not a sign-off. Schematic of agor_input, agor_postamp, agor_servo, agor_bias, agor_comparator; runs in x\n"
     assert datasheet_runs.netlist_of(tail) == "schematic"
     assert datasheet_runs.netlist_of(EXTRACTED_TAIL) == "extracted core"
 

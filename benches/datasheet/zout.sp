@@ -12,7 +12,9 @@ vnear ns 0 pwl(0 {nr*vdd} 1 {nr*vdd})
 rnear ns near 1k
 cpd in 0 200f
 rpd in 0 100meg
-xdut in out range near iref vdd 0 agor_channel
+xdut in out stop thr0 thr1 thr2 thr3 thr4 range near iref vdd 0 agor_channel
+xthr thr0 thr1 thr2 thr3 thr4 vdd 0 bench_thr
+cstop stop 0 20f
 cload out 0 100f
 * a unit AC current into out; the load stays on, so the figure is the follower's own
 * impedance in parallel with 100 fF

@@ -159,6 +159,8 @@ RANGE_CHANGES = [
 ]
 RANGE_STOP = 360e-6
 RANGE_OUT = 1.43
+# the comparator behind the channel, as a bare threshold on out above its level
+RANGE_STOP_THRESHOLD = 3e-3
 
 
 def range_record(changes=RANGE_CHANGES, stop=RANGE_STOP, tail=None):
@@ -186,8 +188,9 @@ def range_record(changes=RANGE_CHANGES, stop=RANGE_STOP, tail=None):
 
 def write_range(folder, changes=RANGE_CHANGES, stop=RANGE_STOP, tail=None):
     time, out, range_pin, near_pin = range_record(changes, stop, tail)
+    fired = PIN_LEVEL * (out - RANGE_OUT > RANGE_STOP_THRESHOLD)
     write_wrdata(Path(folder) / "range.txt", "time", time,
-                 [("v(out)", out), ("v(range)", range_pin), ("v(near)", near_pin)])
+                 [("v(out)", out), ("v(range)", range_pin), ("v(near)", near_pin), ("v(stop)", fired)])
 
 
 # bench cases
