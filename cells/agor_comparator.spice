@@ -9,16 +9,17 @@ xrpb pb pbl vss sky130_fd_pr__res_high_po w=0.35 l=100
 xcpb pbl vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * input and baseline
-xrin out p vss sky130_fd_pr__res_high_po w=1 l=11.15 $ 4k, the threshold's scale
-xcin p vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xrq out q vss sky130_fd_pr__res_high_po w=1 l=11.15 $ matches xrin
-xrbase q base vss sky130_fd_pr__res_high_po w=0.35 l=1604 $ 1.6M
+xrin out p vss sky130_fd_pr__res_high_po w=1 l=14.22 $ 5k, the threshold's scale
+xrq out q vss sky130_fd_pr__res_high_po w=1 l=14.22 $ matches xrin
+* the long resistor's own capacitance stays off out behind a short segment
+xrbase1 q qf vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100k
+xrbase2 qf base vss sky130_fd_pr__res_high_po w=0.35 l=1504 $ 1.5M
 xcbase base vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF, 10 kHz
 
 * threshold dac
 xmref dref pbl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one pb unit, 10 uA into the unit diode
-xmdiode dref dref vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=80 ad=5.8 as=5.945 pd=63.2 ps=64.78 $ 80 units of 0.5/8 um, so a unit carries 0.125 uA
-xmbit0 d0 dref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one unit, 0.5 mV in the 4k input resistor
+xmdiode dref dref vss vss sky130_fd_pr__nfet_01v8 w=50 l=8 nf=100 ad=7.25 as=7.395 pd=79 ps=80.58 $ 100 units of 0.5/8 um, so a unit carries 0.1 uA
+xmbit0 d0 dref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one unit, 0.5 mV in the 5k input resistor
 xmbit1 d1 dref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
 xmbit2 d2 dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=4 ad=0.29 as=0.435 pd=3.16 ps=4.74
 xmbit3 d3 dref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=8 ad=0.58 as=0.725 pd=6.32 ps=7.9
@@ -37,12 +38,12 @@ xsho out stop dh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xdummy p stop p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * first stage
-xm1p o1n p t1 vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xm1n o1p base t1 vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xmt1 t1 nbl vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+xm1p o1n p t1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 1.2 mV of threshold mismatch each; a smaller pair would load out less
+xm1n o1p base t1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmt1 t1 nbl vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ 100 uA, so the pair's own noise stays under the channel's
 xrl1p vdd o1n vss sky130_fd_pr__res_high_po w=1 l=13.6 $ 4.8k
 xrl1n vdd o1p vss sky130_fd_pr__res_high_po w=1 l=13.6
-xc1 o1p o1n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1 o1p o1n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ with the loads, the 250 MHz band limit
 
 * second stage
 xm2p o2n o1p t2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
