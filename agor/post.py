@@ -489,7 +489,7 @@ def _cmp(folder):
     if any(later["amplitude"] <= earlier["amplitude"] for earlier, later in zip(sweep, sweep[1:])):
         raise PostError("cmp.txt: sweep amplitudes do not rise")
 
-    figures = []
+    figures = [("missed_pulses", float(sum(pulse["rise"] is None or pulse["fall"] is None for pulse in sweep)))]
     if timed["rise"] is not None:
         figures.append(("delay_ns", (timed["rise"] - timed["start"]) * 1e9))
 
@@ -521,6 +521,7 @@ def _cmp(folder):
 CMP_THR_PINS = 5
 CMP_ZERO_CODE = 8
 CMP_REST_S = 0.25e-6
+CMP_CODE_HELD_S = 0.5e-6
 
 
 def _thresholds(path):
@@ -536,6 +537,9 @@ def _thresholds(path):
     changes = np.concatenate(([0], np.nonzero(np.diff(codes))[0] + 1, [time.size]))
     found = {}
     for first, last in zip(changes[:-1], changes[1:]):
+        # the pins pass through other codes for a sample or two while they switch
+        if time[last - 1] - time[first] < CMP_CODE_HELD_S:
+            continue
         code = int(codes[first])
         t, level = time[first:last], stop[first:last]
         rises = measure.crossings(t, level, 0.5 * float(np.max(stop)), True)

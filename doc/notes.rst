@@ -495,3 +495,46 @@ Hand runs stopped by memory and by new figures
    were made again.  make datasheet-runs then failed on the supply deck's idd_near_ma and iddn,
    which the near range had added and the table's reader did not know; they were given their
    units, and the datasheet's overload plot took both recovery bands from the post script.
+
+Comparator noise over its first stage's bandwidth
+   The first comparator (first stage at 60 uA with 8k loads, band limit from a 4k input
+   resistor into 130 fF) read 2.6 mV rms at its decision node and a jitter estimate of 118 ps
+   for a 5 uA pulse (cmp bench at tt, schematic).  Its own input pair made 53 % of that noise
+   power, because the first stage passed the pair's noise up to its own pole near 830 MHz.  The
+   first stage now runs at 100 uA with 4.8k loads, and a 50 fF differential capacitor across
+   them sets the band limit at about 270 MHz, so the pair's noise is cut where the channel's
+   is.  The estimate reads 86 ps at tt.
+
+Comparator input loading out
+   The 4k input resistor with its 160 fF to ground took the low range's bandwidth from 437 MHz
+   to 268 MHz at tt (ac bench, schematic), and a bare 4k and 160 fF on out alone took it to
+   292 MHz: the follower's output impedance is high enough at 300 MHz that any capacitance
+   behind a few kOhm counts.  The input network now carries no capacitor of its own (5k into
+   the pair's gates, about 45 fF seen from out), the band limit sits at the first stage's loads,
+   and the baseline's 1.5 MOhm sits behind a 100k segment, because the pair's operating point
+   and the long resistor's end both loaded q.  bw_lo still falls from 374 MHz to about 315 MHz
+   at ss_hot on the schematic.  A smaller input pair would load out less but its threshold
+   mismatch (3.4 mV um over the root of the area) would take cmp_offset past 4 mV, and a source
+   follower in front shifts the input below what an NMOS pair can take at ss_cold.
+
+Stop chattering on slow crossings
+   On the slow ramps of the threshold bench stop fell, rose for a nanosecond and fell again at
+   some codes.  The hysteresis switch on p has its gate on stopb, which moves against each
+   decision, and its overlap kicked p by about 1 mV the wrong way before the hysteresis current
+   took over.  A dummy NMOS on p with its gate on stop, of twice the overlap, now turns the kick
+   round.
+
+Threshold readings scattered by the solver
+   With ngspice's default tolerances the thresholds read from the slow ramps scattered by
+   0.2 mV to 0.3 mV, so adjacent codes stepped by 0.05 mV to 0.9 mV although the DAC's own
+   drops stepped by 0.505 mV every code.  The threshold decks run with reltol=1e-5 and a 2 ns
+   largest step, and the steps read 0.495 mV to 0.510 mV at tt.
+
+Leading-edge walk, unmet
+   The walk over 2 uA to 200 uA reads 1.8 ns to 2.7 ns at the five corners against 1.5 ns.  A
+   2 uA pulse reaches about 4 mV at out, so at the 3 mV code it crosses at three quarters of its
+   height, where the channel's and the input's band limits have spent most of the rise, while a
+   200 uA pulse crosses in its first percent.  In an earlier version of the comparator (a
+   4k input resistor into 160 fF) the decision node crossed zero 1.9 ns later for 2 uA than for
+   200 uA at tt, and the stages behind it added 0.4 ns.  A faster comparator cannot take out the
+   first part, and time over threshold is there to correct it.

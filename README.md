@@ -132,8 +132,7 @@ holds in - o1 to 0.5 V in the first nanosecond of a 1 mA pulse was found), lin_n
 range's pulse gain rises about 1 dB per 100 uA at ss_hot) and bw_lo_mismatch (one sample of 150
 at 291 MHz, since the parked near share loads o1 and in).  The planted vb11 fault no longer takes
 gain_hi out of its window and is listed there too.  signoff/pending also lists what is not built
-yet: the pulse-timing comparator, the ground-referred output and the layouts of agor_servo
-and agor_bias.  The datasheet, doc/datasheet.md, gives
+yet: the ground-referred output and the layouts of agor_servo, agor_bias and agor_comparator.  The datasheet, doc/datasheet.md, gives
 every row with its minimum, typical and maximum, the figures a user needs beyond them, and the
 curves.
 
@@ -275,7 +274,8 @@ fold sources with 72 mV at fs, 1.71 V, -20 C and M12 with 78 mV at sf, 1.71 V, -
 | agor_postamp | M5, diode M6 with share source M6s (k = 3.5), follower M8 in its own well, source M7 | o1 out vshare pb vdd vss |
 | agor_servo | folded NMOS-input OTA in weak inversion, range steering through transmission gates to sink (5 pF of MIM), sinkb (1.25 pF) and sinkn (0.58 pF) | inp inn ota otai sink sinkb sinkn selh sell seln ibs vdd vss |
 | agor_bias | cascoded reference mirrors from iref, filtered lines pb, pbs and nb, the vb11 shunt reference, half-scale replica of the input stage and of the post-amplifier's gain stage, the power-up hold | iref vb11 g o1ref vshare pb pbs nb ibs inr fbr en vdd vss |
-| agor_channel | wiring only (agor_core keeps fb, the replica's fb and the servo's amplifier output apart for the loop benches) | in out range near iref vdd vss |
+| agor_comparator | pulse-timing comparator: out against its own 10 kHz baseline, threshold DAC of 0.125 uA units in a 4k input resistor, three resistor-loaded stages, a decision stage, inverters; hysteresis of 2 mV from a DAC current steered by stop | out stop thr0 thr1 thr2 thr3 thr4 nb pb vdd vss |
+| agor_channel | wiring only (agor_core keeps fb, the replica's fb and the servo's amplifier output apart for the loop benches, and brings out the nb and pb lines for the comparator) | in out stop thr0 thr1 thr2 thr3 thr4 range near iref vdd vss |
 
 ## Set-up and use
 
@@ -313,7 +313,7 @@ CI, each writing the file named beside it:
 | path | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and agor_channel.spice |
-| benches/ | ngspice testbenches: ac, loop, noise, ambient, supply, servo, pulse, startup, range, lin, clamp, op, the block benches input and postamp, and headroom (schematic only); parts.spice, the bench reference (a PMOS mirror on the bench supply); benches/model/, the block decks of the model bench; benches/datasheet/, the datasheet decks |
+| benches/ | ngspice testbenches: ac, loop, noise, ambient, supply, servo, pulse, startup, range, lin, clamp, op, the comparator's cmp, cmp_step, cmp_offset and cmp_idd, the block benches input and postamp, and headroom (schematic only); parts.spice, the bench reference (a PMOS mirror on the bench supply) and the static threshold code; benches/model/, the block decks of the model bench; benches/datasheet/, the datasheet decks |
 | layout/ | input.py and postamp.py, the klayout.db scripts of the drawn blocks, devices.py, their shared rows, rings and cell reader, and picture.py |
 | agor/ | measure.py (midband, bandwidth, peaking, phase margin, pulse height, settling, noise integral), post.py (the benches' post scripts), table.py, results.py, plots.py, crossings.py, headroom.py; model.py (the small-signal model), model_bench.py (its command bench), snr.py and pulsetrain.py (seeded noise, pulses and the band filter), model_plots.py; datasheet.py (the datasheet generator), datasheet_runs.py, datasheet_post.py and datasheet_plots.py |
 | signoff/ | agor.toml, agor_input.toml, agor_postamp.toml, the copies of the locked limits, pending |
