@@ -538,3 +538,11 @@ Leading-edge walk, unmet
    4k input resistor into 160 fF) the decision node crossed zero 1.9 ns later for 2 uA than for
    200 uA at tt, and the stages behind it added 0.4 ns.  A faster comparator cannot take out the
    first part, and time over threshold is there to correct it.
+
+Threshold offset over mismatch, unmet
+   Over 30 mismatch samples at tt the 0 mV code read -4.9 mV to 9.9 mV, 8 samples outside
+   4 mV and one whose stop never rose on its ramp (cmpoffset bench, schematic).  The input pair
+   alone gives 1.7 mV rms, but the second stage's 4/0.15 um pair (6 mV rms between its halves,
+   divided by the first stage's gain of about 3.6) and the first stage's 4.8k loads add as
+   much again.  Wider and longer second-stage devices and wider load resistors are the next
+   step, before the input pair itself.
