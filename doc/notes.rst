@@ -541,8 +541,8 @@ Leading-edge walk, unmet
 
 Threshold offset over mismatch, unmet
    Over 30 mismatch samples at tt the 0 mV code read -4.9 mV to 9.9 mV, 8 samples outside
-   4 mV and one whose stop never rose on its ramp (cmpoffset bench, schematic).  The input pair
-   alone gives 1.7 mV rms, but the second stage's 4/0.15 um pair (6 mV rms between its halves,
-   divided by the first stage's gain of about 3.6) and the first stage's 4.8k loads add as
-   much again.  Wider and longer second-stage devices and wider load resistors are the next
-   step, before the input pair itself.
+   4 mV and one whose stop never rose on its ramp (cmpoffset bench, schematic).  By the kit's
+   threshold coefficient (3.4 mV um over the root of the area) the input pair gives 1.7 mV rms,
+   and the second stage's 4/0.15 um pair about 6 mV rms, which the first stage's gain of about
+   3.6 divides to 1.7 mV; the first stage's 4.8k loads add to both.  Wider and longer
+   second-stage devices and wider load resistors are the next step, before the input pair.
