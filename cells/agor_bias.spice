@@ -41,15 +41,14 @@ xrgr g gr vss sky130_fd_pr__res_high_po w=0.35 l=190 $ 200k, the main gate netwo
 xm1r inr nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 $ four nb units set I11r
 xcinr inr vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, dominant pole of the replica loop
 
-* half-scale replica of agor_postamp's gain stage, share device diode-connected
-xm5ra ar o1r vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.6 ad=0.928 as=0.928 pd=6.98 ps=6.98
-xm6ra ar ar vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ two M6 units and five M6s units
-xm6rb ar ar vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xm6rc ar ar vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xm6rd ar ar vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xm6re ar ar vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xm6rf ar ar vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xm6rg ar ar vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+* replica of agor_postamp's gain stage at 3/8 scale, share device diode-connected
+xm5ra ar o1r vss vss sky130_fd_pr__nfet_01v8 w=0.76 l=0.6 ad=0.2204 as=0.2204 pd=2.1 ps=2.1 $ three M5 units and one for the diode's third, so the share carries I5 (1 + 1/k)
+xm5rb ar o1r vss vss sky130_fd_pr__nfet_01v8 w=0.76 l=0.6 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xm5rc ar o1r vss vss sky130_fd_pr__nfet_01v8 w=0.76 l=0.6 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xm5rd ar o1r vss vss sky130_fd_pr__nfet_01v8 w=0.76 l=0.6 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xm6ra ar ar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16.8 l=1 nf=2 ad=2.44 as=4.87 pd=17.4 ps=34.8 $ three of the eight share units
+xm6rb ar ar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16.8 l=1 nf=2 ad=2.44 as=4.87 pd=17.4 ps=34.8
+xm6rc ar ar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16.8 l=1 nf=2 ad=2.44 as=4.87 pd=17.4 ps=34.8
 
 * reference filters
 xrsh ar vshare vss sky130_fd_pr__res_high_po w=0.35 l=380
