@@ -8,6 +8,7 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via": (68, 44), "m2": (69, 20),
     "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "lvtn": (125, 44),
 }
 PINS = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
 
@@ -24,6 +25,7 @@ IMP = 125          # implant enclosure of diffusion and tap
 WELL = 180         # n-well enclosure of p-diffusion and n-tap
 PITCH = 700        # lanes and spines
 G = 300            # row to the inner edge of its ring
+LVTN = 180         # lvtn enclosure of a low-threshold row's diffusion (lvtn.4b)
 
 
 def snap(v):
@@ -133,7 +135,7 @@ def read_cell(name):
             nf = int(par.get("nf", 1))
             devices[f[0].lower()] = dict(
                 d=f[1], g=f[2], s=f[3], b=f[4], kind="n" if "nfet" in f[5] else "p",
-                w=snap(float(par["w"]) * 1000 / nf), l=snap(float(par["l"]) * 1000), nf=nf)
+                lvt=f[5].endswith("_lvt"), w=snap(float(par["w"]) * 1000 / nf), l=snap(float(par["l"]) * 1000), nf=nf)
     return devices
 
 
@@ -166,9 +168,9 @@ class Row:
         for u in units:
             name, count = (u, devices[u]["nf"]) if isinstance(u, str) else u
             fingers += [devices[name]] * count
-        kinds = {(f["kind"], f["w"]) for f in fingers}
+        kinds = {(f["kind"], f["w"], f["lvt"]) for f in fingers}
         assert len(kinds) == 1, units
-        self.kind, self.w = kinds.pop()
+        self.kind, self.w, self.lvt = kinds.pop()
         self.ls = [f["l"] for f in fingers]
         self.bars, self.dummies, self.bare = bars, dummies, bare
         # strips: [x from the first strip, net]; fingers: (left strip, right strip, gate net)
@@ -205,6 +207,8 @@ class Row:
         self.diff = (dx, y0, self.strips[-1] + SD, y0 + w)
         imp = "nsdm" if self.kind == "n" else "psdm"
         d.box(imp, dx - IMP, y0 - IMP, self.diff[2] + IMP, y0 + w + IMP)
+        if self.lvt:
+            d.box("lvtn", dx - LVTN, y0 - LVTN, self.diff[2] + LVTN, y0 + w + LVTN)
         ys = {"top": (y0 + w + BAR_GAP, y0 + w + BAR_GAP + BAR),
               "bot": (y0 - BAR_GAP - BAR, y0 - BAR_GAP)}
         # gates
