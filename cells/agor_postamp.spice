@@ -38,6 +38,6 @@ xm6sg a vshare vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16.8 l=1 nf=2 ad=2.44 as=4.
 xm6sh a vshare vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16.8 l=1 nf=2 ad=2.44 as=4.87 pd=17.4 ps=34.8
 
 * follower
-xm7 out pb vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.3 ps=82.9 $ eight pb units, 73 uA
-xm8 vss a out out sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=11.6 pd=66.3 ps=82.9 $ own well at out, low threshold so out stays within 1.0 V to 1.5 V
+xm7 out pb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=10 ad=11.6 as=13.9 pd=82.9 ps=99.5 $ ten pb units, 91 uA
+xm8 vss a out out sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=10 ad=11.6 as=13.9 pd=82.9 ps=99.5 $ own well at out, low threshold so out stays within 1.0 V to 1.5 V
 .ends agor_postamp

@@ -42,10 +42,10 @@ def postamp():
     inner8 = G + t + WELL + 300            # M8's row to the inner edge of the substrate ring round its well
     hn = m6r.below + m6r.w + gap + m5r.w + m5r.above
     hb = max(m8r.height + 2 * inner8, hn + 2 * G)
-    x5 = t + G
+    x5 = xa - 600 - m6r.width             # the diode's row ends next to a's spine
     x8 = max(x7, xa + 200 + 140 + G + t)
     xr = x8 - inner8 - t                   # inner right edge of the diode's ring = left side of the shared tap
-    assert x5 + m6r.width + G <= xr
+    assert x5 >= t + G
     shift = 2 * round((len(m6r.nets) - len(m5r.nets)) / 4)   # even, so M5's strips meet the diode's of the same net
     x5m = x5 + m6r.sx[shift]
     y0 = t                                 # inner bottom of the substrate rings
@@ -76,9 +76,11 @@ def postamp():
         mid = (y0 + y1) // 2
         return {lower: (y0 + 100, snap(mid - 150)), upper: (snap(mid + 150), y1 - 100)}
 
-    # share row: vdd below to the left edge, a above to the trunk; vshare's strap to the left edge
+    # share row: vdd below to the left edge, a above to the trunk; vshare's strap to the left edge.
+    # a's bus is kept narrow, since its plate over the row's vdd strips loads a.
     r = R["m6s"]
     bd = bands(r, "vdd", "a")
+    bd["a"] = (r.diff[3] - 800, r.diff[3] - 100)
     r.bus("vdd", *bd["vdd"], left=rt[0])
     d.via1(rt[0] + 55, bd["vdd"][0] + 85, rt[0] + t - 55, bd["vdd"][1] - 85)
     r.bus("a", *bd["a"], right=xa + 200)
