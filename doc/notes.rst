@@ -523,6 +523,58 @@ Ground-referred post-amplifier, not built
    that cancels V_SG8.  The psrr rows stay in signoff/pending with the figures of the
    drawn circuit.
 
+Ground-referred post-amplifier, attempt 2, built
+   The diode now runs in strong inversion at about M5's drain level, and the follower M8 is a
+   pfet_01v8_lvt.  M5 is eight units of 0.76/0.6 um (0.48 mA at tt) and the diode fifteen of
+   the same unit at I5/3, so the gain is set by counts and k.  The share source is eight
+   pfet_01v8_lvt units of 16.8/1 um on vshare.  The replica in agor_bias holds no diode: three
+   M5 units and one more for the diode's third sink the current of three share units,
+   diode-connected, so vshare sits one share V_SG below vdd and the share current does not move
+   with the supply.  A replica with its own diode would have set the share current by a PMOS and
+   an NMOS diode in series, which puts about three quarters of a supply step on a below the
+   filter's 40 kHz.  Figures from signoff sim on the extracted core, except where noted:
+
+   ==========  ======  ========  ========  =========  =========  ========  ==========
+   corner      out V   a0 (dB)   gain_hi   bw_hi MHz  bw_lo MHz  peak_hi   noise_hi
+   ==========  ======  ========  ========  =========  =========  ========  ==========
+   tt          1.260   -1.16     65.61     372        394        1.03      126.9
+   ss_cold     1.455   -0.36     65.60     399        415        0.96      120.6
+   ss_hot      1.254   -1.36     66.73     315        344        1.06      131.2
+   ff_cold     1.245   -1.20     64.24     434        429        0.94      124.2
+   ff_hot      1.049   -2.06     65.69     347        367        1.12      132.8
+   ==========  ======  ========  ========  =========  =========  ========  ==========
+
+   a0 is the post-amplifier's gain from o1 to out on the schematic, gain_hi is in dBohm and
+   noise_hi in nA rms.  psrr_hf reads -20.55 dB (high range, ss_cold) to -25.4 dB and is met at
+   every corner, with the high range at ss_cold closest to its limit through the share's g_ds.
+   psrr_lf reads -16.2 dB to -20.0 dB and stays pending, because it is o1's own figure (o1 reads
+   -16.2 dB at ss_cold through vb11).  The low range draws 2.09 mA at tt on the supply bench, and
+   gain_hi_mismatch at ss_cold reads 64.14 dBohm in its worst of 30 samples on the schematic,
+   where it read 63.72 dBohm before.  out spans 0.41 V over the corners, most of it the
+   follower's V_SG (0.55 V at ss_cold, 0.17 V at ff_hot), so the window of 1.0 V to 1.5 V
+   leaves about 45 mV at each end.
+
+Share source at minimum length
+   The first sizing used pfet_01v8 share units at L = 0.15 um, as the PMOS load had.  Their
+   output conductance at a's level was 0.45 mS against the diode's 1.25 mS, so a0 read -5.7 dB
+   at tt and a followed the supply through the share alone at about -12 dB.  The share units
+   went to pfet_01v8_lvt at L = 1 um, where g_ds is about 0.08 of the drain current per volt,
+   and the low threshold keeps the replica's M5 units saturated at 1.71 V.
+
+Rings with cuts at their corners (li.5)
+   The first drawing of agor_postamp failed li.5 at four corners of the substrate ring, where
+   the centred licon row of a horizontal side left less than 80 nm of li at its ends.  The ring
+   widths now come from a helper that moves a ring's right edge by a few nanometres until both
+   ends keep about 25 nm of slack on top of the 60 nm margin.
+
+Low range's bandwidth on the extracted core
+   With M7 at eight pb units and M8 at 64 um, the extracted core's bw_lo read 331.5 MHz at
+   ss_hot, against 336.0 MHz before the change, and bw_lo_mismatch would have lost margin.  The
+   share row's wide a bus and a long run to the diode put about 30 fF more wiring on a than
+   the old drawing had.  The bus was
+   narrowed, the diode's row moved next to a's spine, and M7 went to ten units (91 uA) with M8
+   at 80 um, which took bw_lo at ss_hot to 344.2 MHz for 18 uA of supply current.
+
 vb11 reference with a gain stage, not kept
    o1 follows the supply at -20.5 dB below 10 kHz and -17 dB near 200 kHz, all of it through
    vb11: with vb11 held by an ideal source o1 reads -51 dB to -54 dB up to 10 MHz.  The PMOS sources on vb11 (xmch,

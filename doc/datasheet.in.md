@@ -239,10 +239,10 @@ say, so that the servo sets the high range's sink first.
 
 ### Supply
 
-The output follows the supply with a gain close to one from 1 MHz to 100 MHz (table above),
-because the post-amplifier's node a hangs from vdd through its diode load and the follower
-copies it.  Feed the channel from a quiet, filtered supply, and refer the next stage's
-threshold to the same supply.
+The post-amplifier's load is referred to ground, so the supply reaches out mainly through o1,
+which follows it through the vb11 reference at about -16 dB to -20 dB below 10 MHz (table
+above).  At 100 MHz out follows the supply at -20 dB or less.  Feed the channel from a quiet,
+filtered supply.
 
 ### Low-frequency content
 
