@@ -7,6 +7,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from agor import post
 from agor.post import range_changes, read_wrdata
 
 # draws the README's curves from the tt runs of `make` (signoff sim at tt)
@@ -69,6 +70,37 @@ def psrr_plot(folder, target):
     plt.close(fig)
 
 
+def stop_plot(folder, target):
+    # the comparator's leading edge and time over threshold against the pulse's amplitude
+    figures = {}
+    for line in post.run("cmp", folder):
+        name, _, value = line.partition(" = ")
+        if value:
+            figures[name] = float(value)
+    amplitudes, delays, widths = [], [], []
+    for name, value in figures.items():
+        if name.startswith("delay_") and name.endswith("u_ns"):
+            label = name[len("delay_"):-len("u_ns")]
+            amplitudes.append(float(label.replace("p", ".")))
+            delays.append(value)
+            widths.append(figures[f"tot_{label}u_ns"])
+    if not amplitudes:
+        raise ValueError(f"{folder}: the cmp post gave no delay for the sweep")
+    order = np.argsort(amplitudes)
+    amplitudes, delays, widths = (np.array(values)[order] for values in (amplitudes, delays, widths))
+    fig, axis = plt.subplots(figsize=(5.5, 3.4), dpi=100)
+    axis.semilogx(amplitudes, delays, marker="o", label="delay, photocurrent 50 % to stop 50 %")
+    axis.semilogx(amplitudes, widths, marker="s", label="time over threshold (stop's width)")
+    axis.set_xlabel("pulse amplitude (uA), 5 ns, high range")
+    axis.set_ylabel("time (ns)")
+    axis.set_title(f"AGOR at tt, {NETLIST}, cmp bench, 3 mV code")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(target)
+    plt.close(fig)
+
+
 RANGE_NAMES = {"hi": "high", "lo": "low", "near": "near"}
 
 
@@ -103,6 +135,7 @@ def main(argv=None):
     pulse_plot(build / "agor.sim.pulse/spec/pulse/tt", "doc/pulse_tt.png")
     range_plot(build / "agor.sim.range/spec/range/tt", "doc/range_tt.png")
     psrr_plot(build / "agor.sim.psrr/spec/psrr/tt", "doc/psrr_tt.png")
+    stop_plot(build / "agor.sim.cmp/spec/cmp/tt", "doc/stop_tt.png")
 
 
 if __name__ == "__main__":
