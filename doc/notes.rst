@@ -496,7 +496,6 @@ Hand runs stopped by memory and by new figures
    which the near range had added and the table's reader did not know; they were given their
    units, and the datasheet's overload plot took both recovery bands from the post script.
 
-<<<<<<< HEAD
 Ground-referred post-amplifier, not built
    The plan refers node a to ground: an NMOS diode takes 1/k of M5's current, a cascoded
    PMOS share source supplies the rest, and a quarter-scale replica in agor_bias sets vshare.
@@ -590,7 +589,7 @@ vb11 reference with a gain stage, not kept
    63.03 dBohm), where none had before (worst 63.72 dBohm).  Denser sense devices with the
    divider retrimmed moved the spread to the process corners instead.  The change was
    reverted, and the reference is kept as drawn until its level can be held at every corner.
-=======
+
 Comparator noise over its first stage's bandwidth
    The first comparator (first stage at 60 uA with 8k loads, band limit from a 4k input
    resistor into 130 fF) read 2.6 mV rms at its decision node and a jitter estimate of 118 ps
@@ -641,4 +640,3 @@ Threshold offset over mismatch, unmet
    and the second stage's 4/0.15 um pair about 6 mV rms, which the first stage's gain of about
    3.6 divides to 1.7 mV; the first stage's 4.8k loads add to both.  Wider and longer
    second-stage devices and wider load resistors are the next step, before the input pair.
->>>>>>> comparator
