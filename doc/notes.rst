@@ -590,6 +590,49 @@ vb11 reference with a gain stage, not kept
    divider retrimmed moved the spread to the process corners instead.  The change was
    reverted, and the reference is kept as drawn until its level can be held at every corner.
 
+vb11 reference, attempt 2, not built
+   Before a second gain stage was sized, the supply's paths to out were separated on the
+   psrr bench in the high range: first vb11 was held by an ideal source at its own level,
+   then vshare as well, by a source at its own drop below vdd.  With vb11 ideal, o1 reads
+   -49.0 dB to -51.1 dB, but out still reads -17.6 dB at ss_cold, so psrr_lf cannot reach -30 dB
+   through vb11 alone.  No cell was changed.
+
+   =========  =======  ==========  ==========  ==========  ==========  ===========
+   corner     vb11 V   lf, drawn   hf, drawn   lf, vb11    hf, vb11    lf, both
+   =========  =======  ==========  ==========  ==========  ==========  ===========
+   tt         1.3386   -18.40      -23.85      -20.35      -23.05      -25.09
+   ss_cold    1.3454   -16.26      -22.34      -17.61      -21.65      -23.45
+   ss_hot     1.3747   -16.45      -22.69      -18.36      -21.88      -24.15
+   ff_cold    1.2974   -19.96      -25.11      -22.09      -24.26      -26.02
+   ff_hot     1.3283   -19.73      -24.43      -22.10      -23.62      -26.00
+   =========  =======  ==========  ==========  ==========  ==========  ===========
+
+   lf is psrr_lf_hi and hf is psrr_hf_hi in dB, as drawn (signoff sim on the schematic), with
+   vb11 ideal, and with vb11 and vshare both ideal (the bench's deck with the kit's models at
+   the corner).  The low and near ranges read the same at out.  With vb11 ideal, o1 itself
+   reads -39.7 dB in the low range and -30.9 dB in the near range at ss_cold, through their
+   share sources.
+
+   What stays at out with vb11 ideal comes from agor_postamp.  Below the 40 kHz filter vshare
+   moves against vdd by 2.5 % of a supply step (-32 dB at ss_cold), and the share's g_m turns
+   that into current on a.  This is the largest part.  The replica's M5r units, whose drains at
+   ar carry the supply, are the likely cause but were not separated.  Above the filter the
+   share units' g_ds (8 x 7.3 uS against the diodes' 1.1 mS, -26 dB at a) and M7's g_ds at out
+   (22 uS against g_m8's 1.27 mS, -35 dB) remain, and they leave -23.5 dB at ss_cold with both
+   references ideal.  Meeting -30 dB therefore needs the share source and M7 changed in the
+   drawn post-amplifier, besides a vb11 reference about 10 dB stiffer and a replica whose
+   share units see a's level.
+
+   The reference sets vb11 to 1.47 times V_GS of xmsh at the shunt's own current, which runs
+   from 76.8 uA (ss_cold) to 109.2 uA (ff_hot), because the L = 1.5 um nb sinks on vb11 (M12,
+   M12b and M12n, 219 uA to 249 uA) spread against the pb sources (332 uA to 340 uA).  A sense
+   device of xmsh's size with a current source of its own must reproduce that spread within
+   about 2 uA to hold vb11 within 5 mV.  A copy of the shunt's current does not help, since
+   the level is then again a function of the shunt current alone and the impedance returns
+   to g_m of the combined width.  A scaled replica of the sources and sinks reproduces the
+   spread by construction, but it draws its scale times 340 uA, and about 70 uA is left under
+   idd_lo at tt.
+
 Comparator noise over its first stage's bandwidth
    The first comparator (first stage at 60 uA with 8k loads, band limit from a 4k input
    resistor into 130 fF) read 2.6 mV rms at its decision node and a jitter estimate of 118 ps
