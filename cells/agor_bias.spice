@@ -51,7 +51,7 @@ xm6rb ar ar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16.8 l=1 nf=2 ad=2.44 as=4.87 
 xm6rc ar ar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16.8 l=1 nf=2 ad=2.44 as=4.87 pd=17.4 ps=34.8
 
 * reference filters
-xrsh ar vshare vss sky130_fd_pr__res_high_po w=0.35 l=380
+xrsh ar vshare vss sky130_fd_pr__res_high_po w=0.35 l=1520 $ 1.6M, 16 us: the 4 us filter passed the range changes' o1r movement on to a as a 1 mV tail
 xcsh vshare vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xrvr o1r o1ref vss sky130_fd_pr__res_high_po w=0.35 l=95 $ 100k
 xcvr o1ref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
