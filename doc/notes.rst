@@ -683,3 +683,49 @@ Threshold offset over mismatch, unmet
    and the second stage's 4/0.15 um pair about 6 mV rms, which the first stage's gain of about
    3.6 divides to 1.7 mV; the first stage's 4.8k loads add to both.  Wider and longer
    second-stage devices and wider load resistors are the next step, before the input pair.
+
+Range changes slowed by the ground-referred post-amplifier
+   With node a referred to ground, the share source's current reaches the NMOS diode k + 1
+   times, so vshare must follow the replica's o1r as closely as M5 follows o1.  A range change
+   moves o1r for a few microseconds, and with vshare behind 400k and 10 pF (4 us) out carried a
+   tail of about 1 mV that peaked 8 us after the return from the near range to the high range:
+   range_settle read 9.79 us at tt (range bench, extracted core).  Three filter settings were
+   run at tt.  100k (1 us) took that change to 5.46 us but the changes into the near range to
+   5.0 us and 5.3 us, 3.2M (32 us) left 6.0 us because the tail still ran at the 50 us
+   reference, and 1.6M (16 us) gave 4.34 us.  The filter is now 1.6M.  At ff_cold the changes
+   into and out of the near range still read 5.5 us to 6.2 us (out overshoots by about 2 mV at
+   3 us and undershoots by 0.4 mV near 20 us), against 4.58 us before the post-amplifier
+   changed.  A 50 fF capacitor from nr to vb11, meant to cancel the charge that M11n's gate
+   swing puts on vb11, changed that figure by 0.01 us and was not kept.  range_settle stays in
+   signoff/pending with the sign-off run's figure.
+
+Bandwidth collapse in one mismatch sample at ss_cold
+   With the comparator and the new post-amplifier in place the mismatch draws fall on other
+   devices, and ss_cold sample 2 read bw_hi 118.5 MHz and bw_lo 115.7 MHz (ac bench, schematic,
+   30 samples), where its neighbours read 400 MHz to 490 MHz.  Its operating point has vb11
+   45 mV low (1.297 V), o1 at 1.294 V, o1 - in at 0.356 V and g at 0.235 V, against 0.28 V to
+   0.29 V in the other samples (op bench).  M11 then runs with 0.36 V across it at 1.06 V of
+   V_SG, at the edge of saturation, and M12 holds g with about 0.24 V across it.  Which of the
+   two takes the active inductor's peaking away was not separated.  The sample is recorded in
+   signoff/pending under bw_hi_mismatch and bw_lo_mismatch.
+
+Comparator offset, second attempt, not kept
+   NMOS cascodes on the first stage (12/0.15 um, gates on vdd), first-stage loads at w = 3 um
+   and 16/0.5 um pairs in the second and third stages took the 0 mV code to -4.18 mV to
+   4.96 mV over 30 samples at tt (2.34 mV rms, 5 outside 4 mV, every sample with a stop), and
+   bw_lo at ss_hot from 313 MHz to 320 MHz (schematic).  The larger gates behind the first
+   stage added about 0.5 ns of delay at every corner, the walk rose to 2.2 ns to 4.0 ns, and time
+   over threshold stopped growing at one step at tt and ss_hot and at two at ss_cold.  With a
+   64/2 um input pair the rest of the comparator read 0.71 mV rms, so the 16/0.5 um pair alone
+   gives about 2.2 mV rms, and 1.2 mV rms would take about 40 um^2 a device, all of it on out.
+   The change was not kept, because time over threshold must grow for the walk correction and
+   the DAC's range (-4 mV to +11.5 mV) still covers the first design's offsets.  An offset trim
+   or an auto-zeroed first stage is the way to the row.
+
+Comparator noise against the 2 uA detection
+   The model reads detect_2ua 0.986 at tt against 0.99: the decision carries 0.47 mV rms, of
+   which the comparator's own input noise (about 17 nV/rtHz referred to out) is a large part.
+   A .noise run of the model bench's comparator deck at tt, 10 MHz to 300 MHz, splits the
+   decision's noise power as 36 % in the 5k input resistor, 46 % in the input pair (thermal
+   and flicker) and 4 % in DAC bit 3.  A smaller input resistor or a larger pair would put more
+   capacitance on out, which bw_lo has no room for.  detect_2ua stays in signoff/pending.
