@@ -129,13 +129,19 @@ def range_plot(folder, target):
 
 
 def main(argv=None):
+    # a folder of tt runs from `make` (build/signoff), or the spec folder of a whole sign-off run
     args = sys.argv[1:] if argv is None else argv
     build = Path(args[0] if args else "build/signoff")
-    ac_plot(build / "agor.sim.ac/spec/ac/tt", "doc/ac_tt.png")
-    pulse_plot(build / "agor.sim.pulse/spec/pulse/tt", "doc/pulse_tt.png")
-    range_plot(build / "agor.sim.range/spec/range/tt", "doc/range_tt.png")
-    psrr_plot(build / "agor.sim.psrr/spec/psrr/tt", "doc/psrr_tt.png")
-    stop_plot(build / "agor.sim.cmp/spec/cmp/tt", "doc/stop_tt.png")
+
+    def tt(bench):
+        whole = build / bench / "tt"
+        return whole if whole.is_dir() else build / f"agor.sim.{bench}/spec/{bench}/tt"
+
+    ac_plot(tt("ac"), "doc/ac_tt.png")
+    pulse_plot(tt("pulse"), "doc/pulse_tt.png")
+    range_plot(tt("range"), "doc/range_tt.png")
+    psrr_plot(tt("psrr"), "doc/psrr_tt.png")
+    stop_plot(tt("cmp"), "doc/stop_tt.png")
 
 
 if __name__ == "__main__":

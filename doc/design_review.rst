@@ -284,6 +284,24 @@ of the first cut, on the schematic with estimated wire loads, kept for what it s
        (ss_cold) to 72.7 us (ff_hot) against 200 us; startup_in 0.871 V (ff_hot) to 0.928 V
        (ss_cold) against at least 0.5 V; range_after_powerup 1.01 us (ss_hot) to 4.23 us (ff_cold).
        Passed.
+   * - P3
+     - A quarter-scale reference output cannot carry the threshold: 15.1 mV rms of offset
+       between out and the reference, 0.68 mV rms of added noise, and out following the supply
+       at about -2 dB through the post-amplifier's PMOS load and follower.
+     - high
+     - No replica output.  Node a is referred to ground: M5 works into an NMOS diode of its own
+       units (k = 3) with a low-threshold PMOS share source on vshare, set by a replica of M5
+       units in agor_bias, and the follower M8 is a low-threshold PMOS.  agor_comparator takes
+       its reference from out's own 10 kHz RC baseline, and its DAC spans -4 mV to +11.5 mV in
+       0.5 mV steps, so the codes cover its offset both ways.  Two attempts at a stiffer vb11
+       reference were not kept (design notes).
+     - psrr, cmpstep, cmpoffset and model benches at the five corners (signoff run of
+       signoff/agor.toml on 2026-12-23 at 00:33 UTC, extracted core with agor_comparator on its
+       schematic): psrr_hf -20.19 dB (ss_cold) to -26.32 dB, met; psrr_lf -16.27 dB (ss_cold)
+       to -20.04 dB against -30 dB, unmet, because o1 follows the supply through vb11;
+       cmp_step 0.326 mV to 0.710 mV, met; cmp_offset -5.02 mV to 5.54 mV over 27 of 30 samples
+       at tt with 3 samples firing no stop, unmet; false_rate at most 43 Hz except 97.0 kHz at
+       ss_hot, where code 14 gives 2.43 mV.  Partly repaired, the misses in signoff/pending.
    * - P4
      - The near share's standby current breaks the supply budget: 2.09 mA for the channel in
        the low range with the share steered into dummies.

@@ -4,14 +4,17 @@ AGOR is the receive channel of a pulsed-light proximity and time-of-flight senso
 It turns the current of an external photodiode into a voltage for the next stage, with
 66 dBohm of transimpedance in the high range (far targets), 54 dBohm in the low range and
 42 dBohm in the near range (close targets and cover-glass returns), and a slow servo that
-removes ambient photocurrent at the input.  It runs from one
+removes ambient photocurrent at the input.  A leading-edge comparator behind the output turns
+each return pulse into a stop edge for a time-to-digital converter, with a threshold set by five
+static pins and a width (time over threshold) that grows with the pulse.  It runs from one
 1.8 V supply and a 10 uA reference current and contains no logic.
 
-In the sign-off run of 2026-12-22 at 18:57 UTC on the extracted core, the high range reads 64.09 dBohm
-(ff_cold) to 66.89 dBohm (ss_hot) and at least 313.2 MHz (ss_hot) of bandwidth with 200 fF of
-photodiode capacitance at the five corners.  Over 30 mismatch samples at each corner the same
-run reads 62.92 dBohm to 68.40 dBohm, with 7 of 150 samples outside the 63.5 dBohm to 68.5 dBohm
-window, and at least 298.0 MHz.  The tables below give every row with its corners and samples.
+In the sign-off run of 2026-12-23 (started 00:33 UTC) on the extracted core, the high range reads
+64.16 dBohm (ff_cold) to 66.71 dBohm (ss_hot) and at least 305.0 MHz (ss_hot) of bandwidth with
+200 fF of photodiode capacitance at the five corners.  Over 30 mismatch samples at each corner
+the same run reads 63.00 dBohm to 68.23 dBohm, with 5 of 150 samples outside the 63.5 dBohm to
+68.5 dBohm window, and at least 285.3 MHz.  The tables below give every row with its corners and
+samples.
 
 The input stage is a common-source NMOS (M2) whose local feedback is an active inductor: the
 PMOS M11 feeds o1 back to the input, and its gate reaches the bias vb11 through the diode
@@ -23,8 +26,10 @@ The technique and this expression are those of "A Common-Source Input Stage-Base
 Transimpedance Amplifier for Fiber Optical Systems" (Rafidain Journal of Science, 2025),
 section "Input stage analysis and derivation".
 
-A post-amplifier (common-source M5 with a diode load and a share source) and a PMOS source
-follower drive the 100 fF input of the next stage.  The range pin adds 2.5 units of M11 with
+A post-amplifier (common-source M5 into an NMOS diode of M5's own units, which carries a third
+of M5's current while a low-threshold PMOS share source supplies the rest) and a low-threshold
+PMOS source follower drive out.  Node a sits at an NMOS gate voltage, so out is referred to
+ground and the post-amplifier's gain is a ratio of NMOS devices.  The range pin adds 2.5 units of M11 with
 their share of bias current, and the near pin adds a further share at 400 uA.  A gm-C servo
 compares o1 with the level of a replica input stage and sinks the ambient photocurrent, so
 the output's DC level does not follow the ambient light.  It integrates on a sink of its own in
@@ -37,12 +42,13 @@ high range finds the output where it was.
                       range near
                         |    |
  photodiode             v    v
- iph || C_pd --in--> agor_input --o1--> agor_postamp --out--> next stage (100 fF)
-                    ^  ^  ^                  ^
-   sink, sinkb,     |  |  vb11, pb, pbs,     | vshare, pb
-   sinkn            |  |  nb, en             |
-               agor_servo <-- o1ref -- agor_bias <-- iref (10 uA)
-                (holds o1 at the replica's o1)
+ iph || C_pd --in--> agor_input --o1--> agor_postamp --out--+--> out (100 fF)
+                    ^  ^  ^                  ^                |
+   sink, sinkb,     |  |  vb11, pb, pbs,     | vshare, pb     v
+   sinkn            |  |  nb, en             |          agor_comparator --> stop (20 fF)
+               agor_servo <-- o1ref -- agor_bias <-- iref   ^    ^
+                (holds o1 at the replica's o1)  |    nb, pb |    thr[4:0]
+                                                +-----------+
 ```
 
 ## Ports
@@ -51,6 +57,8 @@ high range finds the output where it was.
 |---|---|---|
 | in | input | photodiode current into the channel: the photodiode's anode, its cathode at a clean supply above in |
 | out | output | voltage output, rising with the photocurrent, for a capacitive load of 100 fF |
+| stop | output | CMOS level, high while out stands above its baseline plus the threshold, for a load of 20 fF |
+| thr[4:0] | input | static CMOS levels, thr0 the least significant: the threshold code |
 | range | input | CMOS level: low selects the high range (66 dBohm), high the low range (54 dBohm) |
 | near | input | CMOS level: high selects the near range (42 dBohm) whatever range is |
 | iref | input | 10 uA reference current into the channel, from a source tied to vdd |
@@ -87,8 +95,8 @@ The characteristics below hold at the specification's five corners: tt (1.8 V, 2
 (1.71 V, -20 C, high resistors and capacitors), ss_hot (1.71 V, 85 C, low), ff_cold (1.89 V,
 -20 C, high) and ff_hot (1.89 V, 85 C, low).  Rows that sample mismatch ran 30 fixed seeds at
 each corner.  "extracted" means that agor_input and agor_postamp are simulated from their
-extracted layouts (Magic, capacitance only), while agor_servo and agor_bias, which are not
-drawn yet, are simulated from their schematics with estimated route loads.
+extracted layouts (Magic, capacitance only), while agor_servo, agor_bias and agor_comparator,
+which are not drawn yet, are simulated from their schematics with estimated route loads.
 
 ## Electrical characteristics
 
@@ -110,7 +118,10 @@ These rows guard failure modes that the specification's rows do not reach.
 ### Further characteristics
 
 These figures come from the datasheet decks (benches/datasheet/), run at the five corners by
-`make datasheet-runs` outside CI.  A row that reads "to be filled from runs" belongs to a deck
+`make datasheet-runs` outside CI.  The runs recorded in doc/datasheet_runs.csv were made on the
+channel before the ground-referred post-amplifier and the comparator were added and have not
+been repeated since, so they describe that channel (the psrr rows of the tables above give the
+supply rejection of this one).  A row that reads "to be filled from runs" belongs to a deck
 that has not yet been run at the five corners.  The ambient sweep ends at 100 uA, so a reading
 there is a lower bound and reads "at least 100".  Overload recovery is given twice: the fast
 part ends within 2 mV of the level before the pulse, and the servo's tail then takes the
@@ -184,13 +195,24 @@ Output from the supply ramp at tt (start-up deck, extracted core).
 
 ![Model against transistors](model_ac_tt.png)
 
-Model and transistors in both ranges at tt (model bench, extracted core, `make model-runs`).
+Model and transistors in both ranges at tt (model bench of the sign-off run of 2026-12-23, extracted core).
 
 ![Noise of the model](model_noise_tt.png)
 
 The model's input-referred noise density against ngspice's .noise, and the periodogram of the
-seeded noise record that the SNR run draws from the model's density, at tt (model bench,
-extracted core).
+seeded noise record that the SNR run draws from the model's density, at tt (model bench of the sign-off
+run of 2026-12-23, extracted core).
+
+![Supply rejection](psrr_tt.png)
+
+Gain from the supply to out in every range at tt (psrr bench of signoff/agor.toml, extracted core,
+`make plots`).
+
+![Stop against the pulse amplitude](stop_tt.png)
+
+Delay from the photocurrent's 50 % to stop's 50 %, and the width of stop, against the amplitude
+of a 5 ns high-range pulse at the 3 mV code, tt (cmp bench of signoff/agor.toml, extracted core,
+`make plots`).
 
 ![Layout](layout.png)
 
@@ -207,7 +229,8 @@ photodiode's set the loop's dominant pole, so a larger photodiode costs bandwidt
 loop stays damped.  The curve above comes from the model at the five corners, with only the
 photodiode capacitance changed (`make model-runs`, then `make model-plots`, which also prints
 the crossings).  In the model the high range keeps 150 MHz up to 610 fF and the low range
-300 MHz up to 230 fF at the worst corner (ss_hot, `make model-runs` of 2026-12-22).  The model reads a few percent above the
+300 MHz up to 230 fF at the worst corner (ss_hot, from the model bench's parameter files of the
+sign-off run of 2026-12-23, drawn by `python3 -m agor.model_plots`).  The model reads a few percent above the
 transistors at 200 fF, so treat these as upper bounds and simulate the chosen photodiode on
 the transistors.
 
@@ -237,6 +260,28 @@ the replica's reference, which the servo follows, recovers with vb11 in about 4 
 For about 50 us after the supply rises the channel stays in the high range whatever the pins
 say, so that the servo sets the high range's sink first.
 
+### Timing comparator
+
+stop rises when out stands above its own baseline (out through a 10 kHz RC low-pass) by the
+threshold that thr[4:0] selects, and falls once out comes back below it less about 2 mV of
+hysteresis.  The leading edge of stop is the return's arrival, and its width (time over
+threshold) grows with the pulse's amplitude, so a time-to-digital converter that records both
+edges can correct the leading edge's walk.
+
+| code on thr[4:0] | nominal threshold above the baseline |
+|---|---|
+| 0 | -4 mV |
+| 8 | 0 mV |
+| 14 | 3 mV |
+| 31 | 11.5 mV |
+
+Each code adds 0.5 mV (cmp_step).  The comparator's own offset over mismatch spreads over
+several codes (cmp_offset), and code 14 reads 2.43 mV (ss_hot) to 3.43 mV (ff_cold) over the
+corners in the model bench's block run, so set the code per part in the dark: raise it until
+stop fires from noise at an acceptable rate, then add margin.  The model's false_rate and
+detect_2ua rows give the noise-edge rate and the chance of catching a 2 uA pulse at code 14.
+Stop edges within stop_after_change of a change of range or near are not valid.
+
 ### Supply
 
 The post-amplifier's load is referred to ground, so the supply reaches out mainly through o1,
@@ -258,13 +303,15 @@ of tens of nanoseconds lie far above the cut-off and pass unchanged.
 | block | drawn | area |
 |---|---|---|
 | agor_input | yes, layout/input.py | 8227 um^2 (69.3 x 118.8 um) |
-| agor_postamp | yes, layout/postamp.py | 300 um^2 |
+| agor_postamp | yes, layout/postamp.py | 797 um^2 (34.4 x 23.2 um) |
 | agor_servo | not yet | 3364 um^2 of MIM capacitor in the schematic |
 | agor_bias | not yet | 30 637 um^2 of MIM capacitor in the schematic |
+| agor_comparator | not yet | 5893 um^2 of MIM capacitor in the schematic |
 
 The drawn areas are the cells' bounding boxes from `make layout`.  The MIM areas are the sums
-of the capacitors' w times l in cells/agor_servo.spice and cells/agor_bias.spice, so the
-whole core takes at least 42 528 um^2, before the two undrawn blocks' devices and routing.
+of the capacitors' w times l in cells/agor_servo.spice, cells/agor_bias.spice and
+cells/agor_comparator.spice, so the whole channel takes at least 48 918 um^2, before the three
+undrawn blocks' devices and routing.
 The capacitors lie on metal 3 and can cover devices below them.
 
 ## Sources

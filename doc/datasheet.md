@@ -5,14 +5,17 @@ AGOR is the receive channel of a pulsed-light proximity and time-of-flight senso
 It turns the current of an external photodiode into a voltage for the next stage, with
 66 dBohm of transimpedance in the high range (far targets), 54 dBohm in the low range and
 42 dBohm in the near range (close targets and cover-glass returns), and a slow servo that
-removes ambient photocurrent at the input.  It runs from one
+removes ambient photocurrent at the input.  A leading-edge comparator behind the output turns
+each return pulse into a stop edge for a time-to-digital converter, with a threshold set by five
+static pins and a width (time over threshold) that grows with the pulse.  It runs from one
 1.8 V supply and a 10 uA reference current and contains no logic.
 
-In the sign-off run of 2026-12-22 at 18:57 UTC on the extracted core, the high range reads 64.09 dBohm
-(ff_cold) to 66.89 dBohm (ss_hot) and at least 313.2 MHz (ss_hot) of bandwidth with 200 fF of
-photodiode capacitance at the five corners.  Over 30 mismatch samples at each corner the same
-run reads 62.92 dBohm to 68.40 dBohm, with 7 of 150 samples outside the 63.5 dBohm to 68.5 dBohm
-window, and at least 298.0 MHz.  The tables below give every row with its corners and samples.
+In the sign-off run of 2026-12-23 (started 00:33 UTC) on the extracted core, the high range reads
+64.16 dBohm (ff_cold) to 66.71 dBohm (ss_hot) and at least 305.0 MHz (ss_hot) of bandwidth with
+200 fF of photodiode capacitance at the five corners.  Over 30 mismatch samples at each corner
+the same run reads 63.00 dBohm to 68.23 dBohm, with 5 of 150 samples outside the 63.5 dBohm to
+68.5 dBohm window, and at least 285.3 MHz.  The tables below give every row with its corners and
+samples.
 
 The input stage is a common-source NMOS (M2) whose local feedback is an active inductor: the
 PMOS M11 feeds o1 back to the input, and its gate reaches the bias vb11 through the diode
@@ -24,8 +27,10 @@ The technique and this expression are those of "A Common-Source Input Stage-Base
 Transimpedance Amplifier for Fiber Optical Systems" (Rafidain Journal of Science, 2025),
 section "Input stage analysis and derivation".
 
-A post-amplifier (common-source M5 with a diode load and a share source) and a PMOS source
-follower drive the 100 fF input of the next stage.  The range pin adds 2.5 units of M11 with
+A post-amplifier (common-source M5 into an NMOS diode of M5's own units, which carries a third
+of M5's current while a low-threshold PMOS share source supplies the rest) and a low-threshold
+PMOS source follower drive out.  Node a sits at an NMOS gate voltage, so out is referred to
+ground and the post-amplifier's gain is a ratio of NMOS devices.  The range pin adds 2.5 units of M11 with
 their share of bias current, and the near pin adds a further share at 400 uA.  A gm-C servo
 compares o1 with the level of a replica input stage and sinks the ambient photocurrent, so
 the output's DC level does not follow the ambient light.  It integrates on a sink of its own in
@@ -38,12 +43,13 @@ high range finds the output where it was.
                       range near
                         |    |
  photodiode             v    v
- iph || C_pd --in--> agor_input --o1--> agor_postamp --out--> next stage (100 fF)
-                    ^  ^  ^                  ^
-   sink, sinkb,     |  |  vb11, pb, pbs,     | vshare, pb
-   sinkn            |  |  nb, en             |
-               agor_servo <-- o1ref -- agor_bias <-- iref (10 uA)
-                (holds o1 at the replica's o1)
+ iph || C_pd --in--> agor_input --o1--> agor_postamp --out--+--> out (100 fF)
+                    ^  ^  ^                  ^                |
+   sink, sinkb,     |  |  vb11, pb, pbs,     | vshare, pb     v
+   sinkn            |  |  nb, en             |          agor_comparator --> stop (20 fF)
+               agor_servo <-- o1ref -- agor_bias <-- iref   ^    ^
+                (holds o1 at the replica's o1)  |    nb, pb |    thr[4:0]
+                                                +-----------+
 ```
 
 ## Ports
@@ -52,6 +58,8 @@ high range finds the output where it was.
 |---|---|---|
 | in | input | photodiode current into the channel: the photodiode's anode, its cathode at a clean supply above in |
 | out | output | voltage output, rising with the photocurrent, for a capacitive load of 100 fF |
+| stop | output | CMOS level, high while out stands above its baseline plus the threshold, for a load of 20 fF |
+| thr[4:0] | input | static CMOS levels, thr0 the least significant: the threshold code |
 | range | input | CMOS level: low selects the high range (66 dBohm), high the low range (54 dBohm) |
 | near | input | CMOS level: high selects the near range (42 dBohm) whatever range is |
 | iref | input | 10 uA reference current into the channel, from a source tied to vdd |
@@ -88,8 +96,8 @@ The characteristics below hold at the specification's five corners: tt (1.8 V, 2
 (1.71 V, -20 C, high resistors and capacitors), ss_hot (1.71 V, 85 C, low), ff_cold (1.89 V,
 -20 C, high) and ff_hot (1.89 V, 85 C, low).  Rows that sample mismatch ran 30 fixed seeds at
 each corner.  "extracted" means that agor_input and agor_postamp are simulated from their
-extracted layouts (Magic, capacitance only), while agor_servo and agor_bias, which are not
-drawn yet, are simulated from their schematics with estimated route loads.
+extracted layouts (Magic, capacitance only), while agor_servo, agor_bias and agor_comparator,
+which are not drawn yet, are simulated from their schematics with estimated route loads.
 
 ## Electrical characteristics
 
@@ -97,24 +105,24 @@ drawn yet, are simulated from their schematics with estimated route loads.
 
 | row | parameter | min | typ | max | unit | limit | netlist | run |
 |---|---|---|---|---|---|---|---|---|
-| gain_hi | high-range midband transimpedance at the follower output, 66 dBohm nominal | 64.09 | 65.63 | 66.89 | dBohm | at least 63.5, at most 68.5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| bw_hi | high-range -3 dB bandwidth with the 200 fF photodiode | 313.2 | 371.8 | 436.4 | MHz | at least 150 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| bw_lo | low-range -3 dB bandwidth with the 200 fF photodiode | 336 | 389.5 | 431.1 | MHz | at least 300 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| peak_hi | high-range peaking above midband | 0.9186 | 0.9692 | 1.033 | dB | at most 1.5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| peak_lo | low-range peaking above midband | 0.08472 | 0.1361 | 0.1965 | dB | at most 1.5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| noise_hi | input-referred noise current from .noise, integrated from 1 to 150 MHz, high range | 115 | 120.9 | 127.4 | nA rms | at most 150 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| shift_hi | DC output shift between 0 and 20 uA of ambient photocurrent, high range, untrimmed, every mismatch sample | 0.155 | 0.2225 (median of tt samples) | 0.318 | mV | at least -20, at most 20 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| shift_lo | DC output shift between 0 and 20 uA of ambient photocurrent, low range, untrimmed, every mismatch sample | 0.033 | 0.045 (median of tt samples) | 0.063 | mV | at least -20, at most 20 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| idd_lo | total supply current in the low range, taken from a transient | 1.982 | 1.982 | 1.982 | mA | at most 2.5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| tia_pm_hi | phase margin of the input stage's local feedback loop, high range, broken between M11's drain and the input node | 53.61 | 54.03 | 54.45 | deg | at least 45 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| tia_pm_lo | phase margin of the input stage's local feedback loop, low range, broken between M11's drain and the input node | 69.46 | 70.13 | 71.83 | deg | at least 45 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| servo_pm_hi | phase margin of the ambient-light servo loop, high range | 89.62 | 89.67 | 89.72 | deg | at least 60 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| servo_pm_lo | phase margin of the ambient-light servo loop, low range | 86.67 | 86.81 | 86.91 | deg | at least 60 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| main_tt | whole channel in transient: worst pulse-transimpedance error against 66 and 54 dBohm, both ranges, range pin through real edges | 0.2171 | 0.2171 | 0.2171 | dB | at most 1 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| main | whole channel in transient: worst pulse-transimpedance error against 66 and 54 dBohm, both ranges, range pin through real edges | 0.2171 | 0.2171 | 1.928 | dB | at most 2.5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| startup | from the supply ramp until the servo holds the output within 20 mV of its final level, the slower of the two ranges | 40.5 | 54.07 | 72.72 | us | at most 200 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| model_bw | high-range bandwidth of the small-signal model against the transistors at the same corner | 3.388 | 3.584 | 3.615 | % | at least -15, at most 15 | model, extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| model_snr | model, high range: peak output of a 2 uA, 5 ns pulse over rms output noise in the same band | 24.31 | 24.75 | 25.16 | dB | at least 20 | model, extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| gain_hi | high-range midband transimpedance at the follower output, 66 dBohm nominal | 64.16 | 65.55 | 66.71 | dBohm | at least 63.5, at most 68.5 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| bw_hi | high-range -3 dB bandwidth with the 200 fF photodiode | 305 | 359.8 | 418.4 | MHz | at least 150 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| bw_lo | low-range -3 dB bandwidth with the 200 fF photodiode | 316.1 | 361 | 391.5 | MHz | at least 300 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| peak_hi | high-range peaking above midband | 0.7091 | 0.815 | 0.8446 | dB | at most 1.5 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| peak_lo | low-range peaking above midband | 0.08943 | 0.1703 | 0.2593 | dB | at most 1.5 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| noise_hi | input-referred noise current from .noise, integrated from 1 to 150 MHz, high range | 121.3 | 127.6 | 133.5 | nA rms | at most 150 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| shift_hi | DC output shift between 0 and 20 uA of ambient photocurrent, high range, untrimmed, every mismatch sample | 0.155 | 0.227 (median of tt samples) | 0.309 | mV | at least -20, at most 20 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| shift_lo | DC output shift between 0 and 20 uA of ambient photocurrent, low range, untrimmed, every mismatch sample | -680.6 | 0.0445 (median of tt samples) | 864.6 | mV | at least -20, at most 20 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| idd_lo | total supply current in the low range, taken from a transient | 2.382 | 2.382 | 2.382 | mA | at most 2.5 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| tia_pm_hi | phase margin of the input stage's local feedback loop, high range, broken between M11's drain and the input node | 53.36 | 53.79 | 54.2 | deg | at least 45 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| tia_pm_lo | phase margin of the input stage's local feedback loop, low range, broken between M11's drain and the input node | 69.34 | 70 | 71.7 | deg | at least 45 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| servo_pm_hi | phase margin of the ambient-light servo loop, high range | 89.62 | 89.67 | 89.72 | deg | at least 60 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| servo_pm_lo | phase margin of the ambient-light servo loop, low range | 86.69 | 86.82 | 86.92 | deg | at least 60 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| main_tt | whole channel in transient: worst pulse-transimpedance error against 66 and 54 dBohm, both ranges, range pin through real edges | 0.2593 | 0.2593 | 0.2593 | dB | at most 1 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| main | whole channel in transient: worst pulse-transimpedance error against 66 and 54 dBohm, both ranges, range pin through real edges | 0.1878 | 0.2593 | 1.816 | dB | at most 2.5 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| startup | from the supply ramp until the servo holds the output within 20 mV of its final level, the slower of the two ranges | 73.15 | 93.29 | 116.7 | us | at most 200 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| model_bw | high-range bandwidth of the small-signal model against the transistors at the same corner | 5.536 | 5.954 | 6.592 | % | at least -15, at most 15 | model, extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| model_snr | model, high range: peak output of a 2 uA, 5 ns pulse over rms output noise in the same band | 23.98 | 24.38 | 24.79 | dB | at least 20 | model, extracted core | signoff run signoff/agor.toml, 2026-12-23 |
 
 gain_hi, bw_hi and bw_lo are judged at the five corners.  The own rows gain_hi_mismatch,
 bw_hi_mismatch and bw_lo_mismatch below judge the same figures over every mismatch sample, and
@@ -127,37 +135,56 @@ These rows guard failure modes that the specification's rows do not reach.
 
 | row | parameter | min | typ | max | unit | limit | netlist | run |
 |---|---|---|---|---|---|---|---|---|
-| replica_pm | phase margin of the replica input stage's loop inside the bias block, which sets vref and vshare | 85.51 | 86.15 | 86.71 | deg | at least 45 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| range_settle | from each change of range or near until out stays within 1 mV of its level 50 us after the change, 20 uA of ambient; 1 mV is a tenth of a 5 uA high-range pulse, and a comparator behind the channel must see a steady output a few microseconds after a change | 2.516 | 3.418 | 4.584 | us | at most 5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| range_settle_mismatch | range_settle over mismatch samples, since the shares' current errors set what the servo must take out at each change | 2.821 | 3.409 (median of tt samples) | 3.518 | us | at most 5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| gain_lo | low-range midband transimpedance, 54 dBohm nominal | 52.26 | 54.07 | 55.48 | dBohm | at least 51.5, at most 56.5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| gain_near | near-range midband transimpedance, 42 dBohm nominal | 40.85 | 42.61 | 43.56 | dBohm | at least 39.5, at most 44.5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| bw_near | near-range -3 dB bandwidth with the 200 fF photodiode | 383.4 | 662.8 | 662.8 | MHz | at least 300 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| peak_near | near-range peaking above midband | 0.02572 | 0.04995 | 0.0759 | dB | at most 1.5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| tia_pm_near | phase margin of the input stage's loop in the near range, Tian's method at fb | 64.45 | 64.45 | 74.37 | deg | at least 45 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| servo_pm_near | phase margin of the servo loop in the near range | 87.81 | 87.97 | 88.25 | deg | at least 60 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| shift_near | DC output shift between 0 and 20 uA of ambient, near range, every mismatch sample | 0.008 | 0.011 (median of tt samples) | 0.015 | mV | at least -20, at most 20 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| main_near | pulse-transimpedance error of the near range against 42 dBohm, a 50 uA pulse after a change into the near range | 0.07799 | 0.07799 | 1.733 | dB | at most 2.5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| idd_near | total supply current in the near range, from a transient | 1.914 | 2.057 | 2.151 | mA | at most 2.5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| lin_near | input pulse at which the near range's pulse gain has moved 1 dB from a 10 uA pulse's, 20 uA of ambient; where no pulse up to 400 uA moves it 1 dB the figure is 400 uA, a lower bound | 88.43 | 96 | 99.69 | uA | at least 100 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| clamp | in - o1 during a 1 mA, 20 ns pulse in the high range, 20 uA of ambient; above about 0.5 V M11's drain forward-biases into its well | 0.645 | 0.6809 | 0.7053 | V | at most 0.5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| range_after_powerup | a start in the near range, then a change to the high range at 150 us, 0 uA of ambient: out within 1 mV of its level 50 us after the change; sink holds its level outside the high range, so it must have been set by the power-up hold | 1.014 | 2.57 | 4.233 | us | at most 5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| iref_max | highest level of iref during the start-up runs, which feed it from a PMOS mirror on the bench supply; an ideal current source once lifted it to 50 V before the reference conducted | 1.161 | 1.272 | 1.362 | V | at most 1.89 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| startup_in | level of in at the end of the start-up run, lowest of the three ranges; a latched input stage leaves in near 0.26 V while out may still settle | 0.8713 | 0.8997 | 0.928 | V | at least 0.5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| shift_hi_40u | DC output shift between 0 and 40 uA of ambient, high range, every mismatch sample; twice the specification's ambient, where the servo's output stage runs out of headroom first | 0.287 | 0.4125 (median of tt samples) | 0.592 | mV | at least -20, at most 20 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| shift_lo_40u | DC output shift between 0 and 40 uA of ambient, low range, every mismatch sample | 0.063 | 0.0865 (median of tt samples) | 0.122 | mV | at least -20, at most 20 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| gain_hi_vdd | gain_hi at both ends of the supply at every corner, which takes in slow and hot at 1.89 V with low resistors and fast and cold at 1.71 V with high ones | 63.84 |  | 67.31 | dBohm | at least 63.5, at most 68.5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| main_vdd | main at both ends of the supply at the slow hot and fast cold corners; slow and hot at 1.89 V with low resistors once read 2.58 dB | 1.556 |  | 2.086 | dB | at most 2.5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| model_gain_hi | high-range midband transimpedance of the small-signal model, held to gain_hi's limits, so a cell slip that the model's parameters carry fails here | 64.1 | 65.65 | 66.92 | dBohm | at least 63.5, at most 68.5 | model, extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| o1_offset | o1 against the replica's o1 in the high range, every mismatch sample; 15 mV moves I11 by about 7 uA | -5.283 | -1.67 (median of tt samples) | 2.437 | mV | at least -15, at most 15 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| gain_hi_mismatch | high-range midband transimpedance, every mismatch sample, since the replica's mismatch moves I11 | 62.92 | 65.69 (median of tt samples) | 68.4 | dBohm | at least 63.5, at most 68.5 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| bw_hi_mismatch | high-range bandwidth, every mismatch sample | 298 | 368.8 (median of tt samples) | 463.3 | MHz | at least 150 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
-| bw_lo_mismatch | low-range bandwidth, every mismatch sample, since a share error takes current from M2 | 291.3 | 383.3 (median of tt samples) | 526.5 | MHz | at least 300 | extracted core | signoff run signoff/agor.toml, 2026-12-22 |
+| replica_pm | phase margin of the replica input stage's loop inside the bias block, which sets vref and vshare | 85.55 | 86.18 | 86.74 | deg | at least 45 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| range_settle | from each change of range or near until out stays within 1 mV of its level 50 us after the change, 20 uA of ambient; 1 mV is a tenth of a 5 uA high-range pulse, and a comparator behind the channel must see a steady output a few microseconds after a change | 3.065 | 4.341 | 6.22 | us | at most 5 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| range_settle_mismatch | range_settle over mismatch samples, since the shares' current errors set what the servo must take out at each change | 3.156 | 4.338 (median of tt samples) | 4.5 | us | at most 5 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| gain_lo | low-range midband transimpedance, 54 dBohm nominal | 52.34 | 54 | 55.32 | dBohm | at least 51.5, at most 56.5 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| gain_near | near-range midband transimpedance, 42 dBohm nominal | 40.93 | 42.55 | 43.4 | dBohm | at least 39.5, at most 44.5 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| bw_near | near-range -3 dB bandwidth with the 200 fF photodiode | 355.1 | 583.3 | 583.3 | MHz | at least 300 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| peak_near | near-range peaking above midband | 0.02948 | 0.08211 | 0.137 | dB | at most 1.5 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| tia_pm_near | phase margin of the input stage's loop in the near range, Tian's method at fb | 64.4 | 64.4 | 74.31 | deg | at least 45 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| servo_pm_near | phase margin of the servo loop in the near range | 87.83 | 87.98 | 88.25 | deg | at least 60 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| shift_near | DC output shift between 0 and 20 uA of ambient, near range, every mismatch sample | -881 | 0.0105 (median of tt samples) | 809.2 | mV | at least -20, at most 20 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| main_near | pulse-transimpedance error of the near range against 42 dBohm, a 50 uA pulse after a change into the near range | 0.1286 | 0.1286 | 1.675 | dB | at most 2.5 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| idd_near | total supply current in the near range, from a transient | 2.258 | 2.455 | 2.621 | mA | at most 2.5 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| lin_near | input pulse at which the near range's pulse gain has moved 1 dB from a 10 uA pulse's, 20 uA of ambient; where no pulse up to 400 uA moves it 1 dB the figure is 400 uA, a lower bound | 115.5 | 130.9 | 151.9 | uA | at least 100 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| clamp | in - o1 during a 1 mA, 20 ns pulse in the high range, 20 uA of ambient; above about 0.5 V M11's drain forward-biases into its well | 0.6452 | 0.6814 | 0.7059 | V | at most 0.5 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| range_after_powerup | a start in the near range, then a change to the high range at 150 us, 0 uA of ambient: out within 1 mV of its level 50 us after the change; sink holds its level outside the high range, so it must have been set by the power-up hold | 1.029 | 5.155 | 20.61 | us | at most 5 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| iref_max | highest level of iref during the start-up runs, which feed it from a PMOS mirror on the bench supply; an ideal current source once lifted it to 50 V before the reference conducted | 1.16 | 1.262 | 1.344 | V | at most 1.89 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| startup_in | level of in at the end of the start-up run, lowest of the three ranges; a latched input stage leaves in near 0.26 V while out may still settle | 0.8713 | 0.8997 | 0.928 | V | at least 0.5 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| shift_hi_40u | DC output shift between 0 and 40 uA of ambient, high range, every mismatch sample; twice the specification's ambient, where the servo's output stage runs out of headroom first | -192 | 0.4195 (median of tt samples) | 0.572 | mV | at least -20, at most 20 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| shift_lo_40u | DC output shift between 0 and 40 uA of ambient, low range, every mismatch sample | -697.8 | 0.0865 (median of tt samples) | 864.7 | mV | at least -20, at most 20 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| gain_hi_vdd | gain_hi at both ends of the supply at every corner, which takes in slow and hot at 1.89 V with low resistors and fast and cold at 1.71 V with high ones | 64.16 |  | 66.71 | dBohm | at least 63.5, at most 68.5 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| main_vdd | main at both ends of the supply at the slow hot and fast cold corners; slow and hot at 1.89 V with low resistors once read 2.58 dB | 0.7535 |  | 1.816 | dB | at most 2.5 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| model_gain_hi | high-range midband transimpedance of the small-signal model, held to gain_hi's limits, so a cell slip that the model's parameters carry fails here | 64.26 | 65.64 | 66.77 | dBohm | at least 63.5, at most 68.5 | model, extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| o1_offset | o1 against the replica's o1 in the high range, every mismatch sample; 15 mV moves I11 by about 7 uA | -7.859 | -1.109 (median of tt samples) | 3.184 | mV | at least -15, at most 15 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| gain_hi_mismatch | high-range midband transimpedance, every mismatch sample, since the replica's mismatch moves I11 | 63 | 65.52 (median of tt samples) | 68.23 | dBohm | at least 63.5, at most 68.5 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| bw_hi_mismatch | high-range bandwidth, every mismatch sample | 285.3 | 360.5 (median of tt samples) | 444.8 | MHz | at least 150 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| bw_lo_mismatch | low-range bandwidth, every mismatch sample, since a share error takes current from M2 | 119.6 | 356.8 (median of tt samples) | 451.6 | MHz | at least 300 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| psrr_lf_hi | worst gain from the supply to out between 1 kHz and 10 MHz, high range | -20.04 | -18.43 | -16.27 | dB | at most -30 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| psrr_lf_lo | worst gain from the supply to out between 1 kHz and 10 MHz, low range | -20.03 | -18.43 | -16.27 | dB | at most -30 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| psrr_lf_near | worst gain from the supply to out between 1 kHz and 10 MHz, near range | -20.03 | -18.43 | -16.27 | dB | at most -30 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| psrr_hf_hi | gain from the supply to out at 100 MHz, high range | -22.98 | -21.76 | -20.19 | dB | at most -20 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| psrr_hf_lo | gain from the supply to out at 100 MHz, low range | -24.31 | -23 | -21.45 | dB | at most -20 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| psrr_hf_near | gain from the supply to out at 100 MHz, near range | -26.32 | -23.97 | -23.97 | dB | at most -20 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| cmp_delay | from the photocurrent's 50 % to stop's 50 %, 10 uA pulse of 5 ns with 1 ns edges, high range, 3 mV code, 20 uA of ambient | 1.752 | 1.763 | 1.861 | ns | at most 3 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| cmp_walk | spread of that delay over eight log-spaced pulses from 2 uA to 200 uA in the high range |  | not measured |  | ns | at most 1.5 |  | signoff run signoff/agor.toml, 2026-12-23 |
+| cmp_tot | steps between adjacent amplitudes of the same eight pulses at which the first stop pulse's width (time over threshold) does not grow |  | not measured |  | steps | at most 0 |  | signoff run signoff/agor.toml, 2026-12-23 |
+| cmp_jitter | an estimate of stop's jitter for a 5 uA pulse: rms noise of the first stage's differential output from .noise at the resting point, over that node's slope where it crosses zero | 81.84 | 91.59 | 115.1 | ps | at most 100 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| cmp_step | threshold step between every pair of adjacent codes, each threshold read as out above its baseline at stop's first rise during a slow photocurrent ramp | 0.3261 | 0.5027 | 0.7104 | mV | at least 0.25, at most 0.75 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| cmp_offset | threshold of the 0 mV code (code 8), every mismatch sample |  | not measured |  | mV | at least -4, at most 4 |  | signoff run signoff/agor.toml, 2026-12-23 |
+| idd_cmp | the comparator's own supply current at rest, from a transient, with the core on a supply of its own | 0.2853 | 0.2908 | 0.3012 | mA | at most 0.4 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| stop_after_change | from each change of range or near until stop's last edge before the next change, 20 uA of ambient, 3 mV code | 0.4325 | 0.6816 | 0.9579 | us | at most 5 | extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| false_rate | model: rate of stop edges from noise alone at the 3 mV code, by Rice's formula on the decision's noise spectrum (out's own noise and the ambient's shot noise through the comparator's input, and the comparator's own), high range, 20 uA of ambient | 6.465e-09 | 7.383 | 9.7e+04 | Hz | at most 1000 | model, extracted core | signoff run signoff/agor.toml, 2026-12-23 |
+| detect_2ua | model: chance that the decision stands above the 3 mV code at the peak of a 2 uA, 5 ns pulse on 20 uA of ambient, a lower bound on the chance that the pulse fires stop | 0.2958 | 0.9865 | 0.9999 | probability | at least 0.99 | model, extracted core | signoff run signoff/agor.toml, 2026-12-23 |
 
 ### Further characteristics
 
 These figures come from the datasheet decks (benches/datasheet/), run at the five corners by
-`make datasheet-runs` outside CI.  A row that reads "to be filled from runs" belongs to a deck
+`make datasheet-runs` outside CI.  The runs recorded in doc/datasheet_runs.csv were made on the
+channel before the ground-referred post-amplifier and the comparator were added and have not
+been repeated since, so they describe that channel (the psrr rows of the tables above give the
+supply rejection of this one).  A row that reads "to be filled from runs" belongs to a deck
 that has not yet been run at the five corners.  The ambient sweep ends at 100 uA, so a reading
 there is a lower bound and reads "at least 100".  Overload recovery is given twice: the fast
 part ends within 2 mV of the level before the pulse, and the servo's tail then takes the
@@ -233,24 +260,24 @@ applied by FFT, and the noise includes the shot noise of the ambient current.  T
 filtered pulse's peak over the rms of the filtered noise record.  model_snr, the
 specification's row on this figure, is a stretch row and gates nothing.
 
-From `make model-runs` on 2026-12-22, model bench on the extracted core.
+From `make model-runs` on 2026-12-23, model bench on the extracted core.
 
 | figure | unit | tt model / transistors | ss_cold model / transistors | ss_hot model / transistors | ff_cold model / transistors | ff_hot model / transistors |
 |---|---|---|---|---|---|---|
-| high-range bandwidth | MHz | 385.1 / 371.8 | 414.5 / 401 | 324 / 313.2 | 452.2 / 436.4 | 357 / 344.9 |
-| low-range bandwidth | MHz | 398.2 / 389.5 | 430.2 / 417.8 | 341 / 336 | 443 / 431.1 | 366.5 / 359.2 |
-| near-range bandwidth | MHz | 674.4 / 662.8 | 372.9 / 383.4 | 509.9 / 515.4 | 662.4 / 637.8 | 526.3 / 515.9 |
-| high-range transimpedance | dBohm | 65.65 / 65.63 | 64.85 / 64.84 | 66.92 / 66.89 | 64.1 / 64.09 | 66.09 / 66.06 |
-| low-range transimpedance | dBohm | 54.09 / 54.07 | 53.42 / 53.42 | 55.51 / 55.48 | 52.29 / 52.26 | 54.39 / 54.33 |
-| near-range transimpedance | dBohm | 42.74 / 42.61 | 42.03 / 41.9 | 43.7 / 43.56 | 41.1 / 40.85 | 42.97 / 42.66 |
-| high-range peaking | dB | 0.9391 / 0.9692 | 0.9374 / 0.9466 | 0.8947 / 0.9711 | 0.9147 / 0.9186 | 0.9952 / 1.033 |
-| near-range peaking | dB | 0.04861 / 0.04995 | 0.03342 / 0.03896 | 0.02459 / 0.02572 | 0.0777 / 0.0759 | 0.05731 / 0.05554 |
-| high-range noise, 1 to 150 MHz | nA rms | 121.7 / 120.9 | 115.9 / 115 | 125.3 / 124.7 | 120.1 / 119.2 | 128.1 / 127.4 |
-| output shift, 0 to 20 uA of ambient, high range | mV | 0.2466 / 0.222 | 0.2386 / 0.209 | 0.2945 / 0.267 | 0.2031 / 0.183 | 0.2536 / 0.23 |
-| model_bw: bandwidth error of the model, high range | % | 3.584 | 3.388 | 3.439 | 3.615 | 3.527 |
-| bandwidth error of the model, near range | % | 1.748 | -2.753 | -1.061 | 3.853 | 2.027 |
-| model_snr (stretch row, gates nothing): 2 uA, 5 ns pulse on 20 uA of ambient, 1 to 150 MHz | dB | 24.75 | 25.16 | 24.49 | 24.87 | 24.31 |
-| the same pulse's SNR at out, unfiltered | dB | 17.94 | 17.97 | 18.47 | 17.23 | 17.83 |
+| high-range bandwidth | MHz | 381.3 / 359.8 | 408.1 / 386.7 | 322.1 / 305 | 444.7 / 418.4 | 354.8 / 332.8 |
+| low-range bandwidth | MHz | 390.2 / 361 | 413 / 383.4 | 337.5 / 316.1 | 426.9 / 391.5 | 363 / 329.7 |
+| near-range bandwidth | MHz | 645.3 / 583.3 | 360.3 / 355.1 | 496.6 / 465.2 | 616.7 / 539.4 | 513.8 / 444.3 |
+| high-range transimpedance | dBohm | 65.64 / 65.55 | 65.61 / 65.51 | 66.77 / 66.71 | 64.26 / 64.16 | 65.71 / 65.67 |
+| low-range transimpedance | dBohm | 54.08 / 54 | 54.2 / 54.1 | 55.37 / 55.32 | 52.46 / 52.34 | 54.02 / 53.95 |
+| near-range transimpedance | dBohm | 42.74 / 42.55 | 42.81 / 42.59 | 43.57 / 43.4 | 41.27 / 40.93 | 42.61 / 42.28 |
+| high-range peaking | dB | 0.9289 / 0.815 | 0.8783 / 0.792 | 0.9033 / 0.8446 | 0.8657 / 0.7091 | 1.005 / 0.8189 |
+| near-range peaking | dB | 0.04861 / 0.08211 | 0.03342 / 0.101 | 0.02459 / 0.02948 | 0.07769 / 0.137 | 0.05731 / 0.06099 |
+| high-range noise, 1 to 150 MHz | nA rms | 127.6 / 127.6 | 121.4 / 121.3 | 131.9 / 131.9 | 125.1 / 125 | 133.5 / 133.5 |
+| output shift, 0 to 20 uA of ambient, high range | mV | 0.2462 / 0.221 | 0.2604 / 0.229 | 0.2895 / 0.262 | 0.2068 / 0.186 | 0.2429 / 0.22 |
+| model_bw: bandwidth error of the model, high range | % | 5.954 | 5.536 | 5.605 | 6.283 | 6.592 |
+| bandwidth error of the model, near range | % | 10.62 | 1.457 | 6.75 | 14.32 | 15.64 |
+| model_snr (stretch row, gates nothing): 2 uA, 5 ns pulse on 20 uA of ambient, 1 to 150 MHz | dB | 24.38 | 24.79 | 24.08 | 24.56 | 23.98 |
+| the same pulse's SNR at out, unfiltered | dB | 17.98 | 18.2 | 18.39 | 17.49 | 17.86 |
 
 The model's bandwidth lies 3 % to 4 % above the transistors' in the high and low ranges and
 within -2.8 % to +3.9 % of them in the near range.  The difference comes from the branches
@@ -293,13 +320,24 @@ Output from the supply ramp at tt (start-up deck, extracted core).
 
 ![Model against transistors](model_ac_tt.png)
 
-Model and transistors in both ranges at tt (model bench, extracted core, `make model-runs`).
+Model and transistors in both ranges at tt (model bench of the sign-off run of 2026-12-23, extracted core).
 
 ![Noise of the model](model_noise_tt.png)
 
 The model's input-referred noise density against ngspice's .noise, and the periodogram of the
-seeded noise record that the SNR run draws from the model's density, at tt (model bench,
-extracted core).
+seeded noise record that the SNR run draws from the model's density, at tt (model bench of the sign-off
+run of 2026-12-23, extracted core).
+
+![Supply rejection](psrr_tt.png)
+
+Gain from the supply to out in every range at tt (psrr bench of signoff/agor.toml, extracted core,
+`make plots`).
+
+![Stop against the pulse amplitude](stop_tt.png)
+
+Delay from the photocurrent's 50 % to stop's 50 %, and the width of stop, against the amplitude
+of a 5 ns high-range pulse at the 3 mV code, tt (cmp bench of signoff/agor.toml, extracted core,
+`make plots`).
 
 ![Layout](layout.png)
 
@@ -316,7 +354,8 @@ photodiode's set the loop's dominant pole, so a larger photodiode costs bandwidt
 loop stays damped.  The curve above comes from the model at the five corners, with only the
 photodiode capacitance changed (`make model-runs`, then `make model-plots`, which also prints
 the crossings).  In the model the high range keeps 150 MHz up to 610 fF and the low range
-300 MHz up to 230 fF at the worst corner (ss_hot, `make model-runs` of 2026-12-22).  The model reads a few percent above the
+300 MHz up to 230 fF at the worst corner (ss_hot, from the model bench's parameter files of the
+sign-off run of 2026-12-23, drawn by `python3 -m agor.model_plots`).  The model reads a few percent above the
 transistors at 200 fF, so treat these as upper bounds and simulate the chosen photodiode on
 the transistors.
 
@@ -337,17 +376,17 @@ behind the channel should ignore the output for that time after each change.  Ea
 the range bench (20 uA of ambient) gives the following, where near to near is a change of the
 range pin while near is high:
 
-From the range bench of the signoff run signoff/agor.toml, 2026-12-22, extracted core, 21 runs (the five corners and their mismatch samples).
+From the range bench of the signoff run signoff/agor.toml, 2026-12-23, extracted core, 21 runs (the five corners and their mismatch samples).
 
 | change | largest excursion of out (mV) | settling to within 1 mV (us) |
 |---|---|---|
-| high to low | 92.3 to 117.7 | 0.59 to 1.66 |
-| low to near | 70.8 to 93.7 | 0.90 to 3.96 |
-| near to low | 56.8 to 72.9 | 0.76 to 4.40 |
-| low to high | 25.4 to 43.8 | 0.04 to 0.47 |
-| high to near | 111.3 to 156.1 | 1.01 to 4.58 |
-| near to near | 0.4 to 0.8 | 0 (never leaves 1 mV) |
-| near to high | 63.4 to 79.5 | 2.52 to 4.45 |
+| high to low | 72.0 to 88.6 | 0.02 to 3.01 |
+| low to near | 93.6 to 126.0 | 1.22 to 5.46 |
+| near to low | 45.4 to 57.6 | 0.74 to 6.22 |
+| low to high | 21.8 to 40.9 | 0.01 to 0.01 |
+| high to near | 182.9 to 310.0 | 1.05 to 6.09 |
+| near to near | 0.5 to 0.8 | 0 (never leaves 1 mV) |
+| near to high | 49.4 to 64.9 | 3.06 to 5.91 |
 
 The changes into and out of the near range take longest.  The near share's gate swings by
 about 0.9 V at each of them, its gate-to-well capacitance kicks vb11 by a few millivolts, and
@@ -356,12 +395,34 @@ the replica's reference, which the servo follows, recovers with vb11 in about 4 
 For about 50 us after the supply rises the channel stays in the high range whatever the pins
 say, so that the servo sets the high range's sink first.
 
+### Timing comparator
+
+stop rises when out stands above its own baseline (out through a 10 kHz RC low-pass) by the
+threshold that thr[4:0] selects, and falls once out comes back below it less about 2 mV of
+hysteresis.  The leading edge of stop is the return's arrival, and its width (time over
+threshold) grows with the pulse's amplitude, so a time-to-digital converter that records both
+edges can correct the leading edge's walk.
+
+| code on thr[4:0] | nominal threshold above the baseline |
+|---|---|
+| 0 | -4 mV |
+| 8 | 0 mV |
+| 14 | 3 mV |
+| 31 | 11.5 mV |
+
+Each code adds 0.5 mV (cmp_step).  The comparator's own offset over mismatch spreads over
+several codes (cmp_offset), and code 14 reads 2.43 mV (ss_hot) to 3.43 mV (ff_cold) over the
+corners in the model bench's block run, so set the code per part in the dark: raise it until
+stop fires from noise at an acceptable rate, then add margin.  The model's false_rate and
+detect_2ua rows give the noise-edge rate and the chance of catching a 2 uA pulse at code 14.
+Stop edges within stop_after_change of a change of range or near are not valid.
+
 ### Supply
 
-The output follows the supply with a gain close to one from 1 MHz to 100 MHz (table above),
-because the post-amplifier's node a hangs from vdd through its diode load and the follower
-copies it.  Feed the channel from a quiet, filtered supply, and refer the next stage's
-threshold to the same supply.
+The post-amplifier's load is referred to ground, so the supply reaches out mainly through o1,
+which follows it through the vb11 reference at about -16 dB to -20 dB below 10 MHz (table
+above).  At 100 MHz out follows the supply at -20 dB or less.  Feed the channel from a quiet,
+filtered supply.
 
 ### Low-frequency content
 
@@ -377,13 +438,15 @@ of tens of nanoseconds lie far above the cut-off and pass unchanged.
 | block | drawn | area |
 |---|---|---|
 | agor_input | yes, layout/input.py | 8227 um^2 (69.3 x 118.8 um) |
-| agor_postamp | yes, layout/postamp.py | 300 um^2 |
+| agor_postamp | yes, layout/postamp.py | 797 um^2 (34.4 x 23.2 um) |
 | agor_servo | not yet | 3364 um^2 of MIM capacitor in the schematic |
 | agor_bias | not yet | 30 637 um^2 of MIM capacitor in the schematic |
+| agor_comparator | not yet | 5893 um^2 of MIM capacitor in the schematic |
 
 The drawn areas are the cells' bounding boxes from `make layout`.  The MIM areas are the sums
-of the capacitors' w times l in cells/agor_servo.spice and cells/agor_bias.spice, so the
-whole core takes at least 42 528 um^2, before the two undrawn blocks' devices and routing.
+of the capacitors' w times l in cells/agor_servo.spice, cells/agor_bias.spice and
+cells/agor_comparator.spice, so the whole channel takes at least 48 918 um^2, before the three
+undrawn blocks' devices and routing.
 The capacitors lie on metal 3 and can cover devices below them.
 
 ## Sources
