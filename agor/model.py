@@ -29,7 +29,7 @@ def _value(group, name, raw):
     return value
 
 
-def _build(cls, group, raw):
+def build_part(cls, group, raw):
     if not isinstance(raw, dict):
         raise ModelError(f"{group} is not a table of parameters")
     names = [item.name for item in fields(cls)]
@@ -438,10 +438,10 @@ def channel_from_raw(name, raw):
             raise ModelError(f"case {name} lacks {group}")
     return Channel(
         name=name,
-        input=_build(InputStage, f"{name}.input", raw["input"]),
-        postamp=_build(PostAmp, f"{name}.postamp", raw["postamp"]),
-        servo=_build(Servo, f"{name}.servo", raw["servo"]),
-        bench=_build(Bench, f"{name}.bench", raw["bench"]),
+        input=build_part(InputStage, f"{name}.input", raw["input"]),
+        postamp=build_part(PostAmp, f"{name}.postamp", raw["postamp"]),
+        servo=build_part(Servo, f"{name}.servo", raw["servo"]),
+        bench=build_part(Bench, f"{name}.bench", raw["bench"]),
         noise=Noise.from_raw(f"{name}.noise", raw["noise"]),
     )
 

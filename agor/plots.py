@@ -16,21 +16,37 @@ from agor.post import range_changes, read_wrdata
 NETLIST = "extracted core"
 
 
-def ac_plot(folder, target):
+def range_curves(folder, stem, target, ylabel, title, xlim, ylim=None, marks=()):
+    # out's AC response in every range, one file per range
     fig, axis = plt.subplots(figsize=(5.5, 3.4), dpi=100)
     for name, label in (("hi", "high range"), ("lo", "low range"), ("near", "near range")):
-        data = read_wrdata(Path(folder) / f"ac_{name}.txt")
+        data = read_wrdata(Path(folder) / f"{stem}_{name}.txt")
         axis.semilogx(data.scale, 20 * np.log10(np.abs(data.complex("v(out)"))), label=label)
-    axis.set_xlim(1e5, 1e10)
-    axis.set_ylim(20, 75)
+    for draw in marks:
+        draw(axis)
+    axis.set_xlim(*xlim)
+    if ylim:
+        axis.set_ylim(*ylim)
     axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("transimpedance (dBohm)")
-    axis.set_title(f"AGOR at tt, {NETLIST}, ac bench")
+    axis.set_ylabel(ylabel)
+    axis.set_title(f"AGOR at tt, {NETLIST}, {title}")
     axis.grid(True, which="both", alpha=0.3)
-    axis.legend()
+    axis.legend(fontsize=8)
     fig.tight_layout()
     fig.savefig(target)
     plt.close(fig)
+
+
+def ac_plot(folder, target):
+    range_curves(folder, "ac", target, "transimpedance (dBohm)", "ac bench", (1e5, 1e10), (20, 75))
+
+
+def psrr_plot(folder, target):
+    marks = (
+        lambda axis: axis.axhline(-30, color="grey", linestyle="--", linewidth=0.8, label="limit to 10 MHz"),
+        lambda axis: axis.plot([1e8], [-20], marker="v", color="grey", linestyle="none", label="limit at 100 MHz"),
+    )
+    range_curves(folder, "psrr", target, "out per volt of supply (dB)", "psrr bench", (1e3, 1e9), marks=marks)
 
 
 def pulse_plot(folder, target):
@@ -47,24 +63,6 @@ def pulse_plot(folder, target):
     bottom.legend(fontsize=8)
     for axis in (top, bottom):
         axis.grid(True, alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(target)
-    plt.close(fig)
-
-
-def psrr_plot(folder, target):
-    fig, axis = plt.subplots(figsize=(5.5, 3.4), dpi=100)
-    for name, label in (("hi", "high range"), ("lo", "low range"), ("near", "near range")):
-        data = read_wrdata(Path(folder) / f"psrr_{name}.txt")
-        axis.semilogx(data.scale, 20 * np.log10(np.abs(data.complex("v(out)"))), label=label)
-    axis.axhline(-30, color="grey", linestyle="--", linewidth=0.8, label="limit to 10 MHz")
-    axis.plot([1e8], [-20], marker="v", color="grey", linestyle="none", label="limit at 100 MHz")
-    axis.set_xlim(1e3, 1e9)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("out per volt of supply (dB)")
-    axis.set_title(f"AGOR at tt, {NETLIST}, psrr bench")
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=8)
     fig.tight_layout()
     fig.savefig(target)
     plt.close(fig)

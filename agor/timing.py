@@ -1,9 +1,9 @@
 import math
-from dataclasses import dataclass, fields
+from dataclasses import dataclass
 
 import numpy as np
 
-from agor import snr
+from agor import model, snr
 
 # the comparator decides on 2 uA, 5 ns pulses on 20 uA of ambient, high range
 DETECT_CASE = "hi_amb20"
@@ -13,8 +13,8 @@ DETECT_AMPLITUDE = 2e-6
 RICE_LOW_HZ = 1e5
 
 
-class TimingError(ValueError):
-    pass
+# the comparator's parameters are read and checked as the model's are
+TimingError = model.ModelError
 
 
 @dataclass(frozen=True)
@@ -43,26 +43,7 @@ class Comparator:
 
 
 def comparator_from_raw(raw, group="comparator"):
-    if not isinstance(raw, dict):
-        raise TimingError(f"{group} is not a table of parameters")
-    names = [item.name for item in fields(Comparator)]
-    missing = [name for name in names if name not in raw]
-    if missing:
-        raise TimingError(f"{group} lacks {', '.join(missing)}")
-    unknown = sorted(set(raw) - set(names))
-    if unknown:
-        raise TimingError(f"{group} has unknown parameters {', '.join(unknown)}")
-    values = {}
-    for name in names:
-        try:
-            values[name] = float(raw[name])
-        except (TypeError, ValueError):
-            raise TimingError(f"{group}.{name} is not a number: {raw[name]!r}") from None
-        if not math.isfinite(values[name]):
-            raise TimingError(f"{group}.{name} is not finite: {raw[name]!r}")
-    part = Comparator(**values)
-    part.check(group)
-    return part
+    return model.build_part(Comparator, group, raw)
 
 
 class Decision:

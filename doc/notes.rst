@@ -706,8 +706,23 @@ Bandwidth collapse in one mismatch sample at ss_cold
    45 mV low (1.297 V), o1 at 1.294 V, o1 - in at 0.356 V and g at 0.235 V, against 0.28 V to
    0.29 V in the other samples (op bench).  M11 then runs with 0.36 V across it at 1.06 V of
    V_SG, at the edge of saturation, and M12 holds g with about 0.24 V across it.  Which of the
-   two takes the active inductor's peaking away was not separated.  The sample is recorded in
-   signoff/pending under bw_hi_mismatch and bw_lo_mismatch.
+   two takes the active inductor's peaking away was not separated.  In the sign-off run of
+   2026-12-23 (extracted core) this sample read no such collapse, and bw_hi_mismatch was met
+   (285.3 MHz at worst); the collapse came back in tt sample 5 instead (next entry).
+
+Low-range operating point latched in a few mismatch samples
+   In the sign-off run of 2026-12-23 (00:33 UTC, extracted core) shift_lo read 864.6 mV in tt
+   sample 5, and shift_near, shift_hi_40u and shift_lo_40u missed in 2 to 4 samples of 150
+   each.  The op bench of tt sample 5 shows the low range resting with sink at 1 mV, o1 at
+   in's level (o1 - in 0.3 mV) and out at 0.39 V, where the high range of the same sample sits
+   normally.  Every operating point of these benches is reached only through ngspice's
+   transient fallback, since gmin and source stepping fail; the same failures show with the
+   comparator removed and with the cells of 2026-12-22, so they are not new.  The servo's held
+   lines have no DC level of their own in an operating point, and the samples whose fallback
+   lands in this state moved when the comparator's devices changed the mismatch draws.
+   Nodesets on o1 and in, and on sink, left sample 5 where it was.  The start-up bench (every
+   range, from a supply ramp) does not latch at the five corners; it was not run with mismatch.
+   No fix is in place, and the rows stay in signoff/pending.
 
 Comparator offset, second attempt, not kept
    NMOS cascodes on the first stage (12/0.15 um, gates on vdd), first-stage loads at w = 3 um
