@@ -30,7 +30,7 @@ xsbit2 p thr2 d2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xsbit3 p thr3 d3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsbit4 p thr4 d4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmbase q dref vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 nf=12 ad=0.87 as=1.015 pd=9.48 ps=11.06 $ 12 units: 8 for the code's zero and 4 for the hysteresis at rest
-xmhyst dh dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=4 ad=0.29 as=0.435 pd=3.16 ps=4.74 $ 4 units, 2 mV
+xmhyst dh dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=4 ad=0.29 as=0.435 pd=3.16 ps=4.74 $ 4 units, 2 mV on p; out sees 1 mV to 2 mV of hysteresis over the corners
 xshp p stopb dh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsho out stop dh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * xshp's gate moves against each decision and kicked p the wrong way, which made stop

@@ -52,7 +52,8 @@ xmload2 ota mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 
 
 * range steering
 * The high range integrates on sink alone and holds it in the other ranges, so a return to
-* the high range finds M1 where it was left.  sinkb joins in the low and near ranges and
+* the high range finds M1 where it was left after a short stay; held, sink has no DC path
+* and leakage moves it over a long stay.  sinkb joins in the low and near ranges and
 * sinkn in the near range; the copiers leave them at one level, so they join without a step.
 xtgh sink selh otai vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtghp sink selhb otai vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -25,13 +25,13 @@ capacitance on AC grounds and none across M2.  While a share is off its M9 feeds
 one switch with that M1 diode-connected onto its own held sink, so the sink is a current copier
 and the share's current flows once.  The servo integrates on sink (M1) in the high range only
 and holds it in the other ranges, on sinkb in the low and near ranges, and on sinkn in the near
-range, so a return to the high range finds M1 where it was left.  The near range adds M9e and
-a second M2 (M2n), whose gate joins in through a transmission gate there only, because I11n
-follows the spread of I11 sevenfold.  A power-up hold keeps the high range for about 50 us after
-the supply rises, and two guards on in keep the input stage out of latched states: one pulls
-the sinks down while in is below about 0.4 V, one feeds sinkn once in rises to o1.  vb11 comes
-from a shunt reference whose drop above the input level is a poly ratio times an NMOS gate
-voltage.  The channel runs from one supply of 1.71 V to 1.89 V over -20 C to 85 C on nfet_01v8,
+range, so a return to the high range finds M1 where it was left after a short stay.  The near
+range adds M9e and a second M2 (M2n), whose gate joins in through a transmission gate there
+only, because I11n follows the spread of I11 sevenfold.  A power-up hold keeps the high range
+for about 50 us after the supply rises, and two guards on in keep the input stage out of
+latched states: one pulls the sinks down while in is below about 0.4 V, one feeds sinkn once in
+rises to o1.  vb11 comes from a shunt reference whose drop above the input level is a poly
+ratio times an NMOS gate voltage.  The channel runs from one supply of 1.71 V to 1.89 V over -20 C to 85 C on nfet_01v8,
 pfet_01v8, pfet_01v8_lvt, cap_mim_m3_1 and the kit's poly resistors, and has no logic.
 
 ```
@@ -186,10 +186,12 @@ the baseline, out through 1.6M into 10 pF (about 10 kHz), on the pair's other ga
 0.1 uA units sinks current from both input resistors: binary units 1 to 16 on the signal side,
 switched by thr[4:0], against 12 fixed units on the baseline side, so the threshold is
 (code - 8) x 0.5 mV above the baseline.  Four more units move from the signal side to out while
-stop is high, which gives 2 mV of hysteresis.  A capacitor across the first stage's loads sets
-the band limit near 270 MHz, two more resistor-loaded stages and a decision stage follow, and
-two inverters drive stop.  Its bias comes from agor_bias's nb and pb lines through filters of
-its own, and it draws about 0.29 mA.
+stop is high, which moves the signal side by 2 mV.  The hysteresis seen at out is less, about
+1 mV to 2 mV over the corners (0.952 mV at ff_hot to 2.06 mV at ss_cold in the model bench's
+comparator block run of the sign-off run of 2026-12-23, comparator on its schematic).  A
+capacitor across the first stage's loads sets the band limit near 270 MHz, two more
+resistor-loaded stages and a decision stage follow, and two inverters drive stop.  Its bias
+comes from agor_bias's nb and pb lines through filters of its own, and it draws about 0.29 mA.
 
 | code on thr[4:0] | threshold above the baseline |
 |---|---|
@@ -342,7 +344,7 @@ ground-referred post-amplifier and the comparator.
 | agor_postamp | M5, diode M6 with share source M6s (k = 3.5), follower M8 in its own well, source M7 | o1 out vshare pb vdd vss |
 | agor_servo | folded NMOS-input OTA in weak inversion, range steering through transmission gates to sink (5 pF of MIM), sinkb (1.25 pF) and sinkn (0.58 pF) | inp inn ota otai sink sinkb sinkn selh sell seln ibs vdd vss |
 | agor_bias | cascoded reference mirrors from iref, filtered lines pb, pbs and nb, the vb11 shunt reference, half-scale replica of the input stage and of the post-amplifier's gain stage, the power-up hold | iref vb11 g o1ref vshare pb pbs nb ibs inr fbr en vdd vss |
-| agor_comparator | pulse-timing comparator: out against its own 10 kHz baseline, threshold DAC of 0.125 uA units in a 4k input resistor, three resistor-loaded stages, a decision stage, inverters; hysteresis of 2 mV from a DAC current steered by stop | out stop thr0 thr1 thr2 thr3 thr4 nb pb vdd vss |
+| agor_comparator | pulse-timing comparator: out against its own 10 kHz baseline, threshold DAC of 0.125 uA units in a 4k input resistor, three resistor-loaded stages, a decision stage, inverters; hysteresis of about 1 mV to 2 mV from a DAC current steered by stop | out stop thr0 thr1 thr2 thr3 thr4 nb pb vdd vss |
 | agor_channel | wiring only (agor_core keeps fb, the replica's fb and the servo's amplifier output apart for the loop benches, and brings out the nb and pb lines for the comparator) | in out stop thr0 thr1 thr2 thr3 thr4 range near iref vdd vss |
 
 ## Set-up and use

@@ -35,7 +35,8 @@ their share of bias current, and the near pin adds a further share at 400 uA.  A
 compares o1 with the level of a replica input stage and sinks the ambient photocurrent, so
 the output's DC level does not follow the ambient light.  It integrates on a sink of its own in
 each range and holds the high range's sink while another range is selected, so a return to the
-high range finds the output where it was.
+high range finds the output where it was after a short stay (50 us in each range of the range
+bench).  The held sink has no DC path, so a long stay in another range lets leakage move it.
 
 ## Block diagram
 
@@ -369,12 +370,13 @@ the near range before they reach the low range's.  The near range holds its puls
 1 dB up to the figure of lin_near (own rows).
 
 A change of range or near switches only the shares' drains and gates, and the output settles to
-within 1 mV of its level 50 us later in at most range_settle (own rows).  A return from the low
+within 1 mV of its level 50 us later in at most range_settle (own rows).  A comparator behind
+the channel should ignore the output for that time after each change.  A return from the low
 range to the high range is the quickest, because the servo's sink for the high range has been
-held.  A comparator
-behind the channel should ignore the output for that time after each change.  Each change of
-the range bench (20 uA of ambient) gives the following, where near to near is a change of the
-range pin while near is high:
+held.  This and the table below hold for the range bench's stays of 50 us.  After a stay long
+enough for leakage to move the held sink, the return to the high range fails range_settle and
+stop_after_change.  Each change of the range bench (20 uA of ambient) gives the following,
+where near to near is a change of the range pin while near is high:
 
 From the range bench of the signoff run signoff/agor.toml, 2026-12-23, extracted core, 21 runs (the five corners and their mismatch samples).
 
@@ -398,10 +400,13 @@ say, so that the servo sets the high range's sink first.
 ### Timing comparator
 
 stop rises when out stands above its own baseline (out through a 10 kHz RC low-pass) by the
-threshold that thr[4:0] selects, and falls once out comes back below it less about 2 mV of
-hysteresis.  The leading edge of stop is the return's arrival, and its width (time over
-threshold) grows with the pulse's amplitude, so a time-to-digital converter that records both
-edges can correct the leading edge's walk.
+threshold that thr[4:0] selects, and falls once out comes back below it less its hysteresis,
+about 1 mV to 2 mV over the corners: 0.952 mV at ff_hot, 1.43 mV at ss_hot, 1.7 mV at tt and
+2.06 mV at ss_cold in the model bench's comparator block run (sign-off run of 2026-12-23,
+comparator on its schematic; ff_cold's figure was not recorded from that run).  The leading
+edge of stop is the return's arrival, and its width (time over threshold) grows with the
+pulse's amplitude, so a time-to-digital converter that records both edges can correct the
+leading edge's walk.
 
 | code on thr[4:0] | nominal threshold above the baseline |
 |---|---|
@@ -415,7 +420,9 @@ several codes (cmp_offset), and code 14 reads 2.43 mV (ss_hot) to 3.43 mV (ff_co
 corners in the model bench's block run, so set the code per part in the dark: raise it until
 stop fires from noise at an acceptable rate, then add margin.  The model's false_rate and
 detect_2ua rows give the noise-edge rate and the chance of catching a 2 uA pulse at code 14.
-Stop edges within stop_after_change of a change of range or near are not valid.
+Stop edges within stop_after_change of a change of range or near are not valid.  After a long
+stay in the low or near range they stay invalid for longer, since the return to the high range
+then fails stop_after_change.
 
 ### Supply
 
